@@ -1,0 +1,92 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+MOS_MIN_LENGTH = {
+    "nfet_01v8_lvt": 0.35,
+    "pfet_01v8_lvt": 0.35,
+    "nfet_03v3_nvt": 0.5,
+}
+RESISTOR_WIDTH = {
+    f"res_{kind}_po_{code}": float(code.replace("p", "."))
+    for kind in ("high", "xhigh")
+    for code in ("0p35", "0p69", "1p41", "2p85", "5p73")
+}
+CAPACITORS = {"cap_mim_m3_1"}
+KNOWN_TYPES = set(MOS_MIN_LENGTH) | set(RESISTOR_WIDTH) | CAPACITORS
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    nf: int
+    m: int
+
+    @property
+    def finger_width(self):
+        return self.w / self.nf
+
+
+def load_sizes(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read sizes file ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizeError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+        raise SizeError(f"{path}: no \"devices\" object")
+    if not data["devices"]:
+        raise SizeError(f"{path}: \"devices\" is empty")
+    return {name: _device(path, name, entry) for name, entry in data["devices"].items()}
+
+
+def _device(path, name, entry):
+    where = f"{path}: device {name}"
+    if not isinstance(entry, dict):
+        raise SizeError(f"{where}: entry is not an object")
+    kind = entry.get("type")
+    if kind is None:
+        raise SizeError(f"{where}: field type is missing")
+    if kind not in KNOWN_TYPES:
+        raise SizeError(f"{where}: field type: unknown device type {kind!r}")
+    required = ["w", "l", "m"] + (["nf"] if kind in MOS_MIN_LENGTH else [])
+    for field in required:
+        if field not in entry:
+            raise SizeError(f"{where}: field {field} is missing")
+    w = _length(where, "w", entry["w"])
+    l = _length(where, "l", entry["l"])
+    nf = _count(where, "nf", entry.get("nf", 1))
+    m = _count(where, "m", entry["m"])
+    if kind in MOS_MIN_LENGTH and l < MOS_MIN_LENGTH[kind] - 1e-9:
+        raise SizeError(f"{where}: field l: {l} um is below the {kind} minimum of {MOS_MIN_LENGTH[kind]} um")
+    if kind in RESISTOR_WIDTH and abs(w - RESISTOR_WIDTH[kind]) > 1e-9:
+        raise SizeError(f"{where}: field w: {w} um does not match {kind}, which is {RESISTOR_WIDTH[kind]} um wide")
+    return Device(name, kind, w, l, nf, m)
+
+
+def _length(where, field, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizeError(f"{where}: field {field}: {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise SizeError(f"{where}: field {field}: {value!r} is not a positive number")
+    return float(value)
+
+
+def _count(where, field, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizeError(f"{where}: field {field}: {value!r} is not an integer")
+    if value <= 0:
+        raise SizeError(f"{where}: field {field}: {value!r} is not a positive integer")
+    return value

@@ -1,0 +1,349 @@
+Design review
+=============
+
+The plan has been checked twice. This table keeps one row for each finding of the
+first review, which the present plan already answers, and one for each case of the
+second (issue 4), with the fix and the test or run that is to cover it.
+
+None of those tests or runs exists yet. Each one belongs to a later step of the plan's
+build order, and the pending row named beside it keeps it open in ``signoff/pending``.
+The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and switch, 5 MDAC bench,
+6 trim, 7 whole OTA layout and 8 views.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run (not written yet), step and pending row
+   * - 1
+     - A telescopic first stage with a PMOS input pair and VCMI at 0.45 V has no bias
+       at fs and ff, 85 C or at fs, 0 C, and no single VCMI suits every corner. Its
+       gain drops to 10 to 22 dB.
+     - serious
+     - A folded cascode with an nfet_01v8_lvt pair and VCMI at 0.95 V, which leaves
+       the tail at least 0.23 V at fs, 0 C.
+     - The headroom check at 20 points, with the telescopic stage as an input that
+       must fail (step 3, ``artsize:sizing:ota``). ``amp`` at all 28 points
+       (steps 3 and 7, ``ota:spec:dc_gain*``).
+   * - 2
+     - The gain budget took gm/gds at a fixed Vds of 0.5 V. At the voltages the
+       devices really get, pfet_01v8_lvt gives 8 to 13, so the OTA reaches 70 dB or
+       less at ss and sf, 0 C.
+     - serious
+     - gm/gds and gmb are read at each device's own Vds and Vsb. The fold sources
+       keep at least 0.3 V. The gain target is 80 dB typical and 74 dB worst.
+     - The per-device gm/gds row of the OTA agreement check (step 3,
+       ``artsize:proof:agreement_ota``). ``amp.gain_db`` at ss and sf, 0 C, 1.4 V
+       (steps 3 and 7, ``ota:spec:dc_gain*``).
+   * - 3
+     - The unity-gain frequency derating left out the poly resistor's temperature
+       coefficient and the MIM edge term, so a 130 MHz design gives 98 MHz at
+       rc high, 85 C.
+     - serious
+     - 145 MHz typical target with a derating of 0.72.
+     - A tool test whose prediction at rc high, 85 C must exceed 100 MHz (step 3,
+       ``artsize:sizing:ota``). ``amp.ugf_mhz`` at ss_rc_high and ff_rc_high, 85 C
+       (steps 3 and 7, ``ota:spec:unity_gain_frequency*``).
+   * - 4
+     - The native device's model bins stop at L = 0.908 um, and it carries 5 to
+       23 uA/um at Vgs = 0, so a sweep from 0 V has no point at gm/ID of 8 or more
+       at ff, 85 C. A failed table run could leave an old file in use.
+     - serious
+     - nvt lengths 0.5 to 0.9 um and Vgs from -0.6 V. A non-zero exit, an error line
+       or a short count fails the build, and a lookup outside the table raises a
+       named error.
+     - Cases that must fail (nvt table at L = 1 um, truncated table, lookup out of
+       range), and an nvt build at ff, 85 C and ss, 0 C spanning gm/ID 8 to 16
+       (step 2, ``artsize:tables:gm_id``).
+   * - 5
+     - A CMFB pair sensing 0.70 V has no tail room: an lvt NMOS pair needs about
+       0.71 V of Vgs at ss and fs, 0 C, and an lvt PMOS pair does not fit at 1.4 V.
+     - serious
+     - The CMFB pair is nfet_03v3_nvt.
+     - The headroom report of the CMFB pair at 20 points (step 3,
+       ``artsize:sizing:cmfb``). ``amp.cmfb_pm_deg`` at every point (steps 3 and 7,
+       ``artsize:bench:cmfb_loop``, ``artsize:stretch:cmfb_phase_margin``).
+   * - 6
+     - Open loop in phase 1, the OTA rails on an offset above about 0.2 mV or on an
+       over-range input, and phase 2 then needs about 48 ns of the 46 ns at
+       ff, rc high, 0 C. Sign-off has no mismatch, so it cannot see this.
+     - serious
+     - The OTA outputs and the first-stage outputs are shorted in phase 1, so phase 2
+       starts from zero differential output.
+     - Our own ``mdac`` case with 3 mV of input offset, 1.1 then -0.9 of full scale,
+       at ff_rc_high, 0 C and ss_rc_high, 1.4 V (step 5,
+       ``artsize:bench:mdac_residue``).
+   * - 7
+     - Halving a second-stage device costs only 2.4 to 2.5 dB, so a fault entry
+       expecting ``dc_gain`` to fail would itself fail while the design keeps its
+       margin.
+     - moderate
+     - The fault is expected to fail lvs. Its gain is simulated and listed as a miss
+       with its figure, and the margin stays.
+     - ``signoff run`` with the patch, lvs failing, and ``signoff sim`` of ``amp`` on
+       the faulted extraction at the lowest-gain point (step 7,
+       ``artsize:fault:second_stage_halved``).
+   * - 8
+     - The trim margin sat on the residue error instead of the settling time. A
+       unity-gain frequency 20% low, which agreement allows, gives 0.29% of full
+       scale, and the lower-rate codes were never simulated.
+     - moderate
+     - A code is chosen when its predicted settling time is at most 0.75 of the
+       phase at the lowest-current corner, and ``mdac`` runs for every trim row.
+     - A trim case with a 20% shortfall listed as one that must fail, and one
+       ``mdac`` run per trim row at ff_rc_high, 0 C (step 6,
+       ``artsize:trim:table``).
+   * - 9
+     - Four separate benches meant 283 model loads, which put a two-core CI run
+       over its time limit.
+     - moderate
+     - One ``amp`` deck with four fixtures, tables built only for what CI reads,
+       and a time budget that counts model loads.
+     - ``.ci/run`` prints each phase's time from step 1 on. A timed run with
+       tables and benches, and one recorded run pinned to two cores, wait for
+       steps 2 to 7 (``artsize:tables:gm_id`` and the ``ota:spec:*`` rows).
+   * - 10
+     - lvt triode devices in the comparator do not divide by width. The reference
+       device at 0.30 V is below threshold, and a 3/8 ratio trips at 0.198 to
+       0.212 V instead of 0.300 V, 34% short.
+     - serious
+     - nfet_03v3_nvt triode devices at L = 0.5 um (0.31 V at the same points), and
+       the threshold predicted from table conductances.
+     - The ``comparator`` bench threshold at tt, ss and ff (step 4,
+       ``artsize:bench:comparator``), and an agreement case with lvt triode
+       devices that must fail (step 4, ``artsize:proof:agreement_comparator``).
+   * - 11
+     - The tables stopped at Vsb = 0.6 V, below where PMOS devices and the switches
+       sit, and the lookup refuses to extrapolate, so sizing and the switch
+       agreement could not run at tt.
+     - serious
+     - Vsb from 0 to 1.6 V, Vds in 10 mV steps up to 0.1 V, and CI building only
+       what it reads in at most 10 minutes on two cores.
+     - A test looking up a PMOS cascode and the switch at tt, and the timed CI
+       tables phase (step 2, ``artsize:tables:gm_id``).
+
+Second review (issue 4)
+-----------------------
+
+The four cases were found by reading. We checked the arithmetic of each against the
+plan's own numbers and simulated only case 4, with the study deck below. None of the
+four parts exists yet, so each rule is written as a requirement on the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 14 26
+
+   * - Case
+     - Does it hold for the plan?
+     - Status
+     - Rule for the part
+   * - 1. The ``mdac`` bench starts each phase 2 with its 2 pF load at the 0.70 V
+       reset. The real load, the next stage's Cs and Cf, still holds its last sample:
+       after a full-scale sample it sits at 1.10 V on one side, and a residue of
+       the opposite full scale then moves it 0.8 V instead of 0.4 V.
+     - In part. The gap in the bench is real. The load brings 2 pF x 0.4 V = 0.8 pC
+       more per side. At the lowest-current corner the class-A output stage pulls
+       up with about 0.77 x 190 uA = 146 uA, so slewing takes 5.5 ns longer (the
+       case's 5 ns holds). The same current into CL + (1 - beta) Cf + Cc = 3.1 pF
+       gives 8.6 ns for 0.4 V, close to the plan's 8 ns. The first charge share is
+       nearer 2/2.6 than 2/3.1, about 0.30 V and not 0.26 V: the flipped Cf is in
+       series with Cs and
+       the OTA input, so it adds (1 - beta) Cf = 0.54 pF, and Cc ends on the
+       high-impedance first-stage output. The fourfold error growth is wrong for
+       this plan. The budget uses 28 + 8 = 36 ns of the 46 ns phase, so 5.5 ns more
+       still leaves the 8.3 time constants of linear settling. It does cut the
+       spare time from 10 ns to about 4.5 ns, and at the trim rule's corner
+       (ff, rc high, 0 C, tau about 3.0 ns by the plan's scaling) the prediction
+       grows from 33 ns to 38.6 ns, over the 34.5 ns (0.75 of the phase) that the
+       10 MS/s trim row allows. Arithmetic only, nothing simulated.
+     - Not built. MDAC bench, step 5 (``artsize:bench:mdac_residue``,
+       ``ota:spec:residue_error*``), and trim, step 6 (``artsize:trim:table``).
+     - The bench drives each OTA output into a switched copy of the next stage's
+       Cs and Cf (1 pF each), joined only in phase 2 and precharged in phase 1 to
+       the opposite full scale of the coming residue (1.10 V on the side that must
+       fall, 0.30 V on the side that must rise). The settling and trim predictions budget
+       slewing for that 0.8 V swing of the load.
+   * - 2. Comparator errors that each pass their own check add up past the 100 mV
+       of redundancy, and the comparator's lead on the sampling edge has no limit.
+     - Yes, and it is understated. 0.30 V x 1.15 = 0.345 V, plus 60 mV of 3 sigma
+       spread gives 0.405 V, and D = 0 there leaves a residue of 0.81 V, past the
+       next stage's 0.80 V. A full-scale 5 MHz input moves
+       0.8 V x 2 pi x 5 MHz x cos(asin(0.3/0.8)) = 23.3 mV/ns at 0.30 V, so a
+       0.31 V threshold with 60 mV of spread leaves (100 - 10 - 60)/23.3 = 1.3 ns
+       of lead. In fact nothing bounds the mean threshold: the agreement tolerance
+       compares prediction with simulation at tt only, and the spread rows are
+       stretch rows about the mean. Thresholds at +-1/4 VREF keep the residue
+       2 Vin - D VREF, since any threshold between 0 and 1/2 VREF does (section
+       II-C of "A 10-bit 40MS/s Pipelined ADC in a 0.13 µm CMOS Process"), and
+       give 200 mV of margin. They give up the smaller capacitor-mismatch error
+       that the same section credits to +-3/8, the smaller reference devices
+       mismatch more, and with native triode devices a 1/4 width ratio only
+       approximates 0.20 V (3/8 gives 0.31 V), so the tool still sets the ratio
+       from table conductances.
+     - Not built. Comparator, step 4 (``artsize:sizing:comparator``,
+       ``artsize:bench:comparator``, ``artsize:stretch:comparator_spread``).
+       Comparator timing, step 5 (``artsize:schematic:mdac``).
+     - The comparator has a written error budget that closes inside the
+       redundancy at every corner: the mean threshold's distance from nominal,
+       plus the 3 sigma spread, plus 23 mV/ns times the largest lead, plus
+       kickback. The ``comparator`` bench
+       prints the threshold at every corner, and the clocking states its largest
+       lead. Whether that is +-3/8 with a tight mean and lead or +-1/4 is chosen
+       with the sizing.
+   * - 3. No bench powers the OTA up, so a beta-multiplier reference that stays in
+       its zero-current state can pass whenever the operating-point solver lands
+       in the conducting state.
+     - Yes. Every planned bench (``amp``, ``mdac``, ``offset``, ``comparator``,
+       ``switch``) starts from a DC operating point, and the zero-current state is
+       an equally valid DC solution. Which one the solver finds depends on its
+       starting point and says nothing about the chip. A start-up branch that
+       never turns off could show only as a little more current, inside the rows'
+       margins. Nothing simulated.
+     - Not built. Bias, step 3 (``artsize:sizing:bias``,
+       ``artsize:schematic:ota``). The power-up test is not in the plan yet.
+     - The bias has our own power-up test, outside sign-off. VDD ramps from 0 V
+       with every node discharged, in about 1 us and in 1 ms, to 1.4 and 1.6 V, at the five
+       processes, 0 and 85 C, rc high and low. The reference current and output
+       common mode reach their operating-point values within a tolerance and time
+       that the test states, and the start-up branch current then falls below a
+       stated fraction. The start-up turn-off relies on no native device.
+   * - 4. The ``switch_spur`` row has no ``at`` list, so it runs only at the seven
+       corners' own temperature and supply, and 0 C at 1.4 V is never run, though
+       there the transmission gate has only 0.70 V of gate drive at mid-range.
+       -70 dBc into 1 pF at 5 MHz allows about 40 Ohm of on-resistance variation.
+     - Yes, and it is understated. The seven corners leave out 0 C at 1.4 V (ff is
+       at 1.6 V). The 40 Ohm follows from the formula below (40.3 Ohm). In the
+       study gate (364 Ohm at tt, 27 C, 1.5 V) ss, 0 C, 1.4 V is the worst point:
+       1106 Ohm at most and 986 Ohm of spread, 1.9 and 2.4 times the worst 85 C
+       point, and a spur near -42 dBc against -50 dBc. But a gate of a few hundred
+       ohms misses -70 dBc at every point, by about 12 dB at tt, 27 C, 1.5 V
+       (tracked). At L = 0.35 um it would need about 24 times the study widths at
+       ss, 0 C, some 500 um2 of gate or roughly 4 pF at the model's 4.15 nm oxide,
+       so the case's fallback, a bootstrapped switch, is the likely part. All
+       figures are from the study run below.
+     - Not built. Switch, step 4 (``artsize:sizing:tgate``,
+       ``artsize:bench:switch_fft``, ``artsize:stretch:switch_spur``).
+     - The input sampling switch is sized on its on-resistance spread over the
+       signal range, at most 40 Ohm at the worst of the 20 process,
+       temperature and supply points, not on its time constant. Our own tests run
+       the ``switch`` bench at those 20 points against -70 dBc. A bootstrapped
+       switch keeps every terminal difference within VDD.
+
+Switch on-resistance study
+--------------------------
+
+``benches/study/tgate_ron_cold.sp`` holds a transmission gate of nfet_01v8_lvt
+(4 x 5 um) and pfet_01v8_lvt (8 x 5 um), both at L = 0.35 um, with the bodies at VSS
+and VDD and no dummies. It sweeps the on-resistance from 0.25 to 1.25 V with 1 mV
+across the gate. A second fixture drives the same gate on each side with a full-scale
+differential 5 MHz sine (0.70 +- 0.4 V per side) into 1 pF and takes the third and
+fifth harmonics of the tracked voltage over five periods. It is a study, not a
+sign-off bench: there is no hold switch, top-plate switch or clock.
+
+We estimate the spur with the first-order formula for a track-and-hold whose
+on-resistance varies by dR over a full-scale input into C:
+
+    HD3 = 2 pi fin C dR / 4, with fin = 5 MHz, C = 1 pF and dR taken over 0.30 to
+    1.10 V, the signal range of one side.
+
+So -70 dBc needs dR of at most 40 Ohm. The figures come from this command, run from
+the repository root with ``PDK_ROOT`` set, one ngspice process per process corner:
+
+.. code-block:: sh
+
+   for corner in tt ss ff sf fs; do
+     sed "s/ tt\$/ $corner/" benches/study/tgate_ron_cold.sp | ngspice -b
+   done 2>&1 | grep -E '^(ron|spur|hd)'
+
+.. list-table:: ``tgate_ron_cold.sp``, the command above (Ohm, dBc)
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - ron_max_ohm
+     - ron_spread_ohm (0.25 to 1.25 V)
+     - ron_spread_signal_ohm (0.30 to 1.10 V)
+     - spur_estimate_dbc
+     - hd3_track_dbc
+   * - tt, 0 C, 1.4 V
+     - 554
+     - 445
+     - 433
+     - -49.4
+     - -49.1
+   * - tt, 85 C, 1.4 V
+     - 402
+     - 253
+     - 239
+     - -54.5
+     - -54.3
+   * - ss, 0 C, 1.4 V
+     - 1106
+     - 986
+     - 973
+     - -42.3
+     - -42.8
+   * - ss, 85 C, 1.4 V
+     - 571
+     - 409
+     - 393
+     - -50.2
+     - -49.6
+   * - ff, 0 C, 1.4 V
+     - 361
+     - 260
+     - 251
+     - -54.1
+     - -54.1
+   * - ff, 85 C, 1.4 V
+     - 311
+     - 175
+     - 164
+     - -57.8
+     - -58.4
+   * - sf, 0 C, 1.4 V
+     - 951
+     - 849
+     - 839
+     - -43.6
+     - -46.1
+   * - sf, 85 C, 1.4 V
+     - 510
+     - 370
+     - 358
+     - -51.0
+     - -52.6
+   * - fs, 0 C, 1.4 V
+     - 407
+     - 288
+     - 275
+     - -53.3
+     - -52.1
+   * - fs, 85 C, 1.4 V
+     - 345
+     - 188
+     - 176
+     - -57.2
+     - -56.0
+   * - tt, 27 C, 1.5 V
+     - 364
+     - 257
+     - 249
+     - -54.2
+     - -57.6
+
+At every process the cold point is the worst, and at 1.4 V the tracked third
+harmonic agrees with the formula within 2.5 dB. At 27 C and 1.5 V the formula is 1.4
+to 8.1 dB pessimistic. The resistance peak sits at 0.80 to 0.86 V there (ngspice's
+``meas`` lines of the same run, which the grep drops), off the 0.70 V mid-scale, so
+more of the spread is odd about mid-scale and cancels between the two sides. The
+fifth harmonic also matters when cold, -48.2 dBc at ss, 0 C, 1.4 V
+(``hd5_track_dbc``). For comparison, section III-B of "A 10-bit 40MS/s Pipelined ADC
+in a 0.13 µm CMOS Process" reaches -68 to -77 dB at 20 MHz with 33 Ohm switches that
+vary by 12 to 3 Ohm.
