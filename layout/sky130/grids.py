@@ -78,7 +78,7 @@ def met3_met2(length):
 
 def port(dsn, net, layer, xy):
     """A labelled pin along a wire's centre line, one track width wide."""
-    widths = {"met1": MET1_TRACK_WIDTH, "met2": MET2_TRACK_WIDTH, "met3": MET3_TRACK_WIDTH}
+    widths = {"met1": MET1_TRACK_WIDTH, "met2": MET2_TRACK_WIDTH, "met3": MET3_TRACK_WIDTH, "met4": MET3_TRACK_WIDTH}
     (x0, y0), (x1, y1) = np.sort(np.asarray(xy), axis=0)
     h = widths[layer] // 2
     if x0 == x1:

@@ -1,0 +1,87 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from test_netlist import MODELS, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def extracted(cell):
+    """The netlist that signoff simulates, from the layout that make layout drew."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    for built in (ROOT / "build/gds" / f"{cell}.gds", ROOT / "build/netlists" / f"{cell}.spice"):
+        assert built.is_file(), f"{built} is missing; run make netlists layout first"
+    run = subprocess.run(["signoff", "extract", "signoff/ota.toml", cell], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return ROOT / "build/extracted" / f"{cell}.spice"
+
+
+def impedance(netlist, folder):
+    # The current is read where it leaves b, so wiring from a to vss does not count as Cc.
+    return simulate(f"""* ota_compensation transfer impedance from a to b at 10 MHz
+.lib {MODELS} tt
+.include {netlist}
+.temp 27
+VA a 0 dc 0 ac 1
+VB b 0 dc 0
+X1 a b 0 ota_compensation
+.control
+set num_threads=1
+ac lin 1 10e6 10e6
+let z = 1/i(VB)
+let r_ohm = real(z)
+let c_pf = -1e12/(2*pi*10e6*imag(z))
+echo "r_ohm = $&r_ohm"
+echo "c_pf = $&c_pf"
+.endc
+.end
+""", folder)
+
+
+def test_extracted_compensation_keeps_its_values(tmp_path):
+    (tmp_path / "schematic").mkdir()
+    (tmp_path / "layout").mkdir()
+    drawn, log = impedance(ROOT / "build/netlists/ota_compensation.spice", tmp_path / "schematic")
+    laid, log_laid = impedance(extracted("ota_compensation"), tmp_path / "layout")
+    assert laid["r_ohm"] == pytest.approx(drawn["r_ohm"], rel=0.01), log_laid
+    # wiring only adds capacitance between the plates
+    assert drawn["c_pf"] <= laid["c_pf"] <= 1.1 * drawn["c_pf"], log_laid
+
+
+def pair_current(netlist, folder):
+    return simulate(f"""* ota_input_pair drain currents with the inputs unbalanced by 10 mV
+.lib {MODELS} tt
+.include {netlist}
+.temp 27
+.option wnflag=1
+VP inp 0 0.955
+VN inn 0 0.945
+VDP outp 0 0.7
+VDN outn 0 0.7
+VT tail 0 0.25
+X1 inp inn outp outn tail 0 ota_input_pair
+.control
+set num_threads=1
+op
+let outn_ua = -1e6*i(VDN)
+let outp_ua = -1e6*i(VDP)
+echo "outn_ua = $&outn_ua"
+echo "outp_ua = $&outp_ua"
+.endc
+.end
+""", folder)
+
+
+def test_extracted_input_pair_carries_the_schematic_currents(tmp_path):
+    (tmp_path / "schematic").mkdir()
+    (tmp_path / "layout").mkdir()
+    drawn, log = pair_current(ROOT / "build/netlists/ota_input_pair.spice", tmp_path / "schematic")
+    laid, log_laid = pair_current(extracted("ota_input_pair"), tmp_path / "layout")
+    # inp is 10 mV higher, so M1 on outn carries more than M2 on outp
+    assert drawn["outn_ua"] > drawn["outp_ua"] > 1, log
+    for net in ("outn_ua", "outp_ua"):
+        assert laid[net] == pytest.approx(drawn[net], rel=0.01), log_laid

@@ -63,3 +63,16 @@ python -m artsize.netlist design/ota/ota_compensation.sch --sizes design/ota/siz
 Each netlist is one `.subckt` with the port order of the cell's symbol and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, or when a device's type in `sizes.json` differs from the model in the schematic.
 
 A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwise picks a MOS model bin by the total width while the kit's bins are fitted per finger, so M1 at W = 12 um and nf = 8 would take a wide-device bin and MD at W = 6 um and nf = 4 a bin whose parameters ngspice refuses. `tests/test_netlist.py` checks that M1 with this option carries eight times the current of one 1.5 um finger.
+
+## After extraction
+
+`tests/test_extracted.py` takes the netlist that `signoff extract signoff/ota.toml CELL` writes from our layout and simulates it beside the schematic netlist at tt, 27 C. The compensation fixture drives `a` and reads the current leaving `b`, so wiring from `a` to `vss` does not count as Cc.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Rz at 10 MHz | 2504.8 Ohm | 2517.9 Ohm |
+| Cc at 10 MHz | 0.601 pF | 0.631 pF |
+| M1 drain current, inputs 10 mV apart | 70.62 uA | 70.62 uA |
+| M2 drain current, inputs 10 mV apart | 62.52 uA | 62.52 uA |
+
+Extraction adds 29 fF between the plates of Cc, about 6 fF per unit, and it stays at 6.2 fF on a single unit even when met4 covers only the via array. We read it as Magic's fringe between the top plate and the met3 rim around each unit, which the kit's model may already count in its perimeter term. The test holds the extracted resistance within 1% of the schematic's and the capacitance between the schematic's and 1.1 times it.
