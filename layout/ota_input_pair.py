@@ -80,7 +80,7 @@ def generate(sizes):
                 params={"device_type": device.type, "nf": fingers, "l": length, "device": name})
             dsn.place(inst=tile, grid=place, mn=[column, origin])
 
-    # sources to the tail track; both rows share every source column
+    # sources to the tail track, through both rows
     sources = sorted({c for row in rows for name, s, f in row if name != DUMMY for c in range(s, s + f + 1, 2)}
                      | {0, 1, last - 1, last})
     for c in sources:
@@ -88,7 +88,7 @@ def generate(sizes):
                   via_tag=[False, True, False])
     dsn.route(grid=m1m2, mn=[[0, CHANNEL["tail"]], [last, CHANNEL["tail"]]])
 
-    # drains: M1 drives outn, M2 drives outp
+    # drains, M1 to outn and M2 to outp
     output = {FIRST: "outn", SECOND: "outp"}
     spans = {}
     for index, (row, strip) in enumerate(((rows[0], ROW1_STRIP), (rows[1], ROW2_STRIP))):
@@ -108,7 +108,7 @@ def generate(sizes):
         dsn.route(grid=m1m2, mn=[[column, CHANNEL[f"row1_{net}"]], [column, CHANNEL[f"row2_{net}"]]],
                   via_tag=[True, True])
 
-    # gates: M1 on inp, M2 on inn; row tracks joined by met3 straps at the sides
+    # gates, M1 on inp and M2 on inn, with the rows' tracks joined by met3 straps at the sides
     gate_net = {FIRST: "inp", SECOND: "inn"}
     tracks = {("inp", 1): ROW1_TOP_GATE, ("inn", 1): ROW1_FAR_GATE,
               ("inp", 2): ROW2_NEAR_GATE, ("inn", 2): ROW2_FAR_GATE}
@@ -130,17 +130,17 @@ def generate(sizes):
         dsn.route(grid=m3m2, mn=[[column, tracks[(net, 1)]], [column, tracks[(net, 2)]]],
                   via_tag=[True, True])
 
-    # guard ring, p+ tied to vss, with the dummy gates tied to it
-    left, right = -3, last + 3
-    ring = guard_ring(dsn, place, left, right, RING_BOTTOM, RING_TOP, pitch, track)
+    # guard ring, p+ tied to vss, with the dummy gates run out to it
+    ring = guard_ring(dsn, place, -3, last + 3, RING_BOTTOM, RING_TOP, pitch, track)
     for vinst in dsn.virtual_instances.values():
-        params = vinst.params or {}
-        if params.get("device") != DUMMY:
+        if (vinst.params or {}).get("device") != DUMMY:
             continue
-        bar = np.sort(np.asarray(vinst.pins["G"].xy), axis=0)
-        x_ring = ring["left"] if bar[0][0] < (last * pitch) / 2 else ring["right"]
-        x0, x1 = sorted((x_ring, int(bar[0][0] if x_ring > 0 else bar[1][0])))
-        dsn.append(physical.Rect(xy=[[x0, bar[0][1]], [x1, bar[1][1]]], layer=["met1", "drawing"]))
+        (x0, y0), (x1, y1) = np.sort(np.asarray(vinst.pins["G"].xy), axis=0)
+        if x0 < last * pitch / 2:
+            x0 = ring["left"]
+        else:
+            x1 = ring["right"]
+        dsn.append(physical.Rect(xy=[[x0, y0], [x1, y1]], layer=["met1", "drawing"]))
 
     # ports
     grids.port(dsn, "tail", "met2", [[0, CHANNEL["tail"] * track], [last * pitch, CHANNEL["tail"] * track]])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from test_netlist import MODELS, simulate
+from spice import MODELS, compensation_impedance, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,33 +20,11 @@ def extracted(cell):
     return ROOT / "build/extracted" / f"{cell}.spice"
 
 
-def impedance(netlist, folder):
-    # The current is read where it leaves b, so wiring from a to vss does not count as Cc.
-    return simulate(f"""* ota_compensation transfer impedance from a to b at 10 MHz
-.lib {MODELS} tt
-.include {netlist}
-.temp 27
-VA a 0 dc 0 ac 1
-VB b 0 dc 0
-X1 a b 0 ota_compensation
-.control
-set num_threads=1
-ac lin 1 10e6 10e6
-let z = 1/i(VB)
-let r_ohm = real(z)
-let c_pf = -1e12/(2*pi*10e6*imag(z))
-echo "r_ohm = $&r_ohm"
-echo "c_pf = $&c_pf"
-.endc
-.end
-""", folder)
-
-
 def test_extracted_compensation_keeps_its_values(tmp_path):
     (tmp_path / "schematic").mkdir()
     (tmp_path / "layout").mkdir()
-    drawn, log = impedance(ROOT / "build/netlists/ota_compensation.spice", tmp_path / "schematic")
-    laid, log_laid = impedance(extracted("ota_compensation"), tmp_path / "layout")
+    drawn, log = compensation_impedance(ROOT / "build/netlists/ota_compensation.spice", tmp_path / "schematic")
+    laid, log_laid = compensation_impedance(extracted("ota_compensation"), tmp_path / "layout")
     assert laid["r_ohm"] == pytest.approx(drawn["r_ohm"], rel=0.01), log_laid
     # wiring only adds capacitance between the plates
     assert drawn["c_pf"] <= laid["c_pf"] <= 1.1 * drawn["c_pf"], log_laid

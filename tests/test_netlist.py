@@ -1,6 +1,4 @@
 import os
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,11 +7,11 @@ import pytest
 
 from artsize.netlist import NetlistError, fill
 from artsize.sizes import load_sizes
+from spice import MODELS, compensation_impedance, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/netlist"
 DESIGN = ROOT / "design/ota"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def build(schematic, sizes, out, env=None):
@@ -25,16 +23,6 @@ def built(schematic, sizes, out):
     result = build(schematic, sizes, out)
     assert result.returncode == 0, result.stderr
     return out.read_text().splitlines()
-
-
-def simulate(deck, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    path = folder / "deck.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result.stdout
 
 
 # placeholder filling
@@ -191,23 +179,7 @@ def test_missing_xschem_fails(tmp_path):
 def test_compensation_simulates_to_the_hand_estimate(tmp_path):
     netlist = tmp_path / "ota_compensation.spice"
     built(DESIGN / "ota_compensation.sch", DESIGN / "sizes.json", netlist)
-    figures, log = simulate(f"""* ota_compensation impedance from a to b at 10 MHz
-.lib {MODELS} tt
-.include {netlist}
-.temp 27
-VA a 0 dc 0 ac 1
-X1 a 0 0 ota_compensation
-.control
-set num_threads=1
-ac lin 1 10e6 10e6
-let z = -1/i(VA)
-let r_ohm = real(z)
-let c_pf = -1e12/(2*pi*10e6*imag(z))
-echo "r_ohm = $&r_ohm"
-echo "c_pf = $&c_pf"
-.endc
-.end
-""", tmp_path)
+    figures, log = compensation_impedance(netlist, tmp_path)
     assert figures["r_ohm"] == pytest.approx(2500, rel=0.05), log
     assert figures["c_pf"] == pytest.approx(0.6, rel=0.05), log
 
