@@ -35,3 +35,18 @@ echo "c_pf = $&c_pf"
 .endc
 .end
 """, folder)
+
+
+def input_pair_fixture(netlist, inp, inn):
+    """Deck head that biases ota_input_pair at tail 0.25 V and drains at 0.7 V."""
+    return f""".lib {MODELS} tt
+.include {netlist}
+.temp 27
+.option wnflag=1
+VP inp 0 {inp}
+VN inn 0 {inn}
+VDP outp 0 0.7
+VDN outn 0 0.7
+VT tail 0 0.25
+X1 inp inn outp outn tail 0 ota_input_pair
+"""

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import MODELS, compensation_impedance, simulate
+from spice import compensation_impedance, input_pair_fixture, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,17 +32,7 @@ def test_extracted_compensation_keeps_its_values(tmp_path):
 
 def pair_current(netlist, folder):
     return simulate(f"""* ota_input_pair drain currents with the inputs unbalanced by 10 mV
-.lib {MODELS} tt
-.include {netlist}
-.temp 27
-.option wnflag=1
-VP inp 0 0.955
-VN inn 0 0.945
-VDP outp 0 0.7
-VDN outn 0 0.7
-VT tail 0 0.25
-X1 inp inn outp outn tail 0 ota_input_pair
-.control
+{input_pair_fixture(netlist, 0.955, 0.945)}.control
 set num_threads=1
 op
 let outn_ua = -1e6*i(VDN)

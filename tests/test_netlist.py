@@ -7,7 +7,7 @@ import pytest
 
 from artsize.netlist import NetlistError, fill
 from artsize.sizes import load_sizes
-from spice import MODELS, compensation_impedance, simulate
+from spice import compensation_impedance, input_pair_fixture, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/netlist"
@@ -190,17 +190,7 @@ def test_input_pair_width_is_total_width(tmp_path):
     built(DESIGN / "ota_input_pair.sch", DESIGN / "sizes.json", netlist)
     m1 = load_sizes(DESIGN / "sizes.json")["M1"]
     figures, log = simulate(f"""* ota_input_pair M1 against one finger
-.lib {MODELS} tt
-.include {netlist}
-.temp 27
-.option wnflag=1
-VP inp 0 0.95
-VN inn 0 0.95
-VDP outp 0 0.7
-VDN outn 0 0.7
-VT tail 0 0.25
-X1 inp inn outp outn tail 0 ota_input_pair
-VF finger 0 0.7
+{input_pair_fixture(netlist, 0.95, 0.95)}VF finger 0 0.7
 XF finger inp tail 0 sky130_fd_pr__nfet_01v8_lvt L={m1.l:g} W={m1.finger_width:g} nf=1 m=1
 .control
 set num_threads=1
