@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from artsize import cli
+from artsize.cli import InputError
 from artsize.sizes import SizeError, load_sizes
 
 PLACEHOLDER = re.compile(r"\{\{\s*([A-Za-z_]\w*)\.(\w+)\s*\}\}")
@@ -16,8 +18,10 @@ XSCHEM_LOG_LINES = ("Using run time directory", "Sourcing ")
 SIZE_KEYS = ("w", "l", "nf", "m", "mult", "mf")
 
 
-class NetlistError(Exception):
-    pass
+class NetlistError(InputError):
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
 
 
 def fill(text, devices, source):
@@ -102,21 +106,21 @@ def run_xschem(schematic, folder):
     except subprocess.TimeoutExpired:
         raise NetlistError(f"{schematic}: xschem did not finish in {XSCHEM_TIMEOUT} s") from None
     if not log_file.is_file():
-        raise NetlistError(f"{schematic}: xschem wrote no log\n{result.stdout}{result.stderr}")
+        raise NetlistError(f"{schematic}: xschem wrote no log", result.stdout + result.stderr)
     log = log_file.read_text()
     output = "\n".join(part.strip() for part in (log, result.stdout, result.stderr) if part.strip())
     if result.returncode != 0:
-        raise NetlistError(f"{schematic}: xschem exited with {result.returncode}\n{output}")
+        raise NetlistError(f"{schematic}: xschem exited with {result.returncode}", output)
     # xschem exits 0 when a symbol is missing, so its log is read line by line.
     unexpected = [line for line in log.splitlines() if line.strip() and not line.startswith(XSCHEM_LOG_LINES)]
     if unexpected:
-        raise NetlistError(f"{schematic}: xschem reported {unexpected[0]}\n{output}")
+        raise NetlistError(f"{schematic}: xschem reported {unexpected[0]}", output)
     netlist = folder / name
     if not netlist.is_file():
-        raise NetlistError(f"{schematic}: xschem wrote no netlist\n{output}")
+        raise NetlistError(f"{schematic}: xschem wrote no netlist", output)
     text = netlist.read_text()
     if "IS MISSING" in text:
-        raise NetlistError(f"{schematic}: xschem left out a device whose symbol is missing\n{text}")
+        raise NetlistError(f"{schematic}: xschem left out a device whose symbol is missing", text)
     return text
 
 
@@ -130,7 +134,15 @@ def netlist(schematic, sizes, out):
     except SizeError as error:
         raise NetlistError(str(error)) from None
     with tempfile.TemporaryDirectory(prefix="artsize_netlist_") as folder:
-        raw = run_xschem(schematic, Path(folder))
+        try:
+            raw = run_xschem(schematic, Path(folder))
+        except NetlistError as error:
+            if not error.output:
+                raise
+            log = out.with_name(out.name + ".xschem.log")
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text(error.output)
+            raise NetlistError(f"{error}; xschem's output is in {log}") from None
     text = subcircuit(raw, schematic.stem, schematic)
     check_devices(text, devices, schematic)
     text = fill(text, devices, schematic)
@@ -149,13 +161,9 @@ def main(argv=None):
     parser.add_argument("--sizes", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    try:
-        netlist(args.schematic, args.sizes, args.out)
-    except NetlistError as error:
-        print(f"artsize.netlist: error: {error}", file=sys.stderr)
-        return 1
+    netlist(args.schematic, args.sizes, args.out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

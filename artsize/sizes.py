@@ -3,6 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from artsize.cli import InputError
+
 MOS_MIN_LENGTH = {
     "nfet_01v8_lvt": 0.35,
     "pfet_01v8_lvt": 0.35,
@@ -17,7 +19,7 @@ CAPACITORS = {"cap_mim_m3_1"}
 KNOWN_TYPES = set(MOS_MIN_LENGTH) | set(RESISTOR_WIDTH) | CAPACITORS
 
 
-class SizeError(ValueError):
+class SizeError(InputError, ValueError):
     pass
 
 

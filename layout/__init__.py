@@ -1,0 +1,5 @@
+from artsize.cli import InputError
+
+
+class LayoutError(InputError, ValueError):
+    """Sizes or geometry that a generator or template cannot draw."""

@@ -6,13 +6,16 @@ and a p+ tap beside Rz ties its body to vss.
 """
 
 import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
 import laygo2.object.database as database
 import laygo2.object.physical as physical
 
+from artsize import cli
 from artsize.sizes import load_sizes
+from layout import LayoutError
 from layout.export import write_gds
 from layout.sky130 import grids, rules, templates
 
@@ -27,12 +30,12 @@ MET4_STRAP = 800
 def check(sizes):
     missing = [name for name in (CAPACITOR, RESISTOR) if name not in sizes]
     if missing:
-        raise ValueError(f"the sizes file has no entry for {', '.join(missing)}")
+        raise LayoutError(f"the sizes file has no entry for {', '.join(missing)}")
     cap, res = sizes[CAPACITOR], sizes[RESISTOR]
     if cap.type != "cap_mim_m3_1" or cap.m != 4:
-        raise ValueError(f"{CAPACITOR}: the layout draws four cap_mim_m3_1 units, not {cap.m} of {cap.type}")
+        raise LayoutError(f"{CAPACITOR}: the layout draws four cap_mim_m3_1 units, not {cap.m} of {cap.type}")
     if not res.type.startswith("res_high_po_") or res.m != 1:
-        raise ValueError(f"{RESISTOR}: the layout draws one res_high_po, not {res.m} of {res.type}")
+        raise LayoutError(f"{RESISTOR}: the layout draws one res_high_po, not {res.m} of {res.type}")
     return cap, res
 
 
@@ -96,15 +99,15 @@ def generate(sizes):
     return dsn
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sizes", default="design/ota/sizes.json")
     parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    args = parser.parse_args()
-    sizes = load_sizes(args.sizes)
+    args = parser.parse_args(argv)
     Path(args.out).unlink(missing_ok=True)
-    write_gds(generate(sizes), args.out)
+    write_gds(generate(load_sizes(args.sizes)), args.out)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(cli.run(main))

@@ -13,8 +13,9 @@ import numpy as np
 import laygo2.object.database as database
 import laygo2.object.physical as physical
 
-from artsize import centroid
+from artsize import centroid, cli
 from artsize.sizes import load_sizes
+from layout import LayoutError
 from layout.export import write_gds
 from layout.sky130 import grids, templates
 
@@ -35,23 +36,23 @@ def plan(sizes):
     """Groups of each row as (device, first column, fingers), and the fingers per group."""
     missing = [name for name in (FIRST, SECOND, DUMMY) if name not in sizes]
     if missing:
-        raise ValueError(f"the sizes file has no entry for {', '.join(missing)}")
+        raise LayoutError(f"the sizes file has no entry for {', '.join(missing)}")
     first, second, dummy = sizes[FIRST], sizes[SECOND], sizes[DUMMY]
     for device in (first, second, dummy):
         finger = templates.DEVICES[device.type]["finger_width"]
         if abs(device.finger_width * 1000 - finger) > 0.5:
-            raise ValueError(f"{device.name}: finger width {device.finger_width} um is not the "
+            raise LayoutError(f"{device.name}: finger width {device.finger_width} um is not the "
                              f"template's {finger / 1000} um")
         if device.m != 1:
-            raise ValueError(f"{device.name}: m = {device.m}; the common-centroid layout draws fingers only")
+            raise LayoutError(f"{device.name}: m = {device.m}; the common-centroid layout draws fingers only")
     if (first.type, first.l, first.nf) != (second.type, second.l, second.nf):
-        raise ValueError(f"{FIRST} and {SECOND} differ; a common-centroid pair needs equal devices")
+        raise LayoutError(f"{FIRST} and {SECOND} differ; a common-centroid pair needs equal devices")
     if dummy.type != first.type or dummy.l != first.l:
-        raise ValueError(f"{DUMMY} must be the pair's device at the pair's length")
+        raise LayoutError(f"{DUMMY} must be the pair's device at the pair's length")
     if first.nf % 8:
-        raise ValueError(f"{FIRST}: nf = {first.nf}; two rows of ABBA need groups of an even finger count")
+        raise LayoutError(f"{FIRST}: nf = {first.nf}; two rows of ABBA need groups of an even finger count")
     if dummy.nf != 4:
-        raise ValueError(f"{DUMMY}: nf = {dummy.nf}; one dummy finger at each end of each row makes 4")
+        raise LayoutError(f"{DUMMY}: nf = {dummy.nf}; one dummy finger at each end of each row makes 4")
     g = first.nf // 4
     rows = []
     for order in ((FIRST, SECOND, SECOND, FIRST), (SECOND, FIRST, FIRST, SECOND)):
@@ -170,26 +171,25 @@ def guard_ring(dsn, place, left, right, bottom, top, pitch, track):
             "top": [[left * pitch, top * track], [right * pitch, top * track]]}
 
 
-def placement_step(sizes):
-    """The placement grid's step in um, which the common-centroid check measures against."""
-    length = int(round(sizes[FIRST].l * 1000))
-    return templates.gate_pitch(length) / 1000, grids.TRACK / 1000
+def finger_pitch(sizes):
+    """The gate pitch in um that the fingers are drawn on."""
+    return templates.gate_pitch(int(round(sizes[FIRST].l * 1000))) / 1000
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sizes", default="design/ota/sizes.json")
     parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
     parser.add_argument("--check", metavar="GDS", help="run the common-centroid check on GDS instead of drawing")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     sizes = load_sizes(args.sizes)
     if args.check:
-        step = placement_step(sizes)
-        sys.exit(centroid.main([args.check, "--cell", CELL, "--step", str(step[0]), str(step[1]),
-                                "--first", FIRST, "--second", SECOND, "--dummy", DUMMY]))
+        return centroid.main([args.check, "--cell", CELL, "--pitch", str(finger_pitch(sizes)),
+                              "--first", FIRST, "--second", SECOND, "--dummy", DUMMY])
     Path(args.out).unlink(missing_ok=True)
     write_gds(generate(sizes), args.out)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(cli.run(main))

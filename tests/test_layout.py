@@ -47,12 +47,12 @@ def test_input_pair_centroid_matches_hand_calculation(tmp_path):
     sizes = load_sizes(SIZES)
     path = tmp_path / "pair.gds"
     write_gds(ota_input_pair.generate(sizes), path)
-    result = centroid.check_common_centroid(path, "ota_input_pair", *ota_input_pair.placement_step(sizes))
+    result = centroid.check_common_centroid(path, "ota_input_pair", ota_input_pair.finger_pitch(sizes))
     assert result.passed, result.failures
-    assert result.centroids["M1"][0] == pytest.approx(5.0, abs=1e-6)
-    assert result.centroids["M2"][0] == pytest.approx(5.0, abs=1e-6)
-    assert [names for _, names in result.rows] == [["MD", "M2", "M1", "M1", "M2", "MD"],
-                                                  ["MD", "M1", "M2", "M2", "M1", "MD"]]
+    assert result.centroids["M1"][0] == result.centroids["M2"][0] == 5
+    assert result.difference == (0, 0)
+    assert result.pitch == 1
+    assert [centroid.runs(names) for _, names in result.rows] == ["MD M2x2 M1x4 M2x2 MD", "MD M1x2 M2x4 M1x2 MD"]
 
 
 def test_input_pair_with_more_fingers_stays_common_centroid(tmp_path):
@@ -60,7 +60,7 @@ def test_input_pair_with_more_fingers_stays_common_centroid(tmp_path):
     sizes = {**sizes, "M1": replace(sizes["M1"], w=24.0, nf=16), "M2": replace(sizes["M2"], w=24.0, nf=16)}
     path = tmp_path / "pair16.gds"
     write_gds(ota_input_pair.generate(sizes), path)
-    result = centroid.check_common_centroid(path, "ota_input_pair", *ota_input_pair.placement_step(sizes))
+    result = centroid.check_common_centroid(path, "ota_input_pair", ota_input_pair.finger_pitch(sizes))
     assert result.passed, result.failures
 
 
@@ -89,18 +89,9 @@ def test_missing_size_entry_stops_the_layout(module, name, tmp_path):
     out.write_text("stale")
     run = subprocess.run([sys.executable, "-m", module.__name__, "--sizes", str(sizes), "--out", str(out)],
                          cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode != 0
-    assert f"no entry for {name}" in run.stderr
+    assert run.returncode == 2
+    assert run.stderr == f"error: the sizes file has no entry for {name}\n"
     assert not out.exists()
-
-
-def test_garbled_sizes_stop_the_layout(tmp_path):
-    sizes = tmp_path / "sizes.json"
-    sizes.write_text('{"devices": {"M1": {"type": "nfet_01v8_lvt", "w": twelve')
-    run = subprocess.run([sys.executable, "-m", "layout.ota_input_pair", "--sizes", str(sizes),
-                          "--out", str(tmp_path / "cell.gds")], cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode != 0
-    assert "not valid JSON" in run.stderr
 
 
 def test_mos_tile_refuses_a_length_below_the_model():

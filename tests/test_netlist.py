@@ -19,6 +19,13 @@ def build(schematic, sizes, out, env=None):
     return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
+def error_line(result):
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+    return lines[0]
+
+
 def built(schematic, sizes, out):
     result = build(schematic, sizes, out)
     assert result.returncode == 0, result.stderr
@@ -103,64 +110,66 @@ def stale(path):
 def test_placeholder_without_entry_fails(tmp_path):
     out = stale(tmp_path / "pair.spice")
     result = build(DESIGN / "ota_input_pair.sch", CASES / "sizes_without_m2.json", out)
-    assert result.returncode != 0
-    assert "ota_input_pair.sch" in result.stderr and "{{M2." in result.stderr
+    line = error_line(result)
+    assert "ota_input_pair.sch" in line and "{{M2." in line
     assert not out.exists()
 
 
 def test_garbled_sizes_fail(tmp_path):
     out = stale(tmp_path / "comp.spice")
     result = build(DESIGN / "ota_compensation.sch", ROOT / "tests/cases/sizes/garbled.json", out)
-    assert result.returncode != 0
-    assert "garbled.json" in result.stderr and "not valid JSON" in result.stderr
+    line = error_line(result)
+    assert "garbled.json" in line and "not valid JSON" in line
     assert not out.exists()
 
 
 def test_missing_sizes_file_fails(tmp_path):
     out = stale(tmp_path / "comp.spice")
     result = build(DESIGN / "ota_compensation.sch", tmp_path / "none.json", out)
-    assert result.returncode != 0
-    assert "none.json" in result.stderr
+    line = error_line(result)
+    assert "none.json" in line
     assert not out.exists()
 
 
 def test_device_type_disagreeing_with_schematic_fails(tmp_path):
     out = stale(tmp_path / "comp.spice")
     result = build(DESIGN / "ota_compensation.sch", CASES / "sizes_other_resistor.json", out)
-    assert result.returncode != 0
-    assert "XRz" in result.stderr and "res_high_po_1p41" in result.stderr
+    line = error_line(result)
+    assert "XRz" in line and "res_high_po_1p41" in line
     assert not out.exists()
 
 
 def test_number_in_size_attribute_fails(tmp_path):
     out = stale(tmp_path / "number_size.spice")
     result = build(CASES / "number_size.sch", DESIGN / "sizes.json", out)
-    assert result.returncode != 0
-    assert "number_size.sch" in result.stderr and "XM1 holds L=0.5" in result.stderr
+    line = error_line(result)
+    assert "number_size.sch" in line and "XM1 holds L=0.5" in line
     assert not out.exists()
 
 
 def test_xschem_error_fails(tmp_path):
     out = stale(tmp_path / "open_gate.spice")
     result = build(CASES / "open_gate.sch", DESIGN / "sizes.json", out)
-    assert result.returncode != 0
-    assert "open_gate.sch" in result.stderr and "xschem exited" in result.stderr
+    line = error_line(result)
+    assert "open_gate.sch" in line and "xschem exited" in line
+    assert line.endswith(f"xschem's output is in {out}.xschem.log")
+    assert Path(f"{out}.xschem.log").read_text().strip()
     assert not out.exists()
 
 
 def test_missing_symbol_fails(tmp_path):
     out = stale(tmp_path / "missing_symbol.spice")
     result = build(CASES / "missing_symbol.sch", DESIGN / "sizes.json", out)
-    assert result.returncode != 0
-    assert "missing_symbol.sch" in result.stderr and "nokit_nfet" in result.stderr
+    line = error_line(result)
+    assert "missing_symbol.sch" in line and "nokit_nfet" in line
     assert not out.exists()
 
 
 def test_missing_schematic_fails(tmp_path):
     out = stale(tmp_path / "none.spice")
     result = build(CASES / "none.sch", DESIGN / "sizes.json", out)
-    assert result.returncode != 0
-    assert "none.sch" in result.stderr
+    line = error_line(result)
+    assert "none.sch" in line
     assert not out.exists()
 
 
@@ -169,8 +178,8 @@ def test_missing_xschem_fails(tmp_path):
     (tmp_path / "bin").mkdir()
     env = dict(os.environ, PATH=str(tmp_path / "bin"))
     result = build(DESIGN / "ota_input_pair.sch", DESIGN / "sizes.json", out, env=env)
-    assert result.returncode != 0
-    assert "xschem is not on PATH" in result.stderr
+    line = error_line(result)
+    assert "xschem is not on PATH" in line
     assert not out.exists()
 
 

@@ -9,6 +9,8 @@ import numpy as np
 import laygo2.object.physical as physical
 import laygo2.object.template as template
 
+from layout import LayoutError
+
 from . import rules as r
 
 # One finger width per device, the width that the gm/ID tables are made at.
@@ -38,7 +40,7 @@ def cuts(start, stop, size, space, enclosure):
     room = stop - start - 2 * enclosure
     count = (room + space) // (size + space)
     if count < 1:
-        raise ValueError(f"no room for a {size} nm cut between {start} and {stop}")
+        raise LayoutError(f"no room for a {size} nm cut between {start} and {stop}")
     span = count * size + (count - 1) * space
     first = snap(start + (stop - start - span) / 2 + size / 2)
     return [first + i * (size + space) for i in range(count)]
@@ -136,7 +138,7 @@ def draw_mos(params):
     nf = int(params["nf"])
     length = int(params["l"])
     if length < spec["min_length"]:
-        raise ValueError(f"{device}: L = {length} nm is below {spec['min_length']} nm")
+        raise LayoutError(f"{device}: L = {length} nm is below {spec['min_length']} nm")
     width = spec["finger_width"]
     pitch = gate_pitch(length)
     height = mos_height(device)
@@ -231,7 +233,7 @@ def draw_mim(params):
     """One cap_mim_m3_1 plate of w x l: met3 bottom plate, met4 top plate through via3."""
     w, l = int(params["w"]), int(params["l"])
     if min(w, l) < r.CAPM_MIN:
-        raise ValueError(f"cap_mim_m3_1 unit {w} x {l} nm is below {r.CAPM_MIN} nm")
+        raise LayoutError(f"cap_mim_m3_1 unit {w} x {l} nm is below {r.CAPM_MIN} nm")
     e = r.CAPM_MET3_ENCLOSURE
     d = Drawing([[-e, -e], [w + e, l + e]])
     d.rect("capm", 0, 0, w, l)

@@ -36,7 +36,9 @@ The Python packages are in `pyproject.toml`. laygo2 is served from PyPI (0.6.9),
 
 `layout/sky130/` is our laygo2 technology for SKY130: the GDS layer map, the rules we draw to, the templates (MOS tile for nfet_01v8_lvt, tap and guard-ring segment, cap_mim_m3_1 unit, P+ poly resistor unit, via stack) and the placement and routing grids. A MOS tile has one finger width per device type and any finger count, and the device table in `templates.py` holds the implant, threshold and well layers, so pfet_01v8_lvt and nfet_03v3_nvt are new rows of that table. The generators `layout/ota_input_pair.py` and `layout/ota_compensation.py` read the sizes file and place and route on those grids. No kit PCell or cell is copied.
 
-`make layout` also runs our common-centroid check (`artsize/centroid.py`) on the input pair: the centroids of M1 and M2 must coincide within half a placement step in both axes, and every row must end in a dummy.
+`make layout` also runs our common-centroid check (`artsize/centroid.py`) on the input pair. It finds each finger's gate where poly crosses diffusion and weighs it by area. The centroids of M1 and M2 must coincide within one manufacturing grid step (5 nm) in both axes, every row must give M1 and M2 the same number of fingers and end in a dummy, and the finger pitch read from the layout must be the one the generator meant to draw.
+
+Every command of ours reports a bad input, such as a garbled sizes file, in one line `error: ...` on stderr and exits with status 2.
 
 ## Repository
 
