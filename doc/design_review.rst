@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan has been checked twice. This table keeps one row for each finding of the
-first review, which the present plan already answers, and one for each case of the
-second (issue 4), with the fix and the test or run that is to cover it.
+The plan has been reviewed three times. This file keeps one row for each finding,
+numbered as in the shared design review, with the fix in the present plan and the
+test or run that is to cover it.
 
 None of those tests or runs exists yet. Each one belongs to a later step of the plan's
 build order, and the pending row named beside it keeps it open in ``signoff/pending``.
@@ -97,9 +97,10 @@ First review
      - moderate
      - A code is chosen when its predicted settling time is at most 0.75 of the
        phase at the lowest-current corner, and ``mdac`` runs for every trim row.
-     - A trim case with a 20% shortfall listed as one that must fail, and one
-       ``mdac`` run per trim row at ff_rc_high, 0 C (step 6,
-       ``artsize:trim:table``).
+     - A trim case whose unity-gain frequency is 40% low (settling time 1.67 times
+       the prediction, past the phase) must fail, and one 20% low must still pass,
+       since the 0.75 rule covers it. One ``mdac`` run per trim row at
+       ff_rc_high, 0 C (step 6, ``artsize:trim:table``).
    * - 9
      - Four separate benches meant 283 model loads, which put a two-core CI run
        over its time limit.
@@ -111,8 +112,9 @@ First review
        steps 2 to 7 (``artsize:tables:gm_id`` and the ``ota:spec:*`` rows).
    * - 10
      - lvt triode devices in the comparator do not divide by width. The reference
-       device at 0.30 V is below threshold, and a 3/8 ratio trips at 0.198 to
-       0.212 V instead of 0.300 V, 34% short.
+       device at 0.30 V is below its 0.53 V threshold while the inputs at
+       0.7 +- 0.15 V have 20 to 320 mV of overdrive, and a 3/8 ratio trips at
+       0.198 to 0.212 V instead of 0.300 V, 34% short.
      - serious
      - nfet_03v3_nvt triode devices at L = 0.5 um (0.31 V at the same points), and
        the threshold predicted from table conductances.
@@ -129,29 +131,29 @@ First review
      - A test looking up a PMOS cascode and the switch at tt, and the timed CI
        tables phase (step 2, ``artsize:tables:gm_id``).
 
-Second review (issue 4)
------------------------
+Second review
+-------------
 
-The four cases were found by reading. We checked the arithmetic of each against the
-plan's own numbers and simulated only case 4, with the study deck below. None of the
-four parts exists yet, so each rule is written as a requirement on the part.
+The four findings were made by reading. We checked the arithmetic of each against the
+plan's own numbers and simulated only finding 15, with the study deck below. None of
+the four parts exists yet, so each rule is written as a requirement on the part.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 40 14 26
 
-   * - Case
+   * - Finding
      - Does it hold for the plan?
      - Status
      - Rule for the part
-   * - 1. The ``mdac`` bench starts each phase 2 with its 2 pF load at the 0.70 V
+   * - 12. The ``mdac`` bench starts each phase 2 with its 2 pF load at the 0.70 V
        reset. The real load, the next stage's Cs and Cf, still holds its last sample:
        after a full-scale sample it sits at 1.10 V on one side, and a residue of
        the opposite full scale then moves it 0.8 V instead of 0.4 V.
      - In part. The gap in the bench is real. The load brings 2 pF x 0.4 V = 0.8 pC
        more per side. At the lowest-current corner the class-A output stage pulls
        up with about 0.77 x 190 uA = 146 uA, so slewing takes 5.5 ns longer (the
-       case's 5 ns holds). The same current into CL + (1 - beta) Cf + Cc = 3.1 pF
+       finding's 5 ns holds). The same current into CL + (1 - beta) Cf + Cc = 3.1 pF
        gives 8.6 ns for 0.4 V, close to the plan's 8 ns. The first charge share is
        nearer 2/2.6 than 2/3.1, about 0.30 V and not 0.26 V: the flipped Cf is in
        series with Cs and
@@ -170,7 +172,7 @@ four parts exists yet, so each rule is written as a requirement on the part.
        the opposite full scale of the coming residue (1.10 V on the side that must
        fall, 0.30 V on the side that must rise). The settling and trim predictions budget
        slewing for that 0.8 V swing of the load.
-   * - 2. Comparator errors that each pass their own check add up past the 100 mV
+   * - 13. Comparator errors that each pass their own check add up past the 100 mV
        of redundancy, and the comparator's lead on the sampling edge has no limit.
      - Yes, and it is understated. 0.30 V x 1.15 = 0.345 V, plus 60 mV of 3 sigma
        spread gives 0.405 V, and D = 0 there leaves a residue of 0.81 V, past the
@@ -191,13 +193,14 @@ four parts exists yet, so each rule is written as a requirement on the part.
        ``artsize:bench:comparator``, ``artsize:stretch:comparator_spread``).
        Comparator timing, step 5 (``artsize:schematic:mdac``).
      - The comparator has a written error budget that closes inside the
-       redundancy at every corner: the mean threshold's distance from nominal,
-       plus the 3 sigma spread, plus 23 mV/ns times the largest lead, plus
-       kickback. The ``comparator`` bench
-       prints the threshold at every corner, and the clocking states its largest
-       lead. Whether that is +-3/8 with a tight mean and lead or +-1/4 is chosen
+       redundancy at every one of the 20 points: the mean threshold's distance
+       from nominal, plus the 3 sigma spread, plus 23 mV/ns times the largest
+       difference between the comparator's lead and the MDAC's sampling delay in
+       either direction (finding 19), plus kickback. The ``comparator`` bench
+       prints the threshold at every corner, the clocking states its largest
+       lead, and a budget case with a lead past it must fail. Whether that is +-3/8 with a tight mean and lead or +-1/4 is chosen
        with the sizing.
-   * - 3. No bench powers the OTA up, so a beta-multiplier reference that stays in
+   * - 14. No bench powers the OTA up, so a beta-multiplier reference that stays in
        its zero-current state can pass whenever the operating-point solver lands
        in the conducting state.
      - Yes. Every planned bench (``amp``, ``mdac``, ``offset``, ``comparator``,
@@ -207,14 +210,15 @@ four parts exists yet, so each rule is written as a requirement on the part.
        never turns off could show only as a little more current, inside the rows'
        margins. Nothing simulated.
      - Not built. Bias, step 3 (``artsize:sizing:bias``,
-       ``artsize:schematic:ota``). The power-up test is not in the plan yet.
+       ``artsize:schematic:ota``). The plan's bias section now holds the
+       power-up test.
      - The bias has our own power-up test, outside sign-off. VDD ramps from 0 V
        with every node discharged, in about 1 us and in 1 ms, to 1.4 and 1.6 V, at the five
        processes, 0 and 85 C, rc high and low. The reference current and output
        common mode reach their operating-point values within a tolerance and time
        that the test states, and the start-up branch current then falls below a
        stated fraction. The start-up turn-off relies on no native device.
-   * - 4. The ``switch_spur`` row has no ``at`` list, so it runs only at the seven
+   * - 15. The ``switch_spur`` row has no ``at`` list, so it runs only at the seven
        corners' own temperature and supply, and 0 C at 1.4 V is never run, though
        there the transmission gate has only 0.70 V of gate drive at mid-range.
        -70 dBc into 1 pF at 5 MHz allows about 40 Ohm of on-resistance variation.
@@ -226,7 +230,7 @@ four parts exists yet, so each rule is written as a requirement on the part.
        ohms misses -70 dBc at every point, by about 12 dB at tt, 27 C, 1.5 V
        (tracked). At L = 0.35 um it would need about 24 times the study widths at
        ss, 0 C, some 500 um2 of gate or roughly 4 pF at the model's 4.15 nm oxide,
-       so the case's fallback, a bootstrapped switch, is the likely part. All
+       so the finding's fallback, a bootstrapped switch, is the likely part. All
        figures are from the study run below.
      - Not built. Switch, step 4 (``artsize:sizing:tgate``,
        ``artsize:bench:switch_fft``, ``artsize:stretch:switch_spur``).
@@ -234,7 +238,70 @@ four parts exists yet, so each rule is written as a requirement on the part.
        signal range, at most 40 Ohm at the worst of the 20 process,
        temperature and supply points, not on its time constant. Our own tests run
        the ``switch`` bench at those 20 points against -70 dBc. A bootstrapped
-       switch keeps every terminal difference within VDD.
+       input switch is built beside the transmission gate, as the part expected to
+       meet the stretch row, and keeps every terminal difference within VDD.
+
+Third review
+------------
+
+One reviewer read the changed and unbuilt parts and ran short single-device decks at
+one corner each. We have not rerun those decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run (not written yet), step and pending row
+   * - 16
+     - A native CMFB pair sensing 0.70 V has its sources at 0.70 to 0.91 V, and a
+       mirror load holds its drains at 0.58 V at sf, 0 C, 1.4 V, below the
+       sources. The headroom rule waived native devices, so the tool would pass it.
+     - serious
+     - Native devices are checked like every other device. The pair works into
+       PMOS current-source loads and folds into an NMOS diode that sets M10 and
+       M11.
+     - A headroom case with a mirror-loaded native pair, which must fail (step 3,
+       ``artsize:sizing:cmfb``).
+   * - 17
+     - With the 0.8 V load swing the trim corner needs 25 + 8.5 + 5.5 = 39 ns
+       against 34.5 ns at full current, so no code qualifies at 10 MS/s.
+     - serious
+     - About 18% more current at the 10 MS/s code (about 1.06 mA at the worst
+       corner), and the trim step fails with a named error when no code
+       qualifies.
+     - A trim case with no qualifying code, which must fail, and ``mdac`` at each
+       trim row (step 6, ``artsize:trim:table``).
+   * - 18
+     - A single switch holding 1 pF counts its own channel charge, which
+       bottom-plate sampling keeps out, so no gate width passes the bench.
+     - moderate
+     - The ``switch`` bench is the MDAC's sampling network, with the top-plate
+       switch opening first.
+     - The ``switch`` bench with a top-plate switch, its pedestal checked apart
+       (step 4, ``artsize:bench:switch_fft``).
+   * - 19
+     - The comparator budget counted only the comparator's lead. The MDAC holds
+       the input about 1.24 ns late at ss, 0 C, 1.4 V, so a comparator strobed on
+       the edge errs by 29 mV, and with the other terms the total passes 100 mV.
+     - moderate
+     - The budget takes 23.3 mV/ns times the largest difference of lead and MDAC
+       delay over the 20 points, in both directions.
+     - A budget case with zero lead and study-size switches, which must fail
+       (step 4, ``artsize:bench:comparator``).
+   * - 20
+     - 80 power-up processes, 20 ``switch`` points and 6 ``mdac`` cases were not in
+       the CI time table, and with model loads of 11.5 to 13 s they would take
+       the two-core run past 60 minutes.
+     - moderate
+     - Our own tests run each process and rc corner's temperatures, supplies and
+       ramps in one ngspice process, and the time table counts them.
+     - ``.ci/run`` phase times, and one run pinned to two cores for each step
+       (steps 3 to 5, ``artsize:sizing:bias``, ``artsize:bench:switch_fft``,
+       ``artsize:bench:mdac_residue``).
 
 Switch on-resistance study
 --------------------------
