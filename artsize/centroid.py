@@ -143,6 +143,8 @@ def finger_pitch(rows):
 
 
 def check_common_centroid(gds_path, cell, pitch=None, first="M1", second="M2", dummy="MD"):
+    if pitch is not None and not (math.isfinite(pitch) and pitch > 0):
+        raise LayoutInputError(f"The step must be positive and finite, not {pitch}.")
     names = (first, second, dummy)
     if len(set(names)) != 3:
         raise LayoutInputError(f"The device names {', '.join(names)} must differ.")
@@ -158,8 +160,6 @@ def check_common_centroid(gds_path, cell, pitch=None, first="M1", second="M2", d
                             finger_pitch(rows), [(row[0].y, [gate.name for gate in row]) for row in rows],
                             failures)
     if pitch is not None:
-        if not (math.isfinite(pitch) and pitch > 0):
-            raise LayoutInputError(f"The step must be positive and finite, not {pitch}.")
         given = Fraction(str(pitch))
         if result.pitch is not None and abs(given - result.pitch) * 2 >= Fraction(str(layout.dbu)):
             raise LayoutInputError(f"The step {pitch} um differs from the finger pitch "

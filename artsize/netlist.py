@@ -8,8 +8,7 @@ import tempfile
 from pathlib import Path
 
 from artsize import cli
-from artsize.cli import InputError
-from artsize.sizes import SizeError, load_sizes
+from artsize.sizes import load_sizes
 
 PLACEHOLDER = re.compile(r"\{\{\s*([A-Za-z_]\w*)\.(\w+)\s*\}\}")
 FIELDS = ("type", "w", "l", "nf", "m")
@@ -18,7 +17,7 @@ XSCHEM_LOG_LINES = ("Using run time directory", "Sourcing ")
 SIZE_KEYS = ("w", "l", "nf", "m", "mult", "mf")
 
 
-class NetlistError(InputError):
+class NetlistError(cli.InputError):
     def __init__(self, message, output=""):
         super().__init__(message)
         self.output = output
@@ -129,10 +128,7 @@ def netlist(schematic, sizes, out):
     out.unlink(missing_ok=True)
     if not schematic.is_file():
         raise NetlistError(f"{schematic}: no such schematic")
-    try:
-        devices = load_sizes(sizes)
-    except SizeError as error:
-        raise NetlistError(str(error)) from None
+    devices = load_sizes(sizes)
     with tempfile.TemporaryDirectory(prefix="artsize_netlist_") as folder:
         try:
             raw = run_xschem(schematic, Path(folder))
