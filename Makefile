@@ -1,4 +1,4 @@
-# Artsize: netlists, layouts and sign-off of the OTA cells.
+# Artsize: gm/ID tables, netlists, layouts and sign-off of the OTA cells.
 
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
@@ -7,11 +7,16 @@ CELLS := ota_input_pair ota_compensation
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/sky130/*.py layout/sky130/*.layermap)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+ARTSIZE := $(VENV)/bin/artsize
+TABLES := build/tables
+OTA_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+ACCURACY_POINTS ?= 200
+BENCH_REPEAT ?= 3
 
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -23,14 +28,34 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
+# Every device, process and temperature.
+tables: | venv
+	$(ARTSIZE) tables --folder $(TABLES) --export-mat
+
+# Only what the tests and the sizing read: the OTA's devices at the 20 headroom points and
+# at tt, 27 C, and the two standard-threshold devices at tt, 27 C.
+tables-ci: | venv
+	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) --corner tt ss ff sf fs --temp 0 85
+	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) nfet_01v8 pfet_01v8 --corner tt --temp 27
+
+accuracy: tables-ci
+	$(ARTSIZE) accuracy --points $(ACCURACY_POINTS) --folder $(TABLES)
+
+plots: tables-ci
+	for device in $(OTA_DEVICES); do $(ARTSIZE) plot --device $$device --folder $(TABLES) || exit 1; done
+
+# One table build against one bare model load on one core. The target is a ratio of at most 1.5.
+bench-tables: | venv
+	$(PYTHON) -m artsize.benchmark --repeat $(BENCH_REPEAT)
+
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: design/ota/%.sch $(SIZES) artsize/netlist.py artsize/sizes.py | venv
+build/netlists/%.spice: design/ota/%.sch $(SIZES) artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist $< --sizes $(SIZES) --out $@
 
 layout: $(LAYOUTS) centroid
 
-build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/sizes.py | venv
+build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/sizes.py artsize/devices.py | venv
 	$(PYTHON) -m layout.$* --sizes $(SIZES) --out $@
 
 centroid: build/gds/ota_input_pair.gds | venv
@@ -39,10 +64,10 @@ centroid: build/gds/ota_input_pair.gds | venv
 signoff: netlists layout
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 
-pytest: netlists layout
+pytest: netlists layout tables-ci
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout
+test: netlists layout tables-ci
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

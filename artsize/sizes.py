@@ -4,12 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from artsize.cli import InputError
+from artsize.devices import DEVICES
 
-MOS_MIN_LENGTH = {
-    "nfet_01v8_lvt": 0.35,
-    "pfet_01v8_lvt": 0.35,
-    "nfet_03v3_nvt": 0.5,
-}
+MOS_MIN_LENGTH = {name: device.min_length / 1000 for name, device in DEVICES.items()}
 RESISTOR_WIDTH = {
     f"res_{kind}_po_{code}": float(code.replace("p", "."))
     for kind in ("high", "xhigh")

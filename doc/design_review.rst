@@ -5,10 +5,10 @@ The plan has been reviewed three times. This file keeps one row for each finding
 numbered as in the shared design review, with the fix in the present plan and the
 test or run that is to cover it.
 
-None of those tests or runs exists yet. Each one belongs to a later step of the plan's
-build order, and the pending row named beside it keeps it open in ``signoff/pending``.
-The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and switch, 5 MDAC bench,
-6 trim, 7 whole OTA layout and 8 views.
+The tests of findings 4 and 11 exist now, with the gm/ID tables. Every other test or
+run belongs to a later step of the plan's build order, and the pending row named beside
+it keeps it open in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing,
+4 comparator and switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - Failing case
      - Severity
      - Fix
-     - Test or run (not written yet), step and pending row
+     - Test or run, step and pending row
    * - 1
      - A telescopic first stage with a PMOS input pair and VCMI at 0.45 V has no bias
        at fs and ff, 85 C or at fs, 0 C, and no single VCMI suits every corner. Its
@@ -59,9 +59,13 @@ First review
      - nvt lengths 0.5 to 0.9 um and Vgs from -0.6 V. A non-zero exit, an error line
        or a short count fails the build, and a lookup outside the table raises a
        named error.
-     - Cases that must fail (nvt table at L = 1 um, truncated table, lookup out of
-       range), and an nvt build at ff, 85 C and ss, 0 C spanning gm/ID 8 to 16
-       (step 2, ``artsize:tables:gm_id``).
+     - Written. ``tests/test_tables.py`` holds the cases that must fail: an nvt
+       table at L = 1 um (refused by the device table, and failed by ngspice when
+       the refusal is bypassed), truncated and garbled outputs, and a failed build
+       over an old table. ``tests/test_lookup.py`` raises the named error past
+       each end of each axis. ``tests/test_design_review_tables.py`` finds gm/ID
+       8 to 16 at every nvt length at ff, 85 C and ss, 0 C. The nvt model also
+       steps at its 0.6 um bin edge, which lookups do not cross.
    * - 5
      - A CMFB pair sensing 0.70 V has no tail room: an lvt NMOS pair needs about
        0.71 V of Vgs at ss and fs, 0 C, and an lvt PMOS pair does not fit at 1.4 V.
@@ -128,8 +132,9 @@ First review
      - serious
      - Vsb from 0 to 1.6 V, Vds in 10 mV steps up to 0.1 V, and CI building only
        what it reads in at most 10 minutes on two cores.
-     - A test looking up a PMOS cascode and the switch at tt, and the timed CI
-       tables phase (step 2, ``artsize:tables:gm_id``).
+     - Written. ``tests/test_design_review_tables.py`` looks up a PMOS cascode at
+       Vsb = 1.2 V and a switch at Vds = 20 mV and Vsb up to 1.25 V at tt.
+       ``.ci/run`` times its ``tables`` phase.
 
 Second review
 -------------

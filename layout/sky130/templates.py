@@ -9,19 +9,23 @@ import numpy as np
 import laygo2.object.physical as physical
 import laygo2.object.template as template
 
+from artsize.devices import device_type
 from layout import LayoutError
 
 from . import rules as r
 
-# One finger width per device, the width that the gm/ID tables are made at.
+# Layers of each device we draw. Finger width and minimum length come from the device
+# table that the gm/ID tables are made from, so a table is always at the drawn width.
+LAYERS = {
+    "nfet_01v8_lvt": {"implant": "nsdm", "markers": ["lvtn"], "well": None},
+}
 DEVICES = {
-    "nfet_01v8_lvt": {
-        "finger_width": 1500,
-        "implant": "nsdm",
-        "markers": ["lvtn"],
-        "well": None,
-        "min_length": 350,
-    },
+    name: {
+        **layers,
+        "finger_width": device_type(name).finger_width,
+        "min_length": device_type(name).min_length,
+    }
+    for name, layers in LAYERS.items()
 }
 
 SOURCE_DRAIN = 500  # contacted source or drain between two gates

@@ -1,0 +1,83 @@
+import json
+import os
+import zipfile
+from pathlib import Path
+
+import numpy as np
+import scipy.io
+
+from artsize.tables import QUANTITIES, TableError
+
+AXES = ("L", "VSB", "VGS", "VDS")
+KELVIN = 273.15
+
+# The starter kit names the threshold VT and orders every array (L, VGS, VDS, VSB).
+KIT_NAMES = {name: "VT" if name == "VTH" else name for name in QUANTITIES}
+KIT_ORDER = (0, 2, 3, 1)
+
+
+def read_table(path):
+    """The axes, arrays and record of one table file, refusing a file that is short of any of them."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no table file there")
+    try:
+        with np.load(path) as data:
+            table_record = json.loads(str(data["record"]))
+            axes = {name: np.array(data[name], dtype=float) for name in AXES}
+            arrays = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a table file ({error})") from None
+    missing = [key for key in ("device", "corner", "temp", "kit", "kit_hash", "finger_width_nm") if key not in table_record]
+    if missing:
+        raise TableError(f"{path}: its record lacks {', '.join(missing)}")
+    shape = tuple(len(axes[name]) for name in AXES)
+    for name, values in arrays.items():
+        if values.shape != shape:
+            raise TableError(f"{path}: {name} has shape {values.shape}, not the axes' {shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: {name} holds a value that is not finite")
+    return axes, arrays, table_record
+
+
+def kit_struct(axes, arrays, table_record):
+    """One table as the fields of the starter kit's device struct."""
+    device = table_record["device"]
+    info = (
+        f"{device} at corner {table_record['corner']}, {table_record['temp']} C, "
+        f"kit {table_record['kit']} (model hash {table_record['kit_hash']}), "
+        f"one finger {table_record['finger_width_nm'] / 1000:g} um wide, "
+        "written by artsize from its table"
+    )
+    if table_record.get("model", "").startswith("sky130_fd_pr__pfet"):
+        info += ", with voltages and currents as magnitudes"
+    fields = {
+        "INFO": info,
+        "CORNER": table_record["corner"],
+        "TEMP": float(table_record["temp"]) + KELVIN,
+        "NFING": 1.0,
+        "L": axes["L"],
+        "W": table_record["finger_width_nm"] / 1000,
+        "VGS": axes["VGS"],
+        "VDS": axes["VDS"],
+        "VSB": axes["VSB"],
+    }
+    for name in QUANTITIES:
+        fields[KIT_NAMES[name]] = np.ascontiguousarray(np.transpose(arrays[name], KIT_ORDER))
+    return device, fields
+
+
+def export_mat(table_path, mat_path=None):
+    """Write one table for pygmid and the starter kit's MATLAB scripts. Returns the path written."""
+    table_path = Path(table_path)
+    mat_path = Path(mat_path) if mat_path else table_path.with_suffix(".mat")
+    device, fields = kit_struct(*read_table(table_path))
+    mat_path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = mat_path.with_name(f".{mat_path.stem}.{os.getpid()}.tmp.mat")
+    try:
+        with open(temporary, "wb") as handle:
+            scipy.io.savemat(handle, {device: fields}, oned_as="column")
+        os.replace(temporary, mat_path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return mat_path

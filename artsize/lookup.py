@@ -1,0 +1,254 @@
+import math
+import os
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from artsize.devices import device_type
+from artsize.kit import find_kit
+from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TableError, read_record, record, standard_grid, table_path
+
+# Currents and conductances span twelve decades, so they are interpolated as asinh(x / FLOOR),
+# which is their logarithm above FLOOR and stays finite through the zeros at Vds = 0.
+FLOOR = 1e-18
+SPREAD = ("ID", "GM", "GDS", "GMB")
+BASES = (*QUANTITIES, "W")
+ON_NODE = 1e-12
+EDGE = 1e-9
+
+
+class TableMissingError(TableError):
+    pass
+
+
+class TableRecordError(TableError):
+    pass
+
+
+class OutOfTableError(TableError):
+    def __init__(self, where, axis, value, low, high):
+        self.axis = axis
+        self.value = value
+        self.low = low
+        self.high = high
+        self.excess = low - value if value < low else value - high
+        side = f"below the table's start at {low:g}" if value < low else f"past the table's end at {high:g}"
+        super().__init__(f"{where}: {axis} = {value:g} is {self.excess:.3g} {side}")
+
+
+def _weights(nodes, x, raw_nodes, raw_x):
+    """Indices and weights of local cubic Lagrange interpolation, exact at every node."""
+    hits = np.flatnonzero(np.abs(raw_nodes - raw_x) <= ON_NODE * max(1.0, abs(raw_x)))
+    if hits.size:
+        return np.array([hits[0]]), np.array([1.0])
+    count = len(nodes)
+    i = int(np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, count - 2))
+    index = np.arange(max(0, i - 1), min(count, i + 3))
+    points = nodes[index]
+    weights = np.ones(len(index))
+    for k in range(len(index)):
+        for m in range(len(index)):
+            if m != k:
+                weights[k] *= (x - points[m]) / (points[k] - points[m])
+    return index, weights
+
+
+class Table:
+    """One device's table at one corner and temperature, checked against the present kit and grid."""
+
+    def __init__(self, device, corner="tt", temp=27, folder=None, kit="sky130A", grid=None):
+        self.device = device_type(device)
+        self.corner = corner
+        self.temp = temp
+        folder = Path(folder or os.environ.get("ARTSIZE_TABLES", DEFAULT_FOLDER))
+        self.path = table_path(folder, self.device.name, corner, temp)
+        if not self.path.is_file():
+            raise TableMissingError(
+                f"no table for {self.device.name} at {corner}, {temp} C in {folder}; "
+                f"build it with: artsize tables --device {self.device.name} --corner {corner} --temp {temp}"
+            )
+        present = record(self.device, corner, temp, grid or standard_grid(self.device), find_kit(kit))
+        stored = read_record(self.path)
+        for key in ("format", "device", "finger_width_nm", "corner", "temp", "kit", "library", "kit_hash", "grid", "points"):
+            if stored.get(key) != present[key]:
+                raise TableRecordError(
+                    f"{self.path}: its {key} is {stored.get(key)!r} but the present one is {present[key]!r}; "
+                    "rebuild it with artsize tables"
+                )
+        self.record = stored
+        try:
+            with np.load(self.path) as data:
+                self.axes = {axis: np.array(data[axis]) for axis in ("L", "VSB", "VGS", "VDS")}
+                self.data = {name: np.array(data[name]) for name in QUANTITIES}
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path}: not a table file ({error})") from None
+        shape = tuple(len(self.axes[axis]) for axis in ("L", "VSB", "VGS", "VDS"))
+        if any(values.shape != shape for values in self.data.values()):
+            raise TableError(f"{self.path}: an array does not have the grid's shape {shape}")
+        self.width = self.device.finger_width / 1000
+        self.log_length = np.log(self.axes["L"])
+        self.spread = {
+            name: np.arcsinh(values / FLOOR) if name in SPREAD else values for name, values in self.data.items()
+        }
+        self.logarithmic = {name: bool(np.all(values > 0)) for name, values in self.data.items()}
+
+    def where(self, l, vds, vsb, vgs=None):
+        point = f"L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V" + ("" if vgs is None else f", Vgs = {vgs:g} V")
+        return f"{self.device.name} at {self.corner}, {self.temp} C, {point}"
+
+    def _check(self, axis, value, where):
+        nodes = self.axes[axis]
+        low, high = float(nodes[0]), float(nodes[-1])
+        if value < low - EDGE or value > high + EDGE:
+            name = {"L": "L (um)", "VSB": "Vsb (V)", "VGS": "Vgs (V)", "VDS": "Vds (V)"}[axis]
+            raise OutOfTableError(where, name, value, low, high)
+        return min(max(value, low), high)
+
+    def _length_weights(self, l, where):
+        """Weights along L from the nodes of one model bin only, where the model steps between bins."""
+        lengths = self.axes["L"]
+        inside = np.ones(len(lengths), dtype=bool)
+        for edge in (b / 1000 for b in self.device.length_breaks):
+            inside &= lengths <= edge if l <= edge + ON_NODE else lengths > edge
+        index = np.flatnonzero(inside)
+        low, high = float(lengths[index[0]]), float(lengths[index[-1]])
+        if l < low - EDGE or l > high + EDGE:
+            raise OutOfTableError(f"{where} (the model steps between bins there)", "L (um)", l, low, high)
+        l = min(max(l, low), high)
+        if len(index) == 1:
+            return index, np.array([1.0])
+        nodes, weights = _weights(self.log_length[index], math.log(l), lengths[index], l)
+        return index[nodes], weights
+
+    def _point_weights(self, l, vds, vsb):
+        where = self.where(l, vds, vsb)
+        l = self._check("L", l, where)
+        vds = self._check("VDS", vds, where)
+        vsb = self._check("VSB", vsb, where)
+        return (
+            self._length_weights(l, where),
+            _weights(self.axes["VSB"], vsb, self.axes["VSB"], vsb),
+            _weights(self.axes["VDS"], vds, self.axes["VDS"], vds),
+        )
+
+    def _finish(self, name, block, vds_weights):
+        """From spread values on the Vds nodes to one value, interpolating along Vds last."""
+        values = FLOOR * np.sinh(block) if name in SPREAD else block
+        if self.logarithmic[name]:
+            return np.exp(np.log(values) @ vds_weights)
+        return values @ vds_weights
+
+    def _slice(self, name, l, vds, vsb):
+        """Spread values on every Vgs node and the nearby Vds nodes, at one L and Vsb."""
+        (li, lw), (bi, bw), (di, dw) = self._point_weights(l, vds, vsb)
+        block = self.spread[name][np.ix_(li, bi, np.arange(len(self.axes["VGS"])), di)]
+        return np.einsum("i,j,ijkl->kl", lw, bw, block), dw, (li, bi, di)
+
+    def curves(self, names, l, vds, vsb):
+        """Each quantity along the whole Vgs axis at one L, Vds and Vsb."""
+        result = {}
+        for name in names:
+            block, dw, _ = self._slice(name, l, vds, vsb)
+            result[name] = self._finish(name, block, dw)
+        return result
+
+    def at(self, names, l, vds, vsb, vgs):
+        """Each quantity at one point."""
+        return self._at_slices({name: self._slice(name, l, vds, vsb) for name in names if name != "W"}, names, l, vds, vsb, vgs)
+
+    def _at_slices(self, slices, names, l, vds, vsb, vgs):
+        vgs = self._check("VGS", vgs, self.where(l, vds, vsb, vgs))
+        gi, gw = _weights(self.axes["VGS"], vgs, self.axes["VGS"], vgs)
+        result = {}
+        for name in names:
+            if name == "W":
+                result[name] = self.width
+                continue
+            block, dw, (li, bi, di) = slices[name]
+            if len(li) == len(bi) == len(di) == len(gi) == 1:
+                result[name] = float(self.data[name][li[0], bi[0], gi[0], di[0]])
+            else:
+                result[name] = float(self._finish(name, gw @ block[gi], dw))
+        return result
+
+    def gm_id_range(self, l, vds, vsb):
+        """Vgs nodes and gm/ID along the part of the curve where gm/ID falls monotonically with Vgs."""
+        curve = self.curves(("GM", "ID"), l, vds, vsb)
+        if np.any(curve["ID"] <= 0):
+            raise TableError(f"{self.where(l, vds, vsb)}: the drain current is not positive along Vgs, so gm/ID is undefined")
+        gm_id = curve["GM"] / curve["ID"]
+        start = int(np.argmax(gm_id))
+        stop = start
+        while stop + 1 < len(gm_id) and gm_id[stop + 1] < gm_id[stop]:
+            stop += 1
+        return self.axes["VGS"][start : stop + 1], gm_id[start : stop + 1]
+
+    def vgs_at(self, gm_id, l, vds, vsb):
+        nodes, curve = self.gm_id_range(l, vds, vsb)
+        where = self.where(l, vds, vsb)
+        low, high = float(curve[-1]), float(curve[0])
+        if gm_id < low - EDGE or gm_id > high + EDGE:
+            raise OutOfTableError(where, "gm/ID (1/V)", gm_id, low, high)
+        if len(nodes) == 1:
+            return float(nodes[0])
+        k = int(np.clip(np.searchsorted(-curve, -gm_id, side="left"), 1, len(curve) - 1))
+        if abs(curve[k - 1] - gm_id) <= ON_NODE * gm_id:
+            return float(nodes[k - 1])
+        if abs(curve[k] - gm_id) <= ON_NODE * gm_id:
+            return float(nodes[k])
+
+        slices = {name: self._slice(name, l, vds, vsb) for name in ("GM", "ID")}
+
+        def miss(vgs):
+            point = self._at_slices(slices, ("GM", "ID"), l, vds, vsb, vgs)
+            return point["GM"] / point["ID"] - gm_id
+
+        return float(brentq(miss, nodes[k - 1], nodes[k], xtol=1e-7, rtol=1e-12))
+
+
+def _output(out):
+    out = out.upper()
+    if out in ("FT", "VGS", *BASES):
+        return out, None
+    parts = out.split("_")
+    if len(parts) == 2 and all(part in BASES for part in parts):
+        return parts[0], parts[1]
+    raise TableError(f"unknown lookup output {out!r}; use a quantity of {', '.join(BASES)}, a ratio such as GM_ID, FT or VGS")
+
+
+_tables = {}
+
+
+def table(device, corner="tt", temp=27, folder=None, kit="sky130A"):
+    key = (device, corner, temp, str(folder or os.environ.get("ARTSIZE_TABLES", DEFAULT_FOLDER)), kit)
+    if key not in _tables:
+        _tables[key] = Table(device, corner, temp, folder, kit)
+    return _tables[key]
+
+
+def lookup(device, out, *, l, vds, vsb=0.0, vgs=None, gm_id=None, corner="tt", temp=27, folder=None):
+    """One figure of a device at a length, Vds, Vsb and either Vgs or gm/ID.
+
+    PMOS tables hold magnitudes, so every voltage is given as a positive number for both polarities.
+    Lengths are in um, voltages in V, currents in A, capacitances in F and widths in um.
+    """
+    if (vgs is None) == (gm_id is None):
+        raise TableError("give exactly one of vgs and gm_id")
+    numerator, denominator = _output(out)
+    data = table(device, corner, temp, folder)
+    if gm_id is not None:
+        vgs = data.vgs_at(gm_id, l, vds, vsb)
+    if numerator == "VGS":
+        return vgs
+    if numerator == "FT":
+        point = data.at(("GM", "CGG"), l, vds, vsb, vgs)
+        return point["GM"] / (2 * math.pi * point["CGG"])
+    names = (numerator,) if denominator is None else (numerator, denominator)
+    point = data.at(names, l, vds, vsb, vgs)
+    return point[numerator] if denominator is None else point[numerator] / point[denominator]
+
+
+def lookup_vgs(device, *, gm_id, l, vds, vsb=0.0, corner="tt", temp=27, folder=None):
+    return lookup(device, "VGS", gm_id=gm_id, l=l, vds=vds, vsb=vsb, corner=corner, temp=temp, folder=folder)

@@ -1,0 +1,187 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from artsize import accuracy
+from artsize.accuracy import SWEEP, AccuracyError, Point, errors, read_operating, verdict
+from artsize.devices import DEVICES
+from artsize.kit import find_kit
+from artsize.lookup import lookup, table
+
+
+def rows(values, key="ID_W"):
+    base = {"ID_W": 0.0, "gm_id_error": 0.0, "GM_GDS": 0.0, "FT": 0.0, "vgs_error": 0.0}
+    return [{**base, key: value} for value in values]
+
+
+@pytest.mark.parametrize("key", ["ID_W", "gm_id_error", "GM_GDS", "FT"])
+def test_median_limit(key):
+    assert verdict(rows([0.0099, 0.0099, 0.0099], key)) == []
+    misses = verdict(rows([0.0101, 0.0101, 0.0101], key))
+    assert len(misses) == 1 and "median" in misses[0]
+
+
+@pytest.mark.parametrize("key", ["ID_W", "gm_id_error", "GM_GDS", "FT"])
+def test_worst_limit_in_both_orders(key):
+    assert verdict(rows([0.0, 0.0, -0.049], key)) == []
+    for values in ([0.0, 0.0, -0.051], [-0.051, 0.0, 0.0], [0.051, 0.002, 0.0], [0.0, 0.002, 0.051]):
+        misses = verdict(rows(values, key))
+        assert len(misses) == 1 and "worst" in misses[0], values
+
+
+def test_vgs_limit_in_both_orders():
+    assert verdict(rows([0.0049, -0.0049], "vgs_error")) == []
+    assert verdict(rows([0.0051, 0.001], "vgs_error")) != []
+    assert verdict(rows([0.001, -0.0051], "vgs_error")) != []
+
+
+def test_undecided_points_fail():
+    with pytest.raises(AccuracyError):
+        verdict([])
+    with pytest.raises(AccuracyError):
+        verdict(rows([math.nan, 0.0]))
+    assert verdict(rows([math.inf, 0.0], "vgs_error")) != []
+
+
+def sweep_file(path, vectors, rows_count):
+    lines = [" ".join(["v-sweep", *vectors])]
+    for row in range(rows_count):
+        lines.append(" ".join(f"{value:.6e}" for value in [row * 1e-3] + [1e-6 * (row + 1)] * len(vectors)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_operating_output_read(tmp_path):
+    vectors = ["@m.x0.mdevice[id]", "@m.x0.mdevice[gm]"]
+    path = tmp_path / "operating.txt"
+    sweep_file(path, vectors, 5)
+    assert read_operating(path, vectors, 5).shape == (5, 2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "token", "header", "row"])
+def test_damaged_operating_output_fails(tmp_path, damage):
+    vectors = ["@m.x0.mdevice[id]", "@m.x0.mdevice[gm]"]
+    path = tmp_path / "operating.txt"
+    sweep_file(path, vectors, 5)
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "short":
+        path.write_text("\n".join(lines[:-1]) + "\n")
+    elif damage == "token":
+        path.write_text("\n".join(lines[:3] + [lines[3].replace("e-06", "x-06", 1)] + lines[4:]) + "\n")
+    elif damage == "header":
+        path.write_text("\n".join(["v-sweep @m.x0.mdevice[gm] @m.x0.mdevice[id]"] + lines[1:]) + "\n")
+    elif damage == "row":
+        path.write_text("\n".join(lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:]) + "\n")
+    with pytest.raises(AccuracyError):
+        read_operating(path, vectors, 5)
+
+
+def test_vgs_error_sense():
+    """gm/ID falling linearly from 20 to 10 over the sweep reaches 16 six steps before the centre."""
+    rows_count = 2 * SWEEP + 1
+    gm_id = np.linspace(20, 10, rows_count)
+    current = np.full(rows_count, 1e-6)
+    columns = {"id": current, "gm": gm_id * current, "gds": current, "cgg": np.full(rows_count, 1e-15)}
+    columns.update(cgso=np.zeros(rows_count), cgdo=np.zeros(rows_count))
+    data = np.stack([columns[name] for name in accuracy.PRINTED], axis=1)
+    point = Point(l=0.5, vds=0.6, vsb=0.0, gm_id=16.0, vgs=0.6)
+    point.predicted = {"ID_W": 1e-6 / 1.5, "GM_ID": 16.0, "GM_GDS": 16.0, "FT": 16e-6 / (2 * math.pi * 1e-15)}
+    (row,) = errors([point], data, 1.5)
+    steps = 30 / SWEEP
+    assert row["vgs_error"] == pytest.approx(-6e-3 * steps)
+    assert row["gm_id_error"] == pytest.approx(15 / 16 - 1)
+    assert row["ID_W"] == pytest.approx(0, abs=1e-12)
+    assert row["GM_GDS"] == pytest.approx(0, abs=1e-12)
+    assert row["FT"] == pytest.approx(0, abs=1e-12)
+
+
+def test_no_crossing_is_a_miss():
+    rows_count = 2 * SWEEP + 1
+    current = np.full(rows_count, 1e-6)
+    columns = {"id": current, "gm": 30 * current, "gds": current, "cgg": np.full(rows_count, 1e-15)}
+    columns.update(cgso=np.zeros(rows_count), cgdo=np.zeros(rows_count))
+    data = np.stack([columns[name] for name in accuracy.PRINTED], axis=1)
+    point = Point(l=0.5, vds=0.6, vsb=0.0, gm_id=16.0, vgs=0.6)
+    point.predicted = {"ID_W": 1.0, "GM_ID": 16.0, "GM_GDS": 1.0, "FT": 1.0}
+    (row,) = errors([point], data, 1.5)
+    assert verdict([row]) != []
+
+
+def operating_point(folder, device, l, vgs, vds, vsb, analysis="op"):
+    """One device at one point by its own ngspice run: printed id, gm, cgg, cgso, cgdo and the AC gate capacitance."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    sign = -1 if device.polarity == "p" else 1
+    instance = f"@m.x1.{device.instance}"
+    deck = f"""* {device.name} at one point
+.lib {find_kit().library} tt
+.option wnflag=1
+.temp 27
+vg g 0 dc {sign * vgs} ac 1
+vd d 0 {sign * vds}
+vb b 0 {-sign * vsb}
+x1 d g 0 b {device.model} w={device.finger_width / 1000} l={l} nf=1
+.control
+set num_threads=1
+op
+print {instance}[id] {instance}[gm] {instance}[cgg] {instance}[cgso] {instance}[cgdo]
+ac lin 1 1e6 1e6
+let gate_capacitance = abs(imag(vg#branch)) / (2 * pi * 1e6)
+print gate_capacitance
+.endc
+.end
+"""
+    (folder / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0].rsplit("[", 1)[-1].rstrip("]")] = float(words[2])
+    assert set(printed) >= {"id", "gm", "cgg", "cgso", "cgdo", "gate_capacitance"}, result.stdout
+    return printed
+
+
+@pytest.mark.parametrize("name", list(DEVICES))
+def test_hand_calculation_at_a_grid_point(tmp_path, name):
+    """fT and gm/ID from ngspice's printed gm, id and capacitances, worked out here, against the lookup.
+
+    The AC gate capacitance of the same device is a second simulation of CGG: leaving out the
+    overlap capacitances would put the table 15 to 30% low.
+    """
+    device = DEVICES[name]
+    l, vgs, vds, vsb = 0.5, 0.8, 0.6, 0.2
+    if name == "nfet_03v3_nvt":
+        vgs = 0.1
+    if name == "pfet_01v8":
+        vgs = 1.2
+    printed = operating_point(tmp_path, device, l, vgs, vds, vsb)
+    gate = printed["cgg"] + printed["cgso"] + printed["cgdo"]
+    transit = printed["gm"] / (2 * math.pi * gate)
+    ratio = printed["gm"] / printed["id"]
+    assert lookup(name, "FT", vgs=vgs, l=l, vds=vds, vsb=vsb) == pytest.approx(transit, rel=1e-5)
+    assert lookup(name, "GM_ID", vgs=vgs, l=l, vds=vds, vsb=vsb) == pytest.approx(ratio, rel=1e-5)
+    assert lookup(name, "CGG", vgs=vgs, l=l, vds=vds, vsb=vsb) == pytest.approx(printed["gate_capacitance"], rel=0.03)
+
+
+BUMP = (
+    "pfet_01v8: gm/gds is 8.95% off at L = 0.553 um, gm/ID = 17.6, beside the model's bump "
+    "where gm/ID rises again with Vgs (17.38 at 0.9 V, 17.44 at 0.95 V at L = 0.5 um)"
+)
+
+
+@pytest.mark.parametrize(
+    "name",
+    [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=BUMP)) if name == "pfet_01v8" else name for name in DEVICES],
+)
+def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys):
+    """20 fixed-seed points off every grid axis per device; `make accuracy` runs more."""
+    points, rows_found, misses = accuracy.check(name, 20, seed=1, run_folder="build/accuracy-test")
+    with capsys.disabled():
+        print()
+        print(accuracy.report(name, points, rows_found))
+    assert misses == []

@@ -1,0 +1,321 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from artsize import tables
+from artsize.cli import run
+from artsize.command import main
+from artsize.devices import DEVICES, LVT_LENGTHS, DeviceError, DeviceType
+from artsize.kit import KitError, find_kit
+from artsize.tables import (
+    PRINTED,
+    Grid,
+    Sweep,
+    TableBuildError,
+    TableError,
+    build_table,
+    check_log,
+    collect,
+    parse_sweep,
+    record,
+    render_deck,
+    run_ngspice,
+    standard_grid,
+    table_path,
+    vector,
+    write_table,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/tables"
+
+# The grid of the hand-written sweep files: one length, one Vsb, Vgs and Vds at 0 and 0.5 V.
+CASE_GRID = Grid(lengths=(500,), vsb=(0,), vgs=Sweep(0, 500, 500), vds=(Sweep(0, 500, 500),))
+CASE_DEVICE = DEVICES["nfet_01v8_lvt"]
+CASE_NAMES = [vector(CASE_DEVICE, "x0_0", quantity) for quantity in PRINTED]
+
+# The native device at 1 um, past its last model bin at 0.908 um.
+NATIVE_LONG = Grid(lengths=(1000,), vsb=(0,), vgs=Sweep(0, 500, 250), vds=(Sweep(0, 500, 500),))
+
+
+def parse_case(path):
+    return parse_sweep(path, CASE_NAMES, [0, 500], [0, 500], 1)
+
+
+def no_run(deck, folder):
+    raise AssertionError("ngspice was started")
+
+
+def failed_run(deck, folder):
+    raise TableBuildError(f"{folder}: ngspice exited with status 1; see ngspice.log")
+
+
+# Native device outside its model bins
+
+def test_native_at_one_micron_is_refused_before_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", no_run)
+    with pytest.raises(DeviceError, match=r"nfet_03v3_nvt: L = 1000 nm is outside its allowed lengths 500 to 908 nm"):
+        build_table("nfet_03v3_nvt", "tt", 27, grid=NATIVE_LONG, folder=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_native_at_one_micron_fails_in_ngspice(tmp_path):
+    deck = render_deck(DEVICES["nfet_03v3_nvt"], "tt", 27, NATIVE_LONG, find_kit())
+    assert " l=1 nf=1" in deck
+    with pytest.raises(TableBuildError, match="ngspice exited with status"):
+        run_ngspice(deck, tmp_path / "run")
+    assert "could not find a valid modelname" in (tmp_path / "run/ngspice.log").read_text()
+
+
+# Sweep files that ngspice wrote short or garbled
+
+def test_good_sweep_file_parses_with_vgs_fastest():
+    values = parse_case(CASES / "good.txt")
+    assert values.shape == (len(PRINTED), 2, 2)
+    current = values[PRINTED.index("id")]
+    assert current[0, 0] == 0.0
+    assert current[1, 0] == 0.0
+    assert current[0, 1] == 8.9061998e-13
+    assert current[1, 1] == 5.2705992e-07
+    assert values[PRINTED.index("gm"), 1, 1] == 1.1587947e-05
+    assert values[PRINTED.index("cgdo"), 0, 1] == 3.6357325e-16
+
+
+@pytest.mark.parametrize("case, words", [
+    ("cut_short", "line 5 has 7 numbers, not 15"),
+    ("row_missing", "3 rows where the grid has 4"),
+    ("not_number", "line 5 does not parse as numbers"),
+    ("wrong_header", "line 1 is not the expected header"),
+    ("nan", "a value is not finite"),
+    ("wrong_gate", "the gate voltages are not the grid's"),
+])
+def test_garbled_sweep_file_fails(case, words):
+    with pytest.raises(TableBuildError, match=re.escape(words)):
+        parse_case(CASES / f"{case}.txt")
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(TableBuildError, match="ngspice wrote no output file"):
+        parse_case(tmp_path / "sweep0.txt")
+
+
+def test_good_run_folder_collects(tmp_path):
+    shutil.copyfile(CASES / "good.txt", tmp_path / "sweep0.txt")
+    printed = collect(tmp_path, CASE_DEVICE, CASE_GRID)
+    assert printed["id"].shape == (1, 1, 2, 2)
+    assert printed["id"][0, 0, 1, 1] == 5.2705992e-07
+
+
+def test_frozen_drain_current_fails(tmp_path):
+    parse_case(CASES / "frozen_id.txt")
+    shutil.copyfile(CASES / "frozen_id.txt", tmp_path / "sweep0.txt")
+    with pytest.raises(TableBuildError, match="the drain current does not rise with Vgs"):
+        collect(tmp_path, CASE_DEVICE, CASE_GRID)
+
+
+# ngspice's log
+
+def test_clean_log_passes():
+    assert check_log((CASES / "clean.log").read_text()) == []
+
+
+@pytest.mark.parametrize("case, line", [
+    ("error", "Error on line 709 or its substitute:"),
+    ("warning", "Warning: Pd = 0 is less than W."),
+])
+def test_log_with_bad_line_fails(case, line):
+    assert check_log((CASES / f"{case}.log").read_text()) == [line]
+
+
+def test_warning_fails_a_run_that_exits_cleanly(tmp_path):
+    deck = "* resistor run with one planted line\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\necho Warning: planted line\n.endc\n.end\n"
+    with pytest.raises(TableBuildError, match="first: Warning: planted line"):
+        run_ngspice(deck, tmp_path / "run")
+
+
+# No table left behind by a failed build
+
+def older_table(folder, device, grid, **changes):
+    path = table_path(folder, device.name, "tt", 27)
+    write_table(path, {"L": np.array(grid.lengths) / 1000}, {**record(device, "tt", 27, grid, find_kit()), **changes})
+    return path
+
+
+def test_failed_ngspice_run_removes_older_table(tmp_path, monkeypatch):
+    device = DEVICES["nfet_03v3_nvt"]
+    path = older_table(tmp_path, device, NATIVE_LONG, kit_hash="0" * 64)
+    monkeypatch.setattr(DeviceType, "check_length", lambda self, length: None)
+    with pytest.raises(TableBuildError, match="ngspice exited with status"):
+        build_table(device.name, "tt", 27, grid=NATIVE_LONG, folder=tmp_path)
+    assert list(path.parent.iterdir()) == []
+
+
+def test_failed_forced_rebuild_removes_table(tmp_path, monkeypatch):
+    path = older_table(tmp_path, CASE_DEVICE, CASE_GRID)
+    monkeypatch.setattr(tables, "run_ngspice", failed_run)
+    with pytest.raises(TableBuildError):
+        build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path, force=True)
+    assert list(path.parent.iterdir()) == []
+
+
+def garble(path, kind):
+    if kind == "cut_short":
+        path.write_bytes(path.read_bytes()[:200])
+    else:
+        path.write_bytes(b"not a table\n" * 20)
+
+
+@pytest.mark.parametrize("kind", ["cut_short", "not_a_table"])
+def test_failed_build_removes_garbled_table(tmp_path, monkeypatch, kind):
+    path = older_table(tmp_path, CASE_DEVICE, CASE_GRID, kit_hash="0" * 64)
+    garble(path, kind)
+    monkeypatch.setattr(tables, "run_ngspice", failed_run)
+    with pytest.raises(TableError):
+        build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path)
+    assert list(path.parent.iterdir()) == []
+
+
+def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
+    def savez(handle, **arrays):
+        handle.write(b"PK\x03\x04")
+        raise OSError("no space left on device")
+
+    monkeypatch.setattr(tables.np, "savez", savez)
+    path = tmp_path / "nfet_01v8_lvt/tt_27.npz"
+    with pytest.raises(OSError, match="no space left"):
+        write_table(path, {"L": np.array([0.5])}, {"format": 1})
+    assert list(path.parent.iterdir()) == []
+
+
+# Kit that does not exist
+
+def test_unknown_kit_is_named():
+    with pytest.raises(KitError, match="nokit"):
+        find_kit("nokit")
+
+
+def test_build_with_unknown_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", no_run)
+    with pytest.raises(KitError, match="nokit"):
+        build_table("nfet_01v8_lvt", "tt", 27, grid=CASE_GRID, folder=tmp_path, kit_name="nokit")
+
+
+def test_unknown_kit_gives_one_error_line(tmp_path, capsys):
+    argv = ["tables", "--kit", "nokit", "--device", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--folder", str(tmp_path)]
+    assert run(main, argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("error: ")
+    assert "nokit" in lines[0]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        find_kit()
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        build_table("nfet_01v8_lvt", "tt", 27, grid=CASE_GRID, folder=tmp_path)
+
+
+# Model hash
+
+def copy_kit(root):
+    kit = find_kit()
+    top = kit.library.parents[2]
+    for path in kit.section_files("tt"):
+        target = root / "sky130A" / path.relative_to(top)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, target)
+    return root / "sky130A" / "libs.tech/combined/continuous/models_fet.spice"
+
+
+def test_model_hash_follows_one_byte(tmp_path, monkeypatch):
+    present = find_kit().model_hash("tt")
+    copy_kit(tmp_path / "same")
+    models = copy_kit(tmp_path / "changed")
+    text = bytearray(models.read_bytes())
+    middle = len(text) // 2
+    digit = middle + re.search(rb"[0-8]", bytes(text[middle:])).start()
+    text[digit] += 1
+    models.write_bytes(bytes(text))
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "same"))
+    assert find_kit().model_hash("tt") == present
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "changed"))
+    assert find_kit().model_hash("tt") != present
+
+
+# Standard grid and its decks
+
+@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_lvt_grid_counts(name):
+    grid = standard_grid(DEVICES[name])
+    assert grid.lengths == LVT_LENGTHS
+    assert len(grid.lengths) == 10
+    assert len(grid.vsb) == 9
+    assert grid.vgs.values() == list(range(0, 1601, 25))
+    assert len(grid.vgs.values()) == 65
+    assert len(grid.vds_values) == 41
+    assert grid.points == 239_850
+
+
+def test_native_grid_counts():
+    grid = standard_grid(DEVICES["nfet_03v3_nvt"])
+    assert grid.lengths == (500, 550, 600, 610, 750, 900)
+    assert grid.vgs.values() == list(range(-600, 1601, 25))
+    assert len(grid.vgs.values()) == 89
+    assert grid.points == 6 * 9 * 89 * 41 == 197_046
+
+
+@pytest.mark.parametrize("name", list(DEVICES))
+def test_grid_bias_axes(name):
+    grid = standard_grid(DEVICES[name])
+    assert grid.vds_values[:11] == list(range(0, 101, 10))
+    assert grid.vds_values[10:] == list(range(100, 1601, 50))
+    assert grid.vsb == tuple(range(0, 1601, 200))
+
+
+@pytest.mark.parametrize("name", list(DEVICES))
+def test_standard_deck(name):
+    device = DEVICES[name]
+    grid = standard_grid(device)
+    kit = find_kit()
+    lines = render_deck(device, "tt", 27, grid, kit).splitlines()
+
+    assert [line for line in lines if line.lower().startswith(".lib")] == [f".lib {kit.library} tt"]
+    assert str(kit.library).endswith("sky130A/libs.tech/combined/sky130.lib.spice")
+    assert ".option wnflag=1" in lines
+    assert lines.count("set num_threads=1") == 1
+
+    instance = re.compile(rf"x(\d+)_(\d+) d g 0 b(\d+) {device.model} w=(\S+) l=(\S+) nf=1")
+    found = [instance.fullmatch(line) for line in lines if line.startswith("x")]
+    assert all(found)
+    assert len(found) == len(grid.lengths) * len(grid.vsb)
+    assert {(int(m[1]), int(m[2])) for m in found} == {(i, j) for i in range(len(grid.lengths)) for j in range(len(grid.vsb))}
+    for match in found:
+        assert int(match[2]) == int(match[3])
+        assert float(match[4]) == device.finger_width / 1000
+        assert float(match[5]) == grid.lengths[int(match[1])] / 1000
+
+    sources = [line for line in lines if re.match(r"v[gdb]\d* ", line)]
+    if device.polarity == "p":
+        expected = ["vg 0 g 0", "vd 0 d 0", *(f"vb{j} b{j} 0 {vsb / 1000:g}" for j, vsb in enumerate(grid.vsb))]
+    else:
+        expected = ["vg g 0 0", "vd d 0 0", *(f"vb{j} 0 b{j} {vsb / 1000:g}" for j, vsb in enumerate(grid.vsb))]
+    assert sources == expected
+
+
+# Device table shared with the layout
+
+def test_layout_finger_widths_are_the_tables():
+    from layout.sky130 import templates
+
+    assert templates.DEVICES
+    for name, spec in templates.DEVICES.items():
+        assert spec["finger_width"] == DEVICES[name].finger_width

@@ -2,7 +2,7 @@
 
 Artsize sizes analog blocks on SKY130 from gm/ID tables and draws them with laygo2. We prove it on the first stage of a 10-bit pipelined ADC for a TPC-style detector readout chip: a fully differential 1.5-bit MDAC at 10 MS/s from 1.4 to 1.6 V, whose two-stage folded-cascode OTA is the central block.
 
-Today the project holds the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. Their sizes are a hand estimate in `design/ota/sizes.json`, which both the netlisting and the layout read. The sizing tool, benches and the whole OTA come in later steps, and everything not built yet is listed in `signoff/pending`.
+Today the project holds the sizing tool's first step, the gm/ID tables and their lookup, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. The cells' sizes are a hand estimate in `design/ota/sizes.json`, which both the netlisting and the layout read. The sizing itself, benches and the whole OTA come in later steps, and everything not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -14,6 +14,46 @@ make test     # pytest, then signoff run signoff/ota.toml
 ```
 
 `make` creates a virtual environment in `.venv` and installs the package into it the first time. Built files go to `build/`, which is never committed.
+
+## gm/ID tables
+
+Every later step sizes from tables of each device, swept by batch ngspice from the kit's models in `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. One device table, `artsize/devices.py`, gives each device its finger width, lengths and polarity, and the tables, the layout templates and the size checks all read it, so a table is always made at the width we draw.
+
+| Device | Finger width | Lengths (um) | Vgs (V) |
+|---|---|---|---|
+| nfet_01v8_lvt, pfet_01v8_lvt | 1.5 um | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.6 |
+| nfet_03v3_nvt | 1.5 um | 0.5, 0.55, 0.6, 0.61, 0.75, 0.9 | -0.6 to 1.6 |
+| nfet_01v8, pfet_01v8 | 1.5 um | as lvt, for comparison and the planted wrong-table fault | 0 to 1.6 |
+
+Vgs steps by 25 mV, Vds runs from 0 to 1.6 V in 10 mV steps up to 0.1 V and 50 mV steps above, and Vsb from 0 to 1.6 V in 0.2 V steps. PMOS tables hold magnitudes (Vsg, Vsd, Vbs), so lookups take positive voltages for both polarities. Each point holds id, gm, gds, gmb, vth and vdsat as ngspice prints them, and cgg, cgs, cgd and cdd with the overlap capacitances added, since BSIM4's printed cgg leaves them out. The native device's model steps at its bin edge of 0.6 um (Vth -52 mV at 0.600 um and +36 mV at 0.610 um at tt), so its table has lengths on both sides and a lookup never interpolates across it.
+
+A model load costs 8 to 9 s and the sweep little, so each device, process and temperature is one ngspice run that loads the library once, holds every length and body bias as a separate instance and sweeps Vgs and Vds in one nested `.dc`. The deck comes from the jinja2 template `artsize/decks/sweep.spice.j2`. Runs go in parallel, one ngspice thread each, in their own folders under `build/tables/runs/`.
+
+```
+artsize tables --device nfet_01v8_lvt --corner tt --temp 27   # one table
+make tables-ci     # what the tests and the sizing read: 35 tables
+make tables        # every device, process and temperature, and the starter-kit files
+```
+
+A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid and the finger width. A table whose record does not match the present kit or grid is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a line that does not parse or a drain current that does not rise with Vgs fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
+
+We look a point up in the style of the starter kit. Lengths are in um and voltages in V.
+
+```python
+from artsize.lookup import lookup, lookup_vgs
+
+lookup("nfet_01v8_lvt", "GM_GDS", gm_id=15, l=0.5, vds=0.3, vsb=0.2, corner="tt", temp=27)
+lookup_vgs("pfet_01v8_lvt", gm_id=12, l=1, vds=0.3, vsb=0.7)
+lookup("nfet_01v8_lvt", "GDS", vgs=0.8, l=0.35, vds=0.02, vsb=0.7)   # a switch in triode
+```
+
+Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, CGG, CGS, CGD, CDD, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. A lookup by gm/ID stays on the part of the curve where gm/ID falls monotonically with Vgs. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A lookup never returns NaN or an extrapolated number.
+
+`artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
+
+`make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run of 19 December 2026 on this 8-core machine gave a median of three of 10.27 s for the table against 9.55 s for the load, a ratio of 1.08 against the target of at most 1.5. Nearly all of the table's time is the model load, and parsing and writing take 0.2 to 0.4 s.
+
+`make accuracy` compares lookups at 200 fixed-seed random points per device, off every grid axis, with direct ngspice operating points, and CI does the same at 20 points per device. The limits are 1% median and 5% worst for ID/W, gm/ID, gm/gds and fT, and 5 mV for Vgs.
 
 ## Sign-off
 
@@ -44,7 +84,7 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: size file reader, netlisting, common-centroid check |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, size file reader, netlisting, common-centroid check |
 | `design/ota/` | xschem schematics and symbols, `sizes.json`, studies |
 | `layout/` | laygo2 technology and generators |
 | `signoff/` | `ota.toml`, the locked limits and the pending list |
