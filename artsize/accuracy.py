@@ -14,7 +14,7 @@ import numpy as np
 from artsize import cli
 from artsize.devices import DEVICES, device_type
 from artsize.kit import find_kit
-from artsize.lookup import OutOfTableError, lookup, table
+from artsize.lookup import AmbiguousLookupError, OutOfTableError, lookup, table
 from artsize.tables import TableError
 
 MEDIAN_LIMIT = 0.01
@@ -62,7 +62,10 @@ def draw_points(device_name, count, seed, corner="tt", temp=27, folder=None):
         if not curve[-1] < gm_id < curve[0]:
             continue
         point = Point(l, vds, vsb, gm_id)
-        point.vgs = lookup(device_name, "VGS", gm_id=gm_id, l=l, vds=vds, vsb=vsb, corner=corner, temp=temp, folder=folder)
+        try:
+            point.vgs = lookup(device_name, "VGS", gm_id=gm_id, l=l, vds=vds, vsb=vsb, corner=corner, temp=temp, folder=folder)
+        except (OutOfTableError, AmbiguousLookupError):
+            continue
         point.predicted = {
             ratio: lookup(device_name, ratio, gm_id=gm_id, l=l, vds=vds, vsb=vsb, corner=corner, temp=temp, folder=folder)
             for ratio in RATIOS

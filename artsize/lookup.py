@@ -15,6 +15,7 @@ from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TableError, read_record, 
 FLOOR = 1e-18
 SPREAD = ("ID", "GM", "GDS", "GMB")
 BASES = (*QUANTITIES, "W")
+VOLTAGES = ("VGS", "VTH", "VDSAT")
 ON_NODE = 1e-12
 EDGE = 1e-9
 
@@ -24,6 +25,10 @@ class TableMissingError(TableError):
 
 
 class TableRecordError(TableError):
+    pass
+
+
+class AmbiguousLookupError(TableError):
     pass
 
 
@@ -107,11 +112,20 @@ class Table:
         return min(max(value, low), high)
 
     def _length_weights(self, l, where):
-        """Weights along L from the nodes of one model bin only, where the model steps between bins."""
+        """Weights along L from the nodes of the model bin that holds l.
+
+        A bin edge where the model is continuous belongs to both bins. A break, where it
+        steps, belongs to the bin below it, as in ngspice's choice of bin.
+        """
         lengths = self.axes["L"]
         inside = np.ones(len(lengths), dtype=bool)
+        for edge in (e / 1000 for e in self.device.bin_edges):
+            if l < edge - ON_NODE:
+                inside &= lengths <= edge + ON_NODE
+            elif l > edge + ON_NODE:
+                inside &= lengths >= edge - ON_NODE
         for edge in (b / 1000 for b in self.device.length_breaks):
-            inside &= lengths <= edge if l <= edge + ON_NODE else lengths > edge
+            inside &= lengths <= edge + ON_NODE if l <= edge + ON_NODE else lengths > edge + ON_NODE
         index = np.flatnonzero(inside)
         low, high = float(lengths[index[0]]), float(lengths[index[-1]])
         if l < low - EDGE or l > high + EDGE:
@@ -186,19 +200,38 @@ class Table:
         return self.axes["VGS"][start : stop + 1], gm_id[start : stop + 1]
 
     def vgs_at(self, gm_id, l, vds, vsb):
-        nodes, curve = self.gm_id_range(l, vds, vsb)
+        """The Vgs at which gm/ID is the asked value, past the peak of gm/ID.
+
+        Where the model's gm/ID rises again with Vgs, a value it passes more than once
+        has no single answer, and the lookup refuses it.
+        """
+        curve = self.curves(("GM", "ID"), l, vds, vsb)
         where = self.where(l, vds, vsb)
-        low, high = float(curve[-1]), float(curve[0])
+        if np.any(curve["ID"] <= 0):
+            raise TableError(f"{where}: the drain current is not positive along Vgs, so gm/ID is undefined")
+        start = int(np.argmax(curve["GM"] / curve["ID"]))
+        nodes = self.axes["VGS"][start:]
+        curve = (curve["GM"] / curve["ID"])[start:]
+        low, high = float(np.min(curve)), float(curve[0])
         if gm_id < low - EDGE or gm_id > high + EDGE:
             raise OutOfTableError(where, "gm/ID (1/V)", gm_id, low, high)
-        if len(nodes) == 1:
-            return float(nodes[0])
-        k = int(np.clip(np.searchsorted(-curve, -gm_id, side="left"), 1, len(curve) - 1))
-        if abs(curve[k - 1] - gm_id) <= ON_NODE * gm_id:
-            return float(nodes[k - 1])
-        if abs(curve[k] - gm_id) <= ON_NODE * gm_id:
+        difference = curve - gm_id
+        difference[np.abs(difference) <= ON_NODE * gm_id] = 0.0
+        crossings = []
+        for k, value in enumerate(difference):
+            if value == 0.0:
+                if not crossings or crossings[-1] != k - 1 or difference[k - 1] != 0.0:
+                    crossings.append(k)
+            elif k > 0 and difference[k - 1] != 0.0 and (difference[k - 1] > 0) != (value > 0):
+                crossings.append(k)
+        if len(crossings) != 1:
+            near = ", ".join(f"{nodes[k]:g}" for k in crossings)
+            raise AmbiguousLookupError(
+                f"{where}: gm/ID = {gm_id:g} is reached near Vgs = {near} V, where the model's gm/ID rises again with Vgs"
+            )
+        k = crossings[0]
+        if difference[k] == 0.0:
             return float(nodes[k])
-
         slices = {name: self._slice(name, l, vds, vsb) for name in ("GM", "ID")}
 
         def miss(vgs):
@@ -228,6 +261,36 @@ def table(device, corner="tt", temp=27, folder=None, kit="sky130A"):
     return _tables[key]
 
 
+def _figure(data, numerator, denominator, l, vds, vsb, vgs):
+    if numerator == "VGS":
+        return vgs
+    if numerator == "FT":
+        point = data.at(("GM", "CGG"), l, vds, vsb, vgs)
+        return point["GM"] / (2 * math.pi * point["CGG"])
+    names = (numerator,) if denominator is None else (numerator, denominator)
+    point = data.at(names, l, vds, vsb, vgs)
+    return point[numerator] if denominator is None else point[numerator] / point[denominator]
+
+
+def _by_gm_id(data, numerator, denominator, gm_id, l, vds, vsb):
+    """A figure at a gm/ID, interpolated in L between the table lengths at that same gm/ID.
+
+    At a fixed gm/ID the figures change gently with L, where at a fixed Vgs the threshold's
+    shift with L moves the current exponentially in weak inversion.
+    """
+    index, weights = data._length_weights(l, data.where(l, vds, vsb))
+    lengths = data.axes["L"][index]
+    values = np.array([
+        _figure(data, numerator, denominator, float(node), vds, vsb, data.vgs_at(gm_id, float(node), vds, vsb))
+        for node in lengths
+    ])
+    if len(values) == 1:
+        return float(values[0])
+    if numerator not in VOLTAGES and np.all(values > 0):
+        return float(np.exp(np.log(values) @ weights))
+    return float(values @ weights)
+
+
 def lookup(device, out, *, l, vds, vsb=0.0, vgs=None, gm_id=None, corner="tt", temp=27, folder=None):
     """One figure of a device at a length, Vds, Vsb and either Vgs or gm/ID.
 
@@ -239,15 +302,8 @@ def lookup(device, out, *, l, vds, vsb=0.0, vgs=None, gm_id=None, corner="tt", t
     numerator, denominator = _output(out)
     data = table(device, corner, temp, folder)
     if gm_id is not None:
-        vgs = data.vgs_at(gm_id, l, vds, vsb)
-    if numerator == "VGS":
-        return vgs
-    if numerator == "FT":
-        point = data.at(("GM", "CGG"), l, vds, vsb, vgs)
-        return point["GM"] / (2 * math.pi * point["CGG"])
-    names = (numerator,) if denominator is None else (numerator, denominator)
-    point = data.at(names, l, vds, vsb, vgs)
-    return point[numerator] if denominator is None else point[numerator] / point[denominator]
+        return _by_gm_id(data, numerator, denominator, gm_id, l, vds, vsb)
+    return _figure(data, numerator, denominator, l, vds, vsb, vgs)
 
 
 def lookup_vgs(device, *, gm_id, l, vds, vsb=0.0, corner="tt", temp=27, folder=None):

@@ -168,15 +168,15 @@ def test_hand_calculation_at_a_grid_point(tmp_path, name):
     assert lookup(name, "CGG", vgs=vgs, l=l, vds=vds, vsb=vsb) == pytest.approx(printed["gate_capacitance"], rel=0.03)
 
 
-BUMP = (
-    "pfet_01v8: gm/gds is 8.95% off at L = 0.553 um, gm/ID = 17.6, beside the model's bump "
-    "where gm/ID rises again with Vgs (17.38 at 0.9 V, 17.44 at 0.95 V at L = 0.5 um)"
+STEEP_OUTPUT_CONDUCTANCE = (
+    "pfet_01v8: gm/gds is 7.0% off at L = 0.553 um, Vds = 0.65 V, Vsb = 0.33 V, gm/ID = 17.6, "
+    "where the model's gds halves from 0.5 to 0.6 um, flat at first and then steeply"
 )
 
 
 @pytest.mark.parametrize(
     "name",
-    [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=BUMP)) if name == "pfet_01v8" else name for name in DEVICES],
+    [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=STEEP_OUTPUT_CONDUCTANCE)) if name == "pfet_01v8" else name for name in DEVICES],
 )
 def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys):
     """20 fixed-seed points off every grid axis per device; `make accuracy` runs more."""

@@ -43,7 +43,7 @@ def test_exported_arrays_hold_the_table_values(tmp_path):
         l, vsb, vgs, vds = POINT
         for name in QUANTITIES:
             kit_name = "VT" if name == "VTH" else name
-            assert struct[kit_name].shape == (10, 65, 41, 9)
+            assert struct[kit_name].shape == (len(table["L"]), 65, 41, 9)
             assert struct[kit_name][l, vgs, vds, vsb] == table[name][l, vsb, vgs, vds]
     assert float(struct["W"].item()) == 1.5
     assert float(struct["NFING"].item()) == 1

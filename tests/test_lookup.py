@@ -7,7 +7,7 @@ import pytest
 
 from artsize.devices import DEVICES
 from artsize.kit import find_kit
-from artsize.lookup import OutOfTableError, Table, TableMissingError, TableRecordError, lookup, table
+from artsize.lookup import AmbiguousLookupError, OutOfTableError, Table, TableMissingError, TableRecordError, lookup, table
 from artsize.tables import DEFAULT_FOLDER, QUANTITIES, Grid, Sweep, TableError, record, table_path, write_table
 from spice import simulate
 
@@ -258,3 +258,40 @@ def test_gm_id_range_starts_at_the_greatest(tmp_path, gm_id, nodes, curve):
         data.vgs_at(30.001, **SMALL_BIAS)
     assert error.value.high == pytest.approx(30.0, rel=1e-12)
     assert error.value.low == pytest.approx(curve[-1], rel=1e-12)
+
+
+def test_gm_id_reached_twice_is_refused(tmp_path):
+    """Past its peak this gm/ID falls to 10, rises to 15 and falls to 12, so 13 has three answers."""
+    data = small_table(tmp_path, [30, 20, 10, 15, 12])
+    with pytest.raises(AmbiguousLookupError, match="rises again"):
+        data.vgs_at(13.0, **SMALL_BIAS)
+    assert 0.0 < data.vgs_at(25.0, **SMALL_BIAS) < 0.1
+    assert 0.1 < data.vgs_at(16.0, **SMALL_BIAS) < 0.2
+    assert data.vgs_at(20.0, **SMALL_BIAS) == pytest.approx(0.1)
+
+
+# Interpolation in L
+
+@pytest.mark.parametrize("name, length, nodes", [
+    ("nfet_01v8_lvt", 0.553, [0.5, 0.6, 0.75]),
+    ("nfet_01v8_lvt", 0.7, [0.5, 0.6, 0.75, 1.0]),
+    ("nfet_01v8_lvt", 0.45, [0.35, 0.4, 0.5]),
+    ("nfet_01v8_lvt", 2.1, [2.0, 2.5, 3.0]),
+    ("pfet_01v8_lvt", 1.2, [1.0, 1.5]),
+    ("nfet_03v3_nvt", 0.57, [0.5, 0.55, 0.6]),
+    ("nfet_03v3_nvt", 0.7, [0.61, 0.75, 0.9]),
+])
+def test_length_nodes_stay_in_one_model_bin(name, length, nodes):
+    index, weights = table(name)._length_weights(length, "test")
+    assert table(name).axes["L"][index].tolist() == pytest.approx(nodes)
+    assert weights.sum() == pytest.approx(1.0)
+
+
+def test_vgs_is_interpolated_in_length_as_a_voltage():
+    """Vgs at a gm/ID, between lengths, is the weighted sum of the lengths' own Vgs, not a geometric mean."""
+    bias = {"gm_id": 16.32, "vds": 0.232, "vsb": 1.272}
+    data = table("nfet_03v3_nvt")
+    index, weights = data._length_weights(0.571, "test")
+    at_nodes = [lookup("nfet_03v3_nvt", "VGS", l=float(l), **bias) for l in data.axes["L"][index]]
+    assert lookup("nfet_03v3_nvt", "VGS", l=0.571, **bias) == pytest.approx(float(np.dot(weights, at_nodes)), abs=1e-12)
+    assert float(np.exp(np.dot(weights, np.log(at_nodes)))) - float(np.dot(weights, at_nodes)) > 5e-3

@@ -32,7 +32,7 @@ from artsize.tables import (
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/tables"
 
-# The grid of the hand-written sweep files: one length, one Vsb, Vgs and Vds at 0 and 0.5 V.
+# The grid of the sweep case files: one length, one Vsb, Vgs and Vds at 0 and 0.5 V.
 CASE_GRID = Grid(lengths=(500,), vsb=(0,), vgs=Sweep(0, 500, 500), vds=(Sweep(0, 500, 500),))
 CASE_DEVICE = DEVICES["nfet_01v8_lvt"]
 CASE_NAMES = [vector(CASE_DEVICE, "x0_0", quantity) for quantity in PRINTED]
@@ -257,12 +257,13 @@ def test_model_hash_follows_one_byte(tmp_path, monkeypatch):
 def test_lvt_grid_counts(name):
     grid = standard_grid(DEVICES[name])
     assert grid.lengths == LVT_LENGTHS
-    assert len(grid.lengths) == 10
+    assert set(grid.lengths) >= {350, 400, 500, 600, 750, 1000, 1500, 2000, 3000, 4000}
+    assert len(grid.lengths) == 11
     assert len(grid.vsb) == 9
     assert grid.vgs.values() == list(range(0, 1601, 25))
     assert len(grid.vgs.values()) == 65
     assert len(grid.vds_values) == 41
-    assert grid.points == 239_850
+    assert grid.points == 11 * 9 * 65 * 41 == 263_835
 
 
 def test_native_grid_counts():

@@ -21,11 +21,11 @@ Every later step sizes from tables of each device, swept by batch ngspice from t
 
 | Device | Finger width | Lengths (um) | Vgs (V) |
 |---|---|---|---|
-| nfet_01v8_lvt, pfet_01v8_lvt | 1.5 um | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.6 |
+| nfet_01v8_lvt, pfet_01v8_lvt | 1.5 um | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 2.5, 3, 4 | 0 to 1.6 |
 | nfet_03v3_nvt | 1.5 um | 0.5, 0.55, 0.6, 0.61, 0.75, 0.9 | -0.6 to 1.6 |
 | nfet_01v8, pfet_01v8 | 1.5 um | as lvt, for comparison and the planted wrong-table fault | 0 to 1.6 |
 
-Vgs steps by 25 mV, Vds runs from 0 to 1.6 V in 10 mV steps up to 0.1 V and 50 mV steps above, and Vsb from 0 to 1.6 V in 0.2 V steps. PMOS tables hold magnitudes (Vsg, Vsd, Vbs), so lookups take positive voltages for both polarities. Each point holds id, gm, gds, gmb, vth and vdsat as ngspice prints them, and cgg, cgs, cgd and cdd with the overlap capacitances added, since BSIM4's printed cgg leaves them out. The native device's model steps at its bin edge of 0.6 um (Vth -52 mV at 0.600 um and +36 mV at 0.610 um at tt), so its table has lengths on both sides and a lookup never interpolates across it.
+Vgs steps by 25 mV, Vds runs from 0 to 1.6 V in 10 mV steps up to 0.1 V and 50 mV steps above, and Vsb from 0 to 1.6 V in 0.2 V steps. PMOS tables hold magnitudes (Vsg, Vsd, Vbs), so lookups take positive voltages for both polarities. Each point holds id, gm, gds, gmb, vth and vdsat as ngspice prints them, and cgg, cgs, cgd and cdd with the overlap capacitances added, since BSIM4's printed cgg leaves them out. The native device's model steps at its bin edge of 0.6 um (Vth -52 mV at 0.600 um and +36 mV at 0.610 um at tt), so its table has lengths on both sides and a lookup never crosses it. At the other devices' bin edges the models are continuous but their slopes are not, so a lookup between table lengths uses only the lengths of one bin.
 
 A model load costs 8 to 9 s and the sweep little, so each device, process and temperature is one ngspice run that loads the library once, holds every length and body bias as a separate instance and sweeps Vgs and Vds in one nested `.dc`. The deck comes from the jinja2 template `artsize/decks/sweep.spice.j2`. Runs go in parallel, one ngspice thread each, in their own folders under `build/tables/runs/`.
 
@@ -47,13 +47,23 @@ lookup_vgs("pfet_01v8_lvt", gm_id=12, l=1, vds=0.3, vsb=0.7)
 lookup("nfet_01v8_lvt", "GDS", vgs=0.8, l=0.35, vds=0.02, vsb=0.7)   # a switch in triode
 ```
 
-Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, CGG, CGS, CGD, CDD, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. A lookup by gm/ID stays on the part of the curve where gm/ID falls monotonically with Vgs. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A lookup never returns NaN or an extrapolated number.
+Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, CGG, CGS, CGD, CDD, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A lookup never returns NaN or an extrapolated number.
 
 `artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
 
 `make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run of 19 December 2026 on this 8-core machine gave a median of three of 10.27 s for the table against 9.55 s for the load, a ratio of 1.08 against the target of at most 1.5. Nearly all of the table's time is the model load, and parsing and writing take 0.2 to 0.4 s.
 
-`make accuracy` compares lookups at 200 fixed-seed random points per device, off every grid axis, with direct ngspice operating points, and CI does the same at 20 points per device. The limits are 1% median and 5% worst for ID/W, gm/ID, gm/gds and fT, and 5 mV for Vgs.
+`make accuracy` compares lookups at 200 fixed-seed random points per device, off every grid axis, with direct ngspice operating points, and CI does the same at 20 points per device. The limits are 1% median and 5% worst for ID/W, gm/ID, gm/gds and fT, and 5 mV for Vgs. Its run of 19 December 2026 at tt, 27 C (seed 1) gave these worst errors, with every median under 0.25%:
+
+| Device | ID/W | gm/ID | gm/gds | fT | Vgs |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 2.8% | 0.8% | 1.9% | 2.7% | 2.7 mV |
+| pfet_01v8_lvt | 3.7% | 0.4% | 1.8% | 3.5% | 2.1 mV |
+| nfet_03v3_nvt | 2.4% | 0.5% | 1.2% | 2.2% | 1.7 mV |
+| nfet_01v8 | 1.0% | 0.2% | 1.6% | 1.0% | 0.4 mV |
+| pfet_01v8 | 9.6% | 0.3% | 7.0% | 8.4% | 5.4 mV |
+
+pfet_01v8 misses, as `tests/misses.md` records: its model's gds changes steeply between 0.5 and 0.6 um, and its gm/ID rises again with Vgs near 17.4. We table it only for comparison and for the planted wrong-table fault.
 
 ## Sign-off
 

@@ -1,7 +1,8 @@
 # Misses
 
-Test cases of our own that fail today. Each is a strict xfail that names its miss.
+Test cases of our own that fail today, and the one make target that reports a miss. Each test is a strict xfail that names its miss.
 
-| Test | Miss |
+| Case | Miss |
 |---|---|
-| `tests/test_accuracy.py::test_lookup_agrees_with_ngspice_between_grid_points[pfet_01v8]` | Of 20 random points, one gives gm/gds 8.95% off against ngspice, past the 5% worst-case limit, at L = 0.553 um, Vds = 0.65 V, Vsb = 0.33 V, gm/ID = 17.6. It sits beside a bump where the pfet_01v8 model's gm/ID rises again with Vgs (17.38 at 0.9 V, 17.44 at 0.95 V at L = 0.5 um), so interpolating between the 0.5 and 0.6 um tables misses. The medians are within 1%. The device is tabled only for comparison and for the planted wrong-table fault. |
+| `tests/test_accuracy.py::test_lookup_agrees_with_ngspice_between_grid_points[pfet_01v8]` | Of 20 random points, one gives gm/gds 7.0% off against ngspice, past the 5% worst-case limit, at L = 0.553 um, Vds = 0.65 V, Vsb = 0.33 V, gm/ID = 17.6. Between 0.5 and 0.6 um the pfet_01v8 model's gds first stays flat and then halves, which interpolation from the 0.5, 0.6 and 0.75 um tables misses, while both table lengths themselves agree within 0.01%. The medians are within 1%. The device is tabled only for comparison and for the planted wrong-table fault. |
+| `make accuracy` (200 points per device) on pfet_01v8 | Worst errors of 9.6% in ID/W, 7.0% in gm/gds, 8.4% in fT and 5.4 mV in Vgs, from the same cause and from points near the band of gm/ID (about 17.4) where its gm/ID rises again with Vgs. The other four devices meet every limit at 200 points. |
