@@ -1,9 +1,7 @@
 import argparse
 import math
 import os
-import re
 import statistics
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from functools import partial
@@ -15,7 +13,7 @@ from artsize import cli
 from artsize.devices import DEVICES, device_type
 from artsize.kit import find_kit
 from artsize.lookup import AmbiguousLookupError, OutOfTableError, lookup, table
-from artsize.tables import TableError
+from artsize.tables import TableError, run_ngspice
 
 MEDIAN_LIMIT = 0.01
 WORST_LIMIT = 0.05
@@ -180,16 +178,9 @@ def verdict(rows):
 
 
 def simulate(device_name, points, corner, temp, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text, vectors = deck(device_name, points, corner, temp, find_kit())
-    (folder / "deck.spice").write_text(text)
-    (folder / "operating.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"error|warning", result.stdout + result.stderr, re.I):
-        raise AccuracyError(f"{folder}: ngspice failed; see ngspice.log")
-    return read_operating(folder / "operating.txt", vectors, 2 * SWEEP + 1)
+    run_ngspice(text, folder)
+    return read_operating(Path(folder) / "operating.txt", vectors, 2 * SWEEP + 1)
 
 
 def report(device_name, points, rows):

@@ -1,14 +1,12 @@
-import json
 import os
-import zipfile
 from pathlib import Path
 
 import numpy as np
 import scipy.io
 
-from artsize.tables import QUANTITIES, TableError
+from artsize.lookup import Table
+from artsize.tables import QUANTITIES, TableError, read_record
 
-AXES = ("L", "VSB", "VGS", "VDS")
 KELVIN = 273.15
 
 # The starter kit names the threshold VT and orders every array (L, VGS, VDS, VSB).
@@ -17,27 +15,18 @@ KIT_ORDER = (0, 2, 3, 1)
 
 
 def read_table(path):
-    """The axes, arrays and record of one table file, refusing a file that is short of any of them."""
+    """The axes, arrays and record of one table file, refused as Table refuses it."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no table file there")
+    stored = read_record(path)
     try:
-        with np.load(path) as data:
-            table_record = json.loads(str(data["record"]))
-            axes = {name: np.array(data[name], dtype=float) for name in AXES}
-            arrays = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: not a table file ({error})") from None
-    missing = [key for key in ("device", "corner", "temp", "kit", "kit_hash", "finger_width_nm") if key not in table_record]
-    if missing:
-        raise TableError(f"{path}: its record lacks {', '.join(missing)}")
-    shape = tuple(len(axes[name]) for name in AXES)
-    for name, values in arrays.items():
-        if values.shape != shape:
-            raise TableError(f"{path}: {name} has shape {values.shape}, not the axes' {shape}")
-        if not np.all(np.isfinite(values)):
-            raise TableError(f"{path}: {name} holds a value that is not finite")
-    return axes, arrays, table_record
+        data = Table(stored["device"], stored["corner"], stored["temp"], folder=path.parent.parent, kit=stored["kit"])
+    except KeyError as error:
+        raise TableError(f"{path}: its record lacks {error}") from None
+    if data.path.resolve() != path.resolve():
+        raise TableError(f"{path}: its record names {data.path.name} in {data.device.name}, not this file")
+    return data.axes, data.data, data.record
 
 
 def kit_struct(axes, arrays, table_record):

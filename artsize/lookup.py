@@ -92,6 +92,8 @@ class Table:
         shape = tuple(len(self.axes[axis]) for axis in ("L", "VSB", "VGS", "VDS"))
         if any(values.shape != shape for values in self.data.values()):
             raise TableError(f"{self.path}: an array does not have the grid's shape {shape}")
+        if not all(np.all(np.isfinite(values)) for values in self.data.values()):
+            raise TableError(f"{self.path}: a value is not finite")
         self.width = self.device.finger_width / 1000
         self.log_length = np.log(self.axes["L"])
         self.spread = {
@@ -117,6 +119,7 @@ class Table:
         A bin edge where the model is continuous belongs to both bins. A break, where it
         steps, belongs to the bin below it, as in ngspice's choice of bin.
         """
+        l = self._check("L", l, where)
         lengths = self.axes["L"]
         inside = np.ones(len(lengths), dtype=bool)
         for edge in (e / 1000 for e in self.device.bin_edges):

@@ -150,7 +150,7 @@ def render_deck(device, corner, temp, grid, kit):
 
 
 def check_log(log):
-    """Every line of ngspice's output that names an error or a model bin problem."""
+    """Every line of ngspice's output that names an error or a warning, such as a missing model bin."""
     return [line.strip() for line in log.splitlines() if _BAD_LINE.search(line)]
 
 
@@ -253,7 +253,7 @@ def run_ngspice(deck, folder):
         raise TableBuildError(f"{folder}: ngspice exited with status {result.returncode}; see ngspice.log")
     bad = check_log(log)
     if bad:
-        raise TableBuildError(f"{folder}: ngspice printed {len(bad)} error or bin lines, first: {bad[0]}")
+        raise TableBuildError(f"{folder}: ngspice printed {len(bad)} error or warning lines, first: {bad[0]}")
     return time.monotonic() - start
 
 

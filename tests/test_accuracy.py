@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -8,8 +6,8 @@ import pytest
 from artsize import accuracy
 from artsize.accuracy import SWEEP, AccuracyError, Point, errors, read_operating, verdict
 from artsize.devices import DEVICES
-from artsize.kit import find_kit
-from artsize.lookup import lookup, table
+from artsize.lookup import lookup
+from spice import MODELS, simulate
 
 
 def rows(values, key="ID_W"):
@@ -111,13 +109,13 @@ def test_no_crossing_is_a_miss():
     assert verdict([row]) != []
 
 
-def operating_point(folder, device, l, vgs, vds, vsb, analysis="op"):
+def operating_point(folder, device, l, vgs, vds, vsb):
     """One device at one point by its own ngspice run: printed id, gm, cgg, cgso, cgdo and the AC gate capacitance."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     sign = -1 if device.polarity == "p" else 1
     instance = f"@m.x1.{device.instance}"
-    deck = f"""* {device.name} at one point
-.lib {find_kit().library} tt
+    printed = ("id", "gm", "cgg", "cgso", "cgdo")
+    figures, _ = simulate(f"""* {device.name} at one point
+.lib {MODELS} tt
 .option wnflag=1
 .temp 27
 vg g 0 dc {sign * vgs} ac 1
@@ -127,23 +125,14 @@ x1 d g 0 b {device.model} w={device.finger_width / 1000} l={l} nf=1
 .control
 set num_threads=1
 op
-print {instance}[id] {instance}[gm] {instance}[cgg] {instance}[cgso] {instance}[cgdo]
-ac lin 1 1e6 1e6
+{"".join(f"let {name} = {instance}[{name}]{chr(10)}print {name}{chr(10)}" for name in printed)}ac lin 1 1e6 1e6
 let gate_capacitance = abs(imag(vg#branch)) / (2 * pi * 1e6)
 print gate_capacitance
 .endc
 .end
-"""
-    (folder / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    printed = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            printed[words[0].rsplit("[", 1)[-1].rstrip("]")] = float(words[2])
-    assert set(printed) >= {"id", "gm", "cgg", "cgso", "cgdo", "gate_capacitance"}, result.stdout
-    return printed
+""", folder)
+    assert set(figures) >= {*printed, "gate_capacitance"}, figures
+    return figures
 
 
 @pytest.mark.parametrize("name", list(DEVICES))

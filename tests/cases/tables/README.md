@@ -2,7 +2,7 @@
 
 `good.txt` is the first sweep file that ngspice writes from `good.spice`, the deck that `artsize tables` renders for nfet_01v8_lvt at tt, 27 C on the small case grid of `tests/test_tables.py` (L = 0.5 um, Vsb = 0, Vgs and Vds at 0 and 0.5 V), with the trailing blanks of each line removed. A wrdata file cannot start with a comment, so this note stands for the first line that a generated file would otherwise carry.
 
-The other sweep files are `good.txt` damaged by hand, one fault each:
+The other sweep files are `good.txt` with one fault each:
 
 | File | Fault |
 |---|---|
