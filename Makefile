@@ -28,9 +28,11 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-# Every device, process and temperature.
+# Every device, process and temperature but one. At ss the kit's nfet_01v8 model gives a
+# negative Eta0 at L = 1 um, ngspice warns of it, and so that table is refused by design.
 tables: | venv
-	$(ARTSIZE) tables --folder $(TABLES) --export-mat
+	$(ARTSIZE) tables --folder $(TABLES) --export-mat --device $(OTA_DEVICES) pfet_01v8
+	$(ARTSIZE) tables --folder $(TABLES) --export-mat --device nfet_01v8 --corner tt ff sf fs
 
 # Only what the tests and the sizing read: the OTA's devices at the 20 headroom points and
 # at tt, 27 C, and the two standard-threshold devices at tt, 27 C.

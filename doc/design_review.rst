@@ -111,9 +111,10 @@ First review
      - moderate
      - One ``amp`` deck with four fixtures, tables built only for what CI reads,
        and a time budget that counts model loads.
-     - ``.ci/run`` prints each phase's time from step 1 on. A timed run with
-       tables and benches, and one recorded run pinned to two cores, wait for
-       steps 2 to 7 (``artsize:tables:gm_id`` and the ``ota:spec:*`` rows).
+     - ``.ci/run`` prints each phase's time. Its run on a clean clone at commit
+       6cab86e, pinned to two cores with ``taskset -c 0,1``, took 669 s, of which
+       the ``tables`` phase took 352 s for 35 tables. A timed run with the benches
+       waits for steps 3 to 7 (the ``ota:spec:*`` rows).
    * - 10
      - lvt triode devices in the comparator do not divide by width. The reference
        device at 0.30 V is below its 0.53 V threshold while the inputs at

@@ -70,6 +70,14 @@ def test_native_at_one_micron_fails_in_ngspice(tmp_path):
     assert "could not find a valid modelname" in (tmp_path / "run/ngspice.log").read_text()
 
 
+
+def test_model_warning_fails_the_build(tmp_path):
+    """At ss the kit's nfet_01v8 model gives a negative Eta0 at L = 1 um. ngspice runs on and exits 0, but warns."""
+    grid = Grid(lengths=(1000,), vsb=(0,), vgs=Sweep(0, 500, 250), vds=(Sweep(0, 500, 500),))
+    with pytest.raises(TableBuildError, match="Eta0"):
+        build_table("nfet_01v8", "ss", 27, grid=grid, folder=tmp_path)
+    assert not table_path(tmp_path, "nfet_01v8", "ss", 27).exists()
+
 # Sweep files that ngspice wrote short or garbled
 
 def test_good_sweep_file_parses_with_vgs_fastest():

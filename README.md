@@ -32,8 +32,10 @@ A model load costs 8 to 9 s and the sweep little, so each device, process and te
 ```
 artsize tables --device nfet_01v8_lvt --corner tt --temp 27   # one table
 make tables-ci     # what the tests and the sizing read: 35 tables
-make tables        # every device, process and temperature, and the starter-kit files
+make tables        # every device, process and temperature but one, and the starter-kit files
 ```
+
+The one left out is nfet_01v8 at ss. There the kit's model gives a negative Eta0 at L = 1 um, ngspice warns of it, and the build refuses the table, as it refuses any warning. No step reads that table.
 
 A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid and the finger width. A table whose record does not match the present kit or grid is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a line that does not parse or a drain current that does not rise with Vgs fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
 
