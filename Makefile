@@ -16,7 +16,7 @@ BENCH_REPEAT ?= 3
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -39,6 +39,14 @@ tables: | venv
 tables-ci: | venv
 	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) --corner tt ss ff sf fs --temp 0 85
 	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) nfet_01v8 pfet_01v8 --corner tt --temp 27
+
+# The OTA's sizes from design/ota/design.toml. CI only checks that the committed sizes.json
+# is what the tool writes now.
+size: tables-ci
+	$(ARTSIZE) size ota --folder $(TABLES)
+
+size-check: tables-ci
+	@$(call timed,$(ARTSIZE) size ota --check --folder $(TABLES),size)
 
 accuracy: tables-ci
 	$(ARTSIZE) accuracy --points $(ACCURACY_POINTS) --folder $(TABLES)
@@ -69,7 +77,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout tables-ci
+test: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

@@ -60,16 +60,21 @@ def parser():
     chart.set_defaults(run=plot)
 
     commands.add_parser("accuracy", help="lookups against direct ngspice operating points (artsize accuracy --help)")
+    commands.add_parser("size", help="size a block from the tables and check its headroom (artsize size ota --help)")
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    # The accuracy check parses its own options.
+    # The accuracy check and the sizing parse their own options.
     if argv[:1] == ["accuracy"]:
         from artsize import accuracy as check
 
         return check.main(argv[1:])
+    if argv[:1] == ["size"]:
+        from artsize import size_ota
+
+        return size_ota.main(argv[1:])
     arguments = parser().parse_args(argv)
     return arguments.run(arguments)
 

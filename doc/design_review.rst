@@ -5,10 +5,11 @@ The plan has been reviewed three times. This file keeps one row for each finding
 numbered as in the shared design review, with the fix in the present plan and the
 test or run that is to cover it.
 
-The tests of findings 4 and 11 exist now, with the gm/ID tables. Every other test or
-run belongs to a later step of the plan's build order, and the pending row named beside
-it keeps it open in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing,
-4 comparator and switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
+The tests of findings 4 and 11 exist with the gm/ID tables, and those of findings 1, 3,
+5, 16 and 17 and part of finding 2 with the OTA sizing. Every other test or run belongs to
+a later step of the plan's build order, and the pending row named beside it keeps it open
+in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and
+switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
 
 First review
 ------------
@@ -29,9 +30,15 @@ First review
      - serious
      - A folded cascode with an nfet_01v8_lvt pair and VCMI at 0.95 V, which leaves
        the tail at least 0.23 V at fs, 0 C.
-     - The headroom check at 20 points, with the telescopic stage as an input that
-       must fail (step 3, ``artsize:sizing:ota``). ``amp`` at all 28 points
-       (steps 3 and 7, ``ota:spec:dc_gain*``).
+     - Written. ``artsize size ota`` solves every branch at the 20 points and fails
+       under 100 mV of Vds - Vdsat. ``tests/cases/ota/telescopic_vcmi_045.toml``, a
+       PMOS-input telescopic stage with VCMI at 0.45 V, must fail, and does: its PMOS
+       cascode M6 has no room at all at tt, 27 C, 1.5 V, even with the cascode gate
+       where M1 and M6 get equal margins
+       (``tests/test_sizing.py::test_telescopic_stage_at_low_input_level_has_no_room``).
+       The folded design keeps its tail 172 mV of margin at its worst point, fs, 85 C,
+       1.6 V. Still to
+       run: ``amp`` at all 28 points (steps 3 and 7, ``ota:spec:dc_gain*``).
    * - 2
      - The gain budget took gm/gds at a fixed Vds of 0.5 V. At the voltages the
        devices really get, pfet_01v8_lvt gives 8 to 13, so the OTA reaches 70 dB or
@@ -39,8 +46,14 @@ First review
      - serious
      - gm/gds and gmb are read at each device's own Vds and Vsb. The fold sources
        keep at least 0.3 V. The gain target is 80 dB typical and 74 dB worst.
-     - The per-device gm/gds row of the OTA agreement check (step 3,
-       ``artsize:proof:agreement_ota``). ``amp.gain_db`` at ss and sf, 0 C, 1.4 V
+     - In part. The sizing reads gm/gds and gmb at each device's own Vds and Vsb at
+       every point, and a resizing with the fold sources' drop at 0.5 V instead of
+       0.3 V moves M4's Vds, its gm/gds and the predicted gain
+       (``tests/test_sizing.py::test_pmos_drop_moves_fold_sources_and_gain``). The
+       predicted gain is 84.0 dB at its worst sign-off point, fs, 85 C, 1.4 V
+       (``artsize size ota``). Still to build: the
+       per-device gm/gds row of the OTA agreement check (step 3,
+       ``artsize:proof:agreement_ota``) and ``amp.gain_db`` at ss and sf, 0 C, 1.4 V
        (steps 3 and 7, ``ota:spec:dc_gain*``).
    * - 3
      - The unity-gain frequency derating left out the poly resistor's temperature
@@ -48,9 +61,13 @@ First review
        rc high, 85 C.
      - serious
      - 145 MHz typical target with a derating of 0.72.
-     - A tool test whose prediction at rc high, 85 C must exceed 100 MHz (step 3,
-       ``artsize:sizing:ota``). ``amp.ugf_mhz`` at ss_rc_high and ff_rc_high, 85 C
-       (steps 3 and 7, ``ota:spec:unity_gain_frequency*``).
+     - Written. The sizing takes resistor and MIM corner values and temperature
+       coefficients from the kit's model text (``artsize/passives.py``, checked against
+       ngspice in ``tests/test_passives.py``), and its prediction at rc high, 85 C must
+       exceed 100 MHz at every such point
+       (``tests/test_sizing.py::test_unity_gain_frequency_at_rc_high_and_85_c``). Still
+       to run: ``amp.ugf_mhz`` at ss_rc_high and ff_rc_high, 85 C (steps 3 and 7,
+       ``ota:spec:unity_gain_frequency*``).
    * - 4
      - The native device's model bins stop at L = 0.908 um, and it carries 5 to
        23 uA/um at Vgs = 0, so a sweep from 0 V has no point at gm/ID of 8 or more
@@ -71,9 +88,14 @@ First review
        0.71 V of Vgs at ss and fs, 0 C, and an lvt PMOS pair does not fit at 1.4 V.
      - serious
      - The CMFB pair is nfet_03v3_nvt.
-     - The headroom report of the CMFB pair at 20 points (step 3,
-       ``artsize:sizing:cmfb``). ``amp.cmfb_pm_deg`` at every point (steps 3 and 7,
-       ``artsize:bench:cmfb_loop``, ``artsize:stretch:cmfb_phase_margin``).
+     - Written. The design lists nfet_01v8_lvt and then nfet_03v3_nvt for the CMFB pair,
+       and the sizing takes the native device because the lvt pair leaves its tail MC3
+       below zero margin at fs, 85 C, 1.6 V
+       (``tests/test_sizing.py::test_cmfb_pair_takes_native_device_after_lvt_fails``).
+       ``tests/cases/ota/cmfb_lvt_pair.toml`` must fail and does
+       (``test_lvt_cmfb_pair_leaves_its_tail_short``). Still to run:
+       ``amp.cmfb_pm_deg`` at every point (steps 3 and 7, ``artsize:bench:cmfb_loop``,
+       ``artsize:stretch:cmfb_phase_margin``).
    * - 6
      - Open loop in phase 1, the OTA rails on an offset above about 0.2 mV or on an
        over-range input, and phase 2 then needs about 48 ns of the 46 ns at
@@ -261,7 +283,7 @@ one corner each. We have not rerun those decks.
      - Failing case
      - Severity
      - Fix
-     - Test or run (not written yet), step and pending row
+     - Test or run, step and pending row
    * - 16
      - A native CMFB pair sensing 0.70 V has its sources at 0.70 to 0.91 V, and a
        mirror load holds its drains at 0.58 V at sf, 0 C, 1.4 V, below the
@@ -270,8 +292,11 @@ one corner each. We have not rerun those decks.
      - Native devices are checked like every other device. The pair works into
        PMOS current-source loads and folds into an NMOS diode that sets M10 and
        M11.
-     - A headroom case with a mirror-loaded native pair, which must fail (step 3,
-       ``artsize:sizing:cmfb``).
+     - Written. ``tests/cases/ota/cmfb_native_mirror.toml`` must fail and does
+       (``tests/test_sizing.py::test_native_cmfb_pair_under_mirror_load_is_short``):
+       MC1 keeps too little Vds - Vdsat at sf, 0 C, 1.4 V. In our sizing the pair runs
+       at a positive Vgs there, so its drains stay just above its sources rather than
+       falling below them, and the case fails on the margin.
    * - 17
      - With the 0.8 V load swing the trim corner needs 25 + 8.5 + 5.5 = 39 ns
        against 34.5 ns at full current, so no code qualifies at 10 MS/s.
@@ -279,16 +304,21 @@ one corner each. We have not rerun those decks.
      - About 18% more current at the 10 MS/s code (about 1.06 mA at the worst
        corner), and the trim step fails with a named error when no code
        qualifies.
-     - A trim case with no qualifying code, which must fail, and ``mdac`` at each
-       trim row (step 6, ``artsize:trim:table``).
+     - In part. The sizing predicts the settling at ff, rc high, 0 C at full current as
+       linear settling to 0.025% plus slewing from the reset plus the load's 0.8 V, and
+       raises its unity-gain frequency target until the sum is at most 0.75 of the 46 ns
+       phase; it raised it by 7% (``artsize size ota`` prints each part, and
+       ``tests/test_sizing.py::test_settling_at_trim_corner`` holds the rule). Still to
+       build: a trim case with no qualifying code, which must fail, and ``mdac`` at
+       each trim row (step 6, ``artsize:trim:table``).
    * - 18
      - A single switch holding 1 pF counts its own channel charge, which
        bottom-plate sampling keeps out, so no gate width passes the bench.
      - moderate
      - The ``switch`` bench is the MDAC's sampling network, with the top-plate
        switch opening first.
-     - The ``switch`` bench with a top-plate switch, its pedestal checked apart
-       (step 4, ``artsize:bench:switch_fft``).
+     - Not built. The ``switch`` bench with a top-plate switch, its pedestal checked
+       apart (step 4, ``artsize:bench:switch_fft``).
    * - 19
      - The comparator budget counted only the comparator's lead. The MDAC holds
        the input about 1.24 ns late at ss, 0 C, 1.4 V, so a comparator strobed on
@@ -296,8 +326,8 @@ one corner each. We have not rerun those decks.
      - moderate
      - The budget takes 23.3 mV/ns times the largest difference of lead and MDAC
        delay over the 20 points, in both directions.
-     - A budget case with zero lead and study-size switches, which must fail
-       (step 4, ``artsize:bench:comparator``).
+     - Not built. A budget case with zero lead and study-size switches, which must
+       fail (step 4, ``artsize:bench:comparator``).
    * - 20
      - 80 power-up processes, 20 ``switch`` points and 6 ``mdac`` cases were not in
        the CI time table, and with model loads of 11.5 to 13 s they would take
@@ -305,8 +335,10 @@ one corner each. We have not rerun those decks.
      - moderate
      - Our own tests run each process and rc corner's temperatures, supplies and
        ramps in one ngspice process, and the time table counts them.
-     - ``.ci/run`` phase times, and one run pinned to two cores for each step
-       (steps 3 to 5, ``artsize:sizing:bias``, ``artsize:bench:switch_fft``,
+     - In part. ``.ci/run`` prints each phase's time, including the sizes check, and
+       a run pinned to two cores is recorded for each step. The power-up, ``switch``
+       and ``mdac`` runs themselves are not built yet (steps 3 to 5,
+       ``artsize:sizing:bias``, ``artsize:bench:switch_fft``,
        ``artsize:bench:mdac_residue``).
 
 Switch on-resistance study

@@ -42,9 +42,10 @@ def test_every_port_is_labelled_on_metal(module, tmp_path):
 
 
 def test_input_pair_centroid_matches_hand_calculation(tmp_path):
-    # Groups of two fingers sit at columns 2, 4, 6 and 8 of a 1 um pitch. M1 takes
-    # 2 and 8 in row 1 and 4 and 6 in row 2, so both centroids are at x = 5 um.
+    # With eight fingers per device, groups of two fingers sit at columns 2, 4, 6 and 8 of
+    # a 1 um pitch. M1 takes 2 and 8 in row 1 and 4 and 6 in row 2, so both centroids are at x = 5 um.
     sizes = load_sizes(SIZES)
+    sizes = {**sizes, "M1": replace(sizes["M1"], w=12.0, nf=8), "M2": replace(sizes["M2"], w=12.0, nf=8)}
     path = tmp_path / "pair.gds"
     write_gds(ota_input_pair.generate(sizes), path)
     result = centroid.check_common_centroid(path, "ota_input_pair", ota_input_pair.finger_pitch(sizes))

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from artsize import passives
 from artsize.netlist import NetlistError, fill
 from artsize.sizes import load_sizes
 from spice import compensation_impedance, input_pair_fixture, simulate
@@ -185,12 +186,14 @@ def test_missing_xschem_fails(tmp_path):
 
 # second simulation of the design netlists
 
-def test_compensation_simulates_to_the_hand_estimate(tmp_path):
+def test_compensation_simulates_to_the_kit_equations(tmp_path):
     netlist = tmp_path / "ota_compensation.spice"
     built(DESIGN / "ota_compensation.sch", DESIGN / "sizes.json", netlist)
     figures, log = compensation_impedance(netlist, tmp_path)
-    assert figures["r_ohm"] == pytest.approx(2500, rel=0.05), log
-    assert figures["c_pf"] == pytest.approx(0.6, rel=0.05), log
+    sizes = load_sizes(DESIGN / "sizes.json")
+    rz, cc = sizes["Rz"], sizes["Cc"]
+    assert figures["r_ohm"] == pytest.approx(passives.resistance("res_high_po", rz.w, rz.l), rel=0.01), log
+    assert figures["c_pf"] * 1e-12 == pytest.approx(cc.m * passives.capacitance(cc.w, cc.l), rel=0.01), log
 
 
 def test_input_pair_width_is_total_width(tmp_path):

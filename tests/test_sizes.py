@@ -18,9 +18,10 @@ def test_good_file_loads():
 
 def test_design_sizes_load():
     devices = load_sizes(ROOT / "design/ota/sizes.json")
-    assert set(devices) == {"M1", "M2", "MD", "Cc", "Rz"}
-    for name in ("M1", "M2", "MD"):
-        assert devices[name].finger_width == 1.5
+    assert {"M1", "M2", "MD", "Cc", "Rz", "M12", "MC1", "MB1", "MR1N"} <= set(devices)
+    for name, device in devices.items():
+        if device.type.startswith(("nfet", "pfet")):
+            assert device.finger_width == 1.5, name
 
 
 @pytest.mark.parametrize("case", ["lvt_at_minimum", "nvt_at_minimum"])

@@ -1,0 +1,196 @@
+import math
+
+import numpy as np
+
+from artsize.operating import solve
+from artsize.smallsignal import Network, crossing
+
+FREQUENCIES = np.logspace(0, 10.5, 211)
+SWING_GAIN_ERROR = 0.01
+# Output levels closer to a rail than this are not searched, and an edge found there is reported at it.
+SWING_EDGE = 0.1
+
+
+def feedback(design, op):
+    """Feedback factor and the capacitance that the feedback network puts on each output."""
+    sample = design["load"]["sample_pf"] * 1e-12
+    back = design["load"]["feedback_pf"] * 1e-12
+    gate = op.devices["M1"]["CGG"]
+    beta = back / (back + sample + gate)
+    series = back * (sample + gate) / (back + sample + gate)
+    return beta, series
+
+
+def _half_circuit(design, op, loop, nominal_only=False):
+    d = op.devices
+    if nominal_only:
+        d = {name: {key: np.asarray(value)[:1] for key, value in point.items()} for name, point in d.items()}
+    points = 1 if nominal_only else len(op.points)
+    bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
+    folded = design["first_stage"]["topology"] == "folded_cascode"
+    net = Network(["X", "O1", "MID", "OUT", "Y", "N"], points)
+    gate = "N" if loop else "in"
+    one = d["M1"]
+    net.transconductance("X", "0", "in", "0", one["GM"])
+    net.conductance("X", "0", one["GDS"])
+    net.capacitance(gate, "0", one["CGG"] - one["CGD"])
+    net.capacitance(gate, "X", one["CGD"])
+    net.capacitance("X", "0", np.maximum(one["CDD"] - one["CGD"], 0.0))
+    if folded:
+        net.mos("X", "0", "0", "0", d["M4"])
+    net.mos("O1", "0", "X", "0", d["M6"])
+    net.mos("O1", "0", "Y", "0", d["M8"])
+    net.mos("Y", "0", "0", "0", d["M10"])
+    net.mos("OUT", "O1", "0", "0", d["M12"])
+    net.mos("OUT", "0", "0", "0", d["M14"])
+    net.conductance("O1", "MID", 1 / bias["Rz"])
+    net.capacitance("MID", "OUT", bias["Cc"])
+    net.conductance("OUT", "0", 1 / bias["RS"])
+    net.capacitance("OUT", "0", bias["CS"])
+    ones = np.ones(points)
+    net.capacitance("OUT", "0", design["load"]["load_pf"] * 1e-12 * ones)
+    back = design["load"]["feedback_pf"] * 1e-12 * ones
+    if loop:
+        net.capacitance("N", "0", design["load"]["sample_pf"] * 1e-12 * ones)
+        net.inverted_capacitance("N", "OUT", back)
+        net.inverted_capacitance("OUT", "N", back)
+    else:
+        net.capacitance("OUT", "0", back)
+        net.capacitance("N", "0", 1e-15 * ones)
+    return net
+
+
+def small_signal(design, op, nominal_only=False):
+    """Open-loop gain, unity-gain frequency, first-stage gain, and the loop's crossover and
+    phase margin at the design's feedback network, at every point or at the first alone."""
+    open_loop = _half_circuit(design, op, loop=False, nominal_only=nominal_only)
+    solution = open_loop.solve(FREQUENCIES)
+    gain = open_loop.voltage(solution, "OUT")
+    first = np.abs(open_loop.voltage(solution, "O1")[:, 0])
+    ugf, _ = crossing(FREQUENCIES, gain)
+    closed = _half_circuit(design, op, loop=True, nominal_only=nominal_only)
+    loop_gain = -closed.voltage(closed.solve(FREQUENCIES), "N")
+    crossover, phase = crossing(FREQUENCIES, loop_gain)
+    return {
+        "gain": np.abs(gain[:, 0]),
+        "first_stage_gain": first,
+        "ugf": ugf,
+        "loop_gain": np.abs(loop_gain[:, 0]),
+        "crossover": crossover,
+        "phase_margin": 180 + phase,
+    }
+
+
+def cmfb_loop(design, op, figures):
+    """First-order estimate of the common-mode loop: its unity-gain frequency with Cc as the
+    integrator, and its phase margin from the CMFB diode node, the pair's drain node and the
+    output pole."""
+    d = op.devices
+    cc = op.bias["Cc"]
+    if design["cmfb"]["load"] != "folded":
+        nan = np.full(len(op.points), np.nan)
+        return {"cmfb_ugf": nan, "cmfb_phase_margin": nan, "cmfb_offset": nan}
+    gain = d["MC1"]["GM"] / 2 * d["M10"]["GM"] / d["MC8"]["GM"]
+    ugf = gain / (2 * math.pi * cc)
+    diode_node = d["MC8"]["CGG"] + 2 * d["M10"]["CGG"] + d["MC8"]["CDD"] + d["MC6"]["CDD"]
+    diode_pole = d["MC8"]["GM"] / (2 * math.pi * diode_node)
+    drain_node = d["MC1"]["CDD"] + d["MC4"]["CDD"] + d["MC6"]["CGS"]
+    drain_pole = (d["MC6"]["GM"] + d["MC6"]["GMB"]) / (2 * math.pi * drain_node)
+    # Output pole of the Miller pair: gm12 Cc / (C1 C2 + Cc (C1 + C2)).
+    first = d["M12"]["CGG"] + d["M6"]["CDD"] + d["M8"]["CDD"]
+    _, series = feedback(design, op)
+    second = design["load"]["load_pf"] * 1e-12 + series + d["M12"]["CDD"] + d["M14"]["CDD"] + op.bias["CS"]
+    output_pole = d["M12"]["GM"] * cc / (2 * math.pi * (first * second + cc * (first + second)))
+    margin = 90 - np.degrees(np.arctan(ugf / diode_pole) + np.arctan(ugf / drain_pole) + np.arctan(ugf / output_pole))
+    # M10's current at the CMFB diode's gate voltage differs a little from the branch current;
+    # the loop takes that up by moving the output common mode this far.
+    offset = op.offset_current / gain
+    return {"cmfb_ugf": ugf, "cmfb_phase_margin": margin, "cmfb_offset": offset}
+
+
+def _first_stage_resistance(op, first_output):
+    """The first stage's output resistance by the cascode formula, with M6 and M8 read at the
+    Vds that a first-stage output level leaves them."""
+    d = op.devices
+    fold, lower = op.nodes["X"], op.nodes["Y"]
+    upper6 = op.finger("M6").at(d["M6"]["VGS"], np.clip(fold - first_output, 0.0, 1.6), d["M6"]["VSB"])
+    lower8 = op.finger("M8").at(d["M8"]["VGS"], np.clip(first_output - lower, 0.0, 1.6), d["M8"]["VSB"])
+    count6, count8 = op.sizes["M6"].count, op.sizes["M8"].count
+    below = d["M1"]["GDS"] + (d["M4"]["GDS"] if "M4" in d else 0.0)
+    r6 = 1 / (upper6["GDS"] * count6)
+    r8 = 1 / (lower8["GDS"] * count8)
+    up = r6 + (1 + (upper6["GM"] + upper6["GMB"]) * count6 * r6) / below
+    down = r8 + (1 + (lower8["GM"] + lower8["GMB"]) * count8 * r8) / d["M10"]["GDS"]
+    return up * down / (up + down)
+
+
+def swing(design, op, figures):
+    """Differential output swing in which the closed-loop gain stays within 1% of its
+    small-signal value. At each output level the second stage's gain is read from M12 and
+    M14 there, and the first stage's gain is scaled by its cascode output resistance at the
+    first-stage output level that M12 then needs."""
+    vdd = op.vdd
+    vcmo = design["conditions"]["vcmo"]
+    beta, _ = feedback(design, op)
+    loop0 = beta * figures["gain"]
+    threshold = 1 / (SWING_GAIN_ERROR + 1 / loop0)
+    vsg = op.bias["vsg_output"]
+    sense = op.bias["RS"]
+    resting = _first_stage_resistance(op, op.nodes["O1"])
+
+    def residual(level):
+        current = op.current("M14", vsg, vdd - level, 0.0, check=False)
+        vgs = op.vgs("M12", current, level, 0.0, check=False)
+        point = op.finger("M12").at(vgs, level, 0.0)
+        count = op.sizes["M12"].count
+        load = op.finger("M14").at(vsg, vdd - level, 0.0)["GDS"] * op.sizes["M14"].count
+        second = point["GM"] * count / (point["GDS"] * count + load + 1 / sense)
+        first = figures["first_stage_gain"] * _first_stage_resistance(op, vgs) / resting
+        return np.log(beta * first * second / threshold)
+
+    bottom = np.full(len(vdd), SWING_EDGE)
+    middle = vcmo + 0 * vdd
+    top = vdd - SWING_EDGE
+    edges = []
+    for low, high, far in ((middle, top, top), (bottom, middle, bottom)):
+        reaches = residual(far) > 0
+
+        def bracketed(level, reaches=reaches, low=low, high=high):
+            return np.where(reaches, level - (low + high) / 2, residual(level))
+
+        edge = solve(bracketed, low, high, tolerance=1e-5, what="output swing edge")
+        edges.append(np.where(reaches, far, edge))
+    upper, lower = edges
+    half = np.minimum(upper - vcmo, vcmo - lower)
+    bound = np.where(upper - vcmo <= vcmo - lower, upper >= top - 1e-9, lower <= bottom + 1e-9)
+    return {"swing_upper": upper, "swing_lower": lower, "swing": 4 * half, "swing_bound": bound}
+
+
+def settling(design, op, figures):
+    """Settling time of a full-scale residue from the phase-1 reset: linear settling of the
+    loop to the stated error, slewing of the output by the reset step, and slewing of the
+    next stage's load by the rest of its swing, each in seconds."""
+    targets = design["targets"]
+    d = op.devices
+    _, series = feedback(design, op)
+    load = design["load"]["load_pf"] * 1e-12
+    output = load + series + op.bias["Cc"] + op.bias["CS"]
+    pull_up = op.bias["second"]
+    reset_step = targets["reset_step_v"]
+    linear = math.log(1 / targets["settle_error"]) / (2 * math.pi * figures["crossover"])
+    reset = np.maximum(reset_step * output / pull_up, reset_step * op.bias["Cc"] / op.bias["tail"])
+    extra = (targets["load_step_v"] - reset_step) * load / pull_up
+    del d
+    return {"settle_linear": linear, "settle_reset": reset, "settle_load": extra, "settle": linear + reset + extra}
+
+
+def predict(design, op, settling_only=False):
+    figures = small_signal(design, op)
+    figures.update(settling(design, op, figures))
+    if settling_only:
+        return figures
+    figures.update(cmfb_loop(design, op, figures))
+    figures.update(swing(design, op, figures))
+    figures["current"] = op.supply_current
+    figures["gain_db"] = 20 * np.log10(figures["gain"])
+    return figures

@@ -1,0 +1,251 @@
+import argparse
+import json
+import math
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from artsize.cli import InputError
+from artsize.design import load_design
+from artsize.lookup import table
+from artsize.operating import fingers
+from artsize.ota import HEADROOM, FINGER, SizingError, topology
+from artsize.predict import SWING_EDGE
+from artsize.sizing import TRIM_CORNER, check_headroom, size
+
+DESIGN = "design/ota/design.toml"
+LIMITS = "signoff/ota.limits.toml"
+SIZES = "design/ota/sizes.json"
+PREDICTION = "build/size/ota.json"
+COMMAND = "artsize size ota"
+
+# Spec rows that the sizing predicts, with the prediction that stands for each.
+PREDICTED = {
+    "dc_gain": ("gain_db", 1.0),
+    "unity_gain_frequency": ("ugf", 1e-6),
+    "phase_margin": ("phase_margin", 1.0),
+    "supply_current": ("current", 1e3),
+    "output_swing": ("swing", 1.0),
+}
+
+
+class HeadroomFailure(SizingError):
+    pass
+
+
+def sizes_text(result, design_path):
+    """sizes.json, with its generator named on its first line."""
+    lines = [f'{{"source": "written by `{COMMAND}` from {design_path}; edit that file, not this one",', ' "devices": {']
+    entries = []
+    order = [name for entry in topology(result.design) for name in entry[:2] if name]
+    order += [name for name in result.sizes if name not in order]
+    for name in order:
+        size = result.sizes[name]
+        entry = {"type": size.type, "w": round(size.w, 6), "l": round(size.l, 6)}
+        if size.type in FINGER:
+            entry["nf"] = size.nf
+        entry["m"] = size.m
+        entries.append(f'  "{name}": {json.dumps(entry)}')
+    lines.append(",\n".join(entries))
+    lines.append(" }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _nominal(values):
+    return float(np.asarray(values)[0])
+
+
+def prediction(result):
+    """Every device's operating point at the nominal point, and the block's figures at every point."""
+    op, figures = result.op, result.figures
+    devices = {}
+    for name, partner, group, role, *_ in topology(result.design):
+        point = op.devices[name]
+        size = result.sizes[name]
+        entry = {
+            "role": role, "type": size.type, "w": size.w, "l": size.l, "nf": size.nf, "m": size.m,
+            "vgs": _nominal(point["VGS"]), "vds": _nominal(point["VDS"]), "vsb": _nominal(point["VSB"]),
+            "vdsat": _nominal(point["VDSAT"]), "vth": _nominal(point["VTH"]), "id": _nominal(point["ID"]),
+            "gm": _nominal(point["GM"]), "gds": _nominal(point["GDS"]), "gmb": _nominal(point["GMB"]),
+            "cgg": _nominal(point["CGG"]),
+        }
+        devices[name] = entry
+        if partner:
+            devices[partner] = dict(entry)
+    block = {
+        key: [float(value) for value in np.asarray(values)]
+        for key, values in figures.items()
+    }
+    return {
+        "source": f"written by `{COMMAND}`",
+        "nominal": result.points[0].name,
+        "points": [point.name for point in result.points],
+        "devices": devices,
+        "nodes": {name: _nominal(value) for name, value in op.nodes.items()},
+        "block": block,
+        "startup_fraction": [float(value) for value in op.startup_fraction],
+        "switch_resistance": {key: [float(v) for v in value] for key, value in op.switch_resistance.items()},
+        "cmfb_offset_current": [float(value) for value in op.offset_current],
+        "notes": result.notes,
+    }
+
+
+def report(result, limits_rows, signoff, seconds):
+    """The tables that `artsize size ota` prints."""
+    op, figures, points = result.op, result.figures, result.points
+    lines = [f"sizing: {seconds:.2f} s with the tables loaded"]
+    lines += [f"note: {note}" for note in result.notes]
+    lines.append("")
+    lines.append(f"devices at {points[0].name}")
+    lines.append(f"{'name':8} {'type':14} {'w um':>7} {'l um':>5} {'nf':>4} {'id uA':>7} {'vgs V':>6} {'vds V':>6} {'vdsat V':>7} {'gm/id':>6} {'gm/gds':>7}")
+    for name, partner, group, role, *_ in topology(result.design):
+        size, point = result.sizes[name], op.devices[name]
+        label = f"{name}/{partner}" if partner else name
+        gm, current, gds = _nominal(point["GM"]), _nominal(point["ID"]), _nominal(point["GDS"])
+        lines.append(
+            f"{label:8} {size.type.replace('_01v8', '').replace('_03v3', ''):14} {size.w:7.1f} {size.l:5.2f} {size.nf:4d} "
+            f"{current * 1e6:7.2f} {_nominal(point['VGS']):6.3f} {_nominal(point['VDS']):6.3f} {_nominal(point['VDSAT']):7.3f} "
+            f"{(gm / current if current > 0 else math.nan):6.1f} {(gm / gds if gds > 0 else math.nan):7.1f}"
+        )
+    for name in ("Cc", "Rz", "RB", "RS1", "CS1", "RU"):
+        size = result.sizes[name]
+        lines.append(f"{name:8} {size.type:18} w {size.w:.2f} um, l {size.l:.2f} um, m {size.m}")
+    lines.append("")
+    lines.append(f"headroom: least Vds - Vdsat of each device over the {len(result.headroom)} points (limit {HEADROOM * 1000:.0f} mV)")
+    for name, partner, role, margin, vds, point, reason in result.headroom_table():
+        if margin is None:
+            lines.append(f"  {name:5} {role:46} not checked: {reason}")
+        else:
+            verdict = "ok" if margin >= HEADROOM else "FAIL"
+            lines.append(f"  {name:5} {role:46} {margin * 1000:5.0f} mV (Vds {vds:.3f} V) at {point.name:20} {verdict}")
+    lines.append("")
+    lines.append(f"predictions at {points[0].name}")
+    rows = [
+        ("dc gain", figures["gain_db"], "dB", 1.0),
+        ("unity-gain frequency", figures["ugf"], "MHz", 1e-6),
+        ("loop crossover at the feedback factor", figures["crossover"], "MHz", 1e-6),
+        ("phase margin", figures["phase_margin"], "deg", 1.0),
+        ("supply current", figures["current"], "mA", 1e3),
+        ("output swing at 1% gain error", figures["swing"], "Vpp", 1.0),
+        ("CMFB loop unity-gain frequency (estimate)", figures["cmfb_ugf"], "MHz", 1e-6),
+        ("CMFB loop phase margin (estimate)", figures["cmfb_phase_margin"], "deg", 1.0),
+        ("output common mode above VCMO (estimate)", figures["cmfb_offset"], "mV", 1e3),
+    ]
+    for label, values, unit, factor in rows:
+        lines.append(f"  {label:44} {_nominal(values) * factor:9.3f} {unit}")
+    if figures["swing_bound"][0]:
+        lines.append(f"  (the swing search stops {SWING_EDGE * 1000:.0f} mV from each rail, so the swing is at least that)")
+    lines.append("")
+    lines.append("predictions against the specification's limits, at the worst sign-off point")
+    signoff = [points.index(point) for point in signoff]
+    for row in limits_rows:
+        key, factor = PREDICTED[row["name"]]
+        values = np.asarray(figures[key])[signoff] * factor
+        if "min" in row:
+            k = int(np.nanargmin(values))
+            verdict = "ok" if values[k] >= row["min"] else "below"
+            limit = f">= {row['min']:g}"
+        else:
+            k = int(np.nanargmax(values))
+            verdict = "ok" if values[k] <= row["max"] else "above"
+            limit = f"<= {row['max']:g}"
+        bound = " (search bound)" if key == "swing" and figures["swing_bound"][signoff[k]] else ""
+        lines.append(f"  {row['name']:22} {values[k]:9.3f} {row['unit']:18} {limit:8} at {points[signoff[k]].name:28} {verdict}{bound}")
+    lines.append("")
+    high = [k for k, p in enumerate(points) if p.rc == "high" and p.temp == 85]
+    lines.append(
+        f"unity-gain frequency at rc high, 85 C: {np.min(figures['ugf'][high]) * 1e-6:.1f} MHz at least "
+        f"({points[high[int(np.argmin(figures['ugf'][high]))]].name})"
+    )
+    budget = result.design["targets"]["settle_fraction"] * result.design["targets"]["phase_ns"]
+    slowest = result.settling_points[int(np.argmax(figures["settle"][result.settling_points]))]
+    trim = [k for k, p in enumerate(points) if (p.process, p.temp, p.rc) == TRIM_CORNER]
+    corner = trim[int(np.argmax(figures["settle"][trim]))]
+    for k, label in ((slowest, "slowest point"), (corner, "the plan's trim corner")):
+        lines.append(
+            f"settling at {points[k].name} ({label}): linear {figures['settle_linear'][k] * 1e9:.1f} ns + reset slewing "
+            f"{figures['settle_reset'][k] * 1e9:.1f} ns + load slewing {figures['settle_load'][k] * 1e9:.1f} ns = "
+            f"{figures['settle'][k] * 1e9:.1f} ns against {budget:.1f} ns"
+        )
+    worst = {label: float(np.max(values[result.headroom])) for label, values in op.switch_resistance.items()}
+    lines.append("phase-1 reset on-resistance, worst of the headroom points: " + ", ".join(f"{label} {value:.0f} ohm" for label, value in worst.items()))
+    lines.append(f"start-up injector current, worst of the headroom points: {np.max(op.startup_fraction[result.headroom]):.2e} of the reference")
+    return "\n".join(lines)
+
+
+def limit_rows(limits):
+    import tomllib
+
+    data = tomllib.loads(Path(limits).read_text())
+    rows = [row for row in data.get("spec", []) if row.get("name") in PREDICTED and not row.get("stretch")]
+    missing = set(PREDICTED) - {row["name"] for row in rows}
+    if missing:
+        raise SizingError(f"{limits}: no binding row for {', '.join(sorted(missing))}")
+    return rows
+
+
+def load_tables(design, points):
+    """Read every table the sizing reads, and stack each device's lengths over the points."""
+    pairs = [(point.process, point.temp) for point in points]
+    for group in design.groups.values():
+        for kind, length in group.candidates():
+            for point in points:
+                table(kind, point.process, point.temp)
+            fingers(kind, length, pairs)
+            fingers(kind, length, pairs[:1])
+
+
+def run(design_path, limits, sizes_path, out, check):
+    from artsize.ota import signoff_points
+    from artsize.sizing import all_points
+
+    design = load_design(design_path)
+    rows = limit_rows(limits)
+    points = all_points(design, limits)
+    start = time.perf_counter()
+    load_tables(design, points)
+    loaded = time.perf_counter() - start
+    start = time.perf_counter()
+    result = size(design, limits)
+    seconds = time.perf_counter() - start
+    print(f"tables: {loaded:.2f} s to load")
+    print(report(result, rows, signoff_points(limits), seconds))
+    failures = check_headroom(result.headroom_table())
+    if failures:
+        listed = "; ".join(f"{name} keeps {margin * 1000:.0f} mV at {point.name}" for name, _, _, margin, _, point, _ in failures)
+        count = f"{len(failures)} device{'s' if len(failures) > 1 else ''} keep{'' if len(failures) > 1 else 's'}"
+        raise HeadroomFailure(f"headroom: {count} less than {HEADROOM * 1000:.0f} mV: {listed}")
+    text = sizes_text(result, design_path)
+    if check:
+        try:
+            committed = Path(sizes_path).read_text()
+        except OSError as error:
+            raise InputError(f"{sizes_path}: cannot read the committed sizes ({error.strerror})") from None
+        if committed != text:
+            raise InputError(f"{sizes_path} differs from what `{COMMAND}` writes now; run `{COMMAND}` and commit the result")
+        print(f"{sizes_path} matches what `{COMMAND}` writes now")
+    else:
+        Path(sizes_path).write_text(text)
+        print(f"wrote {sizes_path}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(prediction(result), indent=1) + "\n")
+    print(f"wrote {out}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="artsize size", description="size a block from the gm/ID tables")
+    parser.add_argument("block", choices=["ota"])
+    parser.add_argument("--design", default=DESIGN)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--out", default=PREDICTION)
+    parser.add_argument("--check", action="store_true", help="fail when the committed sizes differ from what the tool writes")
+    parser.add_argument("--folder", default=None, help="table folder; ARTSIZE_TABLES or build/tables by default")
+    arguments = parser.parse_args(argv)
+    if arguments.folder:
+        os.environ["ARTSIZE_TABLES"] = arguments.folder
+    return run(arguments.design, arguments.limits, arguments.sizes, arguments.out, arguments.check)

@@ -1,0 +1,96 @@
+import numpy as np
+
+GROUND = "0"
+SOURCE = "in"
+
+
+class Network:
+    """A linear network of conductances, capacitances and transconductances, solved by nodal
+    analysis at many points and frequencies at once. Node "0" is ground and node "in" is a
+    unit voltage source."""
+
+    def __init__(self, nodes, points):
+        self.index = {name: k for k, name in enumerate(nodes)}
+        size = len(nodes)
+        self.conductance_matrix = np.zeros((points, size, size))
+        self.capacitance_matrix = np.zeros((points, size, size))
+        self.conductance_drive = np.zeros((points, size))
+        self.capacitance_drive = np.zeros((points, size))
+
+    def _stamp(self, row, column, value, capacitive):
+        """Add value to the row's equation for the column's voltage."""
+        if row in (GROUND, SOURCE):
+            return
+        matrix, drive = (
+            (self.capacitance_matrix, self.capacitance_drive) if capacitive else (self.conductance_matrix, self.conductance_drive)
+        )
+        r = self.index[row]
+        if column == SOURCE:
+            drive[:, r] -= value
+        elif column != GROUND:
+            matrix[:, r, self.index[column]] += value
+
+    def admittance(self, a, b, value, capacitive=False):
+        for row, column, sign in ((a, a, 1), (a, b, -1), (b, b, 1), (b, a, -1)):
+            self._stamp(row, column, sign * value, capacitive)
+
+    def conductance(self, a, b, value):
+        self.admittance(a, b, value)
+
+    def capacitance(self, a, b, value):
+        self.admittance(a, b, value, capacitive=True)
+
+    def inverted_capacitance(self, a, b, value):
+        """A capacitance from node a to the mirror image -v(b) of node b, as a differential
+        half circuit sees a capacitor that crosses to the other side."""
+        self._stamp(a, a, value, True)
+        self._stamp(a, b, value, True)
+
+    def transconductance(self, out_from, out_to, control_plus, control_minus, value):
+        """A current value * (v(control_plus) - v(control_minus)) leaving out_from into out_to."""
+        for row, sign in ((out_from, 1), (out_to, -1)):
+            self._stamp(row, control_plus, sign * value, False)
+            self._stamp(row, control_minus, -sign * value, False)
+
+    def mos(self, drain, gate, source, body, point):
+        """Small-signal MOS from table quantities; the stamp is the same for either polarity."""
+        self.transconductance(drain, source, gate, source, point["GM"])
+        self.transconductance(drain, source, body, source, point["GMB"])
+        self.conductance(drain, source, point["GDS"])
+        junction = np.maximum(point["CDD"] - point["CGD"], 0.0)
+        self.capacitance(gate, source, point["CGS"])
+        self.capacitance(gate, drain, point["CGD"])
+        self.capacitance(gate, body, np.maximum(point["CGG"] - point["CGS"] - point["CGD"], 0.0))
+        self.capacitance(drain, body, junction)
+        # The tables hold no source junction, so we take it equal to the drain's.
+        self.capacitance(source, body, junction)
+
+    def solve(self, frequencies):
+        """Node voltages, shaped (point, frequency, node), for the unit source."""
+        s = 2j * np.pi * np.asarray(frequencies)[None, :, None, None]
+        matrix = self.conductance_matrix[:, None] + s * self.capacitance_matrix[:, None]
+        drive = self.conductance_drive[:, None, :] + s[..., 0] * self.capacitance_drive[:, None, :]
+        return np.linalg.solve(matrix, drive[..., None])[..., 0]
+
+    def voltage(self, solution, node):
+        return solution[..., self.index[node]]
+
+
+def crossing(frequencies, response):
+    """The first frequency at which |response| falls through 1, by interpolation in log-log,
+    and the unwrapped phase there in degrees, for each point. NaN where it never crosses."""
+    magnitude = np.abs(response)
+    phase = np.degrees(np.unwrap(np.angle(response), axis=1))
+    logs = np.log10(frequencies)
+    found = np.full(len(response), np.nan)
+    angle = np.full(len(response), np.nan)
+    for p in range(len(response)):
+        below = np.flatnonzero((magnitude[p, :-1] >= 1) & (magnitude[p, 1:] < 1))
+        if not below.size:
+            continue
+        k = below[0]
+        a, b = np.log10(magnitude[p, k]), np.log10(magnitude[p, k + 1])
+        fraction = a / (a - b)
+        found[p] = 10 ** (logs[k] + fraction * (logs[k + 1] - logs[k]))
+        angle[p] = phase[p, k] + fraction * (phase[p, k + 1] - phase[p, k])
+    return found, angle

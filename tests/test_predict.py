@@ -1,0 +1,357 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from artsize import passives
+from artsize.design import load_design
+from artsize.lookup import lookup
+from artsize.ota import Point
+from artsize.predict import SWING_EDGE, cmfb_loop, settling, swing
+from artsize.sizing import size
+from spice import simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design/ota/design.toml"
+LIMITS = ROOT / "signoff/ota.limits.toml"
+NOMINAL = Point("tt", 27, 1.5)
+TRIM = Point("ff", 0, 1.4, "high")
+SWING_POINT = Point("ss", 0, 1.4)
+
+
+@pytest.fixture(scope="module")
+def result():
+    return size(load_design(DESIGN), LIMITS)
+
+
+def at(result, name, key, k=0):
+    return float(result.op.devices[name][key][k])
+
+
+def feedback_factor(result, k):
+    load = result.design["load"]
+    back = load["feedback_pf"]
+    return back / (back + load["sample_pf"] + at(result, "M1", "CGG", k) * 1e12)
+
+
+# second simulation of the small-signal half circuit
+
+def transistor(name, drain, gate, source, body, point):
+    """Elements of one small-signal MOS, leaving out those whose ends are one node."""
+    junction = max(point["CDD"] - point["CGD"], 0.0)
+    elements = [
+        (f"G{name}m", drain, source, (gate, source), point["GM"]),
+        (f"G{name}b", drain, source, (body, source), point["GMB"]),
+        (f"R{name}", drain, source, None, 1 / point["GDS"]),
+        (f"C{name}gs", gate, source, None, point["CGS"]),
+        (f"C{name}gd", gate, drain, None, point["CGD"]),
+        (f"C{name}gb", gate, body, None, max(point["CGG"] - point["CGS"] - point["CGD"], 0.0)),
+        (f"C{name}db", drain, body, None, junction),
+        (f"C{name}sb", source, body, None, junction),
+    ]
+    lines = []
+    for element, a, b, control, value in elements:
+        if control is not None and control[0] != control[1]:
+            lines.append(f"{element} {a} {b} {control[0]} {control[1]} {value:.12e}")
+        elif control is None and a != b:
+            lines.append(f"{element} {a} {b} {value:.12e}")
+    return lines
+
+
+def half_circuit(result, loop):
+    """The differential half circuit at the nominal point as a linear deck. Open, the unit
+    source drives M1's gate and Cf loads OUT. With the loop opened at M1's gate, the source
+    drives M1's transconductance alone and N is the loaded gate, so -v(N) is the loop gain."""
+    devices = {name: {key: float(value[0]) for key, value in point.items()} for name, point in result.op.devices.items()}
+    bias = {key: float(result.op.bias[key][0]) for key in ("Rz", "Cc", "RS", "CS")}
+    load = {key: value * 1e-12 for key, value in result.design["load"].items()}
+    gate = "n" if loop else "in"
+    one = devices["M1"]
+    lines = [
+        "VIN in 0 dc 0 ac 1",
+        f"GM1 x 0 in 0 {one['GM']:.12e}",
+        f"RM1 x 0 {1 / one['GDS']:.12e}",
+        f"CM1g {gate} 0 {one['CGG'] - one['CGD']:.12e}",
+        f"CM1gd {gate} x {one['CGD']:.12e}",
+        f"CM1db x 0 {max(one['CDD'] - one['CGD'], 0.0):.12e}",
+    ]
+    for name, drain, gate_node, source in (
+        ("M4", "x", "0", "0"), ("M6", "o1", "0", "x"), ("M8", "o1", "0", "y"),
+        ("M10", "y", "0", "0"), ("M12", "out", "o1", "0"), ("M14", "out", "0", "0"),
+    ):
+        lines += transistor(name, drain, gate_node, source, "0", devices[name])
+    lines += [
+        f"RZ o1 mid {bias['Rz']:.12e}",
+        f"CC mid out {bias['Cc']:.12e}",
+        f"RS out 0 {bias['RS']:.12e}",
+        f"CS out 0 {bias['CS']:.12e}",
+        f"CL out 0 {load['load_pf']:.12e}",
+    ]
+    if loop:
+        # Cf crosses to the other half, whose nodes sit at -v(OUT) and -v(N). It becomes two
+        # capacitors of Cf: one from N to a source copying -v(OUT), which carries the current
+        # Cf puts into N, and one from OUT to a source copying -v(N), which carries the current
+        # Cf draws from OUT. Each source takes the far-end current that flows in the other half.
+        lines += [
+            f"CSAMPLE n 0 {load['sample_pf']:.12e}",
+            "EOUTB outb 0 out 0 -1",
+            f"CFN n outb {load['feedback_pf']:.12e}",
+            "ENB nb 0 n 0 -1",
+            f"CFOUT out nb {load['feedback_pf']:.12e}",
+        ]
+        measures = [
+            "let loop = -v(n)",
+            "let loop_magnitude = mag(loop)",
+            "let loop_phase = 180 / pi * cph(loop)",
+            "meas ac crossover when loop_magnitude=1 fall=1",
+            "meas ac phase find loop_phase when loop_magnitude=1 fall=1",
+            "let phase_margin = 180 + phase",
+            'echo "crossover = $&crossover"',
+            'echo "phase_margin = $&phase_margin"',
+        ]
+    else:
+        lines.append(f"CF out 0 {load['feedback_pf']:.12e}")
+        measures = [
+            "meas ac gain find vm(out) at=1",
+            "meas ac ugf when vm(out)=1 fall=1",
+            'echo "gain = $&gain"',
+            'echo "ugf = $&ugf"',
+        ]
+    # N has no DC path, so we skip the operating point, which a linear deck with no DC source does not need.
+    control = [".option noopac", ".control", "set num_threads=1", "ac dec 1000 1 3.16e10", *measures, ".endc", ".end"]
+    title = "* OTA differential half circuit, " + ("loop opened at M1's gate" if loop else "open loop")
+    return "\n".join([title, *lines, *control]) + "\n"
+
+
+def measured(result, loop, folder, names):
+    folder.mkdir()
+    figures, output = simulate(half_circuit(result, loop), folder)
+    assert set(names) <= set(figures), output
+    return figures
+
+
+def test_open_loop_against_ngspice(result, tmp_path):
+    assert result.points[0] == NOMINAL
+    figures = measured(result, False, tmp_path / "open", ("gain", "ugf"))
+    assert figures["gain"] / result.figures["gain"][0] == pytest.approx(1, abs=0.01)
+    assert figures["ugf"] / result.figures["ugf"][0] == pytest.approx(1, abs=0.01)
+    assert result.figures["gain_db"][0] == pytest.approx(20 * math.log10(figures["gain"]), abs=0.09)
+
+
+def test_loop_against_ngspice(result, tmp_path):
+    figures = measured(result, True, tmp_path / "loop", ("crossover", "phase_margin"))
+    assert figures["crossover"] / result.figures["crossover"][0] == pytest.approx(1, abs=0.01)
+    assert figures["phase_margin"] == pytest.approx(float(result.figures["phase_margin"][0]), abs=1.0)
+
+
+# supply current
+
+def test_supply_current_by_hand(result):
+    vdd = NOMINAL.vdd
+    pullup = result.sizes["RU"]
+    resistance = passives.resistance(pullup.type.rsplit("_", 1)[0], pullup.w, pullup.l, "tt", "nominal", 27)
+    pulled = (vdd - float(result.op.nodes["SU"][0])) / resistance
+    doubled = 2 * sum(at(result, name, "ID") for name in ("M4", "M14", "MC4"))
+    single = sum(at(result, name, "ID") for name in ("MB3", "MB4", "MB6", "MB8", "MB12"))
+    # The pull-up carries about 0.25% of the total, so the limit is tighter than that.
+    assert (doubled + single + pulled) / result.figures["current"][0] == pytest.approx(1, abs=0.0005)
+
+
+# settling parts at the trim corner
+
+def hand_settling(result, k, tail):
+    targets, load = result.design["targets"], result.design["load"]
+    back, sample, output = (load[key] * 1e-12 for key in ("feedback_pf", "sample_pf", "load_pf"))
+    gate = at(result, "M1", "CGG", k)
+    cc, sense = float(result.op.bias["Cc"][k]), float(result.op.bias["CS"][k])
+    second = at(result, "M14", "ID", k)
+    node = output + back * (sample + gate) / (back + sample + gate) + cc + sense
+    step = targets["reset_step_v"]
+    return {
+        "settle_linear": math.log(1 / targets["settle_error"]) / (2 * math.pi * result.figures["crossover"][k]),
+        "settle_reset": max(step * node / second, step * cc / tail),
+        "settle_load": (targets["load_step_v"] - step) * output / second,
+    }
+
+
+def test_settling_parts_by_hand_at_trim_corner(result):
+    k = result.points.index(TRIM)
+    hand = hand_settling(result, k, at(result, "M3", "ID", k))
+    for key, value in hand.items():
+        assert value / result.figures[key][k] == pytest.approx(1, abs=0.01), key
+
+
+def test_reset_slewing_takes_the_first_stage_when_it_is_longer(result):
+    # Output slewing is the longer part in the design, so a stand-in with a tenth of the
+    # tail current makes Cc over the tail the longer one.
+    k = result.points.index(TRIM)
+    op = result.op
+    tail = op.bias["tail"] / 10
+    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, "tail": tail})
+    found = settling(result.design, stand_in, result.figures)
+    design = hand_settling(result, k, at(result, "M3", "ID", k))
+    weak = hand_settling(result, k, float(tail[k]))
+    step, cc = result.design["targets"]["reset_step_v"], float(op.bias["Cc"][k])
+    assert design["settle_reset"] > step * cc / at(result, "M3", "ID", k)
+    assert weak["settle_reset"] == pytest.approx(step * cc / float(tail[k]))
+    assert weak["settle_reset"] > design["settle_reset"]
+    assert found["settle_reset"][k] / weak["settle_reset"] == pytest.approx(1, abs=0.01)
+
+
+# output swing
+
+def device_value(result, k, name, quantity, vgs, vds, vsb):
+    sized, point = result.sizes[name], result.points[k]
+    return sized.count * lookup(sized.type, quantity, l=sized.l, vgs=vgs, vds=vds, vsb=vsb, corner=point.process, temp=point.temp)
+
+
+def first_stage_resistance(result, k, level):
+    """The cascode formula with M6 and M8 read through artsize.lookup at the Vds that a
+    first-stage output level leaves them."""
+    nodes = result.op.nodes
+
+    def cascode(name, vds):
+        vgs, vsb = at(result, name, "VGS", k), at(result, name, "VSB", k)
+        gm = device_value(result, k, name, "GM", vgs, vds, vsb) + device_value(result, k, name, "GMB", vgs, vds, vsb)
+        return gm, 1 / device_value(result, k, name, "GDS", vgs, vds, vsb)
+
+    gm6, ro6 = cascode("M6", float(nodes["X"][k]) - level)
+    gm8, ro8 = cascode("M8", level - float(nodes["Y"][k]))
+    up = ro6 + (1 + gm6 * ro6) / (at(result, "M1", "GDS", k) + at(result, "M4", "GDS", k))
+    down = ro8 + (1 + gm8 * ro8) / at(result, "M10", "GDS", k)
+    return up * down / (up + down)
+
+
+def loop_gain_at(result, figures, k, level):
+    """beta A at an output level: M14 at its bias gate voltage, M12 at the gate voltage that
+    carries M14's current, and the first stage scaled by its output resistance there."""
+    vdd = result.points[k].vdd
+    vsg = float(result.op.bias["vsg_output"][k])
+    current = device_value(result, k, "M14", "ID", vsg, vdd - level, 0.0)
+    vgs = brentq(lambda v: device_value(result, k, "M12", "ID", v, level, 0.0) - current, 0.2, 1.6, xtol=1e-9)
+    load = device_value(result, k, "M14", "GDS", vsg, vdd - level, 0.0) + 1 / float(result.op.bias["RS"][k])
+    gm, gds = (device_value(result, k, "M12", quantity, vgs, level, 0.0) for quantity in ("GM", "GDS"))
+    second = gm / (gds + load)
+    resting = first_stage_resistance(result, k, float(result.op.nodes["O1"][k]))
+    first = float(figures["first_stage_gain"][k]) * first_stage_resistance(result, k, vgs) / resting
+    return feedback_factor(result, k) * first * second
+
+
+def check_edges(result, figures, k):
+    """Each edge is at a search bound with beta A still over the 1% threshold there, or
+    inside with beta A on the threshold; the swing is 4 times the nearer edge's distance."""
+    vdd, vcmo = result.points[k].vdd, result.design["conditions"]["vcmo"]
+    threshold = 1 / (0.01 + 1 / (feedback_factor(result, k) * float(figures["gain"][k])))
+    upper, lower = float(figures["swing_upper"][k]), float(figures["swing_lower"][k])
+    inside = []
+    for edge, bound in ((upper, vdd - SWING_EDGE), (lower, SWING_EDGE)):
+        ratio = loop_gain_at(result, figures, k, edge) / threshold
+        if edge == pytest.approx(bound, abs=1e-9):
+            assert ratio >= 1, f"beta A at the bound {edge:.3f} V is {ratio:.3f} of the threshold"
+        else:
+            assert ratio == pytest.approx(1, abs=0.02), f"beta A at the edge {edge:.3f} V"
+            inside.append(edge)
+    assert float(figures["swing"][k]) == pytest.approx(4 * min(upper - vcmo, vcmo - lower), abs=1e-9)
+    return inside, upper - vcmo < vcmo - lower
+
+
+def test_swing_edges_at_ss_0_c_1v4(result):
+    # Both edges sit at the search bounds here, as they did at all 37 points when we printed
+    # them, so beta A at each bound must be over the threshold.
+    k = result.points.index(SWING_POINT)
+    inside, _ = check_edges(result, result.figures, k)
+    assert inside == []
+    assert result.figures["swing_bound"][k]
+
+
+def test_swing_edges_inside_bounds_with_weaker_first_stage(result):
+    # A first stage 20 times weaker moves both edges inside the search bounds, with the
+    # upper edge the nearer at ss, 0 C, 1.4 V, where the design's nominal point has the lower.
+    weaker = dict(result.figures)
+    for key in ("gain", "first_stage_gain"):
+        weaker[key] = result.figures[key] / 20
+    weaker.update(swing(result.design, result.op, weaker))
+    k = result.points.index(SWING_POINT)
+    inside, upper_nearer = check_edges(result, weaker, k)
+    assert len(inside) == 2
+    assert upper_nearer
+    assert not weaker["swing_bound"][k]
+    _, nominal_upper_nearer = check_edges(result, result.figures, 0)
+    assert not nominal_upper_nearer
+
+
+# common-mode loop
+
+def test_cmfb_phase_margin_by_hand(result):
+    # Three poles after the Cc integrator: the CMFB diode node, the pair's drain node and the
+    # second stage's output pole.
+    ugf = float(result.figures["cmfb_ugf"][0])
+    cc = float(result.op.bias["Cc"][0])
+    diode = at(result, "MC8", "GM") / (2 * math.pi * (
+        at(result, "MC8", "CGG") + 2 * at(result, "M10", "CGG") + at(result, "MC8", "CDD") + at(result, "MC6", "CDD")))
+    drain = (at(result, "MC6", "GM") + at(result, "MC6", "GMB")) / (2 * math.pi * (
+        at(result, "MC1", "CDD") + at(result, "MC4", "CDD") + at(result, "MC6", "CGS")))
+    first = at(result, "M12", "CGG") + at(result, "M6", "CDD") + at(result, "M8", "CDD")
+    load = result.design["load"]
+    back, sample = load["feedback_pf"] * 1e-12, load["sample_pf"] * 1e-12
+    gate = at(result, "M1", "CGG")
+    series = back * (sample + gate) / (back + sample + gate)
+    second = load["load_pf"] * 1e-12 + series + at(result, "M12", "CDD") + at(result, "M14", "CDD") + float(result.op.bias["CS"][0])
+    output = at(result, "M12", "GM") * cc / (2 * math.pi * (first * second + cc * (first + second)))
+    hand = 90 - math.degrees(math.atan(ugf / diode) + math.atan(ugf / drain) + math.atan(ugf / output))
+    assert hand == pytest.approx(float(result.figures["cmfb_phase_margin"][0]), abs=0.5)
+    assert 0 < hand < 90
+
+
+def test_startup_injector_leak_by_lookup(result):
+    # MS2's gate sits at the sense node SU; its current there, against the reference current.
+    injector = result.sizes["MS2"]
+    leak = injector.nf * injector.m * lookup(
+        injector.type, "ID", l=injector.l, vgs=float(result.op.nodes["SU"][0]),
+        vds=float(result.op.nodes["VP"][0]), vsb=0.0, corner="tt", temp=27,
+    )
+    assert leak / at(result, "MB1", "ID") == pytest.approx(float(result.op.startup_fraction[0]), rel=0.01)
+    assert float(result.op.startup_fraction[0]) < 1e-3
+
+
+def test_cmfb_unity_gain_frequency_by_hand(result):
+    gain = at(result, "MC1", "GM") / 2 * at(result, "M10", "GM") / at(result, "MC8", "GM")
+    hand = gain / (2 * math.pi * float(result.op.bias["Cc"][0]))
+    assert hand / result.figures["cmfb_ugf"][0] == pytest.approx(1, abs=0.005)
+
+
+def test_output_common_mode_rises_when_m10_carries_more(result):
+    # More current in M10 pulls O1 down, so M12 carries less and the outputs rise until the
+    # CMFB pair takes the difference back.
+    offset = result.figures["cmfb_offset"]
+    excess = result.op.offset_current
+    assert np.any(excess > 0) and np.any(excess < 0)
+    assert np.all(np.sign(offset) == np.sign(excess))
+    op = result.op
+    gain = at(result, "MC1", "GM") / 2 * at(result, "M10", "GM") / at(result, "MC8", "GM")
+    for current in (1e-6, -1e-6):
+        currents = np.full(len(op.points), current)
+        stand_in = SimpleNamespace(devices=op.devices, bias=op.bias, points=op.points, offset_current=currents)
+        found = cmfb_loop(result.design, stand_in, result.figures)["cmfb_offset"]
+        assert found[0] == pytest.approx(current / gain, rel=0.005)
+
+
+# phase-1 reset switch
+
+def test_switch_on_resistance_by_hand_and_lookup(result):
+    devices = result.op.devices
+    resistance = float(result.op.switch_resistance["outputs"][0])
+    assert 1 / (at(result, "MR1N", "GDS") + at(result, "MR1P", "GDS")) == pytest.approx(resistance, rel=1e-12)
+    nmos, pmos = result.sizes["MR1N"], result.sizes["MR1P"]
+    assert nmos.count == pmos.count
+    vdd, vcmo = NOMINAL.vdd, result.design["conditions"]["vcmo"]
+    # The NMOS gate is at VDD and the PMOS gate at 0, with both ends at VCMO.
+    conductance = (
+        lookup(nmos.type, "GDS", l=nmos.l, vgs=vdd - vcmo, vds=0.0, vsb=vcmo)
+        + lookup(pmos.type, "GDS", l=pmos.l, vgs=vcmo, vds=0.0, vsb=vdd - vcmo)
+    )
+    assert (1 / conductance / nmos.count) / resistance == pytest.approx(1, abs=0.01)
+    assert float(devices["MR1N"]["VDS"][0]) == float(devices["MR1P"]["VDS"][0]) == 0.0

@@ -1,0 +1,328 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from artsize.design import DesignError, load_design
+from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, SizingError, headroom_points, topology
+from artsize.size_ota import sizes_text
+from artsize.sizing import TRIM_CORNER, Result, check_headroom, size
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design/ota/design.toml"
+LIMITS = ROOT / "signoff/ota.limits.toml"
+SIZES = ROOT / "design/ota/sizes.json"
+CASES = ROOT / "tests/cases/ota"
+ARTSIZE = Path(sys.executable).parent / "artsize"
+NOMINAL = Point("tt", 27, 1.5)
+
+
+@pytest.fixture(scope="module")
+def result():
+    return size(load_design(DESIGN), LIMITS)
+
+
+def changed(tmp_path, old, new, name="design.toml"):
+    """The good design file with one piece of text replaced, written into tmp_path."""
+    text = DESIGN.read_text()
+    assert text.count(old) == 1, f"{old!r} is not in the design file exactly once"
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def artsize(*arguments):
+    return subprocess.run([str(ARTSIZE), *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def nominal(result, name, key):
+    return float(result.op.devices[name][key][0])
+
+
+# headroom rule
+
+def row(name, margin):
+    return (name, None, "a saturated device", margin, 0.3, NOMINAL, None)
+
+
+def test_margin_under_limit_fails():
+    rows = [row("M4", 0.099)]
+    assert check_headroom(rows) == rows
+
+
+def test_margin_over_limit_passes():
+    assert check_headroom([row("M4", 0.101)]) == []
+
+
+def test_unchecked_device_is_left_out():
+    unchecked = ("MR1N", None, "phase-1 reset of the outputs", None, None, None, "switch")
+    assert check_headroom([unchecked, row("M4", 0.101)]) == []
+
+
+def test_nan_margin_fails():
+    rows = [row("M4", 0.101), row("M6", math.nan), row("M8", 0.099)]
+    assert [failed[0] for failed in check_headroom(rows)] == ["M6", "M8"]
+
+
+# worst point of each device
+
+class StandIn:
+    def __init__(self, devices):
+        self.devices = devices
+
+
+# The nominal point holds the least margin of both devices, and the table must not take it,
+# because only the headroom points count.
+@pytest.mark.parametrize("first, second", [
+    ([0.01, 0.06, 0.30], [0.01, 0.30, 0.05]),
+    ([0.01, 0.30, 0.06], [0.01, 0.05, 0.30]),
+])
+def test_headroom_table_names_each_devices_own_worst_point(first, second):
+    design = load_design(DESIGN)
+    points = [NOMINAL, Point("ss", 0, 1.4), Point("ff", 85, 1.6)]
+    devices = {
+        name: {"MARGIN": np.array([0.5, 0.5, 0.5]), "VDS": np.array([0.8, 0.8, 0.8])}
+        for name, *_ in topology(design)
+    }
+    for name, margins in (("M4", first), ("M6", second)):
+        devices[name] = {"MARGIN": np.array(margins), "VDS": np.array(margins) + 0.15}
+    table = Result(design, {}, {}, StandIn(devices), {}, points, [1, 2], [], 1.0).headroom_table()
+    rows = {entry[0]: entry for entry in table}
+    for name, margins in (("M4", first), ("M6", second)):
+        k = 1 + int(np.argmin(margins[1:]))
+        assert rows[name][3] == margins[k]
+        assert rows[name][4] == pytest.approx(margins[k] + 0.15)
+        assert rows[name][5] == points[k]
+    assert {entry[0] for entry in check_headroom(table)} == {"M4", "M6"}
+
+
+# design file
+
+BAD_DESIGNS = {
+    "garbled": ("[conditions]\n", "[conditions\n", "not valid TOML"),
+    "missing section": ("[load]\nload_pf = 2.0\nsample_pf = 1.0\nfeedback_pf = 1.0\n", "", "section [load] is missing"),
+    "missing key": ("vcmo = 0.70\n", "", "[conditions] vcmo is missing"),
+    "unknown key": ("temp = 27\n", "temperature = 27\n", "[conditions] has an unknown key temperature"),
+    "number as text": ("vdd = 1.5\n", 'vdd = "1.5"\n', "[conditions] vdd = '1.5' is not a number"),
+    "out of range": ("vdd = 1.5\n", "vdd = 2.5\n", "[conditions] vdd = 2.5 is outside 1 to 2"),
+    "PMOS in an NMOS group": (
+        '[devices.nmos_source]\ntype = "nfet_01v8_lvt"', '[devices.nmos_source]\ntype = "pfet_01v8_lvt"',
+        "[devices.nmos_source] type pfet_01v8_lvt is not an NMOS device",
+    ),
+    "lengths unlike types": ('"nfet_03v3_nvt"]\ngm_id = 16\nl = 0.75\n', '"nfet_03v3_nvt"]\ngm_id = 16\nl = [0.75]\n', "[devices.cmfb_pair] gives 1 lengths for 2 device types"),
+    "unknown device type": (
+        '[devices.second_stage]\ntype = "nfet_01v8_lvt"', '[devices.second_stage]\ntype = "nokit_nfet"',
+        "[devices.second_stage] type 'nokit_nfet' is not a tabled device",
+    ),
+}
+
+
+def bad_design(tmp_path, case):
+    if case == "missing file":
+        return tmp_path / "absent.toml", "cannot read the design file"
+    old, new, words = BAD_DESIGNS[case]
+    return changed(tmp_path, old, new), words
+
+
+@pytest.mark.parametrize("case", [*BAD_DESIGNS, "missing file"])
+def test_bad_design_fails_in_one_line(case, tmp_path):
+    path, words = bad_design(tmp_path, case)
+    with pytest.raises(DesignError) as error:
+        load_design(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}: ")
+    assert words in message
+    run = artsize("size", "ota", "--design", str(path), "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "ota.json"))
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr == f"error: {' '.join(message.split())}\n"
+    assert not (tmp_path / "sizes.json").exists()
+    assert not (tmp_path / "ota.json").exists()
+
+
+# headroom of whole designs
+
+def test_design_passes_headroom_rule(result):
+    assert result.points[0] == NOMINAL
+    assert len(result.headroom) == 20
+    assert {result.points[k] for k in result.headroom} == set(headroom_points())
+    table = result.headroom_table()
+    assert {entry[0] for entry in table if entry[3] is None} == set(NOT_SATURATED)
+    assert check_headroom(table) == []
+
+
+def test_telescopic_stage_at_low_input_level_has_no_room():
+    with pytest.raises(HeadroomError) as error:
+        size(load_design(CASES / "telescopic_vcmi_045.toml"), LIMITS)
+    assert error.value.device == "M6"
+    assert f"at {NOMINAL.name}," in str(error.value)
+
+
+def test_lvt_cmfb_pair_leaves_its_tail_short():
+    failures = check_headroom(size(load_design(CASES / "cmfb_lvt_pair.toml"), LIMITS).headroom_table())
+    assert [(entry[0], entry[5]) for entry in failures] == [("MC3", Point("fs", 85, 1.6))]
+    assert failures[0][3] < 0
+
+
+def test_native_cmfb_pair_under_mirror_load_is_short():
+    failures = check_headroom(size(load_design(CASES / "cmfb_native_mirror.toml"), LIMITS).headroom_table())
+    assert [(entry[0], entry[5]) for entry in failures] == [("MC1", Point("sf", 0, 1.4))]
+    assert 0 < failures[0][3] < HEADROOM
+
+
+def test_lvt_cmfb_pair_command_writes_nothing(tmp_path):
+    run = artsize(
+        "size", "ota", "--design", str(CASES / "cmfb_lvt_pair.toml"),
+        "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "ota.json"),
+    )
+    assert run.returncode == 2
+    assert run.stderr.startswith("error: headroom: 1 device keeps less than 100 mV: MC3 keeps ")
+    assert run.stderr.endswith(" at fs, 85 C, 1.6 V\n")
+    assert not (tmp_path / "sizes.json").exists()
+    assert not (tmp_path / "ota.json").exists()
+
+
+def test_cmfb_pair_takes_native_device_after_lvt_fails(result):
+    assert load_design(DESIGN).groups["cmfb_pair"].types == ("nfet_01v8_lvt", "nfet_03v3_nvt")
+    assert result.design.groups["cmfb_pair"].types == ("nfet_03v3_nvt",)
+    assert result.sizes["MC1"].type == result.sizes["MC2"].type == "nfet_03v3_nvt"
+    notes = [note for note in result.notes if note.startswith("cmfb_pair:")]
+    assert len(notes) == 1
+    assert notes[0].startswith("cmfb_pair: nfet_03v3_nvt at L = 0.75 um, because nfet_01v8_lvt fails (MC3 keeps ")
+    assert notes[0].endswith(" at fs, 85 C, 1.6 V)")
+
+
+# hand calculations at the nominal point
+
+def test_dc_gain_by_hand(result):
+    def ro(name):
+        return 1 / nominal(result, name, "GDS")
+
+    def parallel(a, b):
+        return a * b / (a + b)
+
+    def gm(name):
+        return nominal(result, name, "GM")
+
+    def gmb(name):
+        return nominal(result, name, "GMB")
+
+    upper = ro("M6") + parallel(ro("M4"), ro("M1")) * (1 + (gm("M6") + gmb("M6")) * ro("M6"))
+    lower = ro("M8") + ro("M10") * (1 + (gm("M8") + gmb("M8")) * ro("M8"))
+    first = parallel(upper, lower)
+    second = 1 / (nominal(result, "M12", "GDS") + nominal(result, "M14", "GDS") + 1 / float(result.op.bias["RS"][0]))
+    hand = gm("M1") * first * gm("M12") * second
+    # The formula sends all of gm1's current into the cascode. With gm6 ro6 near 21, about 7% of
+    # it flows in ro4 || ro1 instead, so the formula reads 1.07 times the tool's gain here.
+    assert hand / result.figures["gain"][0] == pytest.approx(1, abs=0.10)
+
+
+def test_unity_gain_frequency_by_hand(result):
+    # gm1 / (2 pi Cc), with the share of gm1's current that reaches the cascode rather than
+    # ro4 || ro1. It reads about 1.18 times the tool's frequency here: the fold node's pole and
+    # the pole and zero that Rz places near the second stage's pole take the rest.
+    below = 1 / (nominal(result, "M4", "GDS") + nominal(result, "M1", "GDS"))
+    share = below / (below + 1 / (nominal(result, "M6", "GM") + nominal(result, "M6", "GMB")))
+    hand = nominal(result, "M1", "GM") * share / (2 * math.pi * float(result.op.bias["Cc"][0]))
+    assert hand / result.figures["ugf"][0] == pytest.approx(1, abs=0.25)
+
+
+# findings
+
+def test_unity_gain_frequency_at_rc_high_and_85_c(result):
+    high = [k for k, point in enumerate(result.points) if point.rc == "high" and point.temp == 85]
+    assert len(high) == 4
+    found = {result.points[k].name: round(float(result.figures["ugf"][k]) * 1e-6, 1) for k in high}
+    assert all(value > 100 for value in found.values()), f"MHz: {found}"
+
+
+def test_pmos_drop_moves_fold_sources_and_gain(result, tmp_path):
+    path = changed(tmp_path, "pmos_drop_v = 0.30\n", "pmos_drop_v = 0.50\n")
+    moved = size(load_design(path), LIMITS)
+    vds = nominal(moved, "M4", "VDS") - nominal(result, "M4", "VDS")
+    before = nominal(result, "M4", "GM") / nominal(result, "M4", "GDS")
+    after = nominal(moved, "M4", "GM") / nominal(moved, "M4", "GDS")
+    gain = float(moved.figures["gain_db"][0] - result.figures["gain_db"][0])
+    assert vds == pytest.approx(0.2, abs=0.05), f"M4 Vds moved by {vds:.3f} V"
+    assert abs(after / before - 1) > 0.05, f"M4 gm/gds went from {before:.1f} to {after:.1f}"
+    assert abs(gain) > 1, f"M4 gm/gds went from {before:.1f} to {after:.1f}, the gain moved by {gain:.2f} dB"
+
+
+def test_settling_at_trim_corner(result):
+    targets = result.design["targets"]
+    budget = targets["settle_fraction"] * targets["phase_ns"] * 1e-9
+    assert budget == pytest.approx(34.5e-9)
+    trim = [k for k, point in enumerate(result.points) if (point.process, point.temp, point.rc) == TRIM_CORNER]
+    assert sorted(result.points[k].vdd for k in trim) == [1.4, 1.6]
+    figures = result.figures
+    for k in trim:
+        parts = [float(figures[key][k]) for key in ("settle_linear", "settle_reset", "settle_load")]
+        assert all(part > 0 for part in parts)
+        assert sum(parts) == pytest.approx(float(figures["settle"][k]), rel=1e-12)
+        assert figures["settle"][k] <= budget, f"{result.points[k].name}: {figures['settle'][k] * 1e9:.1f} ns"
+    # The rule holds at the slowest sign-off point too, which in this bias is ss, rc high, 0 C.
+    slowest = max(result.settling_points, key=lambda k: figures["settle"][k])
+    assert figures["settle"][slowest] <= budget, f"{result.points[slowest].name}: {figures['settle'][slowest] * 1e9:.1f} ns"
+
+
+# committed sizes
+
+def test_sizes_name_their_generator(result):
+    first = SIZES.read_text().splitlines()[0]
+    assert "written by `artsize size ota` from design/ota/design.toml" in first
+    assert sizes_text(result, "design/ota/design.toml").splitlines()[0] == first
+
+
+def test_check_passes_on_committed_sizes(tmp_path):
+    committed = SIZES.read_bytes()
+    run = artsize("size", "ota", "--check", "--sizes", str(SIZES), "--out", str(tmp_path / "ota.json"))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[-2] == f"{SIZES} matches what `artsize size ota` writes now"
+    assert SIZES.read_bytes() == committed
+    assert (tmp_path / "ota.json").exists()
+
+
+def test_check_fails_on_one_finger_changed(tmp_path):
+    lines = SIZES.read_text().splitlines(keepends=True)
+    index = next(k for k, line in enumerate(lines) if line.startswith('  "M1": '))
+    lines[index] = re.sub(r'"nf": (\d+)', lambda found: f'"nf": {int(found.group(1)) + 1}', lines[index])
+    copy = tmp_path / "sizes.json"
+    copy.write_text("".join(lines))
+    assert copy.read_text() != SIZES.read_text()
+    run = artsize("size", "ota", "--check", "--sizes", str(copy), "--out", str(tmp_path / "ota.json"))
+    assert run.returncode == 2
+    assert run.stderr == (
+        f"error: {copy} differs from what `artsize size ota` writes now; run `artsize size ota` and commit the result\n"
+    )
+    assert copy.read_text() == "".join(lines)
+    assert not (tmp_path / "ota.json").exists()
+
+
+# The must-fail cases are the design file with one named change each, kept in step with it.
+CASE_CHANGES = {
+    "telescopic_vcmi_045.toml": (
+        ("vcmi = 0.95", "vcmi = 0.45"),
+        ('topology = "folded_cascode"', 'topology = "telescopic"'),
+        ('[devices.input_pair]\ntype = "nfet_01v8_lvt"', '[devices.input_pair]\ntype = "pfet_01v8_lvt"'),
+    ),
+    "cmfb_lvt_pair.toml": (
+        ('[devices.cmfb_pair]\ntype = ["nfet_01v8_lvt", "nfet_03v3_nvt"]', '[devices.cmfb_pair]\ntype = "nfet_01v8_lvt"'),
+    ),
+    "cmfb_native_mirror.toml": (
+        ('[devices.cmfb_pair]\ntype = ["nfet_01v8_lvt", "nfet_03v3_nvt"]', '[devices.cmfb_pair]\ntype = "nfet_03v3_nvt"'),
+        ('load = "folded"', 'load = "mirror"'),
+    ),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CASE_CHANGES))
+def test_case_is_the_design_with_its_change(case):
+    text = DESIGN.read_text()
+    for old, new in CASE_CHANGES[case]:
+        assert text.count(old) == 1, f"{old!r} is not in the design file exactly once"
+        text = text.replace(old, new)
+    assert (CASES / case).read_text() == text, f"tests/cases/ota/{case} has drifted from design/ota/design.toml"

@@ -2,7 +2,7 @@
 
 Artsize sizes analog blocks on SKY130 from gm/ID tables and draws them with laygo2. We prove it on the first stage of a 10-bit pipelined ADC for a TPC-style detector readout chip: a fully differential 1.5-bit MDAC at 10 MS/s from 1.4 to 1.6 V, whose two-stage folded-cascode OTA is the central block.
 
-Today the project holds the sizing tool's first step, the gm/ID tables and their lookup, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. The cells' sizes are a hand estimate in `design/ota/sizes.json`, which both the netlisting and the layout read. The sizing itself, benches and the whole OTA come in later steps, and everything not built yet is listed in `signoff/pending`.
+Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The whole OTA's schematic, its benches and its layout come in later steps, and everything not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ On a fresh machine with the tools below:
 
 ```
 make          # builds the netlists and layouts, then runs sign-off
-make test     # pytest, then signoff run signoff/ota.toml
+make test     # the sizes check, pytest, then signoff run signoff/ota.toml
 ```
 
 `make` creates a virtual environment in `.venv` and installs the package into it the first time. Built files go to `build/`, which is never committed.
@@ -67,6 +67,18 @@ Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, CGG, CGS, CGD, C
 
 pfet_01v8 misses, as `tests/misses.md` records: its model's gds changes steeply between 0.5 and 0.6 um, and its gm/ID rises again with Vgs near 17.4. We table it only for comparison and for the planted wrong-table fault.
 
+## OTA sizing
+
+`artsize size ota` (also `make size`) sizes every device of the two-stage OTA from the tables and the designer's choices in `design/ota/design.toml`: gm/ID and L of each group of devices that share a gate, the load, the feedback factor, the targets, VCMI and VCMO. It solves every branch's node voltages at the 20 headroom points and the sign-off corners, fails when any saturated device keeps less than 100 mV of Vds - Vdsat anywhere, and prints each device's size and operating point at tt, its worst margin and where, and the predicted gain, unity-gain frequency, phase margin, current, swing, CMFB loop and settling time. It writes `design/ota/sizes.json` (committed) and the prediction `build/size/ota.json`, and prints how long the sizing took with the tables loaded.
+
+```
+artsize size ota                      # write design/ota/sizes.json and build/size/ota.json
+artsize size ota --check              # fail if the committed sizes.json differs from what the tool writes now
+artsize size ota --design tests/cases/ota/cmfb_lvt_pair.toml --sizes /tmp/s.json --out /tmp/p.json
+```
+
+CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` explains the equations, the choices and the predictions.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -96,8 +108,8 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, size file reader, netlisting, common-centroid check |
-| `design/ota/` | xschem schematics and symbols, `sizes.json`, studies |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, common-centroid check |
+| `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols, `sizes.json`, studies |
 | `layout/` | laygo2 technology and generators |
 | `signoff/` | `ota.toml`, the locked limits and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, misses in `tests/misses.md` |

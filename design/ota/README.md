@@ -1,10 +1,247 @@
-# OTA cells
+# OTA
 
-The first two cells of the OTA are the input pair and the Miller compensation network of one side. They carry hand-estimate sizes until `artsize size ota` writes `sizes.json` from the gm/ID tables. The schematics, the netlists and the layouts all read their sizes from that one file.
+The OTA is the amplifier of the MDAC stage. `artsize size ota` reads the designer's choices in `design.toml`, sizes every device from the gm/ID tables, checks the headroom of every branch at the 20 process, temperature and supply points, and writes `sizes.json` and `build/size/ota.json`. The schematics, the netlists and the layouts all read their sizes from `sizes.json`. `make size` runs it, and CI runs `make size-check`, which fails when the committed `sizes.json` differs from what the tool writes now. Two cells are drawn so far, the input pair and the compensation network of one side.
+
+## Circuit
+
+The OTA is a fully differential two-stage Miller amplifier. The first stage is a folded cascode with an nfet_01v8_lvt input pair, pfet_01v8_lvt fold current sources and cascodes, and nfet_01v8_lvt cascodes and current sources below. The second stage is a class-A nfet_01v8_lvt common source with a pfet_01v8_lvt current source. Each side has a Miller capacitor Cc in series with a nulling resistor Rz from the first-stage output to the output.
+
+The output common mode is sensed by a continuous-time RC divider (RS1, RS2 with CS1, CS2). A native nfet_03v3_nvt pair compares the sensed level with VCMO and works into PMOS current-source loads. Its output current is folded through PMOS cascodes into NMOS diodes, and the diode MC8 sets the gates of M10 and M11.
+
+A constant-gm beta multiplier with a res_high_po resistor RB sets the reference. Every other bias is mirrored from the reference's two gate lines, VA for the NMOS and VP for the PMOS devices. Each cascode bias is a replica diode of the cascode it biases, standing on a long triode device that sets the Vds of the current source under that cascode. The second-stage current sources have their own gate line VPO, set by a sink and a PMOS diode. A start-up branch holds the injector MS2 on while the reference carries no current, through a res_xhigh_po pull-up RU, and turns it off once MS1 conducts. During phase 1 two transmission gates short the outputs together and the first-stage outputs together, so phase 2 starts from zero differential output.
+
+The table lists every device as the tool's topology in `artsize/ota.py` has it (FOLDED, CMFB, BIAS and SWITCHES). Nets are those of the first device of a pair, and its partner takes the mirror nets of the other side. NMOS bodies are on ground and PMOS bodies on VDD.
+
+| Device | Type | Group | Role | Drain | Gate | Source |
+|---|---|---|---|---|---|---|
+| M1, M2 | nfet_01v8_lvt | input_pair | input pair | X | INP | T |
+| M3 | nfet_01v8_lvt | nmos_source | tail | T | VA | 0 |
+| M4, M5 | pfet_01v8_lvt | pmos_source | fold current sources | X | VP | VDD |
+| M6, M7 | pfet_01v8_lvt | pmos_cascode | PMOS cascodes | O1 | VBPC | X |
+| M8, M9 | nfet_01v8_lvt | nmos_cascode | NMOS cascodes | O1 | VBNC | Y |
+| M10, M11 | nfet_01v8_lvt | nmos_load | NMOS sources under CMFB control | Y | VCMFB | 0 |
+| M12, M13 | nfet_01v8_lvt | second_stage | second stage | OUT | O1 | 0 |
+| M14, M15 | pfet_01v8_lvt | output_source | second-stage current sources | OUT | VPO | VDD |
+| MC1, MC2 | nfet_03v3_nvt | cmfb_pair | CMFB pair, MC1 senses and MC2 takes VCMO | D | SENSE | S |
+| MC3 | nfet_01v8_lvt | nmos_source | CMFB tail | S | VA | 0 |
+| MC4, MC5 | pfet_01v8_lvt | pmos_source | CMFB current-source loads | D | VP | VDD |
+| MC6, MC7 | pfet_01v8_lvt | pmos_cascode | CMFB folding cascodes | VCMFB | VBPC | D |
+| MC8, MC9 | nfet_01v8_lvt | nmos_load | CMFB diodes, MC8 sets the gates of M10 and M11 | VCMFB | VCMFB | 0 |
+| MB1 | nfet_01v8_lvt | nmos_source | reference diode | VA | VA | 0 |
+| MB2 | nfet_01v8_lvt | nmos_source | reference device over RB | VP | VA | VR |
+| MB3 | pfet_01v8_lvt | pmos_source | reference mirror | VA | VP | VDD |
+| MB4 | pfet_01v8_lvt | pmos_source | reference mirror diode | VP | VP | VDD |
+| MB5 | nfet_01v8_lvt | nmos_source | PMOS cascode bias sink | VBPC | VA | 0 |
+| MB6 | pfet_01v8_lvt | pmos_bias_triode | PMOS cascode bias, triode device | ZP | VBPC | VDD |
+| MB7 | pfet_01v8_lvt | pmos_cascode | PMOS cascode bias, replica diode | VBPC | VBPC | ZP |
+| MB8 | pfet_01v8_lvt | pmos_source | NMOS cascode bias source | VBNC | VP | VDD |
+| MB9 | nfet_01v8_lvt | nmos_cascode | NMOS cascode bias, replica diode | VBNC | VBNC | ZN |
+| MB10 | nfet_01v8_lvt | nmos_bias_triode | NMOS cascode bias, triode device | ZN | VBNC | 0 |
+| MB11 | nfet_01v8_lvt | nmos_source | second-stage source bias sink | VPO | VA | 0 |
+| MB12 | pfet_01v8_lvt | output_source | second-stage source bias diode | VPO | VPO | VDD |
+| MS1 | nfet_01v8_lvt | startup_sense | start-up sense | SU | VA | 0 |
+| MS2 | nfet_01v8_lvt | startup_injector | start-up injector | VP | SU | 0 |
+| MR1N, MR1P | nfet_01v8_lvt, pfet_01v8_lvt | switch_n, switch_p | phase-1 reset of the outputs | OUTP | PH1, PH1B | OUTN |
+| MR2N, MR2P | nfet_01v8_lvt, pfet_01v8_lvt | switch_n, switch_p | phase-1 reset of the first-stage outputs | O1P | PH1, PH1B | O1N |
+
+| Device | Type | Role | Connects |
+|---|---|---|---|
+| Cc | cap_mim_m3_1, four units | Miller capacitor, one per side | MID and OUT |
+| Rz | res_high_po_0p69 | nulling resistor, one per side | O1 and MID |
+| RB | res_high_po_0p69 | reference resistor | VR and ground |
+| RS1, RS2 | res_xhigh_po_0p35 | common-mode sense resistors | OUTP or OUTN and SENSE |
+| CS1, CS2 | cap_mim_m3_1 | sense capacitors, across RS1 and RS2 | OUTP or OUTN and SENSE |
+| RU | res_xhigh_po_0p35 | start-up pull-up | VDD and SU |
+| MD | nfet_01v8_lvt | dummies of the input pair | drain and source on T, gate on ground |
+
+## The designer's choices
+
+`design.toml` holds every choice the tool does not make. Each group of devices shares a gate line or a current density, so it has one type, one gm/ID and one L.
+
+| Group | Type | gm/ID | L (um) |
+|---|---|---|---|
+| input_pair | nfet_01v8_lvt, fingers a multiple of 8 | 18 | 0.5 |
+| nmos_source | nfet_01v8_lvt | 16 | 1.0 |
+| pmos_source | pfet_01v8_lvt | 12 | 1.0 |
+| pmos_cascode | pfet_01v8_lvt | 14 | 0.75 |
+| nmos_cascode | nfet_01v8_lvt | 16 | 0.5 |
+| nmos_load | nfet_01v8_lvt | 12 | 1.0 |
+| second_stage | nfet_01v8_lvt | 13 | 0.35 |
+| output_source | pfet_01v8_lvt | 9 | 1.0 |
+| cmfb_pair | nfet_01v8_lvt, then nfet_03v3_nvt | 16 | 0.75 |
+| pmos_bias_triode, nmos_bias_triode | pfet_01v8_lvt, nfet_01v8_lvt | | 4.0 |
+| switch_n, switch_p | nfet_01v8_lvt, pfet_01v8_lvt | | 0.35 |
+| startup_sense, startup_injector | nfet_01v8_lvt, 2 and 1 fingers | | 1.0 |
+
+| Setting | Value |
+|---|---|
+| VDD, temperature of the nominal point | 1.5 V, 27 C |
+| VCMI, VCMO | 0.95 V, 0.70 V |
+| Load CL, sampling Cs, feedback Cf, per side | 2.0 pF, 1.0 pF, 1.0 pF |
+| Unity-gain frequency target | 145 MHz |
+| second_pole_ratio k | 1.3 |
+| CMFB loop unity-gain frequency | 0.2 of the OTA's |
+| Settling | to 2.5e-4 in 0.75 of a 46 ns phase, from a 0.4 V reset step with a 0.8 V load step |
+| Reset switch on-resistance | at most 2000 ohm |
+| Cc | 0.6 pF in 4 units, Rz of res_high_po_0p69 |
+| fold_ratio | 0.75 |
+| Vds of the fold sources and of M10, M11 | 0.30 V each |
+| CMFB | folded load, mirror_ratio 2, sense 1 MOhm of res_xhigh_po_0p35 with 100 fF |
+| Bias | reference 10 uA with MB2 four times MB1, cascode bias branches 10 uA, RB of res_high_po_0p69, pull-up 1 MOhm of res_xhigh_po_0p35 |
+
+Most choices follow the plan's budget. The less obvious ones are these.
+
+The input pair runs at gm/ID 18, above the plan's 14 to 16, which gives more gm1 per uA and a Vgs of 0.629 V at tt that leaves the tail 0.32 V. Its finger count is a multiple of 8, because the layout draws each device in two rows of ABBA groups with an even finger count in each group.
+
+The tail and every device on VA (the nmos_source group) run at gm/ID 16 rather than the plan's 8 to 10. The low Vdsat lets the tail keep its margin with VCMI at 0.95 V (172 mV at its worst point).
+
+The second-stage current sources M14 and M15 sit on their own gate line VPO, in the output_source group at gm/ID 9 and L = 1 um. On VP they would share the fold sources' gm/ID 12, where pfet_01v8_lvt at L = 1 um carries only about 0.37 uA/um (tt, 27 C, Vsd 0.8 V), so M14 would need some 450 um per side for the 163 uA it is sized for. At gm/ID 9 it carries 0.94 uA/um at the same point. At the gate voltage that MB12 sets and its own Vsd of 0.8 V it carries 1.04 uA/um, so it is 156 um wide, and it still keeps 433 mV of margin.
+
+The PMOS diodes MB4 and MB12 are at L = 1 um, and the PMOS cascodes with their replica diode MB7 at L = 0.75 um. pfet_01v8_lvt at L = 0.5 um has a threshold of only 0.06 V at fs, 85 C with no body bias (in these tables fs has the fast PMOS and the slow NMOS), and a diode keeps about its threshold as Vds - Vdsat. A trial with the output_source group at L = 0.5 um failed with MB12 keeping 53 mV at fs, 85 C, 1.4 V. MB7's source sits 0.37 V below VDD there, and the body effect raises its threshold, but at L = 0.5 um only to 0.15 V. A trial with the pmos_cascode group at L = 0.5 um failed with MB7 keeping 97 mV at fs, 85 C, 1.4 V. At L = 0.75 um its threshold there is 0.21 V, and it keeps 166 mV.
+
+The cmfb_pair group lists nfet_01v8_lvt first and nfet_03v3_nvt second. The tool takes the native device only when the lvt pair cannot keep the margin, and here it cannot. The lvt pair needs a Vgs that leaves its tail MC3 with -25 mV at fs, 85 C, 1.6 V, and the tool says so in a note line.
+
+mirror_ratio is 2, so M10 carries about twice the current of MC8, and for a given CMFB loop frequency the pair gets twice the current and gm it would get at 4. The loop takes up any error in M10's current by moving the output common mode by that error over the loop's transconductance `(gm_pair / 2) (gm10 / gm_MC8)`. The report estimates -2.414 mV at tt, from a current error of -0.37 uA over 154 uS. Since MC8's current is matched to M10's (below), a trial with mirror_ratio 4 gave about the same, -2.267 mV, with a current error of -0.33 uA and a loop transconductance 6% smaller.
+
+## Sizing equations
+
+UGF below is the target times a bandwidth factor that the tool corrects, and Cin, the M1 gate capacitance, and the output parasitics (drain capacitances of M12 and M14, and CS) come from the operating point of the pass before.
+
+| Quantity | Equation |
+|---|---|
+| Input pair transconductance | `gm1 = 2 pi UGF Cc` |
+| Input device current | `I1 = gm1 / (gm/ID)1` |
+| Cascode branch and fold source currents | `Ic = fold_ratio I1`, fold sources `I1 + Ic` |
+| Feedback factor | `beta = Cf / (Cf + Cs + Cin)` |
+| Effective load | `CLeff = CL + Cf (Cs + Cin) / (Cf + Cs + Cin) + output parasitics` |
+| Second stage | `gm12 = 2 pi k beta UGF CLeff`, `I2 = gm12 / (gm/ID)12` |
+| Nulling resistor | `Rz = (CLeff + Cc) / (gm12 Cc)` |
+| CMFB loop | `f_cm = (gm_pair / 2) (gm10 / gm_MC8) / (2 pi Cc)` with `f_cm = 0.2 UGF` and `gm10 / gm_MC8 = mirror_ratio` |
+| CMFB currents | pair `gm_pair / (gm/ID)pair` per device, folded branch `Ic / mirror_ratio` |
+| Reference resistor | `RB = (Vgs(MB1) - Vgs(MB2)) / I2` at tt, 27 C, with MB1 at Iref, I2 the current of MB4 at the Vsg that MB3 needs for Iref at its own Vds, and MB2 at Vsb = RB I2 |
+
+Apart from the devices that the paragraphs below size, every device that is not a mirror output takes its width from the current density ID/W at its group's gm/ID and L, read at that device's own Vds and Vsb in the pass before, with both rounded to 10 mV for the lookup. A diode's Vds is its own Vgs. Each mirror output (M3, MC3, MB5 and MB11 on VA, M4, MC4, MB3 and MB8 on VP, M14 on VPO) instead takes its width from the current it carries at the gate voltage that its diode set in the pass before, at its own Vds and Vsb there, so that each branch carries the current it was sized for. In the first pass, which has no pass before, the mirror outputs are sized by density too. The width is then rounded to whole 1.5 um fingers, or to the group's finger multiple. At tt the mirror outputs carry their sized currents to within that rounding, for example M14 162.7 uA for 163.2 uA, and MB11, whose 5.6 fingers round to 6, 10.7 uA for 10 uA.
+
+Each cascode bias is a triode device of L = 4 um under a replica diode of the cascode. The triode device carries the bias branch current with a drop equal to the Vds the design gives the current source below the cascode, 0.30 V for the fold sources (MB6) and for M10 (MB10). The branch current is rounded to whole fingers of the triode device, and the replica diode and the feed device are sized for it.
+
+MC8 is rounded to whole fingers, so the tool sets its current to what it carries at the gate voltage that M10 needs, at M10's Vds in the pass before, for the branch current of the pass before, and sizes MC4 and MC6 for that current. That branch current is what the fold sources leave over the input devices in that operating point. Otherwise the rounding of a diode of a few fingers would move M10's current, and with it the output common mode.
+
+The tool sizes in passes, at most eight. The first pass sizes at guessed Vds and Vsb and solves the nominal point alone. Each later pass sizes every device at the Vds and Vsb of the pass before and solves all points. A pass from the second on ends the sizing when its predicted UGF at the nominal point is within 2% of the target and M10's current there is within 5% of its branch current. Otherwise the bandwidth factor is multiplied by `(target / UGF)^(1 / s)`. The slope s is 1 in the steps after the first and the second pass. From the third pass on it is the slope of log UGF against the log of the bandwidth factor between the last two passes, held between 0.3 and 1.5, since the rounding makes the UGF move less than the factor. Once a pass has set the input pair's finger count, later passes keep it and move only the currents, so that the coarse rounding and the bandwidth correction do not chase each other.
+
+The settling rule adds three parts at ff, rc high, 0 C, the corner of the trim rule, at 1.4 and 1.6 V. Linear settling to 2.5e-4 takes `ln(1 / 2.5e-4) / (2 pi f_c)` with f_c the loop crossover. Slewing from the reset takes the larger of `0.4 V Cout / I2` and `0.4 V Cc / Itail`, with `Cout = CL + Cf (Cs + Cin) / (Cf + Cs + Cin) + Cc + CS`. The load then slews by the rest of its 0.8 V step, `0.4 V CL / I2`. The sum must be at most 0.75 of the 46 ns phase, 34.5 ns. When it is not, the tool multiplies the UGF target by the settling time over the budget, and by 1.01, and sizes again from the operating point, the input pair's finger count and the bandwidth factor where the last sizing ended. At the design's 145 MHz the settling took 36.6 ns, so the target went up by 7.1%, as the report's note line says. The rule is applied at that corner only. `build/size/ota.json` holds the settling at every point, and at ss, rc high, 0 C, 1.4 V, where the currents are least, it is 40.8 ns.
+
+The reset switches start at one finger. When their worst on-resistance over the 20 points, `1 / (gds_n + gds_p)` at zero Vds, exceeds 2000 ohm, their finger count is scaled up by the ratio. They end at 11 fingers.
+
+RB follows from the equation above. MB3 copies MB4's current at a larger Vds than the diode's, so MB2 and RB carry a little less than MB1, and RB is solved for that current. At tt the reference in MB1 is 10.0 uA and MB2 carries 9.24 uA, through RB of 7.52 kOhm.
+
+## Headroom check
+
+At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) the tool solves each branch's node voltages from the tables of that point. It solves the beta multiplier first, then the two cascode biases, the second-stage source bias, the first stage, the CMFB, the switches and the start-up branch, so that each branch sees the gate lines that the branches before it set. The rule is Vds - Vdsat of at least 100 mV, with BSIM's Vdsat from the tables, for the native devices as for every other. Devices meant to work in triode or off are listed as not checked, with the reason.
+
+`artsize size ota` printed these least margins.
+
+| Device | Role | Least Vds - Vdsat | Vds | Point |
+|---|---|---|---|---|
+| M1 | input pair | 575 mV | 0.688 V | ff, 85 C, 1.4 V |
+| M3 | tail | 172 mV | 0.298 V | fs, 85 C, 1.6 V |
+| M4 | fold current sources | 141 mV | 0.246 V | ss, 0 C, 1.4 V |
+| M6 | PMOS cascodes | 182 mV | 0.333 V | fs, 85 C, 1.4 V |
+| M8 | NMOS cascodes | 102 mV | 0.236 V | sf, 85 C, 1.6 V |
+| M10 | NMOS sources under CMFB control | 130 mV | 0.258 V | fs, 0 C, 1.4 V |
+| M12 | second stage | 532 mV | 0.700 V | fs, 85 C, 1.6 V |
+| M14 | second-stage current sources | 433 mV | 0.700 V | fs, 85 C, 1.4 V |
+| MC1 | CMFB pair | 322 mV | 0.432 V | ff, 85 C, 1.4 V |
+| MC3 | CMFB tail | 401 mV | 0.488 V | fs, 0 C, 1.4 V |
+| MC4 | CMFB current-source loads | 144 mV | 0.249 V | ss, 0 C, 1.4 V |
+| MC6 | CMFB folding cascodes | 218 mV | 0.365 V | fs, 85 C, 1.4 V |
+| MC8 | CMFB diodes | 408 mV | 0.574 V | sf, 85 C, 1.4 V |
+| MB1 | reference diode | 385 mV | 0.501 V | sf, 85 C, 1.4 V |
+| MB2 | reference device over RB | 595 mV | 0.649 V | sf, 0 C, 1.4 V |
+| MB3 | reference mirror | 653 mV | 0.822 V | fs, 85 C, 1.4 V |
+| MB4 | reference mirror diode | 115 mV | 0.284 V | fs, 85 C, 1.4 V |
+| MB5 | PMOS cascode bias sink | 376 mV | 0.460 V | sf, 0 C, 1.4 V |
+| MB6 | PMOS cascode bias, triode device | not checked, triode by design | | |
+| MB7 | PMOS cascode bias, replica diode | 166 mV | 0.309 V | fs, 85 C, 1.4 V |
+| MB8 | NMOS cascode bias source | 163 mV | 0.332 V | fs, 85 C, 1.4 V |
+| MB9 | NMOS cascode bias, replica diode | 472 mV | 0.607 V | sf, 85 C, 1.4 V |
+| MB10 | NMOS cascode bias, triode device | not checked, triode by design | | |
+| MB11 | second-stage source bias sink | 544 mV | 0.628 V | sf, 0 C, 1.4 V |
+| MB12 | second-stage source bias diode | 151 mV | 0.418 V | fs, 85 C, 1.4 V |
+| MS1 | start-up sense | not checked, triode once the reference runs | | |
+| MS2 | start-up injector | not checked, off once the reference runs | | |
+| MR1N, MR1P, MR2N, MR2P | phase-1 reset switches | not checked, switch | | |
+
+## Predicted figures
+
+`artsize size ota` printed these figures at tt, 27 C, 1.5 V.
+
+| Figure | Value |
+|---|---|
+| DC gain | 88.797 dB |
+| Unity-gain frequency | 155.595 MHz |
+| Loop crossover at the feedback factor | 86.066 MHz |
+| Phase margin | 79.299 deg |
+| Supply current | 0.580 mA |
+| Output swing at 1% gain error | 2.400 Vpp differential, at least |
+| CMFB loop unity-gain frequency (estimate) | 40.895 MHz |
+| CMFB loop phase margin (estimate) | 54.829 deg |
+| Output common mode above VCMO (estimate) | -2.414 mV |
+
+The swing search stops 100 mV from each rail, and at tt both edges reach that stop, so 2.400 Vpp is a lower bound.
+
+It printed these against the specification's binding rows, each at its worst sign-off point. The sign-off points are the seven corners of `signoff/ota.limits.toml` at 0 and 85 C, 1.4 and 1.6 V.
+
+| Row | Predicted | Limit | Worst point |
+|---|---|---|---|
+| dc_gain | 84.041 dB | at least 70 dB | fs, 85 C, 1.4 V |
+| unity_gain_frequency | 111.099 MHz | at least 100 MHz | ss, rc high, 0 C, 1.4 V |
+| phase_margin | 68.840 deg | at least 60 deg | ss, rc low, 85 C, 1.4 V |
+| supply_current | 0.880 mA | at most 1.2 mA | ff, rc low, 85 C, 1.6 V |
+| output_swing | 2.400 Vpp differential, at least | at least 1.6 Vpp | tt, 0 C, 1.4 V |
+
+The swing reaches the search's stop at every sign-off point, so the command names the first of them, and 2.400 Vpp is a lower bound there too.
+
+| Figure | Value |
+|---|---|
+| Unity-gain frequency at rc high, 85 C | 119.3 MHz at least, at ss, 1.4 V |
+| Settling at ff, rc high, 0 C, 1.4 V | linear 18.0 ns + reset slewing 10.0 ns + load slewing 6.1 ns = 34.1 ns, against 34.5 ns |
+| Reset on-resistance, worst of the 20 points | 1896 ohm across the outputs, 1741 ohm across the first-stage outputs |
+| Start-up injector current, worst of the 20 points | 9.11e-6 of the reference |
+
+The command also prints how long it took to load the tables and to size. On this machine on 2026-12-19 the sizing took between about 1.1 and 1.7 s with the tables loaded, above the one-second aim.
+
+These are the tool's predictions from the gm/ID tables. ngspice has not yet simulated the whole OTA. The schematic of the whole OTA and the agreement check against ngspice are the next step. The tool has these tests.
+
+| Test | Holds |
+|---|---|
+| `tests/test_sizing.py` | the headroom rule, bad design files, the design's headroom, DC gain and UGF against hand calculations, the UGF at rc high, 85 C, the effect of the PMOS cascode drop, the settling at the trim corner, the committed sizes, the cases below, and that each case file is `design.toml` with its named change |
+| `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py`, the table edges, Vgs for a current and at a gm/ID, the root finder, and the small-signal network against hand calculations |
+| `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, and their bad inputs |
+| `tests/test_predict.py` | a second simulation of the small-signal model |
+
+## Cases that must fail
+
+Three design files in `tests/cases/ota/` must fail the headroom check, and `tests/test_sizing.py` requires each failure. Each is `design.toml` with the change in the table, and the test checks that it has not drifted from it. `.venv/bin/artsize size ota --design tests/cases/ota/CASE.toml` with its own `--sizes` and `--out` ended with these lines and exited with status 2, writing nothing.
+
+| Case | Change from design.toml | Printed |
+|---|---|---|
+| telescopic_vcmi_045 | telescopic first stage with a pfet_01v8_lvt input pair, VCMI 0.45 V | `error: M6 (PMOS cascodes) has -221 mV between drain and source at tt, 27 C, 1.5 V, far under the 100 mV margin` |
+| cmfb_lvt_pair | nfet_01v8_lvt CMFB pair only | `error: headroom: 1 device keeps less than 100 mV: MC3 keeps -33 mV at fs, 85 C, 1.6 V` |
+| cmfb_native_mirror | nfet_03v3_nvt CMFB pair only, into a PMOS diode mirror load | `error: headroom: 1 device keeps less than 100 mV: MC1 keeps 42 mV at sf, 0 C, 1.4 V` |
+
+The telescopic stage has no room for its PMOS cascode already at the nominal point, where the first pass solves. The lvt pair's tail goes short at fs, 85 C, 1.6 V. The design's own note gives -25 mV at the same point, from the tool's first trial with the lvt pair, before the settling rule raised the UGF target by 7.1%. Sized once at the unraised target, the case gives the same -25 mV. The plan expected the mirror-loaded native pair to fail because its drains would sit below its sources. In our sizing the pair runs at a positive Vgs (0.122 V at sf, 0 C, 1.4 V in the operating point that the tool solves for this case), so its drains sit 132 mV above its sources, and it fails by margin instead, with a Vdsat of 90 mV.
+
+## Limits of the model
+
+- The tables hold no source junction, so the small-signal model takes it equal to the drain's.
+- The CMFB loop's frequency and phase margin are a first-order estimate with Cc as the integrator and three poles, at the CMFB diode node, at the pair's drain node and at the output.
+- The swing reads the second stage's gain at each output level, and the first stage's output resistance at the first-stage output level that M12 then needs, with the fold node X and the node Y held at their resting values.
+- The conductance of the sense resistors is included in the gain and the swing.
+- res_xhigh_po follows the kit's model text. ngspice-45 drops that body's temperature coefficients, so for a 0.35 by 150 um resistor at rc high, 85 C it gives 1.272 MOhm where the model text gives 1.085 MOhm, a listed miss in `tests/test_passives.py`.
 
 ## Cells
 
-`ota_input_pair` holds the nfet_01v8_lvt input pair M1 and M2 and the pair's dummies MD. The layout puts the pair in two ABBA rows with a dummy at each end of each row, so MD stands for four single-finger dummies with drain and source on `tail` and gate and body on `vss`.
+`ota_input_pair` holds the nfet_01v8_lvt input pair M1 and M2 and the pair's dummies MD. The layout puts the pair in two rows, M1x4 M2x8 M1x4 above M2x4 M1x8 M2x4 as `make centroid` prints them, with a dummy at each end of each row, so MD stands for four single-finger dummies with drain and source on `tail` and gate and body on `vss`.
 
 | Port | Direction | Connects |
 |---|---|---|
@@ -15,7 +252,7 @@ The first two cells of the OTA are the input pair and the Miller compensation ne
 | tail | inout | sources of M1 and M2, drains and sources of MD |
 | vss | inout | bodies, gates of MD |
 
-`ota_compensation` is the Miller capacitor Cc in series with the nulling resistor Rz. Cc is four equal square cap_mim_m3_1 units in parallel, and Rz is one res_high_po_0p69 body.
+`ota_compensation` is the Miller capacitor Cc in series with the nulling resistor Rz. Cc is four equal square cap_mim_m3_1 units in parallel, and Rz is one res_high_po_0p69 body. In the OTA `a` goes to the output and `b` to the first-stage output.
 
 | Port | Connects |
 |---|---|
@@ -27,18 +264,18 @@ The inner net `mid` joins Cc and Rz. The MIM's first terminal, c0 in the kit's s
 
 ## Sizes
 
-Lengths and widths are in um, and w is the total width of a MOS device. Every nfet is drawn at a finger width of 1.5 um.
+Lengths and widths are in um, and w is the total width of a MOS device. Every nfet is drawn at a finger width of 1.5 um. These are the sizes that `artsize size ota` wrote.
 
 | Device | Type | w | l | nf | m |
 |---|---|---|---|---|---|
-| M1, M2 | nfet_01v8_lvt | 12.0 | 0.5 | 8 | 1 |
+| M1, M2 | nfet_01v8_lvt | 24.0 | 0.5 | 16 | 1 |
 | MD | nfet_01v8_lvt | 6.0 | 0.5 | 4 | 1 |
-| Cc | cap_mim_m3_1 | 8.52 | 8.52 | | 4 |
-| Rz | res_high_po_0p69 | 0.69 | 4.20 | | 1 |
+| Cc | cap_mim_m3_1 | 8.51 | 8.51 | | 4 |
+| Rz | res_high_po_0p69 | 0.69 | 4.26 | | 1 |
 
-Cc is about 0.6 pF and Rz about 2.5 kOhm, as the plan asks. We found the unit side of Cc and the length of Rz with the kit's models in `studies/compensation_sizes.spice`. It simulates the resistor at two lengths and the capacitor at two sides, solves for 2.5 kOhm and 0.6 pF, rounds each size to an even hundredth of a um so that half of it lands on the 0.005 um grid, and simulates the rounded sizes again. The resistor's head resistance is part of the kit's subcircuit, so it is in the figure.
+The tool takes the unit side of Cc and the length of Rz from the kit's equations in `artsize/passives.py`, rounded to 0.01 um. At tt, 27 C Rz is a head of 345.8 Ohm / (0.689 + 0.156) = 409 Ohm and a body of 325 Ohm/sq x (4.26 + 0.247) / 0.689 = 2123 Ohm with the body's temperature coefficient from 30 C, 2532 Ohm in all. Four units of 2 fF/um2 x (8.51 + 0.15)^2 make 600 fF. `tests/test_netlist.py` simulates the netlist of the schematic and requires both within 1% of `artsize/passives.py`.
 
-`ngspice -b design/ota/studies/compensation_sizes.spice` with ngspice-45 at tt, 27 C printed:
+Before the tool existed we found hand sizes for 0.6 pF and 2.5 kOhm with the kit's models in `studies/compensation_sizes.spice`. It simulates the resistor at two lengths and the capacitor at two sides, solves for 2.5 kOhm and 0.6 pF, rounds each size to an even hundredth of a um so that half of it lands on the 0.005 um grid, and simulates the rounded sizes again. The resistor's head resistance is part of the kit's subcircuit, so it is in the figure. `ngspice -b design/ota/studies/compensation_sizes.spice` with ngspice-45 at tt, 27 C printed:
 
 | Figure | Value |
 |---|---|
@@ -48,8 +285,6 @@ Cc is about 0.6 pF and Rz about 2.5 kOhm, as the plan asks. We found the unit si
 | cc_w_um | 8.52 |
 | rz_ohm | 2503.79 |
 | cc_ff | 601.351 |
-
-The kit's model equations give the same figures. The head is 345.8 Ohm / (0.689 + 0.156) = 409 Ohm, the body 325 Ohm/sq x (4.2 + 0.247) / 0.689 = 2094 Ohm at 27 C, and four units of 2 fF/um2 x (8.52 + 0.15)^2 make 601 fF. `tests/test_netlist.py` simulates the netlist of the schematic once more and requires 2.5 kOhm and 0.6 pF within 5%.
 
 ## Netlists
 
@@ -62,17 +297,19 @@ python -m artsize.netlist design/ota/ota_compensation.sch --sizes design/ota/siz
 
 Each netlist is one `.subckt` with the port order of the cell's symbol and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, or when a device's type in `sizes.json` differs from the model in the schematic.
 
-A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwise picks a MOS model bin by the total width while the kit's bins are fitted per finger, so M1 at W = 12 um and nf = 8 would take a wide-device bin and MD at W = 6 um and nf = 4 a bin whose parameters ngspice refuses. `tests/test_netlist.py` checks that M1 with this option carries eight times the current of one 1.5 um finger.
+A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwise picks a MOS model bin by the total width while the kit's bins are fitted per finger, so M1 at W = 24 um and nf = 16 would take a wide-device bin and MD at W = 6 um and nf = 4 a bin whose parameters ngspice refuses. `tests/test_netlist.py` checks that M1 with this option carries nf times the current of one 1.5 um finger.
 
 ## After extraction
 
-`tests/test_extracted.py` takes the netlist that `signoff extract signoff/ota.toml CELL` writes from our layout and simulates it beside the schematic netlist at tt, 27 C. The compensation fixture drives `a` and reads the current leaving `b`, so wiring from `a` to `vss` does not count as Cc.
+`tests/test_extracted.py` takes the netlist that `signoff extract signoff/ota.toml CELL` writes from our layout and simulates it beside the schematic netlist at tt, 27 C. The compensation fixture drives `a` and reads the current leaving `b`, so wiring from `a` to `vss` does not count as Cc. The test holds the extracted resistance within 1% of the schematic's, the capacitance between the schematic's and 1.1 times it, and each drain current within 1%.
+
+We ran `make netlists layout` and then `.venv/bin/python -m pytest -q -s tests/test_extracted.py` with the sizes above on 2026-12-19, and both tests passed. The test prints no figures, so we read them by running the decks of `tests/spice.py` once more on the schematic netlists and on the extracted netlists of that run. The table holds the figures of that run of 2026-12-19, with Rz at l = 4.26 um.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Rz at 10 MHz | 2504.8 Ohm | 2517.9 Ohm |
-| Cc at 10 MHz | 0.601 pF | 0.631 pF |
-| M1 drain current, inputs 10 mV apart | 70.62 uA | 70.62 uA |
-| M2 drain current, inputs 10 mV apart | 62.52 uA | 62.52 uA |
+| Rz at 10 MHz | 2533.0 Ohm | 2546.4 Ohm |
+| Cc at 10 MHz | 0.600 pF | 0.629 pF |
+| M1 drain current, inputs 10 mV apart | 141.24 uA | 141.24 uA |
+| M2 drain current, inputs 10 mV apart | 125.03 uA | 125.03 uA |
 
-Extraction adds 29 fF between the plates of Cc, about 6 fF per unit, and it stays at 6.2 fF on a single unit even when met4 covers only the via array. We read it as Magic's fringe between the top plate and the met3 rim around each unit, which the kit's model may already count in its perimeter term. The test holds the extracted resistance within 1% of the schematic's and the capacitance between the schematic's and 1.1 times it.
+The extracted Rz reads 13.4 Ohm higher because extraction puts 3.4 fF from `mid` to `vss`, which adds `Rz Cmid / Cc`, 13.7 Ohm by hand with the extracted 0.629 pF, to the real part of the transfer impedance. Extraction adds 29.2 fF between the plates of Cc, about 7 fF per unit. With the hand sizes it gave 6.2 fF on a single unit, also when met4 covered only the via array. We read it as Magic's fringe between the top plate and the met3 rim around each unit, which the kit's model may already count in its perimeter term.
