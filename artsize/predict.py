@@ -5,7 +5,9 @@ import numpy as np
 from artsize.operating import solve
 from artsize.smallsignal import Network, crossing
 
-FREQUENCIES = np.logspace(0, 10.5, 211)
+# 1 Hz for the DC gain, then 20 points a decade from 10 kHz. Between 1 Hz and 10 kHz only the
+# dominant pole turns the phase, by less than 90 degrees, so the phase still unwraps from DC.
+FREQUENCIES = np.concatenate(([1.0], np.logspace(4, 10.5, 131)))
 SWING_GAIN_ERROR = 0.01
 # Output levels closer to a rail than this are not searched, and an edge found there is reported at it.
 SWING_EDGE = 0.1

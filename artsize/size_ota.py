@@ -135,7 +135,9 @@ def report(result, limits_rows, signoff, seconds):
         ("output common mode above VCMO (estimate)", figures["cmfb_offset"], "mV", 1e3),
     ]
     for label, values, unit, factor in rows:
-        lines.append(f"  {label:44} {_nominal(values) * factor:9.3f} {unit}")
+        value = _nominal(values) * factor
+        shown = f"{value:9.3f} {unit}" if math.isfinite(value) else "not estimated for this CMFB load"
+        lines.append(f"  {label:44} {shown}")
     if figures["swing_bound"][0]:
         lines.append(f"  (the swing search stops {SWING_EDGE * 1000:.0f} mV from each rail, so the swing is at least that)")
     lines.append("")

@@ -36,7 +36,7 @@ First review
        cascode M6 has no room at all at tt, 27 C, 1.5 V, even with the cascode gate
        where M1 and M6 get equal margins
        (``tests/test_sizing.py::test_telescopic_stage_at_low_input_level_has_no_room``).
-       The folded design keeps its tail 172 mV of margin at its worst point, fs, 85 C,
+       The folded design keeps its tail 157 mV of margin at its worst point, fs, 85 C,
        1.6 V. Still to
        run: ``amp`` at all 28 points (steps 3 and 7, ``ota:spec:dc_gain*``).
    * - 2
@@ -50,7 +50,7 @@ First review
        every point, and a resizing with the fold sources' drop at 0.5 V instead of
        0.3 V moves M4's Vds, its gm/gds and the predicted gain
        (``tests/test_sizing.py::test_pmos_drop_moves_fold_sources_and_gain``). The
-       predicted gain is 84.0 dB at its worst sign-off point, fs, 85 C, 1.4 V
+       predicted gain is 83.6 dB at its worst sign-off point, fs, 85 C, 1.4 V
        (``artsize size ota``). Still to build: the
        per-device gm/gds row of the OTA agreement check (step 3,
        ``artsize:proof:agreement_ota``) and ``amp.gain_db`` at ss and sf, 0 C, 1.4 V
@@ -134,9 +134,10 @@ First review
      - One ``amp`` deck with four fixtures, tables built only for what CI reads,
        and a time budget that counts model loads.
      - ``.ci/run`` prints each phase's time. Its run on a clean clone at commit
-       6cab86e, pinned to two cores with ``taskset -c 0,1``, took 669 s, of which
-       the ``tables`` phase took 352 s for 35 tables. A timed run with the benches
-       waits for steps 3 to 7 (the ``ota:spec:*`` rows).
+       5964b67, pinned to two cores with ``taskset -c 0,1``, took 621 s: install
+       67 s, build 7 s, ``tables`` 298 s for 35 tables, and ``test`` 249 s, of which
+       the sizes check took 8 s, pytest 219 s and sign-off 18 s. A timed run with the
+       benches waits for steps 3 to 7 (the ``ota:spec:*`` rows).
    * - 10
      - lvt triode devices in the comparator do not divide by width. The reference
        device at 0.30 V is below its 0.53 V threshold while the inputs at
@@ -304,13 +305,16 @@ one corner each. We have not rerun those decks.
      - About 18% more current at the 10 MS/s code (about 1.06 mA at the worst
        corner), and the trim step fails with a named error when no code
        qualifies.
-     - In part. The sizing predicts the settling at ff, rc high, 0 C at full current as
-       linear settling to 0.025% plus slewing from the reset plus the load's 0.8 V, and
-       raises its unity-gain frequency target until the sum is at most 0.75 of the 46 ns
-       phase; it raised it by 7% (``artsize size ota`` prints each part, and
-       ``tests/test_sizing.py::test_settling_at_trim_corner`` holds the rule). Still to
-       build: a trim case with no qualifying code, which must fail, and ``mdac`` at
-       each trim row (step 6, ``artsize:trim:table``).
+     - In part. The sizing predicts the settling at full current as linear settling to
+       0.025% plus slewing from the reset plus the load's 0.8 V, at every sign-off point
+       and at ff, rc high, 0 C, and raises its unity-gain frequency target until the
+       slowest is at most 0.75 of the 46 ns phase. In our bias the current is least at
+       ss, rc high, 0 C, 1.4 V, not at the plan's ff corner, and the target went up by
+       28%, which puts the typical current at 0.725 mA and the worst at 1.10 mA
+       (``artsize size ota`` prints each part, and
+       ``tests/test_sizing.py::test_settling_at_trim_corner`` holds the rule at both).
+       Still to build: a trim case with no qualifying code, which must fail, and
+       ``mdac`` at each trim row (step 6, ``artsize:trim:table``).
    * - 18
      - A single switch holding 1 pF counts its own channel charge, which
        bottom-plate sampling keeps out, so no gate width passes the bench.

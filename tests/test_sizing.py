@@ -216,8 +216,8 @@ def test_dc_gain_by_hand(result):
     first = parallel(upper, lower)
     second = 1 / (nominal(result, "M12", "GDS") + nominal(result, "M14", "GDS") + 1 / float(result.op.bias["RS"][0]))
     hand = gm("M1") * first * gm("M12") * second
-    # The formula sends all of gm1's current into the cascode. With gm6 ro6 near 21, about 7% of
-    # it flows in ro4 || ro1 instead, so the formula reads 1.07 times the tool's gain here.
+    # The formula sends all of gm1's current into the cascode. With gm6 ro6 in the tens, a few
+    # percent of it flows in ro4 || ro1 instead, so the formula reads a little above the tool.
     assert hand / result.figures["gain"][0] == pytest.approx(1, abs=0.10)
 
 

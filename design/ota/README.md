@@ -91,17 +91,17 @@ The table lists every device as the tool's topology in `artsize/ota.py` has it (
 
 Most choices follow the plan's budget. The less obvious ones are these.
 
-The input pair runs at gm/ID 18, above the plan's 14 to 16, which gives more gm1 per uA and a Vgs of 0.629 V at tt that leaves the tail 0.32 V. Its finger count is a multiple of 8, because the layout draws each device in two rows of ABBA groups with an even finger count in each group.
+The input pair is sized at gm/ID 18, above the plan's 14 to 16, which gives more gm1 per uA. The settling rule (below) then raises its current in the same 16 fingers, so at tt it runs at gm/ID 16.6 with a Vgs of 0.641 V, which leaves the tail 0.31 V. Its finger count is a multiple of 8, because the layout draws each device in two rows of ABBA groups with an even finger count in each group.
 
-The tail and every device on VA (the nmos_source group) run at gm/ID 16 rather than the plan's 8 to 10. The low Vdsat lets the tail keep its margin with VCMI at 0.95 V (172 mV at its worst point).
+The tail and every device on VA (the nmos_source group) run at gm/ID 16 rather than the plan's 8 to 10. The low Vdsat lets the tail keep its margin with VCMI at 0.95 V (157 mV at its worst point).
 
-The second-stage current sources M14 and M15 sit on their own gate line VPO, in the output_source group at gm/ID 9 and L = 1 um. On VP they would share the fold sources' gm/ID 12, where pfet_01v8_lvt at L = 1 um carries only about 0.37 uA/um (tt, 27 C, Vsd 0.8 V), so M14 would need some 450 um per side for the 163 uA it is sized for. At gm/ID 9 it carries 0.94 uA/um at the same point. At the gate voltage that MB12 sets and its own Vsd of 0.8 V it carries 1.04 uA/um, so it is 156 um wide, and it still keeps 433 mV of margin.
+The second-stage current sources M14 and M15 sit on their own gate line VPO, in the output_source group at gm/ID 9 and L = 1 um. On VP they would share the fold sources' gm/ID 12, where pfet_01v8_lvt at L = 1 um carries only about 0.37 uA/um (tt, 27 C, Vsd 0.8 V), so M14 would need some 570 um per side for the 208 uA it is sized for. At gm/ID 9 it carries 0.94 uA/um at the same point. At the gate voltage that MB12 sets and its own Vsd of 0.8 V it carries 1.04 uA/um, so it is 199.5 um wide, and it still keeps 433 mV of margin.
 
 The PMOS diodes MB4 and MB12 are at L = 1 um, and the PMOS cascodes with their replica diode MB7 at L = 0.75 um. pfet_01v8_lvt at L = 0.5 um has a threshold of only 0.06 V at fs, 85 C with no body bias (in these tables fs has the fast PMOS and the slow NMOS), and a diode keeps about its threshold as Vds - Vdsat. A trial with the output_source group at L = 0.5 um failed with MB12 keeping 53 mV at fs, 85 C, 1.4 V. MB7's source sits 0.37 V below VDD there, and the body effect raises its threshold, but at L = 0.5 um only to 0.15 V. A trial with the pmos_cascode group at L = 0.5 um failed with MB7 keeping 97 mV at fs, 85 C, 1.4 V. At L = 0.75 um its threshold there is 0.21 V, and it keeps 166 mV.
 
 The cmfb_pair group lists nfet_01v8_lvt first and nfet_03v3_nvt second. The tool takes the native device only when the lvt pair cannot keep the margin, and here it cannot. The lvt pair needs a Vgs that leaves its tail MC3 with -25 mV at fs, 85 C, 1.6 V, and the tool says so in a note line.
 
-mirror_ratio is 2, so M10 carries about twice the current of MC8, and for a given CMFB loop frequency the pair gets twice the current and gm it would get at 4. The loop takes up any error in M10's current by moving the output common mode by that error over the loop's transconductance `(gm_pair / 2) (gm10 / gm_MC8)`. The report estimates -2.414 mV at tt, from a current error of -0.37 uA over 154 uS. Since MC8's current is matched to M10's (below), a trial with mirror_ratio 4 gave about the same, -2.267 mV, with a current error of -0.33 uA and a loop transconductance 6% smaller.
+mirror_ratio is 2, so M10 carries about twice the current of MC8, and for a given CMFB loop frequency the pair gets twice the current and gm it would get at 4. The loop takes up any error in M10's current by moving the output common mode by that error over the loop's transconductance `(gm_pair / 2) (gm10 / gm_MC8)`. The report estimates -4.610 mV at tt, from a current error of -0.88 uA over 191 uS. A trial with mirror_ratio 4 gave +8.126 mV, from a current error of +1.84 uA over 227 uS, so 2 also gives the smaller offset.
 
 ## Sizing equations
 
@@ -120,7 +120,7 @@ UGF below is the target times a bandwidth factor that the tool corrects, and Cin
 | CMFB currents | pair `gm_pair / (gm/ID)pair` per device, folded branch `Ic / mirror_ratio` |
 | Reference resistor | `RB = (Vgs(MB1) - Vgs(MB2)) / I2` at tt, 27 C, with MB1 at Iref, I2 the current of MB4 at the Vsg that MB3 needs for Iref at its own Vds, and MB2 at Vsb = RB I2 |
 
-Apart from the devices that the paragraphs below size, every device that is not a mirror output takes its width from the current density ID/W at its group's gm/ID and L, read at that device's own Vds and Vsb in the pass before, with both rounded to 10 mV for the lookup. A diode's Vds is its own Vgs. Each mirror output (M3, MC3, MB5 and MB11 on VA, M4, MC4, MB3 and MB8 on VP, M14 on VPO) instead takes its width from the current it carries at the gate voltage that its diode set in the pass before, at its own Vds and Vsb there, so that each branch carries the current it was sized for. In the first pass, which has no pass before, the mirror outputs are sized by density too. The width is then rounded to whole 1.5 um fingers, or to the group's finger multiple. At tt the mirror outputs carry their sized currents to within that rounding, for example M14 162.7 uA for 163.2 uA, and MB11, whose 5.6 fingers round to 6, 10.7 uA for 10 uA.
+Apart from the devices that the paragraphs below size, every device that is not a mirror output takes its width from the current density ID/W at its group's gm/ID and L, read at that device's own Vds and Vsb in the pass before, with both rounded to 10 mV for the lookup. A diode's Vds is its own Vgs. Each mirror output (M3, MC3, MB5 and MB11 on VA, M4, MC4, MB3 and MB8 on VP, M14 on VPO) instead takes its width from the current it carries at the gate voltage that its diode set in the pass before, at its own Vds and Vsb there, so that each branch carries the current it was sized for. In the first pass, which has no pass before, the mirror outputs are sized by density too. The width is then rounded to whole 1.5 um fingers, or to the group's finger multiple. At tt the mirror outputs carry their sized currents to within that rounding, for example M14 208.1 uA for 207.9 uA, and MB11, whose 5.6 fingers round to 6, 10.7 uA for 10 uA.
 
 Each cascode bias is a triode device of L = 4 um under a replica diode of the cascode. The triode device carries the bias branch current with a drop equal to the Vds the design gives the current source below the cascode, 0.30 V for the fold sources (MB6) and for M10 (MB10). The branch current is rounded to whole fingers of the triode device, and the replica diode and the feed device are sized for it.
 
@@ -128,7 +128,11 @@ MC8 is rounded to whole fingers, so the tool sets its current to what it carries
 
 The tool sizes in passes, at most eight. The first pass sizes at guessed Vds and Vsb and solves the nominal point alone. Each later pass sizes every device at the Vds and Vsb of the pass before and solves all points. A pass from the second on ends the sizing when its predicted UGF at the nominal point is within 2% of the target and M10's current there is within 5% of its branch current. Otherwise the bandwidth factor is multiplied by `(target / UGF)^(1 / s)`. The slope s is 1 in the steps after the first and the second pass. From the third pass on it is the slope of log UGF against the log of the bandwidth factor between the last two passes, held between 0.3 and 1.5, since the rounding makes the UGF move less than the factor. Once a pass has set the input pair's finger count, later passes keep it and move only the currents, so that the coarse rounding and the bandwidth correction do not chase each other.
 
-The settling rule adds three parts at ff, rc high, 0 C, the corner of the trim rule, at 1.4 and 1.6 V. Linear settling to 2.5e-4 takes `ln(1 / 2.5e-4) / (2 pi f_c)` with f_c the loop crossover. Slewing from the reset takes the larger of `0.4 V Cout / I2` and `0.4 V Cc / Itail`, with `Cout = CL + Cf (Cs + Cin) / (Cf + Cs + Cin) + Cc + CS`. The load then slews by the rest of its 0.8 V step, `0.4 V CL / I2`. The sum must be at most 0.75 of the 46 ns phase, 34.5 ns. When it is not, the tool multiplies the UGF target by the settling time over the budget, and by 1.01, and sizes again from the operating point, the input pair's finger count and the bandwidth factor where the last sizing ended. At the design's 145 MHz the settling took 36.6 ns, so the target went up by 7.1%, as the report's note line says. The rule is applied at that corner only. `build/size/ota.json` holds the settling at every point, and at ss, rc high, 0 C, 1.4 V, where the currents are least, it is 40.8 ns.
+The settling rule adds three parts. Linear settling to 2.5e-4 takes `ln(1 / 2.5e-4) / (2 pi f_c)` with f_c the loop crossover. Slewing from the reset takes the larger of `0.4 V Cout / I2` and `0.4 V Cc / Itail`, with `Cout = CL + Cf (Cs + Cin) / (Cf + Cs + Cin) + Cc + CS`. The load then slews by the rest of its 0.8 V step, `0.4 V CL / I2`. The sum must be at most 0.75 of the 46 ns phase, 34.5 ns.
+
+The plan puts this rule at ff, rc high, 0 C, the corner of its trim rule, which it takes for the lowest-current corner. In this bias the current is least at ss, rc high, 0 C, 1.4 V, where the tool predicts 0.513 mA against 0.586 mA at ff, rc high, 0 C, 1.4 V. The tool therefore holds the budget at the slowest of the sign-off points and the trim corner, at 1.4 and 1.6 V. When that slowest point takes longer than the budget, the tool multiplies the UGF target by the settling time over the budget, and by 1.01, and sizes again from the operating point, the input pair's finger count and the bandwidth factor where the last sizing ended. At the design's 145 MHz the settling at ss, rc high, 0 C, 1.4 V took 43.8 ns, so the target went up by 28.3%, as the report's note line says. After the raise that point is still the slowest, at 33.0 ns, and the trim corner takes 27.6 ns. `build/size/ota.json` holds the settling at every point.
+
+The raise of about 28% lands the supply current at 0.725 mA at tt, near the plan's 0.73 mA at the 10 MS/s code, and at 1.101 mA at its worst point, near the plan's 1.06 mA. The plan expected that worst at ss, 85 C, rc low, and the tool finds it at ff, rc low, 85 C, 1.6 V.
 
 The reset switches start at one finger. When their worst on-resistance over the 20 points, `1 / (gds_n + gds_p)` at zero Vds, exceeds 2000 ohm, their finger count is scaled up by the ratio. They end at 11 fingers.
 
@@ -142,16 +146,16 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 
 | Device | Role | Least Vds - Vdsat | Vds | Point |
 |---|---|---|---|---|
-| M1 | input pair | 575 mV | 0.688 V | ff, 85 C, 1.4 V |
-| M3 | tail | 172 mV | 0.298 V | fs, 85 C, 1.6 V |
-| M4 | fold current sources | 141 mV | 0.246 V | ss, 0 C, 1.4 V |
-| M6 | PMOS cascodes | 182 mV | 0.333 V | fs, 85 C, 1.4 V |
-| M8 | NMOS cascodes | 102 mV | 0.236 V | sf, 85 C, 1.6 V |
-| M10 | NMOS sources under CMFB control | 130 mV | 0.258 V | fs, 0 C, 1.4 V |
-| M12 | second stage | 532 mV | 0.700 V | fs, 85 C, 1.6 V |
+| M1 | input pair | 578 mV | 0.701 V | ff, 85 C, 1.4 V |
+| M3 | tail | 157 mV | 0.283 V | fs, 85 C, 1.6 V |
+| M4 | fold current sources | 142 mV | 0.246 V | ss, 0 C, 1.4 V |
+| M6 | PMOS cascodes | 179 mV | 0.330 V | fs, 85 C, 1.4 V |
+| M8 | NMOS cascodes | 102 mV | 0.233 V | sf, 85 C, 1.6 V |
+| M10 | NMOS sources under CMFB control | 134 mV | 0.262 V | fs, 0 C, 1.4 V |
+| M12 | second stage | 531 mV | 0.700 V | fs, 85 C, 1.6 V |
 | M14 | second-stage current sources | 433 mV | 0.700 V | fs, 85 C, 1.4 V |
-| MC1 | CMFB pair | 322 mV | 0.432 V | ff, 85 C, 1.4 V |
-| MC3 | CMFB tail | 401 mV | 0.488 V | fs, 0 C, 1.4 V |
+| MC1 | CMFB pair | 323 mV | 0.435 V | ff, 85 C, 1.4 V |
+| MC3 | CMFB tail | 399 mV | 0.486 V | fs, 0 C, 1.4 V |
 | MC4 | CMFB current-source loads | 144 mV | 0.249 V | ss, 0 C, 1.4 V |
 | MC6 | CMFB folding cascodes | 218 mV | 0.365 V | fs, 85 C, 1.4 V |
 | MC8 | CMFB diodes | 408 mV | 0.574 V | sf, 85 C, 1.4 V |
@@ -177,15 +181,15 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 
 | Figure | Value |
 |---|---|
-| DC gain | 88.797 dB |
-| Unity-gain frequency | 155.595 MHz |
-| Loop crossover at the feedback factor | 86.066 MHz |
-| Phase margin | 79.299 deg |
-| Supply current | 0.580 mA |
+| DC gain | 88.433 dB |
+| Unity-gain frequency | 184.018 MHz |
+| Loop crossover at the feedback factor | 102.432 MHz |
+| Phase margin | 77.032 deg |
+| Supply current | 0.725 mA |
 | Output swing at 1% gain error | 2.400 Vpp differential, at least |
-| CMFB loop unity-gain frequency (estimate) | 40.895 MHz |
-| CMFB loop phase margin (estimate) | 54.829 deg |
-| Output common mode above VCMO (estimate) | -2.414 mV |
+| CMFB loop unity-gain frequency (estimate) | 50.595 MHz |
+| CMFB loop phase margin (estimate) | 51.180 deg |
+| Output common mode above VCMO (estimate) | -4.610 mV |
 
 The swing search stops 100 mV from each rail, and at tt both edges reach that stop, so 2.400 Vpp is a lower bound.
 
@@ -193,31 +197,32 @@ It printed these against the specification's binding rows, each at its worst sig
 
 | Row | Predicted | Limit | Worst point |
 |---|---|---|---|
-| dc_gain | 84.041 dB | at least 70 dB | fs, 85 C, 1.4 V |
-| unity_gain_frequency | 111.099 MHz | at least 100 MHz | ss, rc high, 0 C, 1.4 V |
-| phase_margin | 68.840 deg | at least 60 deg | ss, rc low, 85 C, 1.4 V |
-| supply_current | 0.880 mA | at most 1.2 mA | ff, rc low, 85 C, 1.6 V |
+| dc_gain | 83.568 dB | at least 70 dB | fs, 85 C, 1.4 V |
+| unity_gain_frequency | 133.367 MHz | at least 100 MHz | ss, rc high, 0 C, 1.4 V |
+| phase_margin | 66.440 deg | at least 60 deg | ss, rc low, 85 C, 1.4 V |
+| supply_current | 1.101 mA | at most 1.2 mA | ff, rc low, 85 C, 1.6 V |
 | output_swing | 2.400 Vpp differential, at least | at least 1.6 Vpp | tt, 0 C, 1.4 V |
 
 The swing reaches the search's stop at every sign-off point, so the command names the first of them, and 2.400 Vpp is a lower bound there too.
 
 | Figure | Value |
 |---|---|
-| Unity-gain frequency at rc high, 85 C | 119.3 MHz at least, at ss, 1.4 V |
-| Settling at ff, rc high, 0 C, 1.4 V | linear 18.0 ns + reset slewing 10.0 ns + load slewing 6.1 ns = 34.1 ns, against 34.5 ns |
-| Reset on-resistance, worst of the 20 points | 1896 ohm across the outputs, 1741 ohm across the first-stage outputs |
+| Unity-gain frequency at rc high, 85 C | 141.5 MHz at least, at ss, 1.4 V |
+| Settling at ss, rc high, 0 C, 1.4 V, the slowest point | linear 18.3 ns + reset slewing 9.2 ns + load slewing 5.5 ns = 33.0 ns, against 34.5 ns |
+| Settling at ff, rc high, 0 C, 1.4 V, the plan's trim corner | linear 15.1 ns + reset slewing 7.8 ns + load slewing 4.7 ns = 27.6 ns, against 34.5 ns |
+| Reset on-resistance, worst of the 20 points | 1896 ohm across the outputs, 1765 ohm across the first-stage outputs |
 | Start-up injector current, worst of the 20 points | 9.11e-6 of the reference |
 
-The command also prints how long it took to load the tables and to size. On this machine on 2026-12-19 the sizing took between about 1.1 and 1.7 s with the tables loaded, above the one-second aim.
+The command also prints how long it took to load the tables and to size. On 2026-12-19, five runs of `artsize size ota` pinned to one otherwise idle core of this machine printed between 0.93 and 1.21 s for the sizing with the tables loaded, so the one-second aim is met in some runs and missed by up to a fifth in others. A second sizing in the same process takes about 0.8 s, since the lookups of the first are cached.
 
 These are the tool's predictions from the gm/ID tables. ngspice has not yet simulated the whole OTA. The schematic of the whole OTA and the agreement check against ngspice are the next step. The tool has these tests.
 
 | Test | Holds |
 |---|---|
-| `tests/test_sizing.py` | the headroom rule, bad design files, the design's headroom, DC gain and UGF against hand calculations, the UGF at rc high, 85 C, the effect of the PMOS cascode drop, the settling at the trim corner, the committed sizes, the cases below, and that each case file is `design.toml` with its named change |
-| `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py`, the table edges, Vgs for a current and at a gm/ID, the root finder, and the small-signal network against hand calculations |
-| `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, and their bad inputs |
-| `tests/test_predict.py` | a second simulation of the small-signal model |
+| `tests/test_sizing.py` | the headroom rule just under and over its limit, with a nan margin and with each device's own worst point in either order, bad design files, the design's headroom, the cases below and that the lvt case's command writes nothing, the CMFB pair's move to the native device, DC gain and UGF against hand calculations, the UGF at rc high, 85 C, the effect of the PMOS cascode drop, the settling at the trim corner and at the slowest sign-off point, the generator line of `sizes.json`, the check on the committed sizes and on a copy with one finger changed, and that each case file is `design.toml` with its named change |
+| `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py` on and off the grid, the table edges and bad voltages, Vgs for a current and the current density at a gm/ID, the root finder, and the small-signal network against hand calculations |
+| `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, their rounding, the direction of their corners and of temperature, and their bad inputs, with the res_xhigh_po temperature miss listed |
+| `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built from the tool's small-signal values, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup |
 
 ## Cases that must fail
 
@@ -226,10 +231,10 @@ Three design files in `tests/cases/ota/` must fail the headroom check, and `test
 | Case | Change from design.toml | Printed |
 |---|---|---|
 | telescopic_vcmi_045 | telescopic first stage with a pfet_01v8_lvt input pair, VCMI 0.45 V | `error: M6 (PMOS cascodes) has -221 mV between drain and source at tt, 27 C, 1.5 V, far under the 100 mV margin` |
-| cmfb_lvt_pair | nfet_01v8_lvt CMFB pair only | `error: headroom: 1 device keeps less than 100 mV: MC3 keeps -33 mV at fs, 85 C, 1.6 V` |
-| cmfb_native_mirror | nfet_03v3_nvt CMFB pair only, into a PMOS diode mirror load | `error: headroom: 1 device keeps less than 100 mV: MC1 keeps 42 mV at sf, 0 C, 1.4 V` |
+| cmfb_lvt_pair | nfet_01v8_lvt CMFB pair only | `error: headroom: 1 device keeps less than 100 mV: MC3 keeps -31 mV at fs, 85 C, 1.6 V` |
+| cmfb_native_mirror | nfet_03v3_nvt CMFB pair only, into a PMOS diode mirror load | `error: headroom: 1 device keeps less than 100 mV: MC1 keeps 43 mV at sf, 0 C, 1.4 V` |
 
-The telescopic stage has no room for its PMOS cascode already at the nominal point, where the first pass solves. The lvt pair's tail goes short at fs, 85 C, 1.6 V. The design's own note gives -25 mV at the same point, from the tool's first trial with the lvt pair, before the settling rule raised the UGF target by 7.1%. Sized once at the unraised target, the case gives the same -25 mV. The plan expected the mirror-loaded native pair to fail because its drains would sit below its sources. In our sizing the pair runs at a positive Vgs (0.122 V at sf, 0 C, 1.4 V in the operating point that the tool solves for this case), so its drains sit 132 mV above its sources, and it fails by margin instead, with a Vdsat of 90 mV.
+The telescopic stage has no room for its PMOS cascode already at the nominal point, where the first pass solves. The lvt pair's tail goes short at fs, 85 C, 1.6 V. The design's own note gives -25 mV at the same point, from the tool's first trial with the lvt pair, before the settling rule raised the UGF target by 28.3%. Sized once at the unraised target, the case gives the same -25 mV. The plan expected the mirror-loaded native pair to fail because its drains would sit below its sources. In our sizing the pair runs at a positive Vgs (0.124 V at sf, 0 C, 1.4 V in the operating point that the tool solves for this case), so its drains sit 134 mV above its sources, and it fails by margin instead, with a Vdsat of 91 mV. The report says its CMFB loop figures are not estimated, since the tool estimates the loop only for the folded load.
 
 ## Limits of the model
 
@@ -271,9 +276,9 @@ Lengths and widths are in um, and w is the total width of a MOS device. Every nf
 | M1, M2 | nfet_01v8_lvt | 24.0 | 0.5 | 16 | 1 |
 | MD | nfet_01v8_lvt | 6.0 | 0.5 | 4 | 1 |
 | Cc | cap_mim_m3_1 | 8.51 | 8.51 | | 4 |
-| Rz | res_high_po_0p69 | 0.69 | 4.26 | | 1 |
+| Rz | res_high_po_0p69 | 0.69 | 3.11 | | 1 |
 
-The tool takes the unit side of Cc and the length of Rz from the kit's equations in `artsize/passives.py`, rounded to 0.01 um. At tt, 27 C Rz is a head of 345.8 Ohm / (0.689 + 0.156) = 409 Ohm and a body of 325 Ohm/sq x (4.26 + 0.247) / 0.689 = 2123 Ohm with the body's temperature coefficient from 30 C, 2532 Ohm in all. Four units of 2 fF/um2 x (8.51 + 0.15)^2 make 600 fF. `tests/test_netlist.py` simulates the netlist of the schematic and requires both within 1% of `artsize/passives.py`.
+The tool takes the unit side of Cc and the length of Rz from the kit's equations in `artsize/passives.py`, rounded to 0.01 um. At tt, 27 C Rz is a head of 345.8 Ohm / (0.689 + 0.156) = 409 Ohm and a body of 325 Ohm/sq x (3.11 + 0.247) / 0.689 = 1583 Ohm, 1581 Ohm with the body's temperature coefficient from 30 C, so 1990 Ohm in all. Four units of 2 fF/um2 x (8.51 + 0.15)^2 make 600 fF. `tests/test_netlist.py` simulates the netlist of the schematic and requires both within 1% of `artsize/passives.py`.
 
 Before the tool existed we found hand sizes for 0.6 pF and 2.5 kOhm with the kit's models in `studies/compensation_sizes.spice`. It simulates the resistor at two lengths and the capacitor at two sides, solves for 2.5 kOhm and 0.6 pF, rounds each size to an even hundredth of a um so that half of it lands on the 0.005 um grid, and simulates the rounded sizes again. The resistor's head resistance is part of the kit's subcircuit, so it is in the figure. `ngspice -b design/ota/studies/compensation_sizes.spice` with ngspice-45 at tt, 27 C printed:
 
@@ -303,13 +308,13 @@ A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwi
 
 `tests/test_extracted.py` takes the netlist that `signoff extract signoff/ota.toml CELL` writes from our layout and simulates it beside the schematic netlist at tt, 27 C. The compensation fixture drives `a` and reads the current leaving `b`, so wiring from `a` to `vss` does not count as Cc. The test holds the extracted resistance within 1% of the schematic's, the capacitance between the schematic's and 1.1 times it, and each drain current within 1%.
 
-We ran `make netlists layout` and then `.venv/bin/python -m pytest -q -s tests/test_extracted.py` with the sizes above on 2026-12-19, and both tests passed. The test prints no figures, so we read them by running the decks of `tests/spice.py` once more on the schematic netlists and on the extracted netlists of that run. The table holds the figures of that run of 2026-12-19, with Rz at l = 4.26 um.
+We ran `make netlists layout` and then `.venv/bin/python -m pytest -q -s tests/test_extracted.py` with the sizes above on 2026-12-19, in a copy of the repository at its present state without its build folder, and both tests passed. The test prints no figures, so we read them by running the decks of `tests/spice.py` once more on the schematic netlists and on the extracted netlists of that run. The table holds the figures of that run of 2026-12-19, with Rz at l = 3.11 um.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Rz at 10 MHz | 2533.0 Ohm | 2546.4 Ohm |
+| Rz at 10 MHz | 1991.1 Ohm | 2001.5 Ohm |
 | Cc at 10 MHz | 0.600 pF | 0.629 pF |
 | M1 drain current, inputs 10 mV apart | 141.24 uA | 141.24 uA |
 | M2 drain current, inputs 10 mV apart | 125.03 uA | 125.03 uA |
 
-The extracted Rz reads 13.4 Ohm higher because extraction puts 3.4 fF from `mid` to `vss`, which adds `Rz Cmid / Cc`, 13.7 Ohm by hand with the extracted 0.629 pF, to the real part of the transfer impedance. Extraction adds 29.2 fF between the plates of Cc, about 7 fF per unit. With the hand sizes it gave 6.2 fF on a single unit, also when met4 covered only the via array. We read it as Magic's fringe between the top plate and the met3 rim around each unit, which the kit's model may already count in its perimeter term.
+The extracted Rz reads 10.5 Ohm higher because extraction puts 3.4 fF from `mid` to `vss`, which adds `Rz Cmid / Cc`, 10.8 Ohm by hand with the extracted 0.629 pF, to the real part of the transfer impedance. Extraction adds 29.2 fF between the plates of Cc, about 7 fF per unit. With the hand sizes it gave 6.2 fF on a single unit, also when met4 covered only the via array. We read it as Magic's fringe between the top plate and the met3 rim around each unit, which the kit's model may already count in its perimeter term.
