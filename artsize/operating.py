@@ -73,10 +73,6 @@ class Axes:
         return index, products * self.inverse[row]
 
 
-def local_weights(nodes, x):
-    return Axis(nodes).weights(np.asarray(x, dtype=float))
-
-
 def solve(residual, low, high, tolerance=1e-7, what="root"):
     """Roots of a function of many independent points at once, by the Illinois method.
 

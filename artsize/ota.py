@@ -1,4 +1,3 @@
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,6 @@ from artsize import passives
 from artsize.cli import InputError
 from artsize.devices import DEVICES
 from artsize.operating import OperatingError, fingers, solve
-from artsize.sizes import RESISTOR_WIDTH
 
 HEADROOM = 0.100
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -316,7 +314,6 @@ class Operating:
     def _cascode_bias(self, feed, triode, replica, drop, feed_vgs, feed_drain):
         """A replica diode over a triode device that carries the feed's current. Newton steps
         on the triode device's drop, whose gate and drain both move with it."""
-        vdd = self.vdd
         bottom = self.finger(triode)
         count = self.sizes[triode].count
         gate = drop + self._guess(f"{replica}_VGS", 0.5)

@@ -4,7 +4,7 @@ import numpy as np
 
 from artsize import passives
 from artsize.ota import (
-    FINGER, HEADROOM, NO_ROOM, NOT_SATURATED, HeadroomError, Operating, Point, Sized, SizingError, headroom_points, signoff_points, topology,
+    HEADROOM, NO_ROOM, NOT_SATURATED, HeadroomError, Operating, Point, Sized, SizingError, headroom_points, signoff_points, topology,
 )
 from artsize.operating import fingers
 from artsize.predict import predict, small_signal
@@ -458,7 +458,3 @@ def check_headroom(rows):
     """The headroom rule: every saturated device keeps at least 100 mV of Vds - Vdsat."""
     failures = [row for row in rows if row[3] is not None and not row[3] >= HEADROOM]
     return failures
-
-
-def fingers_total(sizes):
-    return sum(size.count for name, size in sizes.items() if size.type in FINGER)

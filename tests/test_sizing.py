@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from artsize.design import DesignError, load_design
-from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, SizingError, headroom_points, topology
+from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, headroom_points, topology
 from artsize.size_ota import sizes_text
 from artsize.sizing import TRIM_CORNER, Result, check_headroom, size
 
