@@ -48,12 +48,16 @@ def headroom_points():
     return [Point(p, t, v) for p in PROCESSES for t in HEADROOM_TEMPERATURES for v in HEADROOM_SUPPLIES]
 
 
-def signoff_points(limits):
-    """The sign-off corners, each at the temperatures and supplies of the binding rows."""
+def read_limits(limits):
     try:
-        data = tomllib.loads(Path(limits).read_text())
+        return tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{limits}: cannot read the specification's limits ({error})") from None
+
+
+def signoff_points(limits):
+    """The sign-off corners, each at the temperatures and supplies of the binding rows."""
+    data = read_limits(limits)
     rows = [row for row in data.get("spec", []) if not row.get("stretch") and "at" in row]
     corners = data.get("corner", [])
     if not rows or not corners:
@@ -81,15 +85,11 @@ FOLDED = (
     ("M12", "M13", "second_stage", "second stage", "OUT", "O1", "0"),
     ("M14", "M15", "output_source", "second-stage current sources", "OUT", "VPO", "VDD"),
 )
+# The telescopic stage keeps the folded stage's devices from the PMOS cascodes on.
 TELESCOPIC = (
     ("M1", "M2", "input_pair", "PMOS input pair", "X", "INP", "T"),
     ("M3", None, "pmos_source", "PMOS tail", "T", "VP", "VDD"),
-    ("M6", "M7", "pmos_cascode", "PMOS cascodes", "O1", "VBPC", "X"),
-    ("M8", "M9", "nmos_cascode", "NMOS cascodes", "O1", "VBNC", "Y"),
-    ("M10", "M11", "nmos_load", "NMOS sources under CMFB control", "Y", "VCMFB", "0"),
-    ("M12", "M13", "second_stage", "second stage", "OUT", "O1", "0"),
-    ("M14", "M15", "output_source", "second-stage current sources", "OUT", "VPO", "VDD"),
-)
+) + FOLDED[3:]
 CMFB = (
     ("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S"),
     ("MC3", None, "nmos_source", "CMFB tail", "S", "VA", "0"),
@@ -97,9 +97,7 @@ CMFB = (
     ("MC6", "MC7", "pmos_cascode", "CMFB folding cascodes", "VCMFB", "VBPC", "D"),
     ("MC8", "MC9", "nmos_load", "CMFB diodes (MC8 sets the gates of M10, M11)", "VCMFB", "VCMFB", "0"),
 )
-CMFB_MIRROR = (
-    ("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S"),
-    ("MC3", None, "nmos_source", "CMFB tail", "S", "VA", "0"),
+CMFB_MIRROR = CMFB[:2] + (
     ("MC4", "MC5", "pmos_source", "CMFB mirror load (MC4 is the diode)", "D", "D", "VDD"),
 )
 BIAS = (

@@ -11,7 +11,7 @@ from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.lookup import table
 from artsize.operating import fingers
-from artsize.ota import HEADROOM, FINGER, SizingError, topology
+from artsize.ota import FINGER, HEADROOM, SizingError, read_limits, topology
 from artsize.predict import SWING_EDGE
 from artsize.sizing import TRIM_CORNER, check_headroom, size
 
@@ -179,9 +179,7 @@ def report(result, limits_rows, signoff, seconds):
 
 
 def limit_rows(limits):
-    import tomllib
-
-    data = tomllib.loads(Path(limits).read_text())
+    data = read_limits(limits)
     rows = [row for row in data.get("spec", []) if row.get("name") in PREDICTED and not row.get("stretch")]
     missing = set(PREDICTED) - {row["name"] for row in rows}
     if missing:

@@ -441,16 +441,14 @@ class Result:
 
     def headroom_table(self):
         """Each saturated device's least margin over the headroom points, and where."""
+        worst = _margins(self.design, self.op, self.headroom)
         rows = []
         for name, partner, group, role, *_ in topology(self.design):
-            device = self.op.devices[name]
             if name in NOT_SATURATED:
                 rows.append((name, partner, role, None, None, None, NOT_SATURATED[name]))
                 continue
-            margins = device["MARGIN"][self.headroom]
-            k = int(np.argmin(margins))
-            index = self.headroom[k]
-            rows.append((name, partner, role, float(margins[k]), float(device["VDS"][index]), self.points[index], None))
+            margin, index = worst[name]
+            rows.append((name, partner, role, margin, float(self.op.devices[name]["VDS"][index]), self.points[index], None))
         return rows
 
 
