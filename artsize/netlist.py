@@ -15,6 +15,8 @@ FIELDS = ("type", "w", "l", "nf", "m")
 XSCHEM_TIMEOUT = 120
 XSCHEM_LOG_LINES = ("Using run time directory", "Sourcing ")
 SIZE_KEYS = ("w", "l", "nf", "m", "mult", "mf")
+# The kit's xschemrc, and our symbols on the library path.
+RCFILE = Path(__file__).resolve().parent.parent / "xschemrc"
 
 
 class NetlistError(cli.InputError):
@@ -58,27 +60,38 @@ def check_devices(text, devices, source):
             raise NetlistError(f"{source}: {words[0]} is a {models[0]}, not a {devices[name].type} as the sizes file says")
 
 
-def subcircuit(text, cell, source):
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    if len(starts) != 1:
-        raise NetlistError(f"{source}: expected one .subckt, found {len(starts)}")
-    start = starts[0]
-    words = lines[start].split()
-    if len(words) < 2 or words[1] != cell:
-        raise NetlistError(f"{source}: subcircuit is not named {cell}: {lines[start]}")
+def _block(lines, start, source):
+    """One .subckt, its continuation lines joined and its comments dropped, and the line after its .ends."""
     for end in range(start + 1, len(lines)):
         if lines[end].lower().startswith(".ends"):
             break
     else:
-        raise NetlistError(f"{source}: .subckt {cell} has no .ends")
+        raise NetlistError(f"{source}: {lines[start]} has no .ends")
     body = []
     for line in lines[start + 1:end]:
         if line.startswith("+") and body:
             body[-1] += " " + line[1:].strip()
         elif line.strip() and not line.startswith("*"):
             body.append(line)
-    return "\n".join([lines[start]] + body + [".ends"]) + "\n"
+    return "\n".join([lines[start]] + body + [".ends"]) + "\n", lines[start].split()[1:2]
+
+
+def subcircuit(text, cell, source):
+    """The cell's .subckt first, then the .subckt of each cell it uses."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    blocks = {}
+    for start in starts:
+        block, name = _block(lines, start, source)
+        if not name:
+            raise NetlistError(f"{source}: a .subckt line names no cell: {lines[start]}")
+        if name[0] in blocks:
+            raise NetlistError(f"{source}: .subckt {name[0]} is written twice")
+        blocks[name[0]] = block
+    if cell not in blocks:
+        found = ", ".join(blocks) or "none"
+        raise NetlistError(f"{source}: no .subckt named {cell} (found {found})")
+    return blocks.pop(cell) + "".join(blocks.values())
 
 
 def run_xschem(schematic, folder):
@@ -86,16 +99,16 @@ def run_xschem(schematic, folder):
     if xschem is None:
         raise NetlistError(f"{schematic}: xschem is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT", "")
-    rcfile = Path(pdk_root) / "sky130A/libs.tech/xschem/xschemrc"
-    if not pdk_root or not rcfile.is_file():
-        raise NetlistError(f"{schematic}: no xschemrc at {rcfile} (is PDK_ROOT set?)")
+    kit_rcfile = Path(pdk_root) / "sky130A/libs.tech/xschem/xschemrc"
+    if not pdk_root or not kit_rcfile.is_file():
+        raise NetlistError(f"{schematic}: no xschemrc at {kit_rcfile} (is PDK_ROOT set?)")
     # xschem's user folder must exist
     Path.home().joinpath(".xschem").mkdir(exist_ok=True)
     name = schematic.stem + ".spice"
     log_file = folder / "xschem.log"
     command = [
         xschem, "-n", "-s", "-q", "-x", "-l", str(log_file),
-        "--rcfile", str(rcfile),
+        "--rcfile", str(RCFILE),
         "--tcl", "set undo_type memory; set lvs_netlist 1; set top_subckt 1",
         "-o", str(folder), "-N", name, str(schematic.resolve()),
     ]
