@@ -1,22 +1,25 @@
-# Artsize: gm/ID tables, netlists, layouts and sign-off of the OTA cells.
+# Artsize: gm/ID tables, sizing, netlists, layouts, the agreement check and sign-off of the OTA.
 
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIZES := design/ota/sizes.json
 CELLS := ota_input_pair ota_compensation
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/sky130/*.py layout/sky130/*.layermap)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/ota.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-ARTSIZE := $(VENV)/bin/artsize
+# Run the package from this tree rather than through the editable install, which points at the
+# tree it was installed from, so that a patched copy of the project runs its own code.
+ARTSIZE := $(PYTHON) -m artsize.command
 TABLES := build/tables
 OTA_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 ACCURACY_POINTS ?= 200
 BENCH_REPEAT ?= 3
+AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check agreement bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -60,8 +63,15 @@ bench-tables: | venv
 
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: design/ota/%.sch $(SIZES) artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
+build/netlists/%.spice: design/ota/%.sch $(SIZES) xschemrc artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist $< --sizes $(SIZES) --out $@
+
+build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym)
+
+# The tool's prediction of the committed sizes at the nominal point against ngspice on the
+# OTA's netlist, with the operating-point checks. AGREE_ROWS names the rows that decide.
+agreement: build/netlists/ota.spice tables-ci
+	$(ARTSIZE) agree ota --folder $(TABLES) --rows $(AGREE_ROWS)
 
 layout: $(LAYOUTS) centroid
 
@@ -74,7 +84,7 @@ centroid: build/gds/ota_input_pair.gds | venv
 signoff: netlists layout
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 
-pytest: netlists layout tables-ci
+pytest: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
 test: netlists layout tables-ci size-check

@@ -61,12 +61,13 @@ def parser():
 
     commands.add_parser("accuracy", help="lookups against direct ngspice operating points (artsize accuracy --help)")
     commands.add_parser("size", help="size a block from the tables and check its headroom (artsize size ota --help)")
+    commands.add_parser("agree", help="hold the prediction to an ngspice run of the netlist (artsize agree ota --help)")
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    # The accuracy check and the sizing parse their own options.
+    # The accuracy check, the sizing and the agreement check parse their own options.
     if argv[:1] == ["accuracy"]:
         from artsize import accuracy as check
 
@@ -75,6 +76,10 @@ def main(argv=None):
         from artsize import size_ota
 
         return size_ota.main(argv[1:])
+    if argv[:1] == ["agree"]:
+        from artsize import agree
+
+        return agree.main(argv[1:])
     arguments = parser().parse_args(argv)
     return arguments.run(arguments)
 

@@ -122,7 +122,8 @@ def vector(device, instance, quantity):
     return f"@m.{instance}.{device.instance}[{quantity}]"
 
 
-def render_deck(device, corner, temp, grid, kit):
+def deck_template(name):
+    """One of the package's jinja2 ngspice decks."""
     environment = jinja2.Environment(
         loader=jinja2.PackageLoader("artsize", "decks"),
         trim_blocks=True,
@@ -130,12 +131,16 @@ def render_deck(device, corner, temp, grid, kit):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    return environment.get_template(name)
+
+
+def render_deck(device, corner, temp, grid, kit):
     instances = _instances(device, grid)
     sweeps = [
         {"start": s.start / 1000, "stop": s.stop / 1000, "step": s.step / 1000, "file": f"sweep{k}.txt"}
         for k, s in enumerate(grid.vds)
     ]
-    return environment.get_template("sweep.spice.j2").render(
+    return deck_template("sweep.spice.j2").render(
         device=device,
         corner=corner,
         temp=temp,

@@ -6,7 +6,7 @@ numbered as in the shared design review, with the fix in the present plan and th
 test or run that is to cover it.
 
 The tests of findings 4 and 11 exist with the gm/ID tables, and those of findings 1, 3,
-5, 16 and 17 and part of finding 2 with the OTA sizing. Every other test or run belongs to
+5, 16 and 17 and part of finding 2 with the OTA sizing and its agreement check. Every other test or run belongs to
 a later step of the plan's build order, and the pending row named beside it keeps it open
 in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and
 switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
@@ -51,10 +51,12 @@ First review
        0.3 V moves M4's Vds, its gm/gds and the predicted gain
        (``tests/test_sizing.py::test_pmos_drop_moves_fold_sources_and_gain``). The
        predicted gain is 83.6 dB at its worst sign-off point, fs, 85 C, 1.4 V
-       (``artsize size ota``). Still to build: the
-       per-device gm/gds row of the OTA agreement check (step 3,
-       ``artsize:proof:agreement_ota``) and ``amp.gain_db`` at ss and sf, 0 C, 1.4 V
-       (steps 3 and 7, ``ota:spec:dc_gain*``).
+       (``artsize size ota``). The per-device gm/gds row of the agreement check
+       holds all 34 saturated devices within 25% of ngspice at tt, 27 C, 1.5 V,
+       the worst M10 at +0.9% (``make agreement``, run of 2026-12-20;
+       ``tests/test_agree.py::test_every_row_but_the_phase_margin_agrees``). Still
+       to run: ``amp.gain_db`` at ss and sf, 0 C, 1.4 V (steps 3 and 7,
+       ``ota:spec:dc_gain*``).
    * - 3
      - The unity-gain frequency derating left out the poly resistor's temperature
        coefficient and the MIM edge term, so a 130 MHz design gives 98 MHz at
@@ -238,9 +240,9 @@ the four parts exists yet, so each rule is written as a requirement on the part.
        starting point and says nothing about the chip. A start-up branch that
        never turns off could show only as a little more current, inside the rows'
        margins. Nothing simulated.
-     - Not built. Bias, step 3 (``artsize:sizing:bias``,
-       ``artsize:schematic:ota``). The plan's bias section now holds the
-       power-up test.
+     - Not built. Bias, step 3 (``artsize:sizing:bias``). The whole OTA's
+       schematic, which the test ramps, exists. The plan's bias section now holds
+       the power-up test.
      - The bias has our own power-up test, outside sign-off. VDD ramps from 0 V
        with every node discharged, in about 1 us and in 1 ms, to 1.4 and 1.6 V, at the five
        processes, 0 and 85 C, rc high and low. The reference current and output

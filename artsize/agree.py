@@ -1,0 +1,412 @@
+import argparse
+import json
+import math
+import os
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from artsize.cli import InputError
+from artsize.design import load_design
+from artsize.devices import DEVICES
+from artsize.kit import find_kit
+from artsize.ota import NOT_SATURATED, Operating, Sized, topology
+from artsize.predict import small_signal
+from artsize.sizes import load_sizes
+from artsize.sizing import nominal_point
+from artsize.tables import TableBuildError, deck_template, run_ngspice
+
+DESIGN = "design/ota/design.toml"
+SIZES = "design/ota/sizes.json"
+NETLIST = "build/netlists/ota.spice"
+OUT = "build/agree/ota.json"
+RUN = "build/agree/ota"
+COMMAND = "artsize agree ota"
+CELL = "ota"
+
+# figure: (label, kind, tolerance); a relative tolerance is on predicted / simulated - 1
+BLOCK = {
+    "dc_gain": ("DC gain (linear)", "relative", 0.25),
+    "ugf": ("unity-gain frequency", "relative", 0.25),
+    "supply_current": ("supply current", "relative", 0.25),
+    "phase_margin": ("phase margin at the feedback factor", "absolute", 8.0),
+}
+VGS_TOLERANCE = 0.025
+GM_GDS_TOLERANCE = 0.25
+ROWS = (*BLOCK, "vgs", "gm_gds")
+COMMON_MODE_TOLERANCE = 0.020
+BIAS_TOLERANCE = 0.10
+REFERENCE = "MB1"
+PRINTED = ("id", "vgs", "vds", "gm", "gds", "vdsat")
+SCALARS = ("supply_current", "output_common_mode", "output_difference", "dc_gain", "dc_gain_real", "ugf",
+           "crossover", "phase_margin", "open_loop_10m", "loop_gain_10m", "loop_phase_10m")
+# Passives whose values the operating point reads.
+PASSIVES = ("Cc", "Rz", "RB", "RS1", "CS1", "RU")
+# The prediction holds the reset switches on, as in phase 1, and the bench runs phase 2 with them off.
+NOT_COMPARED = {"MR1N", "MR1P", "MR2N", "MR2P"}
+FIGURE_LINE = re.compile(r"^(\w+) = (.*)$")
+
+
+class AgreementError(InputError, RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    path: str
+    model: str
+
+
+@dataclass
+class Row:
+    figure: str
+    label: str
+    kind: str
+    predicted: float
+    simulated: float
+    tolerance: float
+    judged: bool = True
+
+    @property
+    def difference(self):
+        if self.kind == "relative":
+            return self.predicted / self.simulated - 1 if self.simulated > 0 else math.nan
+        return self.predicted - self.simulated
+
+    @property
+    def passed(self):
+        return abs(self.difference) <= self.tolerance
+
+    def shown(self, value):
+        if self.kind == "relative":
+            return f"{value * 100:+.1f}%"
+        return f"{value:+.1f} deg" if self.figure == "phase_margin" else f"{value * 1000:+.1f} mV"
+
+
+# prediction
+
+def predict(design, sizes):
+    """The tool's operating point and figures at the design's nominal point, for the given sizes."""
+    sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
+    needed = [name for entry in topology(design) for name in entry[:2] if name] + list(PASSIVES)
+    missing = [name for name in needed if name not in sized]
+    if missing:
+        raise AgreementError(f"the sizes file has no entry for {', '.join(missing)}")
+    op = Operating(design, sized, [nominal_point(design)])
+    figures = small_signal(design, op)
+    devices = {}
+    for name, partner, *_ in topology(design):
+        point = op.devices[name]
+        entry = {key.lower(): float(point[key][0]) for key in ("ID", "VGS", "VDS", "GM", "GDS", "VDSAT")}
+        entry["type"] = sized[name].type
+        devices[name] = entry
+        if partner:
+            devices[partner] = dict(entry, type=sized[partner].type)
+    return {
+        "devices": devices,
+        "dc_gain": float(figures["gain"][0]),
+        "ugf": float(figures["ugf"][0]),
+        "phase_margin": float(figures["phase_margin"][0]),
+        "supply_current": float(op.supply_current[0]),
+    }
+
+
+# simulation
+
+def transistors(text, cell=CELL):
+    """Every MOS device of the cell, by its name in the schematic and its instance path in ngspice."""
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise AgreementError(f"netlist: a .subckt line names no cell: {line}")
+            current = blocks.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current.append(words)
+    if cell not in blocks:
+        raise AgreementError(f"netlist: no .subckt named {cell}")
+    found = []
+
+    def walk(name, prefix, depth):
+        if depth > 8:
+            raise AgreementError(f"netlist: {name} nests too deep")
+        for words in blocks[name]:
+            instance = words[0].lower()
+            models = [word for word in words if word.startswith("sky130_fd_pr__")]
+            if models and models[0].removeprefix("sky130_fd_pr__") in DEVICES:
+                found.append(Transistor(words[0][1:], f"{prefix}{instance}.m{models[0]}", models[0]))
+                continue
+            names = [word for word in words[1:] if "=" not in word]
+            if instance.startswith("x") and names and names[-1] in blocks:
+                walk(names[-1], f"{prefix}{instance}.", depth + 1)
+    walk(cell, "", 0)
+    names = [device.name for device in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise AgreementError(f"netlist: transistor names {', '.join(twice)} stand more than once")
+    if not found:
+        raise AgreementError(f"netlist: {cell} holds no transistor")
+    return found
+
+
+def render_deck(design, netlist, devices):
+    conditions, load = design["conditions"], design["load"]
+    point = nominal_point(design)
+    sample, back = load["sample_pf"], load["feedback_pf"]
+    return deck_template("agree_ota.spice.j2").render(
+        corner=point.process, temp=point.temp, vdd=conditions["vdd"], vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
+        library=find_kit().library, netlist=Path(netlist).resolve(),
+        load=f"{load['load_pf']:g}p", feedback=f"{back:g}p", sample=f"{sample:g}p",
+        replica=f"{back * sample / (back + sample):g}p",
+        devices=[{"name": device.name, "path": device.path.lower()} for device in devices],
+        quantities=PRINTED,
+    )
+
+
+def parse_figures(text, devices):
+    """The figures the deck printed, as name = number, each exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise AgreementError(f"simulation: {name} is printed as {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise AgreementError(f"simulation: {name} is {value}")
+        if name in values:
+            raise AgreementError(f"simulation: {name} is printed twice")
+        values[name] = number
+    expected = list(SCALARS) + [f"{quantity}_{device.name}" for device in devices for quantity in PRINTED]
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise AgreementError(f"simulation: no value for {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    scalars = {name: values[name] for name in SCALARS}
+    scalars["devices"] = {
+        device.name: {quantity: values[f"{quantity}_{device.name}"] for quantity in PRINTED} for device in devices
+    }
+    return scalars
+
+
+def simulate(design, netlist, folder):
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise AgreementError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
+    devices = transistors(text)
+    deck = render_deck(design, netlist, devices)
+    try:
+        run_ngspice(deck, folder)
+    except TableBuildError as error:
+        raise AgreementError(f"simulation: {error}") from None
+    return parse_figures((Path(folder) / "ngspice.log").read_text(), devices)
+
+
+# comparison
+
+def operating_rows(prediction, simulation):
+    """Each transistor's predicted and simulated id, Vgs, Vds and gm/gds."""
+    rows = []
+    order = [name for name in prediction["devices"] if name in simulation["devices"]]
+    order += [name for name in simulation["devices"] if name not in order]
+    for name in order:
+        simulated = simulation["devices"][name]
+        predicted = prediction["devices"].get(name)
+        rows.append({"name": name, "predicted": predicted, "simulated": simulated,
+                     "saturated": predicted is not None and name not in NOT_SATURATED,
+                     "compared": predicted is not None and name not in NOT_COMPARED})
+    return rows
+
+
+def operating_checks(design, simulation, devices):
+    """The simulated operating point: saturation, output common mode and bias current."""
+    checks = []
+    for row in devices:
+        if row["saturated"]:
+            simulated = row["simulated"]
+            margin = simulated["vds"] - simulated["vdsat"]
+            checks.append({"check": f"{row['name']} Vds above Vdsat", "value": margin, "shown": f"{margin * 1000:+.0f} mV",
+                           "limit": "above 0", "passed": margin > 0})
+    vcmo = design["conditions"]["vcmo"]
+    offset = simulation["output_common_mode"] - vcmo
+    checks.append({"check": "output common mode - VCMO", "value": offset, "shown": f"{offset * 1000:+.1f} mV",
+                   "limit": f"within {COMMON_MODE_TOLERANCE * 1000:g} mV", "passed": abs(offset) <= COMMON_MODE_TOLERANCE})
+    target = design["bias"]["reference_ua"] * 1e-6
+    reference = simulation["devices"].get(REFERENCE)
+    if reference is None:
+        raise AgreementError(f"simulation: the netlist has no {REFERENCE}, the reference diode")
+    error = reference["id"] / target - 1
+    checks.append({"check": f"bias current ({REFERENCE}) against {target * 1e6:g} uA", "value": error,
+                   "shown": f"{error * 100:+.1f}%", "limit": f"within {BIAS_TOLERANCE * 100:g}%",
+                   "passed": abs(error) <= BIAS_TOLERANCE})
+    sense = simulation["dc_gain_real"]
+    checks.append({"check": "open-loop gain has the sense of the symbol", "value": sense,
+                   "shown": "outp - outn follows inp - inn" if sense > 0 else "inverted", "limit": "positive",
+                   "passed": sense > 0})
+    return checks
+
+
+def agreement_rows(prediction, simulation, devices, judged=ROWS):
+    rows = [Row(figure, label, kind, prediction[figure], simulation[figure], tolerance, figure in judged)
+            for figure, (label, kind, tolerance) in BLOCK.items()]
+    for row in devices:
+        if not row["compared"]:
+            continue
+        predicted, simulated = row["predicted"], row["simulated"]
+        rows.append(Row("vgs", f"{row['name']} Vgs", "absolute", predicted["vgs"], simulated["vgs"], VGS_TOLERANCE, "vgs" in judged))
+        if row["saturated"]:
+            rows.append(Row("gm_gds", f"{row['name']} gm/gds", "relative", ratio(predicted), ratio(simulated),
+                            GM_GDS_TOLERANCE, "gm_gds" in judged))
+    return rows
+
+
+def ratio(point):
+    return point["gm"] / point["gds"] if point["gds"] > 0 else math.nan
+
+
+def worst(rows, figure):
+    """The row of one figure with the largest difference, the first of equals; a nan counts as largest."""
+    chosen = None
+    for row in rows:
+        if row.figure == figure and (chosen is None or _size(row) > _size(chosen)):
+            chosen = row
+    return chosen
+
+
+def _size(row):
+    size = abs(row.difference)
+    return math.inf if math.isnan(size) else size
+
+
+# report
+
+def report(devices, checks, rows, netlist):
+    lines = [f"operating point of {netlist} against the prediction"]
+    lines.append(f"{'':7} {'id uA':^24} {'Vgs V':^23} {'Vds V':^23} {'gm/gds':^22} {'Vds-Vdsat':>9}")
+    lines.append(f"{'device':7} " + " ".join(f"{'pred':>7} {'sim':>7} {'diff':>7}" for _ in range(4)) + f" {'sim mV':>9}")
+    for row in devices:
+        predicted, simulated = row["predicted"], row["simulated"]
+        margin = f"{(simulated['vds'] - simulated['vdsat']) * 1000:9.0f}"
+        if predicted is None:
+            lines.append(f"{row['name']:7} {'':7} {simulated['id'] * 1e6:7.2f} {'':7} {'':7} {simulated['vgs']:7.3f} {'':7} "
+                         f"{'':7} {simulated['vds']:7.3f} {'':7} {'':7} {'':7} {'':7} {'':9}  not predicted, a dummy")
+            continue
+        gain_p, gain_s = ratio(predicted), ratio(simulated)
+        current = f"{(predicted['id'] / simulated['id'] - 1) * 100:+6.1f}%" if simulated["id"] > 1e-9 else f"{'':7}"
+        gain = f"{(gain_p / gain_s - 1) * 100:+6.1f}%" if row["saturated"] and gain_s > 0 else f"{'':7}"
+        note = "" if row["compared"] else "  switch, off in the bench"
+        lines.append(
+            f"{row['name']:7} {predicted['id'] * 1e6:7.2f} {simulated['id'] * 1e6:7.2f} {current} "
+            f"{predicted['vgs']:7.3f} {simulated['vgs']:7.3f} {(predicted['vgs'] - simulated['vgs']) * 1000:+5.1f}mV "
+            f"{predicted['vds']:7.3f} {simulated['vds']:7.3f} {(predicted['vds'] - simulated['vds']) * 1000:+5.1f}mV "
+            f"{gain_p:7.1f} {gain_s:7.1f} {gain} {margin}{note}"
+        )
+    lines.append("")
+    failed = [check for check in checks if not check["passed"]]
+    for check in checks:
+        if not check["check"].endswith("Vds above Vdsat"):
+            lines.append(f"  {check['check']:48} {check['shown']:>30}  {check['limit']:16} {'ok' if check['passed'] else 'FAIL'}")
+    saturated = [check for check in checks if check["check"].endswith("Vds above Vdsat")]
+    least = min(saturated, key=lambda check: check["value"]) if saturated else None
+    if least is not None:
+        short = [check["check"].split()[0] for check in saturated if not check["passed"]]
+        lines.append(f"  {'saturated devices with Vds above Vdsat':48} {len(saturated) - len(short):>5} of {len(saturated):<3}"
+                     f" least {least['check'].split()[0]} {least['shown']:>8}  {'':16} {'ok' if not short else 'FAIL ' + ' '.join(short)}")
+    lines.append(f"operating point: {'PASS' if not failed else 'FAIL'}")
+    lines.append("")
+    lines.append("agreement at the nominal point")
+    lines.append(f"  {'figure':38} {'predicted':>18} {'simulated':>18} {'difference':>11} {'tolerance':>10}  verdict")
+    for row in [row for row in rows if row.figure in BLOCK] + [worst(rows, figure) for figure in ("vgs", "gm_gds")]:
+        if row is None:
+            continue
+        label = row.label if row.figure in BLOCK else f"worst {row.label}"
+        verdict = ("ok" if row.passed else "FAIL") if row.judged else "not judged"
+        lines.append(f"  {label:38} {_value(row, row.predicted):>18} {_value(row, row.simulated):>18} "
+                     f"{row.shown(row.difference):>11} {_tolerance(row):>10}  {verdict}")
+    missed = [row for row in rows if row.judged and not row.passed]
+    if missed:
+        names = ", ".join(row.label for row in missed[:8]) + (f" and {len(missed) - 8} more" if len(missed) > 8 else "")
+        lines.append(f"agreement: FAIL ({len(missed)} of {sum(row.judged for row in rows)} rows missed: {names})")
+    else:
+        lines.append(f"agreement: PASS ({sum(row.judged for row in rows)} rows)")
+    left_out = sorted({row.figure for row in rows if not row.judged})
+    if left_out:
+        lines.append(f"note: not judged in this run: {', '.join(left_out)}")
+    return "\n".join(lines)
+
+
+def _value(row, value):
+    if row.figure == "dc_gain":
+        return f"{value:.0f} ({20 * math.log10(value):.2f} dB)" if value > 0 else f"{value:g}"
+    if row.figure == "ugf":
+        return f"{value * 1e-6:.1f} MHz"
+    if row.figure == "supply_current":
+        return f"{value * 1e3:.3f} mA"
+    if row.figure == "phase_margin":
+        return f"{value:.1f} deg"
+    if row.figure == "vgs":
+        return f"{value:.3f} V"
+    return f"{value:.1f}"
+
+
+def _tolerance(row):
+    if row.kind == "relative":
+        return f"{row.tolerance * 100:g}%"
+    return f"{row.tolerance:g} deg" if row.figure == "phase_margin" else f"{row.tolerance * 1000:g} mV"
+
+
+def agree(design_path, sizes_path, netlist, out, run, judged=ROWS):
+    design = load_design(design_path)
+    sizes = load_sizes(sizes_path)
+    prediction = predict(design, sizes)
+    simulation = simulate(design, netlist, run)
+    devices = operating_rows(prediction, simulation)
+    checks = operating_checks(design, simulation, devices)
+    rows = agreement_rows(prediction, simulation, devices, judged)
+    print(report(devices, checks, rows, netlist))
+    result = {
+        "source": f"written by `{COMMAND}`",
+        "design": str(design_path), "sizes": str(sizes_path), "netlist": str(netlist),
+        "point": nominal_point(design).name,
+        "simulation": simulation,
+        "operating": devices,
+        "checks": checks,
+        "agreement": [dict(asdict(row), difference=row.difference, passed=row.passed) for row in rows],
+        "operating_point_passed": all(check["passed"] for check in checks),
+        "agreement_passed": all(row.passed for row in rows if row.judged),
+    }
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(result, indent=1, default=_number) + "\n")
+    print(f"wrote {out}")
+    return 0 if result["operating_point_passed"] and result["agreement_passed"] else 1
+
+
+def _number(value):
+    return float(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="artsize agree", description="hold the tool's prediction to an ngspice run of the netlist")
+    parser.add_argument("block", choices=["ota"])
+    parser.add_argument("--design", default=DESIGN)
+    parser.add_argument("--sizes", default=SIZES, help="the sizes the prediction is made for")
+    parser.add_argument("--netlist", default=NETLIST, help="the netlist that is simulated")
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--run", default=RUN, help="ngspice's run folder, emptied first")
+    parser.add_argument("--rows", nargs="+", choices=ROWS, default=list(ROWS), help="agreement rows that decide the verdict")
+    parser.add_argument("--folder", default=None, help="table folder; ARTSIZE_TABLES or build/tables by default")
+    arguments = parser.parse_args(argv)
+    if arguments.folder:
+        os.environ["ARTSIZE_TABLES"] = arguments.folder
+    return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out, arguments.run, tuple(arguments.rows))

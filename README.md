@@ -2,7 +2,7 @@
 
 Artsize sizes analog blocks on SKY130 from gm/ID tables and draws them with laygo2. We prove it on the first stage of a 10-bit pipelined ADC for a TPC-style detector readout chip: a fully differential 1.5-bit MDAC at 10 MS/s from 1.4 to 1.6 V, whose two-stage folded-cascode OTA is the central block.
 
-Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The whole OTA's schematic, its benches and its layout come in later steps, and everything not built yet is listed in `signoff/pending`.
+Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, the whole OTA's xschem schematic with the check that holds the tool's prediction to ngspice, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The OTA's benches and its whole layout come in later steps, and everything not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -79,6 +79,19 @@ artsize size ota --design tests/cases/ota/cmfb_lvt_pair.toml --sizes /tmp/s.json
 
 CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` explains the equations, the choices and the predictions.
 
+## Agreement
+
+`artsize agree ota` (also `make agreement`) holds the tool to its word. It predicts the committed sizes at tt, 27 C, 1.5 V with the sizing's own model, simulates the netlist of `design/ota/ota.sch` with the same sizes in one ngspice run, and prints every transistor's predicted and simulated operating point and the agreement table.
+
+| Figure | Tolerance |
+|---|---|
+| DC gain (linear), unity-gain frequency, supply current | within 25% |
+| Phase margin at feedback factor 0.5 with 2 pF per side | within 8 deg |
+| Each device's Vgs | within 25 mV |
+| Each device's gm/gds | within 25% |
+
+It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. Today the phase margin misses, 77.0 deg predicted against 67.1 deg simulated, as `tests/misses.md` records, and every other row agrees. `design/ota/README.md` holds both tables, the cases that must fail and the planted wrong-table fault.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -108,8 +121,9 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, common-centroid check |
-| `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols, `sizes.json`, studies |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, common-centroid check |
+| `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
+| `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
 | `signoff/` | `ota.toml`, the locked limits and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, misses in `tests/misses.md` |

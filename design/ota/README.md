@@ -1,6 +1,6 @@
 # OTA
 
-The OTA is the amplifier of the MDAC stage. `artsize size ota` reads the designer's choices in `design.toml`, sizes every device from the gm/ID tables, checks the headroom of every branch at the 20 process, temperature and supply points, and writes `sizes.json` and `build/size/ota.json`. The schematics, the netlists and the layouts all read their sizes from `sizes.json`. `make size` runs it, and CI runs `make size-check`, which fails when the committed `sizes.json` differs from what the tool writes now. Two cells are drawn so far, the input pair and the compensation network of one side.
+The OTA is the amplifier of the MDAC stage. `artsize size ota` reads the designer's choices in `design.toml`, sizes every device from the gm/ID tables, checks the headroom of every branch at the 20 process, temperature and supply points, and writes `sizes.json` and `build/size/ota.json`. The schematics, the netlists and the layouts all read their sizes from `sizes.json`. `make size` runs it, and CI runs `make size-check`, which fails when the committed `sizes.json` differs from what the tool writes now. The whole OTA has a schematic, `ota.sch`, and `artsize agree ota` holds the tool's prediction to ngspice on its netlist. Two cells are drawn in layout so far, the input pair and the compensation network of one side, so the whole OTA is not a signed-off cell yet.
 
 ## Circuit
 
@@ -53,6 +53,22 @@ The table lists every device as the tool's topology in `artsize/ota.py` has it (
 | CS1, CS2 | cap_mim_m3_1 | sense capacitors, across RS1 and RS2 | OUTP or OUTN and SENSE |
 | RU | res_xhigh_po_0p35 | start-up pull-up | VDD and SU |
 | MD | nfet_01v8_lvt | dummies of the input pair | drain and source on T, gate on ground |
+
+## Schematic
+
+`ota.sch` holds the whole OTA, drawn with the kit's symbols: both stages, the compensation, the CMFB, the bias with its start-up branch, and the phase-1 reset switches. The input pair with its dummies and each side's compensation network are the drawn cells `ota_input_pair` and `ota_compensation`, placed as subcircuits (`xpair`, `xcompp`, `xcompn`), so the schematic's hierarchy is the layout's. Devices connect through net labels, and each group of the sheet has a title. The symbol is `ota.sym`. The project's `xschemrc` sources the kit's and puts `design/ota` on the symbol path, so `xschem design/ota/ota.sch` opens it from the repository's root.
+
+| Port | Direction | Connects |
+|---|---|---|
+| inp, inn | in | gates of the input pair M1 and M2, at VCMI = 0.95 V |
+| outp, outn | out | the outputs, drains of M12 and M14 and of M13 and M15; outp - outn = A (inp - inn) |
+| vcmo | in | output common-mode reference, 0.70 V, gate of MC2 |
+| ph1 | in | phase 1, gates of the NMOS reset switches MR1N and MR2N; high shorts the outputs together and the first-stage outputs together |
+| ph1b | in | the complement of ph1, gates of the PMOS reset switches MR1P and MR2P |
+| vdd | inout | supply, 1.4 to 1.6 V, and the bodies of the PMOS devices |
+| vss | inout | ground, and the bodies of the NMOS devices and of the resistors |
+
+The bias is made inside, from the beta multiplier, so the OTA draws no bias current from outside and VCMO is its only reference input. The trim inputs come with the trim step. `tests/test_ota_schematic.py` netlists the schematic and holds every device's drain, gate, source and body, and each passive's ends, to the nets in the table above this one's, holds the first device of each pair to the tool's topology in `artsize/ota.py`, the port order to the symbol's, each model to the type in `sizes.json`, and every device of `sizes.json` to one drawn device.
 
 ## The designer's choices
 
@@ -215,7 +231,7 @@ The swing reaches the search's stop at every sign-off point, so the command name
 
 The command also prints how long it took to load the tables and to size. On 2026-12-19, five runs of `artsize size ota` pinned to one otherwise idle core of this machine printed between 0.93 and 1.21 s for the sizing with the tables loaded, so the one-second aim is met in some runs and missed by up to a fifth in others. A second sizing in the same process takes about 0.8 s, since the lookups of the first are cached.
 
-These are the tool's predictions from the gm/ID tables. ngspice has not yet simulated the whole OTA. The schematic of the whole OTA and the agreement check against ngspice are the next step. The tool has these tests.
+These are the tool's predictions from the gm/ID tables. The next section holds them to ngspice on the whole OTA's netlist at the nominal point. The tool has these tests.
 
 | Test | Holds |
 |---|---|
@@ -223,6 +239,106 @@ These are the tool's predictions from the gm/ID tables. ngspice has not yet simu
 | `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py` on and off the grid, the table edges and bad voltages, Vgs for a current and the current density at a gm/ID, the root finder, and the small-signal network against hand calculations |
 | `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, their rounding, the direction of their corners and of temperature, and their bad inputs, with the res_xhigh_po temperature miss listed |
 | `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built from the tool's small-signal values, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup |
+
+## Agreement with ngspice
+
+`artsize agree ota` (also `make agreement`) predicts the committed sizes at tt, 27 C, 1.5 V with the tool's own operating-point solve and small-signal model, the ones the sizing ran, and simulates the netlist that `make netlists` writes from the same sizes in one ngspice run. The deck, `artsize/decks/agree_ota.spice.j2`, holds two copies of the OTA.
+
+| Fixture | Setting | Gives |
+|---|---|---|
+| open loop | 2 pF and the 1 pF feedback capacitor to ground on each side; the DC point held by a 1 GOhm, 1 F low-pass on the differential output, fed back to the inputs round VCMI | the operating point, the supply current, the DC gain at 1 Hz and the unity-gain frequency |
+| loop | Cs = Cf = 1 pF and 2 pF per side, the loop opened at the output end of each Cf, where each output keeps the 0.5 pF that Cf in series with Cs presents; the gates biased through 1 GOhm from the same kind of low-pass | the loop crossover and the phase margin |
+
+A resistor from each output to the opposite input, with a 0.25 V source in series to bring the inputs to VCMI, would also close the common mode through the input pair (design review finding 26). In a trial of that hold the operating point latched with both outputs at 14 mV, so the hold acts on the differential output alone and the inputs' common mode stays at VCMI. Both fixtures have the reset switches off (ph1 low, ph1b at VDD), as in phase 2. The command prints the operating-point table and the agreement table, writes both with the raw figures to `build/agree/ota.json`, and exits with status 1 on any miss and 2 on a bad input or a failed simulation. `--rows` names the agreement rows that decide the verdict, all by default.
+
+### Operating point
+
+Every transistor's id, Vgs, Vds and gm/gds, predicted and simulated, from the run of `make agreement` on 2026-12-20 with the committed sizes. PMOS values are magnitudes. A partner device takes the prediction of the first of its pair. The prediction holds the reset switches on, as in phase 1, while the bench runs them off, so their Vgs is not compared. MD, the input pair's dummies, has no prediction.
+
+| Device | id pred. (uA) | id sim. (uA) | id diff. | Vgs pred. (V) | Vgs sim. (V) | Vgs diff. (mV) | Vds pred. (V) | Vds sim. (V) | Vds diff. (mV) | gm/gds pred. | gm/gds sim. | gm/gds diff. | Vds - Vdsat sim. (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1 | 54.30 | 54.31 | -0.0% | 0.641 | 0.641 | +0.2 | 0.894 | 0.894 | +0.3 | 101.5 | 101.5 | -0.0% | 794 |
+| M2 | 54.30 | 54.31 | -0.0% | 0.641 | 0.641 | +0.2 | 0.894 | 0.894 | +0.3 | 101.5 | 101.5 | -0.0% | 794 |
+| M3 | 108.60 | 108.62 | -0.0% | 0.560 | 0.560 | +0.1 | 0.309 | 0.309 | +0.2 | 63.8 | 63.8 | +0.0% | 211 |
+| M4 | 95.14 | 95.16 | -0.0% | 0.511 | 0.511 | +0.1 | 0.297 | 0.297 | +0.1 | 25.1 | 25.1 | -0.0% | 173 |
+| M5 | 95.14 | 95.16 | -0.0% | 0.511 | 0.511 | +0.1 | 0.297 | 0.297 | +0.1 | 25.1 | 25.1 | -0.0% | 173 |
+| M6 | 40.84 | 40.85 | -0.0% | 0.528 | 0.528 | +0.1 | 0.540 | 0.539 | +0.3 | 35.9 | 35.9 | -0.0% | 438 |
+| M7 | 40.84 | 40.85 | -0.0% | 0.528 | 0.528 | +0.1 | 0.540 | 0.539 | +0.3 | 35.9 | 35.9 | -0.0% | 438 |
+| M8 | 40.84 | 40.85 | -0.0% | 0.652 | 0.652 | +0.2 | 0.362 | 0.362 | +0.3 | 67.2 | 67.3 | -0.0% | 255 |
+| M9 | 40.84 | 40.85 | -0.0% | 0.652 | 0.652 | +0.2 | 0.362 | 0.362 | +0.3 | 67.2 | 67.3 | -0.0% | 255 |
+| M10 | 39.96 | 40.85 | -2.2% | 0.626 | 0.627 | -1.6 | 0.302 | 0.301 | +0.3 | 51.5 | 51.1 | +0.9% | 160 |
+| M11 | 39.96 | 40.85 | -2.2% | 0.626 | 0.627 | -1.6 | 0.302 | 0.301 | +0.3 | 51.5 | 51.1 | +0.9% | 160 |
+| M12 | 208.05 | 208.23 | -0.1% | 0.663 | 0.663 | +0.3 | 0.700 | 0.694 | +6.0 | 67.1 | 66.8 | +0.4% | 567 |
+| M13 | 208.05 | 208.23 | -0.1% | 0.663 | 0.663 | +0.3 | 0.700 | 0.694 | +6.0 | 67.1 | 66.8 | +0.4% | 567 |
+| M14 | 208.05 | 208.23 | -0.1% | 0.614 | 0.614 | +0.2 | 0.800 | 0.805 | -4.6 | 68.9 | 69.1 | -0.3% | 611 |
+| M15 | 208.05 | 208.23 | -0.1% | 0.614 | 0.614 | +0.2 | 0.800 | 0.805 | -4.6 | 68.9 | 69.1 | -0.3% | 611 |
+| MC1 | 12.51 | 12.03 | +4.0% | 0.137 | 0.132 | +5.8 | 0.639 | 0.639 | -0.4 | 15.5 | 15.6 | -0.3% | 556 |
+| MC2 | 12.51 | 13.00 | -3.8% | 0.137 | 0.137 | +0.8 | 0.639 | 0.637 | +2.2 | 15.5 | 15.5 | +0.4% | 551 |
+| MC3 | 25.02 | 25.03 | -0.0% | 0.560 | 0.560 | +0.1 | 0.563 | 0.563 | -0.5 | 77.2 | 77.3 | -0.0% | 466 |
+| MC4 | 33.66 | 33.65 | +0.0% | 0.511 | 0.511 | +0.1 | 0.299 | 0.297 | +1.4 | 25.4 | 25.2 | +0.9% | 173 |
+| MC5 | 33.66 | 33.69 | -0.1% | 0.511 | 0.511 | +0.1 | 0.299 | 0.300 | -1.2 | 25.4 | 25.6 | -0.9% | 176 |
+| MC6 | 21.15 | 21.62 | -2.2% | 0.526 | 0.527 | -1.2 | 0.576 | 0.575 | +0.7 | 36.9 | 36.9 | -0.2% | 474 |
+| MC7 | 21.15 | 20.69 | +2.2% | 0.526 | 0.525 | +1.4 | 0.576 | 0.576 | -0.3 | 36.9 | 36.8 | +0.1% | 477 |
+| MC8 | 21.15 | 21.62 | -2.2% | 0.626 | 0.627 | -1.6 | 0.626 | 0.627 | -1.4 | 78.5 | 78.4 | +0.1% | 486 |
+| MC9 | 21.15 | 20.69 | +2.2% | 0.626 | 0.624 | +2.0 | 0.626 | 0.623 | +2.2 | 78.5 | 78.5 | -0.1% | 485 |
+| MB1 | 10.00 | 10.00 | -0.0% | 0.560 | 0.560 | +0.1 | 0.560 | 0.560 | +0.1 | 77.2 | 77.2 | -0.0% | 463 |
+| MB2 | 9.24 | 9.24 | -0.0% | 0.491 | 0.491 | +0.0 | 0.920 | 0.920 | +0.1 | 75.3 | 75.3 | -0.0% | 860 |
+| MB3 | 10.00 | 10.00 | -0.0% | 0.511 | 0.511 | +0.1 | 0.940 | 0.940 | +0.2 | 72.3 | 72.3 | -0.0% | 816 |
+| MB4 | 9.24 | 9.24 | -0.0% | 0.511 | 0.511 | +0.1 | 0.511 | 0.511 | +0.1 | 54.7 | 54.7 | +0.0% | 387 |
+| MB5 | 10.24 | 10.25 | -0.0% | 0.560 | 0.560 | +0.1 | 0.675 | 0.675 | +0.2 | 79.9 | 79.9 | -0.0% | 578 |
+| MB6 | 10.24 | 10.25 | -0.0% | 0.825 | 0.824 | +0.1 | 0.297 | 0.297 | +0.3 | 5.3 | 5.3 |  |  |
+| MB7 | 10.24 | 10.25 | -0.0% | 0.528 | 0.528 | +0.1 | 0.528 | 0.528 | +0.1 | 35.5 | 35.5 | -0.0% | 426 |
+| MB8 | 9.31 | 9.32 | -0.0% | 0.511 | 0.511 | +0.1 | 0.547 | 0.547 | +0.2 | 57.6 | 57.6 | +0.0% | 423 |
+| MB9 | 9.31 | 9.32 | -0.0% | 0.661 | 0.661 | +0.2 | 0.661 | 0.661 | +0.4 | 91.2 | 91.2 | -0.0% | 547 |
+| MB10 | 9.31 | 9.32 | -0.0% | 0.953 | 0.953 | +0.4 | 0.292 | 0.291 | +0.8 | 1.8 | 1.8 |  |  |
+| MB11 | 10.68 | 10.68 | -0.0% | 0.560 | 0.560 | +0.1 | 0.886 | 0.885 | +0.2 | 83.6 | 83.6 | -0.0% | 788 |
+| MB12 | 10.68 | 10.68 | -0.0% | 0.614 | 0.614 | +0.2 | 0.614 | 0.614 | +0.5 | 56.7 | 56.7 | +0.0% | 421 |
+| MS1 | 1.47 | 1.46 | +0.4% | 0.560 | 0.560 | +0.0 | 0.033 | 0.033 | +0.2 | 0.5 | 0.5 |  |  |
+| MS2 | 0.00 | 0.00 |  | 0.033 | 0.033 | +0.2 | 0.989 | 0.989 | +0.0 | 82.3 | 82.3 |  |  |
+| MR1N | 0.00 | 0.00 |  | 0.800 | 0.695 | not compared | 0.000 | 0.000 | -0.0 | 0.0 | 0.0 |  |  |
+| MR1P | 0.00 | 0.00 |  | 0.700 | 0.805 | not compared | 0.000 | 0.000 | -0.0 | 0.0 | 0.0 |  |  |
+| MR2N | 0.00 | 0.00 |  | 0.837 | 0.664 | not compared | 0.000 | 0.000 | -0.0 | 0.0 | 0.0 |  |  |
+| MR2P | 0.00 | 0.00 |  | 0.663 | 0.836 | not compared | 0.000 | 0.000 | -0.0 | 0.0 | 0.0 |  |  |
+| MD | | 0.00 | | | 0.309 | | | 0.000 | | | | | |
+
+| Check | Simulated | Limit | Verdict |
+|---|---|---|---|
+| Vds above Vdsat, every device meant to be saturated | 34 of 34, least M10 with 160 mV | above 0 | ok |
+| Output common mode - VCMO | -5.1 mV | within 20 mV | ok |
+| Bias current, MB1 against 10 uA | +0.0% | within 10% | ok |
+| Sense of the open-loop gain | outp - outn follows inp - inn | positive | ok |
+
+The output common mode sits 5.1 mV under VCMO, where the sizing estimates -4.6 mV from M10's current error over the CMFB loop's transconductance. The largest differences are in the CMFB pair, which splits its current 12.03 and 13.00 uA, since the sensed common mode sits 5.1 mV under VCMO while the prediction takes both gates at VCMO.
+
+### Agreement
+
+The same run printed:
+
+| Figure | Predicted | Simulated | Difference | Tolerance | Verdict |
+|---|---|---|---|---|---|
+| DC gain (linear) | 26403 (88.43 dB) | 26241 (88.38 dB) | +0.6% | 25% | ok |
+| Unity-gain frequency | 184.0 MHz | 176.3 MHz | +4.4% | 25% | ok |
+| Supply current | 0.725 mA | 0.725 mA | -0.1% | 25% | ok |
+| Phase margin at feedback factor 0.5 | 77.0 deg | 67.1 deg | +9.9 deg | 8 deg | FAIL |
+| Vgs, worst of 38 devices (MC1) | 0.137 V | 0.132 V | +5.8 mV | 25 mV | ok |
+| gm/gds, worst of 34 devices (M10) | 51.5 | 51.1 | +0.9% | 25% | ok |
+
+The phase margin misses by 9.9 deg, the design review's finding 21, and it stays a listed miss in `tests/misses.md` and a row in `signoff/pending` until the tables hold the whole capacitance matrix and the prediction uses it. The simulated 67.1 deg is what the review's own netlist gave at this point (67.0 deg).
+
+At 10 MHz the loop fixture's gain is 0.483 of the open-loop gain, where Cf / (Cf + Cs + Cgg(M1)) = 1 / (2 + 0.066) = 0.484 by hand, and the loop lags by 92 deg there, so the loop is opened at the design's feedback factor and with the right sense. The check's prediction equals the one `artsize size ota` wrote, within 0.1% and 1 mV.
+
+### Cases and the planted fault
+
+Each file in `tests/cases/agree/` changes some entries of `sizes.json`, and `tests/test_agree.py` holds a prediction of the changed sizes to the simulation of the committed netlist, which must fail.
+
+| Case | Change | Rows that missed |
+|---|---|---|
+| `cc_doubled` | Cc of 8 units where the circuit has 4 | phase margin, +32.6 deg |
+| `second_stage_gm_id_halved` | M12 and M13 at 5 fingers where the circuit has 20, so at gm/ID 6.6 where the circuit runs them at 13 | DC gain -51%, unity-gain frequency -31%, Vgs of M12 and M13 +151 mV, their gm/gds -35% |
+
+With Cc doubled the predicted unity-gain frequency falls only 13%, to 153 MHz, inside its 25%, since the second pole and the nulling zero sit near the crossover, so only the phase margin row catches that case.
+
+`tests/faults/wrong_device_table.patch` makes every lookup of nfet_01v8_lvt read the nfet_01v8 table. `signoff run` plants it in a copy and runs `make agreement` there with every row but the phase margin, which misses on the clean design too. Under it the gain moved -14.0%, the unity-gain frequency -13.3%, the current -8.9% and the phase margin +7.1 deg, all inside their tolerances, while 32 of the 76 rows missed: the Vgs of every nfet_01v8_lvt device but the switches and the start-up injector MS2, which is off, by 101 to 121 mV (M8 the most), and the gm/gds of 13 of them, by up to 91% (MB2). The patched sizing itself cannot run, since nfet_01v8 has no table at ss, where its model warns of a negative Eta0. With the bug at tt, 27 C alone, the sizing stopped at its headroom check, M8 keeping 83 mV at sf, 85 C, 1.6 V.
 
 ## Cases that must fail
 
@@ -298,9 +414,10 @@ Size attributes in the schematics hold placeholders of the form `{{M1.w}}` (a de
 ```
 python -m artsize.netlist design/ota/ota_input_pair.sch --sizes design/ota/sizes.json --out build/netlists/ota_input_pair.spice
 python -m artsize.netlist design/ota/ota_compensation.sch --sizes design/ota/sizes.json --out build/netlists/ota_compensation.spice
+python -m artsize.netlist design/ota/ota.sch --sizes design/ota/sizes.json --out build/netlists/ota.spice
 ```
 
-Each netlist is one `.subckt` with the port order of the cell's symbol and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, or when a device's type in `sizes.json` differs from the model in the schematic.
+Each netlist holds the cell's `.subckt` with the port order of its symbol, then the `.subckt` of each cell it places, and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, or when a device's type in `sizes.json` differs from the model in the schematic.
 
 A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwise picks a MOS model bin by the total width while the kit's bins are fitted per finger, so M1 at W = 24 um and nf = 16 would take a wide-device bin and MD at W = 6 um and nf = 4 a bin whose parameters ngspice refuses. `tests/test_netlist.py` checks that M1 with this option carries nf times the current of one 1.5 um finger.
 

@@ -1,0 +1,10 @@
+# Agreement cases
+
+Each file changes some entries of `design/ota/sizes.json`. `tests/test_agree.py` predicts the changed sizes with the tool's model and holds the prediction to the ngspice run of the committed netlist, and the agreement check must fail.
+
+| File | Change | Rows that must miss |
+|---|---|---|
+| `cc_doubled.toml` | Cc of 8 units where the circuit has 4 | the unity-gain frequency |
+| `second_stage_gm_id_halved.toml` | M12 and M13 at 5 fingers where the circuit has 20, so at about gm/ID 6.5 where the circuit runs them at 13 | the DC gain, and the Vgs of M12 and M13 |
+
+The test also holds each changed entry to differ from the committed one, so a case cannot drift into the good design.
