@@ -217,9 +217,11 @@ def simulate(design, netlist, folder):
 
 def operating_rows(prediction, simulation):
     """Each transistor's predicted and simulated id, Vgs, Vds and gm/gds."""
+    undrawn = [name for name in prediction["devices"] if name not in simulation["devices"]]
+    if undrawn:
+        raise AgreementError(f"the netlist has no {', '.join(undrawn)}, which the prediction holds")
     rows = []
-    order = [name for name in prediction["devices"] if name in simulation["devices"]]
-    order += [name for name in simulation["devices"] if name not in order]
+    order = list(prediction["devices"]) + [name for name in simulation["devices"] if name not in prediction["devices"]]
     for name in order:
         simulated = simulation["devices"][name]
         predicted = prediction["devices"].get(name)

@@ -104,6 +104,12 @@ def test_rows_left_out_do_not_decide():
     assert [row.figure for row in rows if not row.passed] == ["dc_gain", "phase_margin"]
 
 
+def test_predicted_device_missing_from_the_netlist_fails():
+    point = {"id": 1e-5, "vgs": 0.6, "vds": 0.3, "gm": 1e-4, "gds": 1e-6, "vdsat": 0.1}
+    with pytest.raises(AgreementError, match="no M5"):
+        agree.operating_rows({"devices": {"M4": point, "M5": point}}, {"devices": {"M4": point}})
+
+
 # operating-point checks
 
 def simulated_point(common_mode=0.70, reference=10e-6, sense=1.0):
