@@ -68,7 +68,7 @@ The table lists every device as the tool's topology in `artsize/ota.py` has it (
 | vdd | inout | supply, 1.4 to 1.6 V, and the bodies of the PMOS devices |
 | vss | inout | ground, and the bodies of the NMOS devices and of the resistors |
 
-The bias is made inside, from the beta multiplier, so the OTA draws no bias current from outside and VCMO is its only reference input. The trim inputs come with the trim step. `tests/test_ota_schematic.py` netlists the schematic and holds every device's drain, gate, source and body, and each passive's ends, to the nets in the table above this one's, holds the first device of each pair to the tool's topology in `artsize/ota.py`, the port order to the symbol's, each model to the type in `sizes.json`, and every device of `sizes.json` to one drawn device.
+The bias is made inside, from the beta multiplier, so the OTA draws no bias current from outside and VCMO is its only reference input. The trim inputs come with the trim step. `tests/test_ota_schematic.py` netlists the schematic and holds every device's drain, gate, source and body, and each passive's ends, to a net list of its own. It also holds the first device of each pair to the tool's topology in `artsize/ota.py`, the port order to the symbol's, each model to the type in `sizes.json`, and every device of `sizes.json` to one drawn device.
 
 ## The designer's choices
 
