@@ -10,6 +10,7 @@ from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.devices import DEVICES
 from artsize.kit import find_kit
+from artsize.netlist import cells
 from artsize.ota import NOT_SATURATED, Operating, Sized, topology
 from artsize.predict import small_signal
 from artsize.sizes import load_sizes
@@ -55,7 +56,6 @@ class AgreementError(InputError, RuntimeError):
 class Transistor:
     name: str
     path: str
-    model: str
 
 
 @dataclass
@@ -116,20 +116,7 @@ def predict(design, sizes):
 
 def transistors(text, cell=CELL):
     """Every MOS device of the cell, by its name in the schematic and its instance path in ngspice."""
-    blocks = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise AgreementError(f"netlist: a .subckt line names no cell: {line}")
-            current = blocks.setdefault(words[1], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current.append(words)
+    blocks = cells(text)
     if cell not in blocks:
         raise AgreementError(f"netlist: no .subckt named {cell}")
     found = []
@@ -137,11 +124,11 @@ def transistors(text, cell=CELL):
     def walk(name, prefix, depth):
         if depth > 8:
             raise AgreementError(f"netlist: {name} nests too deep")
-        for words in blocks[name]:
+        for words in blocks[name]["lines"]:
             instance = words[0].lower()
             models = [word for word in words if word.startswith("sky130_fd_pr__")]
             if models and models[0].removeprefix("sky130_fd_pr__") in DEVICES:
-                found.append(Transistor(words[0][1:], f"{prefix}{instance}.m{models[0]}", models[0]))
+                found.append(Transistor(words[0][1:], f"{prefix}{instance}.m{models[0]}"))
                 continue
             names = [word for word in words[1:] if "=" not in word]
             if instance.startswith("x") and names and names[-1] in blocks:
@@ -238,8 +225,8 @@ def operating_checks(design, simulation, devices):
         if row["saturated"]:
             simulated = row["simulated"]
             margin = simulated["vds"] - simulated["vdsat"]
-            checks.append({"check": f"{row['name']} Vds above Vdsat", "value": margin, "shown": f"{margin * 1000:+.0f} mV",
-                           "limit": "above 0", "passed": margin > 0})
+            checks.append({"check": f"{row['name']} Vds above Vdsat", "device": row["name"], "value": margin,
+                           "shown": f"{margin * 1000:+.0f} mV", "limit": "above 0", "passed": margin > 0})
     vcmo = design["conditions"]["vcmo"]
     offset = simulation["output_common_mode"] - vcmo
     checks.append({"check": "output common mode - VCMO", "value": offset, "shown": f"{offset * 1000:+.1f} mV",
@@ -275,6 +262,15 @@ def agreement_rows(prediction, simulation, devices, judged=ROWS):
 
 def ratio(point):
     return point["gm"] / point["gds"] if point["gds"] > 0 else math.nan
+
+
+def least_saturation(checks):
+    """The saturation check with the least Vds - Vdsat, the first of equals, or None."""
+    chosen = None
+    for check in checks:
+        if "device" in check and (chosen is None or check["value"] < chosen["value"]):
+            chosen = check
+    return chosen
 
 
 def worst(rows, figure):
@@ -317,14 +313,14 @@ def report(devices, checks, rows, netlist):
     lines.append("")
     failed = [check for check in checks if not check["passed"]]
     for check in checks:
-        if not check["check"].endswith("Vds above Vdsat"):
+        if "device" not in check:
             lines.append(f"  {check['check']:48} {check['shown']:>30}  {check['limit']:16} {'ok' if check['passed'] else 'FAIL'}")
-    saturated = [check for check in checks if check["check"].endswith("Vds above Vdsat")]
-    least = min(saturated, key=lambda check: check["value"]) if saturated else None
+    saturated = [check for check in checks if "device" in check]
+    least = least_saturation(checks)
     if least is not None:
-        short = [check["check"].split()[0] for check in saturated if not check["passed"]]
+        short = [check["device"] for check in saturated if not check["passed"]]
         lines.append(f"  {'saturated devices with Vds above Vdsat':48} {len(saturated) - len(short):>5} of {len(saturated):<3}"
-                     f" least {least['check'].split()[0]} {least['shown']:>8}  {'':16} {'ok' if not short else 'FAIL ' + ' '.join(short)}")
+                     f" least {least['device']} {least['shown']:>8}  {'':16} {'ok' if not short else 'FAIL ' + ' '.join(short)}")
     lines.append(f"operating point: {'PASS' if not failed else 'FAIL'}")
     lines.append("")
     lines.append("agreement at the nominal point")

@@ -94,6 +94,30 @@ def subcircuit(text, cell, source):
     return blocks.pop(cell) + "".join(blocks.values())
 
 
+def cells(text, source="netlist"):
+    """Each .subckt of a written netlist: its ports and the words of each of its lines."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{source}: a .subckt line names no cell: {line}")
+            if current is not None:
+                raise NetlistError(f"{source}: .subckt {words[1]} starts inside .subckt {current}")
+            current = words[1]
+            found[current] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current]["lines"].append(words)
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current} has no .ends")
+    return found
+
+
 def run_xschem(schematic, folder):
     xschem = shutil.which("xschem")
     if xschem is None:

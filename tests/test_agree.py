@@ -10,6 +10,7 @@ import pytest
 from artsize import agree
 from artsize.agree import AgreementError, Row, Transistor
 from artsize.design import load_design
+from artsize.netlist import NetlistError
 from artsize.sizes import load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,6 +149,12 @@ def test_saturation_just_either_side(design, margin, passed):
     assert verdicts(checks)["M4 Vds above Vdsat"] is passed
 
 
+def test_least_saturation_in_either_order(design):
+    tight, roomy = device("M10", 0.30, 0.14), device("M4", 0.30, 0.13)
+    for order in ([tight, roomy], [roomy, tight]):
+        assert agree.least_saturation(agree.operating_checks(design, simulated_point(), order))["device"] == "M10"
+
+
 def test_inverted_gain_fails(design):
     checks = agree.operating_checks(design, simulated_point(sense=-1.0), [])
     assert not verdicts(checks)["open-loop gain has the sense of the symbol"]
@@ -162,7 +169,7 @@ def test_missing_reference_device_fails(design):
 
 # simulation output
 
-PAIR = Transistor("M1", "xpair.xm1.msky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt")
+PAIR = Transistor("M1", "xpair.xm1.msky130_fd_pr__nfet_01v8_lvt")
 
 
 def printed(skip=None, extra=""):
@@ -225,6 +232,11 @@ def test_transistors_are_found_through_the_hierarchy():
 def test_transistors_of_a_missing_cell_fail():
     with pytest.raises(AgreementError, match="no .subckt named ota"):
         agree.transistors(NESTED, "ota")
+
+
+def test_unclosed_cell_fails():
+    with pytest.raises(NetlistError, match="no .ends"):
+        agree.transistors(NESTED.rsplit(".ends", 1)[0], "top")
 
 
 def test_transistor_named_twice_fails():

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from artsize.ota import topology
 from artsize.design import load_design
+from artsize.netlist import cells
+from artsize.ota import topology
 from artsize.sizes import load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,20 +60,6 @@ def netlist(tmp_path_factory):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     return out.read_text()
-
-
-def cells(text):
-    blocks = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == ".subckt":
-            name = words[1]
-            blocks[name] = {"ports": words[2:], "lines": []}
-        elif words and words[0] == ".ends":
-            name = None
-        elif words and not line.startswith("*"):
-            blocks[name]["lines"].append(words)
-    return blocks
 
 
 def flat(text):
