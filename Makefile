@@ -19,7 +19,7 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check agreement bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check agreement powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -73,6 +73,13 @@ build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym
 agreement: build/netlists/ota.spice tables-ci
 	$(ARTSIZE) agree ota --folder $(TABLES) --rows $(AGREE_ROWS)
 
+# The OTA powered up from 0 V: all 80 cases with a table, or the fixed subset that CI runs.
+powerup: build/netlists/ota.spice | venv
+	$(ARTSIZE) powerup --cases all
+
+powerup-ci: build/netlists/ota.spice | venv
+	@$(call timed,$(ARTSIZE) powerup --cases ci,powerup)
+
 layout: $(LAYOUTS) centroid
 
 build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/sizes.py artsize/devices.py | venv
@@ -87,7 +94,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout tables-ci size-check
+test: netlists layout tables-ci size-check powerup-ci
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

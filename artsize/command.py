@@ -62,12 +62,13 @@ def parser():
     commands.add_parser("accuracy", help="lookups against direct ngspice operating points (artsize accuracy --help)")
     commands.add_parser("size", help="size a block from the tables and check its headroom (artsize size ota --help)")
     commands.add_parser("agree", help="hold the prediction to an ngspice run of the netlist (artsize agree ota --help)")
+    commands.add_parser("powerup", help="power the OTA up from 0 V at the corners (artsize powerup --help)")
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    # The accuracy check, the sizing and the agreement check parse their own options.
+    # The accuracy check, the sizing, the agreement check and the power-up test parse their own options.
     if argv[:1] == ["accuracy"]:
         from artsize import accuracy as check
 
@@ -80,6 +81,10 @@ def main(argv=None):
         from artsize import agree
 
         return agree.main(argv[1:])
+    if argv[:1] == ["powerup"]:
+        from artsize import powerup
+
+        return powerup.main(argv[1:])
     arguments = parser().parse_args(argv)
     return arguments.run(arguments)
 

@@ -12,6 +12,12 @@ from artsize.cli import InputError
 DEFAULT_KIT = "sky130A"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+RC_CORNERS = ("high", "low")
+# The library pairs each process with nominal resistors and capacitors. For a resistor and
+# capacitor corner we take the process's section and swap these names, each the stated number
+# of times.
+_RC_NAMES = (("parameters_res_nom", "parameters_res_{rc}", 1), ("parameters_cap_nom", "parameters_cap_{rc}", 1),
+             ("res_typical__cap_typical", "res_{rc}__cap_{rc}", 2))
 
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.I)
 
@@ -36,6 +42,32 @@ class Kit:
     def model_hash(self, corner):
         return _model_hash(self.library, corner)
 
+    def corner_text(self, process, rc):
+        """The library's section for one process with the resistor and capacitor corner rc, as
+        lines that a deck can hold in place of .lib, every path absolute."""
+        if process not in CORNERS:
+            raise KitError(f"unknown corner {process!r}; corners are {', '.join(CORNERS)}")
+        if rc not in RC_CORNERS:
+            raise KitError(f"unknown resistor and capacitor corner {rc!r}; they are {', '.join(RC_CORNERS)}")
+        lines = _section_lines(self.library, process)
+        for old, new, count in _RC_NAMES:
+            found = sum(line.count(old) for line in lines)
+            if found != count:
+                raise KitError(f"{self.library}: section {process} names {old} {found} times, not {count}")
+            lines = [line.replace(old, new.format(rc=rc)) for line in lines]
+        text = []
+        for line in lines:
+            match = _INCLUDE.match(line)
+            if match and match.group(1).lower() != "lib":
+                path = (self.library.parent / _strip(match.group(2))).resolve()
+                if not path.is_file():
+                    raise KitError(f"the {process}, rc {rc} corner reads {path}, which does not exist")
+                line = f".include {path}"
+            elif match:
+                raise KitError(f"{self.library}: section {process} reads another section, {line.strip()}")
+            text.append(line)
+        return "\n".join(text) + "\n"
+
 
 def find_kit(name=DEFAULT_KIT):
     root = os.environ.get("PDK_ROOT")
@@ -52,22 +84,25 @@ def _strip(path):
 
 
 def _section(library, corner, files):
-    inside = False
-    found = False
+    for line in _section_lines(library, corner):
+        _follow(library.parent, line, files)
+
+
+def _section_lines(library, corner):
+    lines, inside, found = [], False, False
     for line in library.read_text().splitlines():
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
+        keyword = words[0].lower() if words else ""
         if keyword == ".lib" and len(words) == 2:
             inside = words[1] == corner
             found = found or inside
         elif keyword == ".endl":
             inside = False
         elif inside:
-            _follow(library.parent, line, files)
+            lines.append(line)
     if not found:
         raise KitError(f"{library} has no section {corner!r}")
+    return lines
 
 
 def _follow(folder, line, files):

@@ -154,9 +154,13 @@ def render_deck(device, corner, temp, grid, kit):
     )
 
 
-def check_log(log):
-    """Every line of ngspice's output that names an error or a warning, such as a missing model bin."""
-    return [line.strip() for line in log.splitlines() if _BAD_LINE.search(line)]
+def check_log(log, allowed=()):
+    """Every line of ngspice's output that names an error or a warning, such as a missing model bin,
+    but for lines that match one of the allowed patterns in full."""
+    return [
+        line.strip() for line in log.splitlines()
+        if _BAD_LINE.search(line) and not any(re.fullmatch(pattern, line.strip()) for pattern in allowed)
+    ]
 
 
 def parse_sweep(path, names, vgs, vds, sign):
@@ -232,7 +236,7 @@ def collect(folder, device, grid):
     return printed
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, allowed=()):
     """Run one deck in its own folder. Returns the seconds it took."""
     folder = Path(folder)
     if folder.exists():
@@ -256,7 +260,7 @@ def run_ngspice(deck, folder):
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise TableBuildError(f"{folder}: ngspice exited with status {result.returncode}; see ngspice.log")
-    bad = check_log(log)
+    bad = check_log(log, allowed)
     if bad:
         raise TableBuildError(f"{folder}: ngspice printed {len(bad)} error or warning lines, first: {bad[0]}")
     return time.monotonic() - start
