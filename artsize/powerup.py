@@ -186,6 +186,10 @@ def read_waveform(path, paths):
         raise PowerupError(f"{path}: the waveform holds a value that is not finite")
     if not np.all(np.diff(data[:, 0]) > 0):
         raise PowerupError(f"{path}: time does not rise on every row")
+    # ngspice writes a vector that it did not save as one value on every row.
+    for k, name in enumerate(COLUMNS, start=1):
+        if data[0, k] != 0 and np.all(data[:, k] == data[0, k]):
+            raise PowerupError(f"{path}: {name} holds {data[0, k]:g} on every row, so ngspice did not save it")
     waveform = {"time": data[:, 0]}
     waveform.update({name: data[:, k + 1] for k, name in enumerate(COLUMNS)})
     waveform["reference"] = np.abs(waveform["reference"])
@@ -230,6 +234,9 @@ def judge(case, waveform, operating, design):
         raise PowerupError(f"{case.name}: the supply reads {halfway:.4f} V halfway up the ramp and {final:.4f} V at the end, "
                            f"not the case's {case.vdd / 2:g} and {case.vdd:g} V")
     reference, common_mode = operating["reference"], operating["common_mode"]
+    if waveform["vdd"][0] > 0.01 * case.vdd or waveform["reference"][0] > REFERENCE_TOLERANCE * reference:
+        raise PowerupError(f"{case.name}: the record starts at {waveform['vdd'][0]:.4f} V with {waveform['reference'][0]:.3e} A "
+                           f"in the reference, not from a discharged supply")
     design_reference = design["bias"]["reference_ua"] * 1e-6
     vcmo = design["conditions"]["vcmo"]
     if reference < REFERENCE_FLOOR * design_reference:

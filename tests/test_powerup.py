@@ -38,13 +38,14 @@ def synthetic(case, reference_settle=0.0, common_mode_settle=0.0, injector=1e-6,
     """A record that steps onto its operating point at the given times after the ramp."""
     time = np.linspace(0, case.stop, 10001)
     after = time - case.ramp
-    reference = np.where(after >= reference_settle, OPERATING["reference"], 0.5 * OPERATING["reference"])
-    common_mode = np.where(after >= common_mode_settle, OPERATING["common_mode"], 0.3)
+    rising = np.clip(time / case.ramp, 0, 1)
+    reference = np.where(after >= reference_settle, OPERATING["reference"], 0.5 * OPERATING["reference"] * rising)
+    common_mode = np.where(after >= common_mode_settle, OPERATING["common_mode"], 0.3 * rising)
     current = np.full(len(time), injector * OPERATING["reference"])
     for at, fraction in spikes:
         current[np.searchsorted(time, case.ramp + at)] = fraction * OPERATING["reference"]
     return {"time": time, "reference": reference, "injector": current, "outp": common_mode, "outn": common_mode,
-            "vdd": case.vdd * np.clip(time / case.ramp, 0, 1)}
+            "vdd": case.vdd * rising}
 
 
 # the cases
@@ -148,7 +149,7 @@ def test_injector_before_the_limit_is_not_judged(design):
 def test_operating_point_at_zero_current_fails(design):
     operating = dict(OPERATING, reference=0.49 * design["bias"]["reference_ua"] * 1e-6)
     waveform = synthetic(CASE)
-    waveform["reference"] = np.full(len(waveform["time"]), operating["reference"])
+    waveform["reference"] = operating["reference"] * np.clip(waveform["time"] / CASE.ramp, 0, 1)
     result = powerup.judge(CASE, waveform, operating, design)
     assert not result["passed"] and "not the running state" in result["reasons"][0]
 
@@ -190,10 +191,26 @@ def test_good_waveform_is_read():
     ("missing.txt", "cannot read"), ("empty.txt", "empty"), ("operating_point.txt", "header"),
     ("other_device.txt", "header"), ("not_number.txt", "not all numbers"), ("row_short.txt", "columns"),
     ("time_back.txt", "time does not rise"), ("nan.txt", "not finite"), ("cut_short.txt", "only 5 rows"),
+    ("frozen.txt", "did not save"),
 ])
 def test_bad_waveform_fails(case, message):
     with pytest.raises(PowerupError, match=message):
         powerup.read_waveform(CASES / case, PATHS)
+
+
+def test_cases_are_what_the_script_writes(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "write_cases.py"), str(tmp_path)], check=True, timeout=60)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+def test_record_that_starts_with_current_fails(design):
+    waveform = synthetic(CASE)
+    waveform["reference"] = np.full(len(waveform["time"]), OPERATING["reference"])
+    with pytest.raises(PowerupError, match="not from a discharged supply"):
+        powerup.judge(CASE, waveform, OPERATING, design)
 
 
 # the printed operating points

@@ -18,13 +18,15 @@ cload_n outn 0 {{ load }}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {{ reference }} {{ injector }} outp outn vdd
 {% for case in cases %}
 * {{ case.name }}
 alterparam vdd={{ case.vdd }}
 alterparam ramp={{ case.ramp }}
 reset
 option temp={{ case.temp }}
+* Name the device currents after every reset, which forgets them. A vector that is not saved is
+* written as its last value on every row.
+save {{ reference }} {{ injector }} outp outn vdd
 op
 let reference = abs({{ reference }})
 let common_mode = (v(outp) + v(outn)) / 2

@@ -1,6 +1,6 @@
 # Power-up cases
 
-Waveform files in the form that the power-up deck's `wrdata` writes, a header of the vector names and then rows of numbers. `tests/test_powerup.py` reads each with `artsize.powerup.read_waveform`, which must accept `good.txt` and refuse every other file.
+Waveform files in the form that the power-up deck's `wrdata` writes, a header of the vector names and then rows of numbers. `write_cases.py` writes them all, and since wrdata's header must stay the first line, the files cannot say so themselves. `tests/test_powerup.py` holds the committed files to what the script writes, and reads each with `artsize.powerup.read_waveform`, which must accept `good.txt` and refuse every other file.
 
 | File | What is wrong |
 |---|---|
@@ -13,3 +13,4 @@ Waveform files in the form that the power-up deck's `wrdata` writes, a header of
 | `time_back.txt` | two rows are swapped, so time falls once |
 | `nan.txt` | one reference value is nan |
 | `cut_short.txt` | five rows only |
+| `frozen.txt` | the reference holds one value on every row, as ngspice writes a vector that it did not save |
