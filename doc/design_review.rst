@@ -6,7 +6,8 @@ numbered as in the shared design review, with the fix in the present plan and th
 test or run that is to cover it.
 
 The tests of findings 4 and 11 exist with the gm/ID tables, and those of findings 1, 3,
-5, 16 and 17 and part of finding 2 with the OTA sizing and its agreement check. Every other test or run belongs to
+5, 16 and 17 and part of finding 2 with the OTA sizing and its agreement check, and that of
+finding 14 with the power-up test of the bias. Every other test or run belongs to
 a later step of the plan's build order, and the pending row named beside it keeps it open
 in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and
 switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
@@ -240,9 +241,16 @@ the four parts exists yet, so each rule is written as a requirement on the part.
        starting point and says nothing about the chip. A start-up branch that
        never turns off could show only as a little more current, inside the rows'
        margins. Nothing simulated.
-     - Not built. Bias, step 3 (``artsize:sizing:bias``). The whole OTA's
-       schematic, which the test ramps, exists. The plan's bias section now holds
-       the power-up test.
+     - Written. ``artsize powerup`` (``make powerup``) ramps the whole OTA
+       schematic from 0 V with every node discharged at all 80 cases, and all 80
+       pass: the reference is within 1% and the output common mode within 5 mV
+       of the operating point 0.05 us after the 1 us ramp at most, and the
+       injector carries at most 8.4e-6 of the reference. CI runs 32 of them
+       (``make powerup-ci``). The start-up devices are nfet_01v8_lvt
+       (``tests/test_powerup.py::test_start_up_relies_on_no_native_device``), and
+       the planted fault ``startup_branch_removed``, the injector drained to
+       ground, fails 16 of the 32 CI cases. ``design/ota/README.md`` holds the
+       table.
      - The bias has our own power-up test, outside sign-off. VDD ramps from 0 V
        with every node discharged, in about 1 us and in 1 ms, to 1.4 and 1.6 V, at the five
        processes, 0 and 85 C, rc high and low. The reference current and output
@@ -341,11 +349,13 @@ one corner each. We have not rerun those decks.
      - moderate
      - Our own tests run each process and rc corner's temperatures, supplies and
        ramps in one ngspice process, and the time table counts them.
-     - In part. ``.ci/run`` prints each phase's time, including the sizes check, and
-       a run pinned to two cores is recorded for each step. The power-up, ``switch``
-       and ``mdac`` runs themselves are not built yet (steps 3 to 5,
-       ``artsize:sizing:bias``, ``artsize:bench:switch_fft``,
-       ``artsize:bench:mdac_residue``).
+     - In part. ``.ci/run`` prints each phase's time, including the sizes check
+       and the power-up subset, and a run pinned to two cores is recorded for
+       each step. The power-up test runs each process and rc corner's eight
+       cases in one ngspice process, so its 80 cases take 10 model loads, and the
+       CI subset of 32 cases in 8 processes took 29 s pinned to two cores. The
+       ``switch`` and ``mdac`` runs are not built yet (steps 4 and 5,
+       ``artsize:bench:switch_fft``, ``artsize:bench:mdac_residue``).
 
 Switch on-resistance study
 --------------------------

@@ -146,12 +146,15 @@ def test_injector_before_the_limit_is_not_judged(design):
 
 # the operating point
 
-def test_operating_point_at_zero_current_fails(design):
-    operating = dict(OPERATING, reference=0.49 * design["bias"]["reference_ua"] * 1e-6)
+@pytest.mark.parametrize("fraction, passed", [(0.51, True), (0.49, False)])
+def test_operating_point_near_zero_current_fails(design, fraction, passed):
+    operating = dict(OPERATING, reference=fraction * design["bias"]["reference_ua"] * 1e-6)
     waveform = synthetic(CASE)
     waveform["reference"] = operating["reference"] * np.clip(waveform["time"] / CASE.ramp, 0, 1)
     result = powerup.judge(CASE, waveform, operating, design)
-    assert not result["passed"] and "not the running state" in result["reasons"][0]
+    assert result["passed"] is passed
+    if not passed:
+        assert "not the running state" in result["reasons"][0]
 
 
 @pytest.mark.parametrize("offset, passed", [(0.019, True), (-0.021, False)])
@@ -167,6 +170,17 @@ def test_record_cut_short_fails(design):
     keep = waveform["time"] <= CASE.stop - 1e-6
     with pytest.raises(PowerupError, match="record ends"):
         powerup.judge(CASE, {name: values[keep] for name, values in waveform.items()}, OPERATING, design)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0019, True), (0.0021, False), (-0.0021, False)])
+def test_supply_at_its_tolerance(design, offset, passes):
+    waveform = synthetic(CASE)
+    waveform["vdd"] = waveform["vdd"] + offset * np.clip(waveform["time"] / CASE.ramp, 0, 1)
+    if passes:
+        assert powerup.judge(CASE, waveform, OPERATING, design)["passed"]
+    else:
+        with pytest.raises(PowerupError, match="supply reads"):
+            powerup.judge(CASE, waveform, OPERATING, design)
 
 
 def test_record_of_another_supply_fails(design):

@@ -2,7 +2,7 @@
 
 Artsize sizes analog blocks on SKY130 from gm/ID tables and draws them with laygo2. We prove it on the first stage of a 10-bit pipelined ADC for a TPC-style detector readout chip: a fully differential 1.5-bit MDAC at 10 MS/s from 1.4 to 1.6 V, whose two-stage folded-cascode OTA is the central block.
 
-Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, the whole OTA's xschem schematic with the check that holds the tool's prediction to ngspice, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The OTA's benches and its whole layout come in later steps, and everything not built yet is listed in `signoff/pending`.
+Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, the whole OTA's xschem schematic with the check that holds the tool's prediction to ngspice and the power-up test of its bias, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The OTA's benches and its whole layout come in later steps, and everything not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ On a fresh machine with the tools below:
 
 ```
 make          # builds the netlists and layouts, then runs sign-off
-make test     # the sizes check, pytest, then signoff run signoff/ota.toml
+make test     # the sizes check, the power-up subset, pytest, then signoff run signoff/ota.toml
 ```
 
 `make` creates a virtual environment in `.venv` and installs the package into it the first time. Built files go to `build/`, which is never committed.
@@ -92,6 +92,10 @@ CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` e
 
 It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. Today the phase margin misses, 77.0 deg predicted against 67.1 deg simulated, as `tests/misses.md` records, and every other row agrees. `design/ota/README.md` holds both tables, the cases that must fail and the planted wrong-table fault.
 
+## Power-up
+
+`artsize powerup` (also `make powerup`) shows that the OTA's beta-multiplier bias starts. It ramps VDD from 0 V with every node discharged, in 1 us and in 1 ms, to 1.4 and 1.6 V, at the five processes, 0 and 85 C and rc high and low, on the whole OTA schematic. The reference current must be within 1% and the output common mode within 5 mV of their operating points by 20 us after the ramp, and the start-up injector must then carry at most 1e-3 of the reference. It prints a table and exits with status 1 on any miss. `make test` runs `make powerup-ci`, a fixed subset of 32 of the 80 cases. `design/ota/README.md` holds the table and the planted fault.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -121,7 +125,7 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, common-centroid check |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, common-centroid check |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
 | `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
