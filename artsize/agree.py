@@ -157,23 +157,29 @@ def render_deck(design, netlist, devices):
     )
 
 
-def parse_figures(text, devices):
-    """The figures the deck printed, as name = number, each exactly once."""
+def printed_numbers(text, pattern=FIGURE_LINE, error=AgreementError):
+    """Every value that a deck printed on a line that pattern matches as name and number, each once."""
     values = {}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         name, value = match.groups()
         try:
             number = float(value)
         except ValueError:
-            raise AgreementError(f"simulation: {name} is printed as {value!r}, not a number") from None
+            raise error(f"simulation: {name} is printed as {value!r}, not a number") from None
         if not math.isfinite(number):
-            raise AgreementError(f"simulation: {name} is {value}")
+            raise error(f"simulation: {name} is {value}")
         if name in values:
-            raise AgreementError(f"simulation: {name} is printed twice")
+            raise error(f"simulation: {name} is printed twice")
         values[name] = number
+    return values
+
+
+def parse_figures(text, devices):
+    """The figures the deck printed, as name = number, each exactly once."""
+    values = printed_numbers(text)
     expected = list(SCALARS) + [f"{quantity}_{device.name}" for device in devices for quantity in PRINTED]
     missing = [name for name in expected if name not in values]
     if missing:

@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, transistors
+from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, printed_numbers, transistors
 from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.kit import CORNERS, RC_CORNERS, find_kit
@@ -42,7 +41,8 @@ SUPPLY_TOLERANCE = 0.002
 # ngspice reaches some operating points only through its own gmin stepping, and says so on the way.
 # An operating point that it cannot reach ends in an error line, which still fails.
 ALLOWED = (r"Warning: singular matrix:\s+check node \S+", r"Warning: Dynamic gmin stepping failed")
-FIGURE_LINE = re.compile(r"^(\S+) (reference|common_mode) = (.*)$")
+QUANTITIES = ("reference", "common_mode")
+FIGURE_LINE = re.compile(r"^(\S+ (?:reference|common_mode)) = (.*)$")
 COLUMNS = ("reference", "injector", "outp", "outn", "vdd")
 
 
@@ -78,10 +78,6 @@ class Case:
     @property
     def max_step(self):
         return min(self.ramp / 50, 0.5e-6)
-
-    @property
-    def label(self):
-        return f"{self.process}, rc {self.rc}, {self.temp} C, {self.vdd:g} V"
 
 
 def cases(selection="all"):
@@ -133,27 +129,13 @@ def render_deck(design, netlist, process, rc, group_cases, paths, kit=None):
 
 def parse_operating(text, group_cases):
     """Each case's operating-point reference current and output common mode, printed once each."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, quantity, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise PowerupError(f"simulation: {name} {quantity} is printed as {value!r}, not a number") from None
-        if not math.isfinite(number):
-            raise PowerupError(f"simulation: {name} {quantity} is {value}")
-        if (name, quantity) in values:
-            raise PowerupError(f"simulation: {name} {quantity} is printed twice")
-        values[name, quantity] = number
+    values = printed_numbers(text, FIGURE_LINE, PowerupError)
     operating = {}
     for case in group_cases:
-        missing = [quantity for quantity in ("reference", "common_mode") if (case.name, quantity) not in values]
+        missing = [quantity for quantity in QUANTITIES if f"{case.name} {quantity}" not in values]
         if missing:
             raise PowerupError(f"simulation: no operating-point {missing[0]} for {case.name}")
-        operating[case.name] = {quantity: values[case.name, quantity] for quantity in ("reference", "common_mode")}
+        operating[case.name] = {quantity: values[f"{case.name} {quantity}"] for quantity in QUANTITIES}
     return operating
 
 
