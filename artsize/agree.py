@@ -8,7 +8,7 @@ from pathlib import Path
 
 from artsize.cli import InputError
 from artsize.design import load_design
-from artsize.devices import DEVICES
+from artsize.devices import DEVICES, DeviceError, check_diffusions
 from artsize.kit import find_kit
 from artsize.netlist import cells
 from artsize.ota import NOT_SATURATED, Operating, Sized, topology
@@ -197,6 +197,10 @@ def simulate(design, netlist, folder):
         text = netlist.read_text()
     except OSError as error:
         raise AgreementError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
+    try:
+        check_diffusions(text, netlist)
+    except DeviceError as error:
+        raise AgreementError(str(error)) from None
     devices = transistors(text)
     deck = render_deck(design, netlist, devices)
     try:

@@ -76,7 +76,7 @@ class Table:
             )
         present = record(self.device, corner, temp, grid or standard_grid(self.device), find_kit(kit))
         stored = read_record(self.path)
-        for key in ("format", "device", "finger_width_nm", "corner", "temp", "kit", "library", "kit_hash", "grid", "points"):
+        for key in ("format", "device", "finger_width_nm", "diffusion", "corner", "temp", "kit", "library", "kit_hash", "grid", "points"):
             if stored.get(key) != present[key]:
                 raise TableRecordError(
                     f"{self.path}: its {key} is {stored.get(key)!r} but the present one is {present[key]!r}; "

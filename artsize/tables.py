@@ -13,13 +13,20 @@ import jinja2
 import numpy as np
 
 from artsize.cli import InputError
-from artsize.devices import device_type
+from artsize.devices import check_diffusions, device_type
 from artsize.kit import find_kit, ngspice_version
 
-FORMAT = 1
+FORMAT = 2
 DEFAULT_FOLDER = Path("build/tables")
-PRINTED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo")
-QUANTITIES = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGS", "CGD", "CDD")
+PRINTED = (
+    "id", "gm", "gds", "gmbs", "vth", "vdsat",
+    "cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb",
+    "cgso", "cgdo", "cgbo", "capbd", "capbs",
+)
+MATRIX = ("CGG", "CGS", "CGD", "CGB", "CDG", "CDD", "CDS", "CDB", "CSG", "CSD", "CSS", "CSB", "CBG", "CBD", "CBS", "CBB")
+QUANTITIES = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", *MATRIX, "CAPBD", "CAPBS")
+# A row or column of the capacitance matrix must sum to zero within this part of its largest entry.
+CONSERVATION = 1e-5
 TEMPERATURES = (0, 27, 85)
 RUN_LIMIT = 1800
 
@@ -99,6 +106,7 @@ def record(device, corner, temp, grid, kit):
         "device": device.name,
         "model": device.model,
         "finger_width_nm": device.finger_width,
+        "diffusion": device.diffusion(1),
         "corner": corner,
         "temp": temp,
         "kit": kit.name,
@@ -137,7 +145,7 @@ def deck_template(name):
 def render_deck(device, corner, temp, grid, kit):
     instances = _instances(device, grid)
     sweeps = [
-        {"start": s.start / 1000, "stop": s.stop / 1000, "step": s.step / 1000, "file": f"sweep{k}.txt"}
+        {"start": s.start / 1000, "stop": s.stop / 1000, "step": s.step / 1000, "file": f"sweep{k}.raw"}
         for k, s in enumerate(grid.vds)
     ]
     return deck_template("sweep.spice.j2").render(
@@ -146,6 +154,7 @@ def render_deck(device, corner, temp, grid, kit):
         temp=temp,
         library=kit.library,
         width=f"{device.finger_width / 1000:g}",
+        diffusion=device.diffusion_words(1),
         vsbs=[f"{vsb / 1000:g}" for vsb in grid.vsb],
         instances=instances,
         vectors=[vector(device, x["name"], q) for x in instances for q in PRINTED],
@@ -163,44 +172,67 @@ def check_log(log, allowed=()):
     ]
 
 
-def parse_sweep(path, names, vgs, vds, sign):
-    """Read one wrdata file into an array of shape (names, vgs, vds), refusing anything short or odd.
+def _raw_name(name):
+    """A vector's name as we saved it: ngspice's raw file writes some device vectors as i(@m...) or v(@m...)."""
+    match = re.fullmatch(r"[iv]\((@.*)\)", name)
+    return match.group(1) if match else name
 
-    Rows run with Vgs fastest. Each row holds the scale, then v(g), v(d) and the named vectors.
-    """
+
+def parse_sweep(path, names, vgs, vds, sign):
+    """Read one binary raw file of a dc sweep into an array of shape (names, vgs, vds), refusing
+    anything short or odd. Points run with Vgs fastest."""
     path = Path(path)
     if not path.is_file():
         raise TableBuildError(f"{path}: ngspice wrote no output file")
-    lines = path.read_text().splitlines()
-    expected_header = ["v-sweep", "v(g)", "v(d)", *names]
-    if not lines or lines[0].split() != expected_header:
-        raise TableBuildError(f"{path}: line 1 is not the expected header of {len(expected_header)} names")
-    rows = lines[1:]
-    if len(rows) != len(vgs) * len(vds):
-        raise TableBuildError(f"{path}: {len(rows)} rows where the grid has {len(vgs) * len(vds)}")
-    data = np.empty((len(rows), len(expected_header)))
-    for number, line in enumerate(rows, start=2):
-        words = line.split()
-        if len(words) != len(expected_header):
-            raise TableBuildError(f"{path}: line {number} has {len(words)} numbers, not {len(expected_header)}")
-        try:
-            data[number - 2] = [float(word) for word in words]
-        except ValueError:
-            raise TableBuildError(f"{path}: line {number} does not parse as numbers") from None
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise TableBuildError(f"{path}: no binary data after the header")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(": ", 1) for line in header if ": " in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise TableBuildError(f"{path}: the header gives flags {fields.get('Flags')!r}, not real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise TableBuildError(f"{path}: the header gives no whole numbers of variables and points") from None
+    listed = [line.split("\t") for line in header[header.index("Variables:") + 1:]] if "Variables:" in header else []
+    columns = {}
+    for number, entry in enumerate(listed):
+        if len(entry) != 4 or entry[1] != str(number):
+            raise TableBuildError(f"{path}: variable line {number} reads {entry!r}")
+        columns[_raw_name(entry[2])] = number
+    if len(columns) != count or len(listed) != count:
+        raise TableBuildError(f"{path}: {len(columns)} distinct variables listed where the header gives {count}")
+    missing = [name for name in ("v(g)", "v(d)", *names) if name not in columns]
+    if missing:
+        raise TableBuildError(f"{path}: no vector {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    if points != len(vgs) * len(vds):
+        raise TableBuildError(f"{path}: {points} points where the grid has {len(vgs) * len(vds)}")
+    body = content[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * points * count:
+        raise TableBuildError(f"{path}: {len(body)} bytes of data where {points} points of {count} variables need {8 * points * count}")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise TableBuildError(f"{path}: a value is not finite")
-    gate = sign * data[:, 1].reshape(len(vds), len(vgs))
-    drain = sign * data[:, 2].reshape(len(vds), len(vgs))
+    gate = sign * data[:, columns["v(g)"]].reshape(len(vds), len(vgs))
+    drain = sign * data[:, columns["v(d)"]].reshape(len(vds), len(vgs))
     if np.max(np.abs(gate - np.array(vgs)[None, :] / 1000)) > 1e-6:
         raise TableBuildError(f"{path}: the gate voltages are not the grid's")
     if np.max(np.abs(drain - np.array(vds)[:, None] / 1000)) > 1e-6:
         raise TableBuildError(f"{path}: the drain voltages are not the grid's")
-    values = data[:, 3:].reshape(len(vds), len(vgs), len(names))
+    values = data[:, [columns[name] for name in names]].reshape(len(vds), len(vgs), len(names))
     return np.transpose(values, (2, 1, 0))
 
 
 def quantities(printed):
-    """Table quantities from the printed ones. Capacitances include the overlap of each side."""
+    """Table quantities from the printed ones.
+
+    The capacitance matrix is BSIM4's intrinsic one as ngspice prints it, CXY = dQX/dVY, with
+    the overlap capacitances added where they belong. CGS and CGD alone are stored with the
+    opposite sign, as positive capacitances, as the sizing has always read them. CAPBD and
+    CAPBS are the junctions of one finger at the layout template's diffusion geometry."""
+    gso, gdo, gbo = printed["cgso"], printed["cgdo"], printed["cgbo"]
     return {
         "ID": printed["id"],
         "GM": printed["gm"],
@@ -208,11 +240,47 @@ def quantities(printed):
         "GMB": printed["gmbs"],
         "VTH": printed["vth"],
         "VDSAT": printed["vdsat"],
-        "CGG": printed["cgg"] + printed["cgso"] + printed["cgdo"],
-        "CGS": -printed["cgs"] + printed["cgso"],
-        "CGD": -printed["cgd"] + printed["cgdo"],
-        "CDD": printed["cdd"] + printed["cgdo"],
+        "CGG": printed["cgg"] + gso + gdo + gbo,
+        "CGS": -printed["cgs"] + gso,
+        "CGD": -printed["cgd"] + gdo,
+        "CGB": printed["cgb"] - gbo,
+        "CDG": printed["cdg"] - gdo,
+        "CDD": printed["cdd"] + gdo,
+        "CDS": printed["cds"],
+        "CDB": printed["cdb"],
+        "CSG": printed["csg"] - gso,
+        "CSD": printed["csd"],
+        "CSS": printed["css"] + gso,
+        "CSB": printed["csb"],
+        "CBG": printed["cbg"] - gbo,
+        "CBD": printed["cbd"],
+        "CBS": printed["cbs"],
+        "CBB": printed["cbb"] + gbo,
+        "CAPBD": printed["capbd"],
+        "CAPBS": printed["capbs"],
     }
+
+
+def matrix(arrays):
+    """The capacitance matrix of every point as dQX/dVY, terminals in the order g, d, s, b."""
+    entry = {name: arrays[name] for name in MATRIX}
+    entry["CGS"], entry["CGD"] = -arrays["CGS"], -arrays["CGD"]
+    return np.stack([np.stack([entry[f"C{row}{column}"] for column in "GDSB"], axis=-1) for row in "GDSB"], axis=-2)
+
+
+def check_matrix(arrays, source):
+    """Refuse a table whose capacitance matrix does not sum to zero along every row and column.
+    The rows sum to zero since only voltage differences count, and the columns since charge
+    is conserved."""
+    full = matrix(arrays)
+    for axis, kind in ((-1, "row"), (-2, "column")):
+        sums = np.abs(full.sum(axis=axis))
+        scale = np.abs(full).max(axis=axis)
+        bad = sums > CONSERVATION * scale
+        if bad.any():
+            where = np.argwhere(bad)[0]
+            raise TableBuildError(f"{source}: the capacitance matrix's {kind} {'GDSB'[where[-1]]} sums to "
+                                  f"{sums[tuple(where)]:.3g} F against entries up to {scale[tuple(where)]:.3g} F")
 
 
 def collect(folder, device, grid):
@@ -222,7 +290,7 @@ def collect(folder, device, grid):
     sign = -1 if device.polarity == "p" else 1
     vgs = grid.vgs.values()
     parts = [
-        parse_sweep(Path(folder) / f"sweep{k}.txt", names, vgs, sweep.values(), sign)
+        parse_sweep(Path(folder) / f"sweep{k}.raw", names, vgs, sweep.values(), sign)
         for k, sweep in enumerate(grid.vds)
     ]
     values = np.concatenate(parts, axis=2)
@@ -308,8 +376,11 @@ def build_table(device_name, corner, temp, grid=None, folder=DEFAULT_FOLDER, kit
             return path, grid.points, 0.0, False
         path.unlink()
     run_folder = Path(folder) / "runs" / f"{device.name}_{corner}_{temp}"
-    seconds = run_ngspice(render_deck(device, corner, temp, grid, kit), run_folder)
+    deck = render_deck(device, corner, temp, grid, kit)
+    check_diffusions(deck, f"the {device.name} sweep deck")
+    seconds = run_ngspice(deck, run_folder)
     arrays = quantities(collect(run_folder, device, grid))
+    check_matrix(arrays, run_folder)
     axes = {
         "L": np.array(grid.lengths) / 1000,
         "VSB": np.array(grid.vsb) / 1000,
@@ -317,7 +388,7 @@ def build_table(device_name, corner, temp, grid=None, folder=DEFAULT_FOLDER, kit
         "VDS": np.array(grid.vds_values) / 1000,
     }
     write_table(path, {**axes, **arrays}, expected)
-    for data in run_folder.glob("sweep*.txt"):
+    for data in run_folder.glob("sweep*.raw"):
         data.unlink()
     return path, grid.points, seconds, True
 

@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan has been reviewed three times. This file keeps one row for each finding,
+The plan has been reviewed four times. This file keeps one row for each finding,
 numbered as in the shared design review, with the fix in the present plan and the
 test or run that is to cover it.
 
 The tests of findings 4 and 11 exist with the gm/ID tables, and those of findings 1, 3,
 5, 16 and 17 and part of finding 2 with the OTA sizing and its agreement check, and that of
-finding 14 with the power-up test of the bias. Every other test or run belongs to
+finding 14 with the power-up test of the bias, and the tables' and netlists' part of
+findings 21 and 25 with the whole capacitance matrix and the drawn diffusions. Every other
+test or run belongs to
 a later step of the plan's build order, and the pending row named beside it keeps it open
 in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and
 switch, 5 MDAC bench, 6 trim, 7 whole OTA layout and 8 views.
@@ -356,6 +358,94 @@ one corner each. We have not rerun those decks.
        CI subset of 32 cases in 8 processes took 29 s pinned to two cores. The
        ``switch`` and ``mdac`` runs are not built yet (steps 4 and 5,
        ``artsize:bench:switch_fft``, ``artsize:bench:mdac_residue``).
+
+Fourth review
+-------------
+
+The sized OTA was simulated at transistor level from its committed sizes, by a netlist
+built apart from the project's code, and one reviewer then read the changed plan and ran
+short decks on the same sizes. We have not rerun those decks, but our own agreement check
+on our netlist gives the same phase margin at tt (67.1 deg against 67.0 deg) with the
+model's default junctions. Rows 21 to 25 are here. The fix of finding 21 comes in two
+parts, the data and the prediction, and the resize follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, step and pending row
+   * - 21
+     - The predicted phase margin is 10 to 11 deg high at every point (77.0
+       against 67.0 deg at tt, 66.4 against 55.8 deg at ss, rc low, 85 C, 1.4 V),
+       and 51.8 deg with drawn diffusions at that point, under the 60 deg row.
+       The tables keep only cgs, cgd and cdd, while BSIM4's matrix is not
+       symmetric (cdg -12.2 fF against cgd -0.03 fF for 15 um at 0.7 V), and no
+       table or netlist carries the diffusion geometry.
+     - serious
+     - Tables hold the whole capacitance matrix and the junctions at drawn
+       geometry, netlists carry ad, as, pd and ps, and the prediction is a nodal
+       solve with four-terminal device models.
+     - The data is written. Every table point holds BSIM4's whole matrix with
+       the overlaps and capbd and capbs of one finger at the drawn diffusion.
+       ``tests/test_tables.py`` holds one point of each device to what ngspice
+       prints (``test_table_point_is_what_ngspice_prints``), every stored
+       matrix to zero row and column sums (``test_stored_matrix_conserves_charge``),
+       and the sense of cdg and cgd at the point above, where the swapped pair
+       fails (``test_sense_of_cdg_and_cgd``). Every netlist line carries the
+       drawn diffusion (``tests/test_netlist.py``), and the drawn input pair's
+       extraction agrees with it (``tests/test_extracted.py``). With them our
+       agreement check gives 60.8 deg at tt against 77.0 deg predicted. The
+       nodal prediction and the agreement at all 28 points come next, step 3
+       (``artsize:proof:agreement_ota:phase_margin``).
+   * - 22
+     - A typical target of 70 deg with an 11.3 deg spread leaves 59 deg at the
+       worst point before any wiring.
+     - serious
+     - At least 63 deg at the worst point before extraction, about 74 deg typical.
+     - Not built. The resize of the OTA for 63 deg at every one of the 28 points
+       on the schematic with drawn diffusions, step 3, after the nodal
+       prediction, and the amp bench at 28 points (step 4, ``ota:spec:phase_margin*``,
+       ``artsize:bench:loop_probe``).
+   * - 23
+     - Cutting the crossover for phase margin takes the slow point (ss, rc high,
+       0 C, 1.4 V) to 87 to 94 MHz and about 40 ns of settling, since the rc
+       corners put 1.6 times more crossover at the phase-margin point than at the
+       slow point.
+     - serious
+     - No trade. The fold-node pole is held at least three times above the
+       crossover at the worst point by shorter fold sources and cascodes (both at
+       0.5 um recover 11 to 14 deg), and the cascode's replica diode gets a length
+       that keeps its margin.
+     - Not built. The same resize with the sizing's pole check, step 3, and the
+       amp bench at 28 points (step 4, ``ota:spec:phase_margin*``).
+   * - 24
+     - With a fold ratio of 0.75 the fold sources carry less than the tail, so a
+       0.5 V step turns the PMOS cascode off (fold node 1.20 V to 0.47 V at tt)
+       and recovery costs about 2 ns that the settling rule does not count.
+     - serious
+     - Fold ratio at least 1.2, and the settling rule slews with the smaller of
+       the tail and the cascode current.
+     - Not built. The same resize with a step test in which each cascode keeps a
+       stated fraction of its current, step 3, and the ``mdac`` bench (step 5,
+       ``artsize:bench:mdac_residue``).
+   * - 25
+     - The kit sets ``.option scale=1.0u``, so ad and as written with SI suffixes
+       scale to nothing and the junctions vanish silently, in the tables and the
+       netlists alike, which the agreement check would not notice.
+     - moderate
+     - Bare numbers in um and um2.
+     - Written. Every table deck, netlist and agreement netlist is checked for
+       bare numbers of the drawn geometry, and a case with SI-unit diffusions
+       fails in each: ``tests/cases/tables/si_diffusion.spice``
+       (``tests/test_tables.py::test_build_refuses_si_diffusions_before_ngspice``),
+       ``tests/cases/netlist/si_diffusion.spice``
+       (``tests/test_netlist.py::test_netlist_with_si_diffusions_is_refused``) and
+       the OTA's netlist with SI units
+       (``tests/test_agree.py::test_netlist_with_si_diffusions_fails``).
 
 Switch on-resistance study
 --------------------------

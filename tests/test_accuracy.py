@@ -110,10 +110,10 @@ def test_no_crossing_is_a_miss():
 
 
 def operating_point(folder, device, l, vgs, vds, vsb):
-    """One device at one point by its own ngspice run: printed id, gm, cgg, cgso, cgdo and the AC gate capacitance."""
+    """One device at one point by its own ngspice run: printed id, gm, cgg, cgso, cgdo, cgbo and the AC gate capacitance."""
     sign = -1 if device.polarity == "p" else 1
     instance = f"@m.x1.{device.instance}"
-    printed = ("id", "gm", "cgg", "cgso", "cgdo")
+    printed = ("id", "gm", "cgg", "cgso", "cgdo", "cgbo")
     figures, _ = simulate(f"""* {device.name} at one point
 .lib {MODELS} tt
 .option wnflag=1
@@ -149,7 +149,7 @@ def test_hand_calculation_at_a_grid_point(tmp_path, name):
     if name == "pfet_01v8":
         vgs = 1.2
     printed = operating_point(tmp_path, device, l, vgs, vds, vsb)
-    gate = printed["cgg"] + printed["cgso"] + printed["cgdo"]
+    gate = printed["cgg"] + printed["cgso"] + printed["cgdo"] + printed["cgbo"]
     transit = printed["gm"] / (2 * math.pi * gate)
     ratio = printed["gm"] / printed["id"]
     assert lookup(name, "FT", vgs=vgs, l=l, vds=vds, vsb=vsb) == pytest.approx(transit, rel=1e-5)

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -252,6 +253,17 @@ def test_missing_netlist_fails(tmp_path):
     assert "none.spice" in line and "cannot read the netlist" in line
 
 
+def test_netlist_with_si_diffusions_fails(tmp_path):
+    """Diffusions in SI units would scale to nothing under the kit's .option scale=1.0u, and the
+    junctions would vanish without a word from ngspice."""
+    text = NETLIST.read_text()
+    changed = re.sub(r"\b(ad|as)=(\S+)", r"\1=\2p", text)
+    assert changed != text
+    (tmp_path / "si.spice").write_text(changed)
+    line = error_line(run_agree(tmp_path, "--netlist", str(tmp_path / "si.spice")))
+    assert "not a bare number" in line
+
+
 def test_garbled_sizes_fail(tmp_path):
     line = error_line(run_agree(tmp_path, "--sizes", "tests/cases/sizes/garbled.json"))
     assert "garbled.json" in line
@@ -287,7 +299,7 @@ def test_every_row_but_the_phase_margin_agrees(agreement):
 
 
 @pytest.mark.xfail(strict=True, reason="agreement phase margin miss in tests/misses.md: the tool predicts 77.0 deg "
-                   "at tt where ngspice gives 67.1 deg")
+                   "at tt where ngspice gives 60.8 deg")
 def test_phase_margin_agrees(agreement):
     row = next(row for row in agreement["agreement"] if row["figure"] == "phase_margin")
     assert row["passed"], f"predicted {row['predicted']:.1f} deg, simulated {row['simulated']:.1f} deg"

@@ -53,3 +53,34 @@ def test_extracted_input_pair_carries_the_schematic_currents(tmp_path):
     assert drawn["outn_ua"] > drawn["outp_ua"] > 1, log
     for net in ("outn_ua", "outp_ua"):
         assert laid[net] == pytest.approx(drawn[net], rel=0.01), log_laid
+
+
+def diffusion_by_net(lines, gate):
+    """Area and perimeter that Magic gives each net of the fingers on one gate net."""
+    found = {}
+    for words in lines:
+        if len(words) < 5 or words[2] != gate:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            total = found.setdefault(net, [0.0, 0.0])
+            total[0] += float(values[area])
+            total[1] += float(values[perimeter])
+    return found
+
+
+def test_drawn_diffusions_agree_with_the_extracted_pair():
+    """M1 and M2 as the netlist gives them against Magic's extraction of the drawn pair. The
+    dummies are not compared: Magic lists the whole tail node, 16.5 um2 with 88 um of perimeter,
+    on one dummy finger's source besides the halves it gives the pair's fingers."""
+    schematic = [line.split() for line in (ROOT / "build/netlists/ota_input_pair.spice").read_text().splitlines()]
+    layout = [line.split() for line in extracted("ota_input_pair").read_text().splitlines() if line.startswith("X")]
+    for name, gate in (("XM1", "inp"), ("XM2", "inn")):
+        words = next(words for words in schematic if words[:1] == [name])
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        drawn = {words[1]: (float(values["ad"]), float(values["pd"])), words[3]: (float(values["as"]), float(values["ps"]))}
+        laid = diffusion_by_net(layout, gate)
+        assert set(laid) == set(drawn), (name, laid)
+        for net, (area, perimeter) in drawn.items():
+            assert laid[net][0] == pytest.approx(area, rel=0.05), (name, net)
+            assert laid[net][1] == pytest.approx(perimeter, rel=0.05), (name, net)

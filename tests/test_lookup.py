@@ -68,7 +68,7 @@ def test_grid_point_returns_the_stored_numbers(name):
 def test_table_run_used_the_same_instance(name):
     device = DEVICES[name]
     deck = (DEFAULT_FOLDER / "runs" / f"{name}_tt_27" / "deck.spice").read_text().splitlines()
-    assert f"x{INDEX[0]}_{INDEX[1]} d g 0 b{INDEX[1]} {device.model} w=1.5 l=0.5 nf=1" in deck
+    assert f"x{INDEX[0]}_{INDEX[1]} d g 0 b{INDEX[1]} {device.model} w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=2 ps=2" in deck
     body = "b1 0" if device.polarity == "p" else "0 b1"
     assert f"vb{INDEX[1]} {body} 0.2" in deck
 
@@ -167,6 +167,7 @@ def shorter_grid(grid):
     ("kit_hash", "0" * 64),
     ("grid", shorter_grid),
     ("finger_width_nm", 1000),
+    ("diffusion", {"ad": 0.2175, "as": 0.2175, "pd": 1.79, "ps": 1.79}),
 ])
 def test_changed_record_is_refused(tmp_path, key, change):
     copy_table(tmp_path, **{key: change})

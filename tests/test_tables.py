@@ -1,5 +1,7 @@
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +10,9 @@ import pytest
 from artsize import tables
 from artsize.cli import run
 from artsize.command import main
-from artsize.devices import DEVICES, LVT_LENGTHS, DeviceError, DeviceType
+from artsize.devices import DEVICES, LVT_LENGTHS, DeviceError, DeviceType, check_diffusions
 from artsize.kit import KitError, find_kit
+from artsize.lookup import Table
 from artsize.tables import (
     PRINTED,
     Grid,
@@ -18,6 +21,7 @@ from artsize.tables import (
     TableError,
     build_table,
     check_log,
+    check_matrix,
     collect,
     parse_sweep,
     record,
@@ -80,46 +84,56 @@ def test_model_warning_fails_the_build(tmp_path):
 
 # Sweep files that ngspice wrote short or garbled
 
-def test_good_sweep_file_parses_with_vgs_fastest():
-    values = parse_case(CASES / "good.txt")
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """good.raw from ngspice on good.spice, and the garbled files made from it. Raw files are
+    waveforms, which the repository never holds, so write_cases.py writes them for each run."""
+    folder = tmp_path_factory.mktemp("sweeps")
+    subprocess.run([sys.executable, str(CASES / "write_cases.py"), str(folder)], check=True, timeout=300, cwd=ROOT)
+    return folder
+
+
+def test_good_sweep_file_parses_with_vgs_fastest(sweeps):
+    values = parse_case(sweeps / "good.raw")
     assert values.shape == (len(PRINTED), 2, 2)
     current = values[PRINTED.index("id")]
     assert current[0, 0] == 0.0
     assert current[1, 0] == 0.0
-    assert current[0, 1] == 8.9061998e-13
-    assert current[1, 1] == 5.2705992e-07
-    assert values[PRINTED.index("gm"), 1, 1] == 1.1587947e-05
-    assert values[PRINTED.index("cgdo"), 0, 1] == 3.6357325e-16
+    assert current[0, 1] == pytest.approx(8.9061998e-13, rel=1e-7)
+    assert current[1, 1] == pytest.approx(5.2705992e-07, rel=1e-7)
+    assert values[PRINTED.index("gm"), 1, 1] == pytest.approx(1.1587947e-05, rel=1e-7)
+    assert values[PRINTED.index("cgdo"), 0, 1] == pytest.approx(3.6357325e-16, rel=1e-7)
 
 
 @pytest.mark.parametrize("case, words", [
-    ("cut_short", "line 5 has 7 numbers, not 15"),
-    ("row_missing", "3 rows where the grid has 4"),
-    ("not_number", "line 5 does not parse as numbers"),
-    ("wrong_header", "line 1 is not the expected header"),
+    ("cut_short", "bytes of data where 4 points of 30 variables need 960"),
+    ("row_missing", "3 points where the grid has 4"),
+    ("complex", "flags 'complex', not real"),
+    ("missing_vector", "no vector @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[gm]"),
+    ("variables_garbled", "variable line"),
     ("nan", "a value is not finite"),
     ("wrong_gate", "the gate voltages are not the grid's"),
 ])
-def test_garbled_sweep_file_fails(case, words):
+def test_garbled_sweep_file_fails(sweeps, case, words):
     with pytest.raises(TableBuildError, match=re.escape(words)):
-        parse_case(CASES / f"{case}.txt")
+        parse_case(sweeps / f"{case}.raw")
 
 
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(TableBuildError, match="ngspice wrote no output file"):
-        parse_case(tmp_path / "sweep0.txt")
+        parse_case(tmp_path / "sweep0.raw")
 
 
-def test_good_run_folder_collects(tmp_path):
-    shutil.copyfile(CASES / "good.txt", tmp_path / "sweep0.txt")
+def test_good_run_folder_collects(sweeps, tmp_path):
+    shutil.copyfile(sweeps / "good.raw", tmp_path / "sweep0.raw")
     printed = collect(tmp_path, CASE_DEVICE, CASE_GRID)
     assert printed["id"].shape == (1, 1, 2, 2)
-    assert printed["id"][0, 0, 1, 1] == 5.2705992e-07
+    assert printed["id"][0, 0, 1, 1] == pytest.approx(5.2705992e-07, rel=1e-7)
 
 
-def test_frozen_drain_current_fails(tmp_path):
-    parse_case(CASES / "frozen_id.txt")
-    shutil.copyfile(CASES / "frozen_id.txt", tmp_path / "sweep0.txt")
+def test_frozen_drain_current_fails(sweeps, tmp_path):
+    parse_case(sweeps / "frozen_id.raw")
+    shutil.copyfile(sweeps / "frozen_id.raw", tmp_path / "sweep0.raw")
     with pytest.raises(TableBuildError, match="the drain current does not rise with Vgs"):
         collect(tmp_path, CASE_DEVICE, CASE_GRID)
 
@@ -302,7 +316,7 @@ def test_standard_deck(name):
     assert ".option wnflag=1" in lines
     assert lines.count("set num_threads=1") == 1
 
-    instance = re.compile(rf"x(\d+)_(\d+) d g 0 b(\d+) {device.model} w=(\S+) l=(\S+) nf=1")
+    instance = re.compile(rf"x(\d+)_(\d+) d g 0 b(\d+) {device.model} w=(\S+) l=(\S+) nf=1 {device.diffusion_words(1)}")
     found = [instance.fullmatch(line) for line in lines if line.startswith("x")]
     assert all(found)
     assert len(found) == len(grid.lengths) * len(grid.vsb)
@@ -328,3 +342,156 @@ def test_layout_finger_widths_are_the_tables():
     assert templates.DEVICES
     for name, spec in templates.DEVICES.items():
         assert spec["finger_width"] == DEVICES[name].finger_width
+
+
+def test_diffusion_is_the_layout_templates():
+    from layout.sky130 import templates
+
+    assert templates.SOURCE_DRAIN == 500
+    for name, spec in templates.DEVICES.items():
+        width = spec["finger_width"] / 1000
+        assert DEVICES[name].diffusion(1) == {"ad": 0.5 * width / 2, "as": 0.5 * width / 2,
+                                              "pd": 0.5 + width, "ps": 0.5 + width}
+
+
+# Diffusions and the whole capacitance matrix
+
+def test_decks_are_what_the_script_writes(sweeps):
+    for name in ("good.spice", "si_diffusion.spice"):
+        assert (sweeps / name).read_text() == (CASES / name).read_text(), name
+
+
+def test_deck_gives_one_finger_the_drawn_diffusion():
+    deck = (CASES / "good.spice").read_text()
+    assert " nf=1 ad=0.375 as=0.375 pd=2 ps=2" in deck
+    check_diffusions(deck, "good.spice")
+
+
+def test_deck_with_si_diffusions_is_refused():
+    with pytest.raises(DeviceError, match=r"ad=0.375p, not a bare number"):
+        check_diffusions((CASES / "si_diffusion.spice").read_text(), "si_diffusion.spice")
+
+
+def test_build_refuses_si_diffusions_before_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "render_deck", lambda *arguments: (CASES / "si_diffusion.spice").read_text())
+    monkeypatch.setattr(tables, "run_ngspice", no_run)
+    with pytest.raises(DeviceError, match="not a bare number"):
+        build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path)
+
+
+@pytest.mark.parametrize("words, message", [
+    ("nf=1 ad=0.375 as=0.375 pd=2", "gives ps 0 times"),
+    ("nf=1 ad=0.375 as=0.375 pd=2 ps=2 ps=2", "gives ps 2 times"),
+    ("nf=2 ad=0.375 as=0.375 pd=2 ps=2", "ad=0.375 where the layout template draws 0.75 for 2 fingers"),
+    ("nf=1 ad=0.375 as=0.375 pd=2 ps={2*1}", "not a bare number"),
+])
+def test_bad_diffusions_are_refused(words, message):
+    line = f"x0_0 d g 0 b0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 {words}"
+    with pytest.raises(DeviceError, match=re.escape(message)):
+        check_diffusions(line, "case")
+
+
+def stored(device):
+    return Table(device, "tt", 27)
+
+
+def test_stored_matrix_conserves_charge():
+    for device in DEVICES:
+        check_matrix(stored(device).data, device)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: dict(data, CDG=-data["CGD"], CGD=-data["CDG"]),
+    lambda data: dict(data, CDS=-data["CDS"]),
+    lambda data: dict(data, CDG=data["CDG"] + 1e-15),
+])
+def test_matrix_with_an_entry_wrong_is_refused(change):
+    data = stored("nfet_01v8_lvt").data
+    with pytest.raises(TableBuildError, match="sums to"):
+        check_matrix(change(data), "case")
+
+
+# One grid point of each device, and the OTA's nfet_01v8_lvt of W = 15 um, nf = 10, against what
+# ngspice prints there. Vgs = Vds = 0.7 V, Vsb = 0.2 V and L = 0.5 um are points of every grid.
+POINT = {"l": 0.5, "vgs": 0.7, "vds": 0.7, "vsb": 0.2}
+SENSE = "sense"
+
+
+def point_deck():
+    lines = ["* one grid point of each device", f".lib {find_kit().library} tt", ".option wnflag=1", ".temp 27"]
+    for k, device in enumerate([*DEVICES.values(), DEVICES["nfet_01v8_lvt"]]):
+        name, sign = (SENSE, 1) if k == len(DEVICES) else (device.name, 1 if device.polarity == "n" else -1)
+        nf, vsb = (10, 0.0) if name == SENSE else (1, POINT["vsb"])
+        lines += [f"vg_{name} g_{name} 0 {sign * POINT['vgs']}", f"vd_{name} d_{name} 0 {sign * POINT['vds']}",
+                  f"vb_{name} b_{name} 0 {-sign * vsb}",
+                  f"x_{name} d_{name} g_{name} 0 b_{name} {device.model} w={nf * device.finger_width / 1000:g} "
+                  f"l={POINT['l']} nf={nf} {device.diffusion_words(nf)}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for k, device in enumerate([*DEVICES.values(), DEVICES["nfet_01v8_lvt"]]):
+        name = SENSE if k == len(DEVICES) else device.name
+        for quantity in PRINTED:
+            lines.append(f'echo "{name} {quantity} = $&@m.x_{name}.{device.instance}[{quantity}]"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def printed_point(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("point")
+    run_ngspice(point_deck(), folder)
+    values = {}
+    for line in (folder / "ngspice.log").read_text().splitlines():
+        match = re.fullmatch(r"(\S+) (\w+) = (\S+)", line.strip())
+        if match:
+            values.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
+    return values
+
+
+def at_point(data, axes, vsb):
+    index = tuple(int(np.argmin(np.abs(axes[axis] - value)))
+                  for axis, value in (("L", POINT["l"]), ("VSB", vsb), ("VGS", POINT["vgs"]), ("VDS", POINT["vds"])))
+    return {name: float(values[index]) for name, values in data.items()}
+
+
+def by_hand(printed):
+    """The table's quantities from ngspice's printed ones, with each overlap put in by hand."""
+    p = printed
+    return {
+        "CGG": p["cgg"] + p["cgso"] + p["cgdo"] + p["cgbo"], "CGS": p["cgso"] - p["cgs"], "CGD": p["cgdo"] - p["cgd"],
+        "CGB": p["cgb"] - p["cgbo"], "CDG": p["cdg"] - p["cgdo"], "CDD": p["cdd"] + p["cgdo"], "CDS": p["cds"],
+        "CDB": p["cdb"], "CSG": p["csg"] - p["cgso"], "CSD": p["csd"], "CSS": p["css"] + p["cgso"], "CSB": p["csb"],
+        "CBG": p["cbg"] - p["cgbo"], "CBD": p["cbd"], "CBS": p["cbs"], "CBB": p["cbb"] + p["cgbo"],
+        "CAPBD": p["capbd"], "CAPBS": p["capbs"], "ID": p["id"], "GM": p["gm"], "GDS": p["gds"],
+    }
+
+
+@pytest.mark.parametrize("device", list(DEVICES))
+def test_table_point_is_what_ngspice_prints(printed_point, device):
+    table = stored(device)
+    values = at_point(table.data, table.axes, POINT["vsb"])
+    for name, expected in by_hand(printed_point[device]).items():
+        assert values[name] == pytest.approx(expected, rel=1e-4, abs=1e-21), name
+
+
+def test_drawn_junction_is_larger_than_the_default():
+    """The drawn diffusion of one finger gives 0.52 fF where the model's default gives 0.16 fF at
+    the sense point, so junctions that vanished into SI units would show."""
+    table = stored("nfet_01v8_lvt")
+    values = at_point(table.data, table.axes, 0.0)
+    assert values["CAPBD"] > 3e-16
+
+
+def test_sense_of_cdg_and_cgd(printed_point):
+    """At W = 15 um, nf = 10, L = 0.5 um, Vgs = Vds = 0.7 V the intrinsic cdg is -12.2 fF and cgd
+    only -0.03 fF. Ten fingers of the table give the same, and the pair swapped does not."""
+    printed = printed_point[SENSE]
+    assert -12.7e-15 < printed["cdg"] < -11.7e-15 and abs(printed["cgd"]) < 0.1e-15
+    table = stored("nfet_01v8_lvt")
+    values = at_point(table.data, table.axes, 0.0)
+    expected = by_hand(printed)
+    for name in ("CDG", "CGD", "CDS", "CAPBD", "CAPBS"):
+        assert 10 * values[name] == pytest.approx(expected[name], rel=0.03, abs=1e-18), name
+    swapped = dict(values, CDG=-values["CGD"], CGD=-values["CDG"])
+    assert 10 * swapped["CDG"] != pytest.approx(expected["CDG"], rel=0.03, abs=1e-18)
+    with pytest.raises(TableBuildError):
+        check_matrix({name: np.array([value]) for name, value in swapped.items()}, "swapped")

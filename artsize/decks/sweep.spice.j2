@@ -17,21 +17,21 @@ vb{{ loop.index0 }} b{{ loop.index0 }} 0 {{ vsb }}
 {% endfor %}
 {% endif %}
 {% for instance in instances %}
-{{ instance.name }} d g 0 b{{ instance.body }} {{ device.model }} w={{ width }} l={{ instance.length }} nf=1
+{{ instance.name }} d g 0 b{{ instance.body }} {{ device.model }} w={{ width }} l={{ instance.length }} nf=1 {{ diffusion }}
 {% endfor %}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+* A binary raw file holds every saved vector at full precision and takes a fraction of the
+* time that printing them as text does.
+set filetype=binary
 save v(g) v(d)
 {% for vector in vectors %}
 save {{ vector }}
 {% endfor %}
 {% for sweep in sweeps %}
 dc vg {{ vgs.start }} {{ vgs.stop }} {{ vgs.step }} vd {{ sweep.start }} {{ sweep.stop }} {{ sweep.step }}
-wrdata {{ sweep.file }} v(g) v(d){% for vector in vectors %} {{ vector }}{% endfor %}
+write {{ sweep.file }}
 
 {% endfor %}
 .endc

@@ -9,7 +9,7 @@ import numpy as np
 import laygo2.object.physical as physical
 import laygo2.object.template as template
 
-from artsize.devices import device_type
+from artsize.devices import DIFFUSION_LENGTH, device_type
 from layout import LayoutError
 
 from . import rules as r
@@ -28,7 +28,8 @@ DEVICES = {
     for name, layers in LAYERS.items()
 }
 
-SOURCE_DRAIN = 500  # contacted source or drain between two gates
+# contacted source or drain between two gates, which the netlists' ad, as, pd and ps follow
+SOURCE_DRAIN = DIFFUSION_LENGTH
 
 
 def gate_pitch(length):

@@ -5,13 +5,13 @@
 vg g 0 0
 vd d 0 0
 vb0 0 b0 0
-x0_0 d g 0 b0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1
+x0_0 d g 0 b0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=2 ps=2
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+* A binary raw file holds every saved vector at full precision and takes a fraction of the
+* time that printing them as text does.
+set filetype=binary
 save v(g) v(d)
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -22,10 +22,26 @@ save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgg]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgs]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgd]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgb]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cdg]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cdd]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cds]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cdb]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[csg]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[csd]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[css]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[csb]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cbg]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cbd]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cbs]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cbb]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgso]
 save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgbo]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[capbd]
+save @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[capbs]
 dc vg 0.0 0.5 0.5 vd 0.0 0.5 0.5
-wrdata sweep0.txt v(g) v(d) @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cdd] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.x0_0.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+write sweep0.raw
+
 .endc
 .end

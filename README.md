@@ -19,15 +19,17 @@ make test     # the sizes check, the power-up subset, pytest, then signoff run s
 
 Every later step sizes from tables of each device, swept by batch ngspice from the kit's models in `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. One device table, `artsize/devices.py`, gives each device its finger width, lengths and polarity, and the tables, the layout templates and the size checks all read it, so a table is always made at the width we draw.
 
-| Device | Finger width | Lengths (um) | Vgs (V) |
-|---|---|---|---|
-| nfet_01v8_lvt, pfet_01v8_lvt | 1.5 um | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 2.5, 3, 4 | 0 to 1.6 |
-| nfet_03v3_nvt | 1.5 um | 0.5, 0.55, 0.6, 0.61, 0.75, 0.9 | -0.6 to 1.6 |
-| nfet_01v8, pfet_01v8 | 1.5 um | as lvt, for comparison and the planted wrong-table fault | 0 to 1.6 |
+| Device | Finger width | Diffusion of one finger | Lengths (um) | Vgs (V) |
+|---|---|---|---|---|
+| nfet_01v8_lvt, pfet_01v8_lvt | 1.5 um | ad = as = 0.375 um2, pd = ps = 2 um | 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 2.5, 3, 4 | 0 to 1.6 |
+| nfet_03v3_nvt | 1.5 um | ad = as = 0.375 um2, pd = ps = 2 um | 0.5, 0.55, 0.6, 0.61, 0.75, 0.9 | -0.6 to 1.6 |
+| nfet_01v8, pfet_01v8 | 1.5 um | ad = as = 0.375 um2, pd = ps = 2 um | as lvt, for comparison and the planted wrong-table fault | 0 to 1.6 |
 
-Vgs steps by 25 mV, Vds runs from 0 to 1.6 V in 10 mV steps up to 0.1 V and 50 mV steps above, and Vsb from 0 to 1.6 V in 0.2 V steps. PMOS tables hold magnitudes (Vsg, Vsd, Vbs), so lookups take positive voltages for both polarities. Each point holds id, gm, gds, gmb, vth and vdsat as ngspice prints them, and cgg, cgs, cgd and cdd with the overlap capacitances added, since BSIM4's printed cgg leaves them out. The native device's model steps at its bin edge of 0.6 um (Vth -52 mV at 0.600 um and +36 mV at 0.610 um at tt), so its table has lengths on both sides and a lookup never crosses it. At the other devices' bin edges the models are continuous but their slopes are not, so a lookup between table lengths uses only the lengths of one bin.
+The diffusion is the geometry that the layout template draws. Between two gates it draws a contacted strip 0.5 um long, and tiles share their end strips with the next tile, so each finger owns half a strip on each side: 0.5 x 1.5 / 2 = 0.375 um2 of area and (0.5 + 1.5) = 2 um of perimeter, the gate edge included, as BSIM4 with perMod = 1 reads it and as Magic extracts it. A device of nf fingers has nf times these, so M4 with 198 fingers has ad = 74.25 and pd = 396. The kit sets `.option scale=1.0u`, so they are bare numbers in um2 and um. With an SI suffix (ad=74.25p) they would scale to nothing and the junctions would fall back to the model's default without a warning, so every deck and netlist we write is checked for bare numbers of the drawn geometry (`artsize/devices.py`, `check_diffusions`).
 
-A model load costs 8 to 9 s and the sweep little, so each device, process and temperature is one ngspice run that loads the library once, holds every length and body bias as a separate instance and sweeps Vgs and Vds in one nested `.dc`. The deck comes from the jinja2 template `artsize/decks/sweep.spice.j2`. Runs go in parallel, one ngspice thread each, in their own folders under `build/tables/runs/`.
+Vgs steps by 25 mV, Vds runs from 0 to 1.6 V in 10 mV steps up to 0.1 V and 50 mV steps above, and Vsb from 0 to 1.6 V in 0.2 V steps. PMOS tables hold magnitudes (Vsg, Vsd, Vbs), so lookups take positive voltages for both polarities. Each point holds id, gm, gds, gmb, vth and vdsat as ngspice prints them, BSIM4's whole capacitance matrix, and the drain and source junctions capbd and capbs of one finger at the drawn diffusion. The matrix is not symmetric. For the OTA's nfet_01v8_lvt of 15 um at Vgs = Vds = 0.7 V, ngspice prints cgd = -0.03 fF but cdg = -12.2 fF, and a model built from cgs, cgd and cdd alone misses that coupling. The tables hold every entry CXY = dQX/dVY for X and Y of g, d, s and b as ngspice prints them (CGG, CGB, CDG, CDD, CDS, CDB, CSG, CSD, CSS, CSB, CBG, CBD, CBS, CBB), with the overlap capacitances cgso, cgdo and cgbo added where they belong, since BSIM4's printed matrix leaves them out. CGS and CGD alone are stored with the opposite sign, as the positive capacitances that the sizing has always read. Every row and column of the matrix must sum to zero within 1e-5 of its largest entry, since only voltage differences count and charge is conserved, and a table that fails it is not written. The native device's model steps at its bin edge of 0.6 um (Vth -52 mV at 0.600 um and +36 mV at 0.610 um at tt), so its table has lengths on both sides and a lookup never crosses it. At the other devices' bin edges the models are continuous but their slopes are not, so a lookup between table lengths uses only the lengths of one bin.
+
+A model load costs 8 to 9 s and the sweep little, so each device, process and temperature is one ngspice run that loads the library once, holds every length and body bias as a separate instance and sweeps Vgs and Vds in one nested `.dc`. The deck comes from the jinja2 template `artsize/decks/sweep.spice.j2`. ngspice writes the sweeps as binary raw files, since printing 27 vectors of every instance as text took as long again as the sweep. Runs go in parallel, one ngspice thread each, in their own folders under `build/tables/runs/`.
 
 ```
 artsize tables --device nfet_01v8_lvt --corner tt --temp 27   # one table
@@ -37,7 +39,7 @@ make tables        # every device, process and temperature but one, and the star
 
 The one left out is nfet_01v8 at ss. There the kit's model gives a negative Eta0 at L = 1 um, ngspice warns of it, and the build refuses the table, as it refuses any warning. No step reads that table.
 
-A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid and the finger width. A table whose record does not match the present kit or grid is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a line that does not parse or a drain current that does not rise with Vgs fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
+A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid, the finger width and the diffusion of one finger. A table whose record does not match the present kit or grid is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a raw file that is cut short or lacks a vector, a drain current that does not rise with Vgs or a capacitance matrix that does not sum to zero fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
 
 We look a point up in the style of the starter kit. Lengths are in um and voltages in V.
 
@@ -49,7 +51,7 @@ lookup_vgs("pfet_01v8_lvt", gm_id=12, l=1, vds=0.3, vsb=0.7)
 lookup("nfet_01v8_lvt", "GDS", vgs=0.8, l=0.35, vds=0.02, vsb=0.7)   # a switch in triode
 ```
 
-Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, CGG, CGS, CGD, CDD, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A lookup never returns NaN or an extrapolated number.
+Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from CGG to CBB, CAPBD and CAPBS, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A lookup never returns NaN or an extrapolated number.
 
 `artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
 
@@ -90,7 +92,7 @@ CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` e
 | Each device's Vgs | within 25 mV |
 | Each device's gm/gds | within 25% |
 
-It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. Today the phase margin misses, 77.0 deg predicted against 67.1 deg simulated, as `tests/misses.md` records, and every other row agrees. `design/ota/README.md` holds both tables, the cases that must fail and the planted wrong-table fault.
+It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. Today the phase margin misses, 77.0 deg predicted against 60.8 deg simulated, as `tests/misses.md` records, and every other row agrees. `design/ota/README.md` holds both tables, the cases that must fail and the planted wrong-table fault.
 
 ## Power-up
 

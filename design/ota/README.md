@@ -317,15 +317,15 @@ The same run printed:
 | Figure | Predicted | Simulated | Difference | Tolerance | Verdict |
 |---|---|---|---|---|---|
 | DC gain (linear) | 26403 (88.43 dB) | 26241 (88.38 dB) | +0.6% | 25% | ok |
-| Unity-gain frequency | 184.0 MHz | 176.3 MHz | +4.4% | 25% | ok |
+| Unity-gain frequency | 184.0 MHz | 165.3 MHz | +11.4% | 25% | ok |
 | Supply current | 0.725 mA | 0.725 mA | -0.1% | 25% | ok |
-| Phase margin at feedback factor 0.5 | 77.0 deg | 67.1 deg | +9.9 deg | 8 deg | FAIL |
+| Phase margin at feedback factor 0.5 | 77.0 deg | 60.8 deg | +16.3 deg | 8 deg | FAIL |
 | Vgs, worst of 38 devices (MC1) | 0.137 V | 0.132 V | +5.8 mV | 25 mV | ok |
 | gm/gds, worst of 34 devices (M10) | 51.5 | 51.1 | +0.9% | 25% | ok |
 
-The phase margin misses by 9.9 deg, the design review's finding 21, and it stays a listed miss in `tests/misses.md` and a row in `signoff/pending` until the tables hold the whole capacitance matrix and the prediction uses it. The simulated 67.1 deg is what the review's own netlist gave at this point (67.0 deg).
+The phase margin misses by 16.3 deg, the design review's finding 21, and it stays a listed miss in `tests/misses.md` and a row in `signoff/pending` until the prediction uses the whole capacitance matrix and the junctions that the tables now hold. Every transistor of the netlist now carries its drawn diffusion, which took the simulated phase margin from 67.1 to 60.8 deg and the unity-gain frequency from 176.3 to 165.3 MHz. The review's own netlist gave 67.0 deg with the model's default junctions and 63.1 deg with the diffusions that xschem's kit symbols compute, which take a 0.29 um strip where our layout template draws 0.5 um.
 
-At 10 MHz the loop fixture's gain is 0.483 of the open-loop gain, where Cf / (Cf + Cs + Cgg(M1)) = 1 / (2 + 0.066) = 0.484 by hand, and the loop lags by 92 deg there, so the loop is opened at the design's feedback factor and with the right sense. The check's prediction equals the one `artsize size ota` wrote, within 0.1% and 1 mV.
+At 10 MHz the loop fixture's gain is 0.483 of the open-loop gain, where Cf / (Cf + Cs + Cgg(M1)) = 1 / (2 + 0.066) = 0.484 by hand, and the loop lags by 93 deg there, so the loop is opened at the design's feedback factor and with the right sense. The check's prediction equals the one `artsize size ota` wrote, within 0.1% and 1 mV.
 
 ### Cases and the planted fault
 
@@ -492,7 +492,7 @@ Before the tool existed we found hand sizes for 0.6 pF and 2.5 kOhm with the kit
 
 ## Netlists
 
-Size attributes in the schematics hold placeholders of the form `{{M1.w}}` (a device of `sizes.json` and one of its fields w, l, nf, m or type), never numbers. xschem copies them into the netlist unchanged, written as `\{\{M1.w\}\}` in the `.sch` file. `artsize.netlist` runs xschem in LVS format, where the nfet line carries `nf` and `m`, and then replaces each placeholder.
+Size attributes in the schematics hold placeholders of the form `{{M1.w}}` (a device of `sizes.json` and one of its fields w, l, nf, m or type), never numbers. xschem copies them into the netlist unchanged, written as `\{\{M1.w\}\}` in the `.sch` file. `artsize.netlist` runs xschem in LVS format, where the nfet line carries `nf` and `m`, then replaces each placeholder and gives every transistor line the ad, as, pd and ps that the layout template draws for its finger count, nf times 0.375 um2 and 2 um (the main README's gm/ID tables section gives the geometry). M4, with 198 fingers, reads `ad=74.25 as=74.25 pd=396 ps=396`. Netgen drops these four in LVS, and LVS of both drawn cells stays clean.
 
 ```
 python -m artsize.netlist design/ota/ota_input_pair.sch --sizes design/ota/sizes.json --out build/netlists/ota_input_pair.spice
@@ -500,7 +500,9 @@ python -m artsize.netlist design/ota/ota_compensation.sch --sizes design/ota/siz
 python -m artsize.netlist design/ota/ota.sch --sizes design/ota/sizes.json --out build/netlists/ota.spice
 ```
 
-Each netlist holds the cell's `.subckt` with the port order of its symbol, then the `.subckt` of each cell it places, and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, or when a device's type in `sizes.json` differs from the model in the schematic.
+Each netlist holds the cell's `.subckt` with the port order of its symbol, then the `.subckt` of each cell it places, and no models. The command fails, and leaves no netlist, when xschem is missing, exits non-zero, reports a missing symbol or writes no netlist, when a placeholder has no entry in `sizes.json`, when `sizes.json` does not load, when a device's type in `sizes.json` differs from the model in the schematic, or when a transistor line's diffusion is not a bare number of the drawn geometry.
+
+The drawn input pair agrees with these values. In Magic's extraction of `ota_input_pair` each of M1's and M2's 16 fingers has 0.375 um2 and 2 um on each side, 6 um2 and 32 um per side and device, as the netlist gives them (`tests/test_extracted.py::test_drawn_diffusions_agree_with_the_extracted_pair`, within 5%). The dummies are not compared, since Magic lists the whole tail node, all 22 of its strips with 16.5 um2 and 88 um, on one dummy finger's source besides the halves it gives the pair's fingers.
 
 A deck that simulates these netlists sets `.option wnflag=1`. ngspice-45 otherwise picks a MOS model bin by the total width while the kit's bins are fitted per finger, so M1 at W = 24 um and nf = 16 would take a wide-device bin and MD at W = 6 um and nf = 4 a bin whose parameters ngspice refuses. `tests/test_netlist.py` checks that M1 with this option carries nf times the current of one 1.5 um finger.
 
