@@ -357,64 +357,64 @@ MS2 drains from VP, so its current adds to the reference mirror and 1e-3 of the 
 
 There are 80 cases: the five processes, rc high and low, 0 and 85 C, 1.4 and 1.6 V and both ramps. The kit's library pairs each process with typical resistors and capacitors, so the deck reads the process's section with the rc high or low parameter and model files in place of the typical ones. Each process and resistor corner runs its eight cases in one ngspice process, changing the supply and the ramp with `alterparam` and the temperature with `option temp`, so the 80 cases cost 10 model loads. `make powerup` runs all 80, and at 900ce02 it took 30 s on 8 cores. CI runs `make powerup-ci`, the fixed subset of ss, ff, sf and fs at 0 and 85 C, both ramps, both resistor corners and 1.4 V, 32 cases in 8 ngspice processes, which took 29 s pinned to two cores with `taskset -c 0,1`.
 
-`make powerup` at 900ce02 printed this table. A settling time is counted from the end of the ramp, and a negative one means that the quantity was in its band before the ramp ended.
+`make powerup` at f2c9a6e, with every transistor's drawn diffusion, printed this table. A settling time is counted from the end of the ramp, and a negative one means that the quantity was in its band before the ramp ended.
 
 | Point | Reference (uA) | Output CM (V) | Settled after the 1 us ramp (us) | Settled after the 1 ms ramp (us) | Injector, largest (of the reference) | Verdict |
 |---|---|---|---|---|---|---|
-| tt, rc high, 0 C, 1.4 V | 7.742 | 0.6915 | 0.05 | -6.25 | 3.6e-08 | pass |
-| tt, rc high, 0 C, 1.6 V | 8.582 | 0.6961 | 0.05 | -6.27 | 3.8e-08 | pass |
-| tt, rc high, 85 C, 1.4 V | 9.532 | 0.6971 | 0.05 | -6.25 | 3.4e-06 | pass |
+| tt, rc high, 0 C, 1.4 V | 7.742 | 0.6915 | 0.03 | -6.29 | 3.6e-08 | pass |
+| tt, rc high, 0 C, 1.6 V | 8.582 | 0.6961 | 0.03 | -5.96 | 3.8e-08 | pass |
+| tt, rc high, 85 C, 1.4 V | 9.532 | 0.6971 | 0.03 | -6.25 | 3.4e-06 | pass |
 | tt, rc high, 85 C, 1.6 V | 10.323 | 0.7013 | 0.03 | -6.25 | 3.5e-06 | pass |
 | tt, rc low, 0 C, 1.4 V | 10.566 | 0.6899 | 0.03 | -6.25 | 2.8e-08 | pass |
-| tt, rc low, 0 C, 1.6 V | 11.667 | 0.6944 | 0.03 | -6.25 | 3.0e-08 | pass |
+| tt, rc low, 0 C, 1.6 V | 11.667 | 0.6944 | 0.03 | -5.90 | 3.0e-08 | pass |
 | tt, rc low, 85 C, 1.4 V | 12.999 | 0.6949 | 0.03 | -6.25 | 2.6e-06 | pass |
-| tt, rc low, 85 C, 1.6 V | 14.040 | 0.6992 | 0.03 | -6.25 | 2.8e-06 | pass |
-| ss, rc high, 0 C, 1.4 V | 7.477 | 0.6910 | 0.05 | -6.25 | 1.7e-08 | pass |
-| ss, rc high, 0 C, 1.6 V | 8.339 | 0.6956 | 0.05 | -6.27 | 1.8e-08 | pass |
-| ss, rc high, 85 C, 1.4 V | 9.250 | 0.6964 | 0.05 | -6.25 | 1.9e-06 | pass |
-| ss, rc high, 85 C, 1.6 V | 10.057 | 0.7007 | 0.05 | -6.25 | 2.0e-06 | pass |
-| ss, rc low, 0 C, 1.4 V | 10.260 | 0.6893 | 0.05 | -6.25 | 1.3e-08 | pass |
-| ss, rc low, 0 C, 1.6 V | 11.393 | 0.6938 | 0.03 | -6.26 | 1.4e-08 | pass |
+| tt, rc low, 85 C, 1.6 V | 14.040 | 0.6992 | 0.01 | -6.25 | 2.8e-06 | pass |
+| ss, rc high, 0 C, 1.4 V | 7.477 | 0.6910 | 0.03 | -6.06 | 1.7e-08 | pass |
+| ss, rc high, 0 C, 1.6 V | 8.339 | 0.6956 | 0.03 | -5.97 | 1.8e-08 | pass |
+| ss, rc high, 85 C, 1.4 V | 9.250 | 0.6964 | 0.03 | -6.25 | 1.9e-06 | pass |
+| ss, rc high, 85 C, 1.6 V | 10.057 | 0.7007 | 0.01 | -6.25 | 2.0e-06 | pass |
+| ss, rc low, 0 C, 1.4 V | 10.260 | 0.6893 | 0.03 | -6.27 | 1.3e-08 | pass |
+| ss, rc low, 0 C, 1.6 V | 11.393 | 0.6938 | 0.03 | -6.16 | 1.4e-08 | pass |
 | ss, rc low, 85 C, 1.4 V | 12.687 | 0.6939 | 0.03 | -6.25 | 1.4e-06 | pass |
-| ss, rc low, 85 C, 1.6 V | 13.754 | 0.6984 | 0.03 | -6.25 | 1.5e-06 | pass |
-| ff, rc high, 0 C, 1.4 V | 8.015 | 0.6919 | 0.05 | -6.25 | 7.5e-08 | pass |
-| ff, rc high, 0 C, 1.6 V | 8.835 | 0.6964 | 0.05 | -6.25 | 7.9e-08 | pass |
+| ss, rc low, 85 C, 1.6 V | 13.754 | 0.6984 | 0.01 | -6.25 | 1.5e-06 | pass |
+| ff, rc high, 0 C, 1.4 V | 8.015 | 0.6919 | 0.03 | -6.25 | 7.5e-08 | pass |
+| ff, rc high, 0 C, 1.6 V | 8.835 | 0.6964 | 0.03 | -6.25 | 7.9e-08 | pass |
 | ff, rc high, 85 C, 1.4 V | 9.938 | 0.6975 | 0.03 | -6.25 | 5.9e-06 | pass |
-| ff, rc high, 85 C, 1.6 V | 10.716 | 0.7017 | 0.03 | -6.25 | 6.2e-06 | pass |
+| ff, rc high, 85 C, 1.6 V | 10.716 | 0.7017 | 0.01 | -6.25 | 6.2e-06 | pass |
 | ff, rc low, 0 C, 1.4 V | 10.883 | 0.6904 | 0.03 | -6.25 | 6.0e-08 | pass |
 | ff, rc low, 0 C, 1.6 V | 11.953 | 0.6947 | 0.03 | -6.25 | 6.4e-08 | pass |
-| ff, rc low, 85 C, 1.4 V | 13.461 | 0.6955 | 0.03 | -6.25 | 4.6e-06 | pass |
-| ff, rc low, 85 C, 1.6 V | 14.480 | 0.6998 | 0.03 | -6.25 | 4.9e-06 | pass |
+| ff, rc low, 85 C, 1.4 V | 13.461 | 0.6955 | 0.01 | -6.25 | 4.6e-06 | pass |
+| ff, rc low, 85 C, 1.6 V | 14.480 | 0.6998 | 0.01 | -6.25 | 4.9e-06 | pass |
 | sf, rc high, 0 C, 1.4 V | 7.245 | 0.6951 | 0.05 | -6.25 | 1.1e-07 | pass |
-| sf, rc high, 0 C, 1.6 V | 8.111 | 0.6996 | 0.05 | -6.25 | 1.2e-07 | pass |
-| sf, rc high, 85 C, 1.4 V | 8.967 | 0.7000 | 0.05 | -6.25 | 8.0e-06 | pass |
-| sf, rc high, 85 C, 1.6 V | 9.776 | 0.7042 | 0.04 | -6.25 | 8.4e-06 | pass |
-| sf, rc low, 0 C, 1.4 V | 9.913 | 0.6935 | 0.05 | -6.25 | 8.8e-08 | pass |
+| sf, rc high, 0 C, 1.6 V | 8.111 | 0.6996 | 0.03 | -6.25 | 1.2e-07 | pass |
+| sf, rc high, 85 C, 1.4 V | 8.967 | 0.7000 | 0.03 | -6.25 | 8.0e-06 | pass |
+| sf, rc high, 85 C, 1.6 V | 9.776 | 0.7042 | 0.03 | -6.25 | 8.4e-06 | pass |
+| sf, rc low, 0 C, 1.4 V | 9.913 | 0.6935 | 0.03 | -6.25 | 8.8e-08 | pass |
 | sf, rc low, 0 C, 1.6 V | 11.050 | 0.6979 | 0.03 | -6.25 | 9.3e-08 | pass |
 | sf, rc low, 85 C, 1.4 V | 12.259 | 0.6980 | 0.03 | -6.25 | 6.2e-06 | pass |
 | sf, rc low, 85 C, 1.6 V | 13.324 | 0.7023 | 0.03 | -6.25 | 6.6e-06 | pass |
-| fs, rc high, 0 C, 1.4 V | 8.296 | 0.6875 | 0.04 | -6.25 | 1.1e-08 | pass |
+| fs, rc high, 0 C, 1.4 V | 8.296 | 0.6875 | 0.03 | -6.25 | 1.1e-08 | pass |
 | fs, rc high, 0 C, 1.6 V | 9.108 | 0.6921 | 0.05 | -6.25 | 1.2e-08 | pass |
-| fs, rc high, 85 C, 1.4 V | 10.544 | 0.6935 | 0.05 | -6.25 | 1.3e-06 | pass |
+| fs, rc high, 85 C, 1.4 V | 10.544 | 0.6935 | 0.03 | -6.25 | 1.3e-06 | pass |
 | fs, rc high, 85 C, 1.6 V | 11.325 | 0.6978 | 0.03 | -6.25 | 1.4e-06 | pass |
 | fs, rc low, 0 C, 1.4 V | 11.291 | 0.6859 | 0.03 | -6.25 | 8.9e-09 | pass |
-| fs, rc low, 0 C, 1.6 V | 12.355 | 0.6903 | 0.03 | -6.25 | 9.6e-09 | pass |
-| fs, rc low, 85 C, 1.4 V | 14.272 | 0.6908 | 0.03 | -6.25 | 1.0e-06 | pass |
-| fs, rc low, 85 C, 1.6 V | 15.300 | 0.6953 | 0.03 | -6.25 | 1.1e-06 | pass |
+| fs, rc low, 0 C, 1.6 V | 12.355 | 0.6903 | 0.01 | -6.25 | 9.6e-09 | pass |
+| fs, rc low, 85 C, 1.4 V | 14.272 | 0.6908 | 0.01 | -6.25 | 1.0e-06 | pass |
+| fs, rc low, 85 C, 1.6 V | 15.300 | 0.6953 | 0.00 | -6.25 | 1.1e-06 | pass |
 
-All 80 cases pass. On the 1 us ramp both quantities are in their bands 0.03 to 0.05 us after the ramp ends. On the 1 ms ramp the reference is in its band 11 to 19 us before the ramp ends, and the output common mode follows VCMO, which ramps with the supply, and so enters its 5 mV band 6.25 us before the end. The injector carries at most 8.4e-6 of the reference (sf, rc high, 85 C, 1.6 V), where the sizing predicts at most 9.11e-6 over its 20 headroom points.
+All 80 cases pass. On the 1 us ramp both quantities are in their bands at most 0.05 us after the ramp ends. On the 1 ms ramp the reference is in its band 11 to 19 us before the ramp ends, and the output common mode follows VCMO, which ramps with the supply, and so enters its 5 mV band 5.9 to 6.3 us before the end. The injector carries at most 8.4e-6 of the reference (sf, rc high, 85 C, 1.6 V), where the sizing predicts at most 9.11e-6 over its 20 headroom points.
 
 No node relies on a native device turning off. The start-up sense MS1 and the injector MS2 are nfet_01v8_lvt. Once VA rises, MS1 pulls SU to 33 mV at tt, 27 C, and MS2's gate sits there, far under its threshold at every point. The native CMFB pair MC1 and MC2 conducts in every state, and nothing waits for it to turn off. `tests/test_powerup.py` checks that every transistor on SU is nfet_01v8_lvt.
 
 ### Checks of the test
 
-`tests/test_powerup.py` runs ss, rc high, 85 C, 1.4 V on both ramps and holds the test's figures to a second measure. At 900ce02 its run gave these figures.
+`tests/test_powerup.py` runs ss, rc high, 85 C, 1.4 V on both ramps and holds the test's figures to a second measure. At f2c9a6e its run gave these figures.
 
 | Figure | Power-up test | Second measure | Agreement required |
 |---|---|---|---|
 | Operating-point reference | 9.250 uA | the tool's prediction at the same point, 9.186 uA | within 10% |
 | Injector, largest after 20 us | 1.87e-6 of the reference | the tool's prediction, 2.22e-6 | within a factor of 1.5 |
-| Output common mode in its band, 1 us ramp | 1.030 us | ngspice's `meas` of the last crossing of the band's upper edge in the same run, 1.0215 us | the first sample after the crossing, within one largest time step (20 ns) |
+| Output common mode in its band, 1 us ramp | 1.030 us | ngspice's `meas` of the last crossing of the band's upper edge in the same run, 1.0213 us | the first sample after the crossing, within one largest time step (20 ns) |
 | Output common mode in its band, 1 ms ramp | 993.75 us | ngspice's `meas` of the last crossing of the lower edge, 993.60 us | within one largest time step (0.5 us) |
 
 On the 1 us ramp the common mode overshoots the upper edge for about 8 ns, and the test requires that the overshoot is there on that ramp and absent on the 1 ms ramp, so that each crossing it measures is the last one. The same test runs a res_high_po resistor under the composed rc high and rc low corners and holds it to the tool's resistor model of those corners within 0.5%, which shows that the deck reads the corner's files and not the typical ones. The checker's own cases are synthetic records: a settling 0.1 us inside and outside the 20 us, an injector 1% above and below its fraction and two injector spikes of unequal size in both orders, a reference and a common mode settling late in both orders, the operating point at zero current or 21 mV from VCMO, and the waveform files of `tests/cases/powerup/`, every one but the good one refused.
