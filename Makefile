@@ -19,7 +19,7 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check agreement powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check describe agreement powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -67,6 +67,10 @@ build/netlists/%.spice: design/ota/%.sch $(SIZES) xschemrc artsize/netlist.py ar
 	$(PYTHON) -m artsize.netlist $< --sizes $(SIZES) --out $@
 
 build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym)
+
+# The device table of design/ota/README.md from the tool's description of the OTA.
+describe: | venv
+	$(PYTHON) -m artsize.describe
 
 # The tool's prediction of the committed sizes at the nominal point against ngspice on the
 # OTA's netlist, with the operating-point checks. AGREE_ROWS names the rows that decide.

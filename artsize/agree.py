@@ -89,14 +89,15 @@ class Row:
 def predict(design, sizes):
     """The tool's operating point and figures at the design's nominal point, for the given sizes."""
     sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
-    needed = [name for entry in topology(design) for name in entry[:2] if name] + list(PASSIVES)
+    needed = [name for device in topology(design) for name in (device.name, device.partner) if name] + list(PASSIVES)
     missing = [name for name in needed if name not in sized]
     if missing:
         raise AgreementError(f"the sizes file has no entry for {', '.join(missing)}")
     op = Operating(design, sized, [nominal_point(design)])
     figures = small_signal(design, op)
     devices = {}
-    for name, partner, *_ in topology(design):
+    for device in topology(design):
+        name, partner = device.name, device.partner
         point = op.devices[name]
         entry = {key.lower(): float(point[key][0]) for key in ("ID", "VGS", "VDS", "GM", "GDS", "VDSAT")}
         entry["type"] = sized[name].type

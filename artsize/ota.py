@@ -17,6 +17,8 @@ FINGER = {name: device.finger_width / 1000 for name, device in DEVICES.items()}
 SWEEPS = 40
 SETTLED = 5e-5
 NO_ROOM = 0.005
+# Table quantities that a device of many fingers shares with one finger; the rest scale with the count.
+PER_FINGER = ("VTH", "VDSAT")
 
 
 class SizingError(InputError, RuntimeError):
@@ -73,54 +75,68 @@ def signoff_points(limits):
     return points
 
 
-# Devices of the folded-cascode OTA: name, its mirror image or None, group, role, and the
-# drain, gate and source nets of the first of the two.
+@dataclass(frozen=True)
+class Device:
+    """One device of the OTA, or the first of a pair, with the nets of its drain, gate, source
+    and body. A partner takes the mirror nets of the other side."""
+
+    name: str
+    partner: str | None
+    group: str
+    role: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+# Devices of the folded-cascode OTA.
 FOLDED = (
-    ("M1", "M2", "input_pair", "input pair", "X", "INP", "T"),
-    ("M3", None, "nmos_source", "tail", "T", "VA", "0"),
-    ("M4", "M5", "pmos_source", "fold current sources", "X", "VP", "VDD"),
-    ("M6", "M7", "pmos_cascode", "PMOS cascodes", "O1", "VBPC", "X"),
-    ("M8", "M9", "nmos_cascode", "NMOS cascodes", "O1", "VBNC", "Y"),
-    ("M10", "M11", "nmos_load", "NMOS sources under CMFB control", "Y", "VCMFB", "0"),
-    ("M12", "M13", "second_stage", "second stage", "OUT", "O1", "0"),
-    ("M14", "M15", "output_source", "second-stage current sources", "OUT", "VPO", "VDD"),
+    Device("M1", "M2", "input_pair", "input pair", "X", "INP", "T", "0"),
+    Device("M3", None, "nmos_source", "tail", "T", "VA", "0", "0"),
+    Device("M4", "M5", "pmos_source", "fold current sources", "X", "VP", "VDD", "VDD"),
+    Device("M6", "M7", "pmos_cascode", "PMOS cascodes", "O1", "VBPC", "X", "VDD"),
+    Device("M8", "M9", "nmos_cascode", "NMOS cascodes", "O1", "VBNC", "Y", "0"),
+    Device("M10", "M11", "nmos_load", "NMOS sources under CMFB control", "Y", "VCMFB", "0", "0"),
+    Device("M12", "M13", "second_stage", "second stage", "OUT", "O1", "0", "0"),
+    Device("M14", "M15", "output_source", "second-stage current sources", "OUT", "VPO", "VDD", "VDD"),
 )
 # The telescopic stage keeps the folded stage's devices from the PMOS cascodes on.
 TELESCOPIC = (
-    ("M1", "M2", "input_pair", "PMOS input pair", "X", "INP", "T"),
-    ("M3", None, "pmos_source", "PMOS tail", "T", "VP", "VDD"),
+    Device("M1", "M2", "input_pair", "PMOS input pair", "X", "INP", "T", "VDD"),
+    Device("M3", None, "pmos_source", "PMOS tail", "T", "VP", "VDD", "VDD"),
 ) + FOLDED[3:]
 CMFB = (
-    ("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S"),
-    ("MC3", None, "nmos_source", "CMFB tail", "S", "VA", "0"),
-    ("MC4", "MC5", "pmos_source", "CMFB current-source loads", "D", "VP", "VDD"),
-    ("MC6", "MC7", "pmos_cascode", "CMFB folding cascodes", "VCMFB", "VBPC", "D"),
-    ("MC8", "MC9", "nmos_load", "CMFB diodes (MC8 sets the gates of M10, M11)", "VCMFB", "VCMFB", "0"),
+    Device("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S", "0"),
+    Device("MC3", None, "nmos_source", "CMFB tail", "S", "VA", "0", "0"),
+    Device("MC4", "MC5", "pmos_source", "CMFB current-source loads", "D", "VP", "VDD", "VDD"),
+    Device("MC6", "MC7", "pmos_cascode", "CMFB folding cascodes", "VCMFB", "VBPC", "D", "VDD"),
+    Device("MC8", "MC9", "nmos_load", "CMFB diodes (MC8 sets the gates of M10, M11)", "VCMFB", "VCMFB", "0", "0"),
 )
 CMFB_MIRROR = CMFB[:2] + (
-    ("MC4", "MC5", "pmos_source", "CMFB mirror load (MC4 is the diode)", "D", "D", "VDD"),
+    Device("MC4", "MC5", "pmos_source", "CMFB mirror load (MC4 is the diode)", "D", "D", "VDD", "VDD"),
 )
 BIAS = (
-    ("MB1", None, "nmos_source", "reference diode", "VA", "VA", "0"),
-    ("MB2", None, "nmos_source", "reference device over RB", "VP", "VA", "VR"),
-    ("MB3", None, "pmos_source", "reference mirror", "VA", "VP", "VDD"),
-    ("MB4", None, "pmos_source", "reference mirror diode", "VP", "VP", "VDD"),
-    ("MB5", None, "nmos_source", "PMOS cascode bias sink", "VBPC", "VA", "0"),
-    ("MB6", None, "pmos_bias_triode", "PMOS cascode bias, triode device", "ZP", "VBPC", "VDD"),
-    ("MB7", None, "pmos_cascode", "PMOS cascode bias, replica diode", "VBPC", "VBPC", "ZP"),
-    ("MB8", None, "pmos_source", "NMOS cascode bias source", "VBNC", "VP", "VDD"),
-    ("MB9", None, "nmos_cascode", "NMOS cascode bias, replica diode", "VBNC", "VBNC", "ZN"),
-    ("MB10", None, "nmos_bias_triode", "NMOS cascode bias, triode device", "ZN", "VBNC", "0"),
-    ("MB11", None, "nmos_source", "second-stage source bias sink", "VPO", "VA", "0"),
-    ("MB12", None, "output_source", "second-stage source bias diode", "VPO", "VPO", "VDD"),
-    ("MS1", None, "startup_sense", "start-up sense", "SU", "VA", "0"),
-    ("MS2", None, "startup_injector", "start-up injector", "VP", "SU", "0"),
+    Device("MB1", None, "nmos_source", "reference diode", "VA", "VA", "0", "0"),
+    Device("MB2", None, "nmos_source", "reference device over RB", "VP", "VA", "VR", "0"),
+    Device("MB3", None, "pmos_source", "reference mirror", "VA", "VP", "VDD", "VDD"),
+    Device("MB4", None, "pmos_source", "reference mirror diode", "VP", "VP", "VDD", "VDD"),
+    Device("MB5", None, "nmos_source", "PMOS cascode bias sink", "VBPC", "VA", "0", "0"),
+    Device("MB6", None, "pmos_bias_triode", "PMOS cascode bias, triode device", "ZP", "VBPC", "VDD", "VDD"),
+    Device("MB7", None, "pmos_cascode", "PMOS cascode bias, replica diode", "VBPC", "VBPC", "ZP", "VDD"),
+    Device("MB8", None, "pmos_source", "NMOS cascode bias source", "VBNC", "VP", "VDD", "VDD"),
+    Device("MB9", None, "nmos_cascode", "NMOS cascode bias, replica diode", "VBNC", "VBNC", "ZN", "0"),
+    Device("MB10", None, "nmos_bias_triode", "NMOS cascode bias, triode device", "ZN", "VBNC", "0", "0"),
+    Device("MB11", None, "nmos_source", "second-stage source bias sink", "VPO", "VA", "0", "0"),
+    Device("MB12", None, "output_source", "second-stage source bias diode", "VPO", "VPO", "VDD", "VDD"),
+    Device("MS1", None, "startup_sense", "start-up sense", "SU", "VA", "0", "0"),
+    Device("MS2", None, "startup_injector", "start-up injector", "VP", "SU", "0", "0"),
 )
 SWITCHES = (
-    ("MR1N", None, "switch_n", "phase-1 reset of the outputs", "OUTP", "PH1", "OUTN"),
-    ("MR1P", None, "switch_p", "phase-1 reset of the outputs", "OUTP", "PH1B", "OUTN"),
-    ("MR2N", None, "switch_n", "phase-1 reset of the first-stage outputs", "O1P", "PH1", "O1N"),
-    ("MR2P", None, "switch_p", "phase-1 reset of the first-stage outputs", "O1P", "PH1B", "O1N"),
+    Device("MR1N", None, "switch_n", "phase-1 reset of the outputs", "OUTP", "PH1", "OUTN", "0"),
+    Device("MR1P", None, "switch_p", "phase-1 reset of the outputs", "OUTP", "PH1B", "OUTN", "VDD"),
+    Device("MR2N", None, "switch_n", "phase-1 reset of the first-stage outputs", "O1P", "PH1", "O1N", "0"),
+    Device("MR2P", None, "switch_p", "phase-1 reset of the first-stage outputs", "O1P", "PH1B", "O1N", "VDD"),
 )
 # Devices that are meant to work in triode or off, so the saturation margin does not apply.
 NOT_SATURATED = {
@@ -170,7 +186,7 @@ class Operating:
         self.raw_vds = {}
         self.guesses = {}
         self.damping = {}
-        self.roles = {name: role for name, _, _, role, *_ in topology(design)}
+        self.roles = {device.name: device.role for device in topology(design)}
         self.start = start if start is not None and start.points[0] == self.points[0] else None
         if self.start is not None:
             self.guesses = {name: self._from_start(value) for name, value in self.start.guesses.items()}
@@ -234,8 +250,9 @@ class Operating:
         self.raw_vds[name] = np.asarray(vds, dtype=float) + 0 * self.vdd
         size = self.sizes[name]
         point = self.finger(name).at(vgs, _clamp(vds), vsb)
-        for key in ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD"):
-            point[key] = point[key] * size.count
+        for key in point:
+            if key not in PER_FINGER:
+                point[key] = point[key] * size.count
         point["VGS"] = np.asarray(vgs, dtype=float) + 0 * self.vdd
         point["VDS"] = self.raw_vds[name]
         point["VSB"] = np.asarray(vsb, dtype=float) + 0 * self.vdd

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from artsize.operating import solve
+from artsize.ota import PER_FINGER, topology
 from artsize.smallsignal import Network, crossing
 
 # 1 Hz for the DC gain, then 20 points a decade from 10 kHz. Between 1 Hz and 10 kHz only the
@@ -23,28 +24,43 @@ def feedback(design, op):
     return beta, series
 
 
-def _half_circuit(design, op, loop, nominal_only=False):
-    d = op.devices
-    if nominal_only:
-        d = {name: {key: np.asarray(value)[:1] for key, value in point.items()} for name, point in d.items()}
+# The differential half circuit's nodes by the description's nets. Every other net is a
+# small-signal ground in the differential mode, and a net of the other side is a mirror image.
+HALF = {"X": "X", "O1": "O1", "Y": "Y", "OUT": "OUT", "OUTP": "OUT", "OUTN": "-OUT", "O1P": "O1", "O1N": "-O1"}
+# The reset switches are off in phase 2, where the loop works.
+SWITCH_NODES = {"MR1N": "OUT", "MR1P": "OUT", "MR2N": "O1", "MR2P": "O1"}
+
+
+def _off_switch(op, name, node):
+    """A reset switch as phase 2 has it: no gate drive and no Vds, its channel at the node."""
+    size = op.sizes[name]
+    level = op.nodes[node]
+    vsb = level if op.finger(name).device.polarity == "n" else op.vdd - level
+    point = op.finger(name).at(0 * level, 0 * level, vsb)
+    return {key: value * (1 if key in PER_FINGER else size.count) for key, value in point.items()}
+
+
+def _half_circuit(design, op, loop, nominal_only=False, estimate=False):
+    """The differential half circuit of the OTA, every device at its own operating point with
+    its four-terminal matrices, and every passive at its kit value. With estimate, the devices
+    are the sizing's first-order ones and the reset switches are left out."""
     points = 1 if nominal_only else len(op.points)
+    d = {name: dict(values) for name, values in op.devices.items()}
+    for name, node in SWITCH_NODES.items():
+        if name in d:
+            d[name] = _off_switch(op, name, node)
+    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()} for name, values in d.items()}
     bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
-    folded = design["first_stage"]["topology"] == "folded_cascode"
     net = Network(["X", "O1", "MID", "OUT", "Y", "N"], points)
-    gate = "N" if loop else "in"
-    one = d["M1"]
-    net.transconductance("X", "0", "in", "0", one["GM"])
-    net.conductance("X", "0", one["GDS"])
-    net.capacitance(gate, "0", one["CGG"] - one["CGD"])
-    net.capacitance(gate, "X", one["CGD"])
-    net.capacitance("X", "0", np.maximum(one["CDD"] - one["CGD"], 0.0))
-    if folded:
-        net.mos("X", "0", "0", "0", d["M4"])
-    net.mos("O1", "0", "X", "0", d["M6"])
-    net.mos("O1", "0", "Y", "0", d["M8"])
-    net.mos("Y", "0", "0", "0", d["M10"])
-    net.mos("OUT", "O1", "0", "0", d["M12"])
-    net.mos("OUT", "0", "0", "0", d["M14"])
+    # The loop is opened at the input pair's transconductance, which sees the unit source, while
+    # its gate node N carries the pair's capacitances and the feedback network.
+    nets = dict(HALF, INP="N" if loop else "in")
+    for device in topology(design):
+        terminals = [nets.get(name, "0") for name in (device.drain, device.gate, device.source, device.body)]
+        if all(terminal == "0" for terminal in terminals) or (estimate and device.name in SWITCH_NODES):
+            continue
+        stamp = net.estimate if estimate else net.device
+        stamp(*terminals, d[device.name], control="in" if device.gate == "INP" else None)
     net.conductance("O1", "MID", 1 / bias["Rz"])
     net.capacitance("MID", "OUT", bias["Cc"])
     net.conductance("OUT", "0", 1 / bias["RS"])
@@ -62,15 +78,16 @@ def _half_circuit(design, op, loop, nominal_only=False):
     return net
 
 
-def small_signal(design, op, nominal_only=False):
+def small_signal(design, op, nominal_only=False, estimate=False):
     """Open-loop gain, unity-gain frequency, first-stage gain, and the loop's crossover and
-    phase margin at the design's feedback network, at every point or at the first alone."""
-    open_loop = _half_circuit(design, op, loop=False, nominal_only=nominal_only)
+    phase margin at the design's feedback network, at every point or at the first alone.
+    estimate takes the sizing's first-order devices, which choose the currents."""
+    open_loop = _half_circuit(design, op, loop=False, nominal_only=nominal_only, estimate=estimate)
     solution = open_loop.solve(FREQUENCIES)
     gain = open_loop.voltage(solution, "OUT")
     first = np.abs(open_loop.voltage(solution, "O1")[:, 0])
     ugf, _ = crossing(FREQUENCIES, gain)
-    closed = _half_circuit(design, op, loop=True, nominal_only=nominal_only)
+    closed = _half_circuit(design, op, loop=True, nominal_only=nominal_only, estimate=estimate)
     loop_gain = -closed.voltage(closed.solve(FREQUENCIES), "N")
     crossover, phase = crossing(FREQUENCIES, loop_gain)
     return {
@@ -186,8 +203,8 @@ def settling(design, op, figures):
     return {"settle_linear": linear, "settle_reset": reset, "settle_load": extra, "settle": linear + reset + extra}
 
 
-def predict(design, op, settling_only=False):
-    figures = small_signal(design, op)
+def predict(design, op, settling_only=False, estimate=False):
+    figures = small_signal(design, op, estimate=estimate)
     figures.update(settling(design, op, figures))
     if settling_only:
         return figures

@@ -39,7 +39,7 @@ def sizes_text(result, design_path):
     """sizes.json, with its generator named on its first line."""
     lines = [f'{{"source": "written by `{COMMAND}` from {design_path}; edit that file, not this one",', ' "devices": {']
     entries = []
-    order = [name for entry in topology(result.design) for name in entry[:2] if name]
+    order = [name for device in topology(result.design) for name in (device.name, device.partner) if name]
     order += [name for name in result.sizes if name not in order]
     for name in order:
         size = result.sizes[name]
@@ -62,7 +62,8 @@ def prediction(result):
     """Every device's operating point at the nominal point, and the block's figures at every point."""
     op, figures = result.op, result.figures
     devices = {}
-    for name, partner, group, role, *_ in topology(result.design):
+    for device in topology(result.design):
+        name, partner, role = device.name, device.partner, device.role
         point = op.devices[name]
         size = result.sizes[name]
         entry = {
@@ -101,7 +102,8 @@ def report(result, limits_rows, signoff, seconds):
     lines.append("")
     lines.append(f"devices at {points[0].name}")
     lines.append(f"{'name':8} {'type':14} {'w um':>7} {'l um':>5} {'nf':>4} {'id uA':>7} {'vgs V':>6} {'vds V':>6} {'vdsat V':>7} {'gm/id':>6} {'gm/gds':>7}")
-    for name, partner, group, role, *_ in topology(result.design):
+    for device in topology(result.design):
+        name, partner = device.name, device.partner
         size, point = result.sizes[name], op.devices[name]
         label = f"{name}/{partner}" if partner else name
         gm, current, gds = _nominal(point["GM"]), _nominal(point["ID"]), _nominal(point["GDS"])

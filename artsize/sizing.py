@@ -143,7 +143,7 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
     it (pair), later passes keep it and move only the currents; otherwise the rounding and
     the bandwidth correction can chase each other."""
     groups = design.groups
-    names = {name: (partner, group) for name, partner, group, *_ in topology(design)}
+    names = {device.name: (device.partner, device.group) for device in topology(design)}
     sizes = {}
 
     def bias_of(name):
@@ -291,7 +291,7 @@ def size_once(design, points, scale=1.0, switch_fingers=1, start=None):
         sizes = assign(design, flows, previous, points[0], switch_fingers, pair)
         pair = sizes["M1"].nf
         previous = Operating(design, sizes, points if count else points[:1], start=previous)
-        ugf = float(small_signal(design, previous, nominal_only=True)["ugf"][0])
+        ugf = float(small_signal(design, previous, nominal_only=True, estimate=True)["ugf"][0])
         if not math.isfinite(ugf):
             raise SizingError("the open-loop gain never falls through 1, so the OTA has no unity-gain frequency")
         balanced = abs(float(previous.offset_current[0])) < CMFB_TOLERANCE * float(previous.bias["branch"][0])
@@ -385,7 +385,7 @@ def size(design, limits):
             op._switches(design["conditions"]["vcmo"])
         # The settling is checked on a trial whose group choice is still moving too, since a
         # group's device type hardly moves the settling, and that saves a whole pass.
-        figures = predict(trial, op, settling_only=True)
+        figures = predict(trial, op, settling_only=True, estimate=True)
         slowest = settling_points[int(np.argmax(figures["settle"][settling_points]))]
         settle = float(figures["settle"][slowest])
         budget = design["targets"]["settle_fraction"] * design["targets"]["phase_ns"] * 1e-9
@@ -408,22 +408,22 @@ def size(design, limits):
 def _margins(design, op, headroom):
     """Each saturated device's least margin over the headroom points, and that point's index."""
     result = {}
-    for name, *_ in topology(design):
-        if name in NOT_SATURATED:
+    for device in topology(design):
+        if device.name in NOT_SATURATED:
             continue
-        margins = op.devices[name]["MARGIN"][headroom]
+        margins = op.devices[device.name]["MARGIN"][headroom]
         k = int(np.argmin(margins))
-        result[name] = (float(margins[k]), headroom[k])
+        result[device.name] = (float(margins[k]), headroom[k])
     return result
 
 
 def _culprits(design, device):
     """The groups whose device type could give a device more room: first the group of the
     device above it, whose Vgs sets its drain, then its own."""
-    entries = {name: (group, drain, source) for name, _, group, _, drain, _, source in topology(design)}
-    group, drain, _ = entries[device]
-    above = [other_group for name, (other_group, _, source) in entries.items() if source == drain and name != device]
-    return above + [group]
+    entries = {entry.name: entry for entry in topology(design)}
+    own = entries[device]
+    above = [entry.group for entry in entries.values() if entry.source == own.drain and entry.name != device]
+    return above + [own.group]
 
 
 class Result:
@@ -443,7 +443,8 @@ class Result:
         """Each saturated device's least margin over the headroom points, and where."""
         worst = _margins(self.design, self.op, self.headroom)
         rows = []
-        for name, partner, group, role, *_ in topology(self.design):
+        for device in topology(self.design):
+            name, partner, role = device.name, device.partner, device.role
             if name in NOT_SATURATED:
                 rows.append((name, partner, role, None, None, None, NOT_SATURATED[name]))
                 continue

@@ -2,6 +2,7 @@ import numpy as np
 
 GROUND = "0"
 SOURCE = "in"
+TERMINALS = "GDSB"
 
 
 class Network:
@@ -52,9 +53,11 @@ class Network:
             self._stamp(row, control_plus, sign * value, False)
             self._stamp(row, control_minus, -sign * value, False)
 
-    def mos(self, drain, gate, source, body, point):
-        """Small-signal MOS from table quantities; the stamp is the same for either polarity."""
-        self.transconductance(drain, source, gate, source, point["GM"])
+    def estimate(self, drain, gate, source, body, point, control=None):
+        """The sizing's first-order MOS, which chooses the currents: reciprocal capacitances
+        from cgs, cgd and cdd alone, and no source junction of its own."""
+        control = control or gate
+        self.transconductance(drain, source, control, source, point["GM"])
         self.transconductance(drain, source, body, source, point["GMB"])
         self.conductance(drain, source, point["GDS"])
         junction = np.maximum(point["CDD"] - point["CGD"], 0.0)
@@ -62,8 +65,38 @@ class Network:
         self.capacitance(gate, drain, point["CGD"])
         self.capacitance(gate, body, np.maximum(point["CGG"] - point["CGS"] - point["CGD"], 0.0))
         self.capacitance(drain, body, junction)
-        # The tables hold no source junction, so we take it equal to the drain's.
         self.capacitance(source, body, junction)
+
+    def _mirrored(self, row, column, value, capacitive):
+        """Stamp where a node written -NAME is the mirror image of NAME. A mirror node's own
+        equation is the other half's, so its row is left out."""
+        if row.startswith("-"):
+            return
+        if column.startswith("-"):
+            column, value = column[1:], -value
+        self._stamp(row, column, value, capacitive)
+
+    def device(self, drain, gate, source, body, point, control=None):
+        """A MOS device as its four-terminal conductance and capacitance matrices, with its
+        drain and source junctions, from table quantities at its own operating point. The
+        capacitance matrix is BSIM4's, dQX/dVY, which is not symmetric. The stamp is the same
+        for either polarity. control, where given, is the node whose voltage the conductances
+        see in place of the gate's, which opens a loop at the device's transconductance."""
+        nodes = {"G": gate, "D": drain, "S": source, "B": body}
+        controls = dict(nodes, G=control or gate)
+        gm, gds, gmb = point["GM"], point["GDS"], point["GMB"]
+        drained = {"G": gm, "D": gds, "S": -(gm + gmb + gds), "B": gmb}
+        conductance = {f"D{y}": value for y, value in drained.items()}
+        conductance.update({f"S{y}": -value for y, value in drained.items()})
+        capacitance = {x + y: point[f"C{x}{y}"] for x in TERMINALS for y in TERMINALS}
+        capacitance["GS"], capacitance["GD"] = -point["CGS"], -point["CGD"]
+        for side, junction in (("D", point["CAPBD"]), ("S", point["CAPBS"])):
+            for pair, sign in ((side + side, 1), ("BB", 1), (side + "B", -1), ("B" + side, -1)):
+                capacitance[pair] = capacitance[pair] + sign * junction
+        for (x, y), value in conductance.items():
+            self._mirrored(nodes[x], controls[y], value, False)
+        for (x, y), value in capacitance.items():
+            self._mirrored(nodes[x], nodes[y], value, True)
 
     def solve(self, frequencies):
         """Node voltages, shaped (point, frequency, node), for the unit source."""

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from artsize import describe
 from artsize.design import load_design
 from artsize.netlist import cells
 from artsize.ota import topology
@@ -118,6 +119,27 @@ def test_models_are_the_sized_types(netlist):
 
 def test_schematic_is_the_tools_topology():
     """The first device of each pair, and each single device, as the tool's topology has it."""
-    for name, _, _, _, drain, gate, source in topology(load_design(DESIGN / "design.toml")):
-        nets = tuple(NETS.get(net, net.lower()) for net in (drain, gate, source))
-        assert nets == EXPECTED[name][:3], name
+    for device in topology(load_design(DESIGN / "design.toml")):
+        nets = tuple(NETS.get(net, net.lower()) for net in (device.drain, device.gate, device.source, device.body))
+        assert nets == EXPECTED[device.name], device.name
+
+
+# the README's device table
+
+def test_readme_device_table_is_the_description():
+    text = (DESIGN / "README.md").read_text()
+    table = describe.device_table(load_design(DESIGN / "design.toml"), load_sizes(DESIGN / "sizes.json"))
+    assert describe.rewrite(text, table, "README.md") == text
+
+
+def test_readme_without_the_lead_line_is_refused():
+    text = (DESIGN / "README.md").read_text().replace(describe.LEAD, "The table below is the devices'")
+    with pytest.raises(describe.DescribeError, match="0 lines start with"):
+        describe.rewrite(text, "| table |", "README.md")
+
+
+def test_sizes_without_a_device_are_refused():
+    sizes = load_sizes(DESIGN / "sizes.json")
+    del sizes["MB7"]
+    with pytest.raises(describe.DescribeError, match="no MB7"):
+        describe.device_table(load_design(DESIGN / "design.toml"), sizes)

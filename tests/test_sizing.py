@@ -86,7 +86,7 @@ def test_headroom_table_names_each_devices_own_worst_point(first, second):
     points = [NOMINAL, Point("ss", 0, 1.4), Point("ff", 85, 1.6)]
     devices = {
         name: {"MARGIN": np.array([0.5, 0.5, 0.5]), "VDS": np.array([0.8, 0.8, 0.8])}
-        for name, *_ in topology(design)
+        for name in (device.name for device in topology(design))
     }
     for name, margins in (("M4", first), ("M6", second)):
         devices[name] = {"MARGIN": np.array(margins), "VDS": np.array(margins) + 0.15}

@@ -10,39 +10,41 @@ The output common mode is sensed by a continuous-time RC divider (RS1, RS2 with 
 
 A constant-gm beta multiplier with a res_high_po resistor RB sets the reference. Every other bias is mirrored from the reference's two gate lines, VA for the NMOS and VP for the PMOS devices. Each cascode bias is a replica diode of the cascode it biases, standing on a long triode device that sets the Vds of the current source under that cascode. The second-stage current sources have their own gate line VPO, set by a sink and a PMOS diode. A start-up branch holds the injector MS2 on while the reference carries no current, through a res_xhigh_po pull-up RU, and turns it off once MS1 conducts. During phase 1 two transmission gates short the outputs together and the first-stage outputs together, so phase 2 starts from zero differential output.
 
-The table lists every device as the tool's topology in `artsize/ota.py` has it (FOLDED, CMFB, BIAS and SWITCHES). Nets are those of the first device of a pair, and its partner takes the mirror nets of the other side. NMOS bodies are on ground and PMOS bodies on VDD.
+The table below is written by `make describe` from the tool's description of the OTA in `artsize/ota.py` (FOLDED, CMFB, BIAS and SWITCHES), which the headroom solve, the prediction and the agreement check read, with each device's type from `sizes.json`. Nets are those of the first device of a pair, and its partner takes the mirror nets of the other side.
 
-| Device | Type | Group | Role | Drain | Gate | Source |
-|---|---|---|---|---|---|---|
-| M1, M2 | nfet_01v8_lvt | input_pair | input pair | X | INP | T |
-| M3 | nfet_01v8_lvt | nmos_source | tail | T | VA | 0 |
-| M4, M5 | pfet_01v8_lvt | pmos_source | fold current sources | X | VP | VDD |
-| M6, M7 | pfet_01v8_lvt | pmos_cascode | PMOS cascodes | O1 | VBPC | X |
-| M8, M9 | nfet_01v8_lvt | nmos_cascode | NMOS cascodes | O1 | VBNC | Y |
-| M10, M11 | nfet_01v8_lvt | nmos_load | NMOS sources under CMFB control | Y | VCMFB | 0 |
-| M12, M13 | nfet_01v8_lvt | second_stage | second stage | OUT | O1 | 0 |
-| M14, M15 | pfet_01v8_lvt | output_source | second-stage current sources | OUT | VPO | VDD |
-| MC1, MC2 | nfet_03v3_nvt | cmfb_pair | CMFB pair, MC1 senses and MC2 takes VCMO | D | SENSE | S |
-| MC3 | nfet_01v8_lvt | nmos_source | CMFB tail | S | VA | 0 |
-| MC4, MC5 | pfet_01v8_lvt | pmos_source | CMFB current-source loads | D | VP | VDD |
-| MC6, MC7 | pfet_01v8_lvt | pmos_cascode | CMFB folding cascodes | VCMFB | VBPC | D |
-| MC8, MC9 | nfet_01v8_lvt | nmos_load | CMFB diodes, MC8 sets the gates of M10 and M11 | VCMFB | VCMFB | 0 |
-| MB1 | nfet_01v8_lvt | nmos_source | reference diode | VA | VA | 0 |
-| MB2 | nfet_01v8_lvt | nmos_source | reference device over RB | VP | VA | VR |
-| MB3 | pfet_01v8_lvt | pmos_source | reference mirror | VA | VP | VDD |
-| MB4 | pfet_01v8_lvt | pmos_source | reference mirror diode | VP | VP | VDD |
-| MB5 | nfet_01v8_lvt | nmos_source | PMOS cascode bias sink | VBPC | VA | 0 |
-| MB6 | pfet_01v8_lvt | pmos_bias_triode | PMOS cascode bias, triode device | ZP | VBPC | VDD |
-| MB7 | pfet_01v8_lvt | pmos_cascode | PMOS cascode bias, replica diode | VBPC | VBPC | ZP |
-| MB8 | pfet_01v8_lvt | pmos_source | NMOS cascode bias source | VBNC | VP | VDD |
-| MB9 | nfet_01v8_lvt | nmos_cascode | NMOS cascode bias, replica diode | VBNC | VBNC | ZN |
-| MB10 | nfet_01v8_lvt | nmos_bias_triode | NMOS cascode bias, triode device | ZN | VBNC | 0 |
-| MB11 | nfet_01v8_lvt | nmos_source | second-stage source bias sink | VPO | VA | 0 |
-| MB12 | pfet_01v8_lvt | output_source | second-stage source bias diode | VPO | VPO | VDD |
-| MS1 | nfet_01v8_lvt | startup_sense | start-up sense | SU | VA | 0 |
-| MS2 | nfet_01v8_lvt | startup_injector | start-up injector | VP | SU | 0 |
-| MR1N, MR1P | nfet_01v8_lvt, pfet_01v8_lvt | switch_n, switch_p | phase-1 reset of the outputs | OUTP | PH1, PH1B | OUTN |
-| MR2N, MR2P | nfet_01v8_lvt, pfet_01v8_lvt | switch_n, switch_p | phase-1 reset of the first-stage outputs | O1P | PH1, PH1B | O1N |
+| Device | Type | Group | Role | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|---|---|
+| M1, M2 | nfet_01v8_lvt | input_pair | input pair | X | INP | T | 0 |
+| M3 | nfet_01v8_lvt | nmos_source | tail | T | VA | 0 | 0 |
+| M4, M5 | pfet_01v8_lvt | pmos_source | fold current sources | X | VP | VDD | VDD |
+| M6, M7 | pfet_01v8_lvt | pmos_cascode | PMOS cascodes | O1 | VBPC | X | VDD |
+| M8, M9 | nfet_01v8_lvt | nmos_cascode | NMOS cascodes | O1 | VBNC | Y | 0 |
+| M10, M11 | nfet_01v8_lvt | nmos_load | NMOS sources under CMFB control | Y | VCMFB | 0 | 0 |
+| M12, M13 | nfet_01v8_lvt | second_stage | second stage | OUT | O1 | 0 | 0 |
+| M14, M15 | pfet_01v8_lvt | output_source | second-stage current sources | OUT | VPO | VDD | VDD |
+| MC1, MC2 | nfet_03v3_nvt | cmfb_pair | CMFB pair (MC1 senses, MC2 takes VCMO) | D | SENSE | S | 0 |
+| MC3 | nfet_01v8_lvt | nmos_source | CMFB tail | S | VA | 0 | 0 |
+| MC4, MC5 | pfet_01v8_lvt | pmos_source | CMFB current-source loads | D | VP | VDD | VDD |
+| MC6, MC7 | pfet_01v8_lvt | pmos_cascode | CMFB folding cascodes | VCMFB | VBPC | D | VDD |
+| MC8, MC9 | nfet_01v8_lvt | nmos_load | CMFB diodes (MC8 sets the gates of M10, M11) | VCMFB | VCMFB | 0 | 0 |
+| MB1 | nfet_01v8_lvt | nmos_source | reference diode | VA | VA | 0 | 0 |
+| MB2 | nfet_01v8_lvt | nmos_source | reference device over RB | VP | VA | VR | 0 |
+| MB3 | pfet_01v8_lvt | pmos_source | reference mirror | VA | VP | VDD | VDD |
+| MB4 | pfet_01v8_lvt | pmos_source | reference mirror diode | VP | VP | VDD | VDD |
+| MB5 | nfet_01v8_lvt | nmos_source | PMOS cascode bias sink | VBPC | VA | 0 | 0 |
+| MB6 | pfet_01v8_lvt | pmos_bias_triode | PMOS cascode bias, triode device | ZP | VBPC | VDD | VDD |
+| MB7 | pfet_01v8_lvt | pmos_cascode | PMOS cascode bias, replica diode | VBPC | VBPC | ZP | VDD |
+| MB8 | pfet_01v8_lvt | pmos_source | NMOS cascode bias source | VBNC | VP | VDD | VDD |
+| MB9 | nfet_01v8_lvt | nmos_cascode | NMOS cascode bias, replica diode | VBNC | VBNC | ZN | 0 |
+| MB10 | nfet_01v8_lvt | nmos_bias_triode | NMOS cascode bias, triode device | ZN | VBNC | 0 | 0 |
+| MB11 | nfet_01v8_lvt | nmos_source | second-stage source bias sink | VPO | VA | 0 | 0 |
+| MB12 | pfet_01v8_lvt | output_source | second-stage source bias diode | VPO | VPO | VDD | VDD |
+| MS1 | nfet_01v8_lvt | startup_sense | start-up sense | SU | VA | 0 | 0 |
+| MS2 | nfet_01v8_lvt | startup_injector | start-up injector | VP | SU | 0 | 0 |
+| MR1N | nfet_01v8_lvt | switch_n | phase-1 reset of the outputs | OUTP | PH1 | OUTN | 0 |
+| MR1P | pfet_01v8_lvt | switch_p | phase-1 reset of the outputs | OUTP | PH1B | OUTN | VDD |
+| MR2N | nfet_01v8_lvt | switch_n | phase-1 reset of the first-stage outputs | O1P | PH1 | O1N | 0 |
+| MR2P | pfet_01v8_lvt | switch_p | phase-1 reset of the first-stage outputs | O1P | PH1B | O1N | VDD |
 
 | Device | Type | Role | Connects |
 |---|---|---|---|
