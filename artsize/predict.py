@@ -40,16 +40,22 @@ def _off_switch(op, name, node):
     return {key: value * (1 if key in PER_FINGER else size.count) for key, value in point.items()}
 
 
+def phase_two_devices(op):
+    """Every device's small-signal values as phase 2 has them, with the reset switches off."""
+    devices = dict(op.devices)
+    for name, node in SWITCH_NODES.items():
+        if name in devices:
+            devices[name] = _off_switch(op, name, node)
+    return devices
+
+
 def _half_circuit(design, op, loop, nominal_only=False, estimate=False):
     """The differential half circuit of the OTA, every device at its own operating point with
     its four-terminal matrices, and every passive at its kit value. With estimate, the devices
     are the sizing's first-order ones and the reset switches are left out."""
     points = 1 if nominal_only else len(op.points)
-    d = {name: dict(values) for name, values in op.devices.items()}
-    for name, node in SWITCH_NODES.items():
-        if name in d:
-            d[name] = _off_switch(op, name, node)
-    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()} for name, values in d.items()}
+    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
+         for name, values in phase_two_devices(op).items()}
     bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
     net = Network(["X", "O1", "MID", "OUT", "Y", "N"], points)
     # The loop is opened at the input pair's transconductance, which sees the unit source, while

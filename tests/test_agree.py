@@ -298,8 +298,6 @@ def test_every_row_but_the_phase_margin_agrees(agreement):
     assert missed == []
 
 
-@pytest.mark.xfail(strict=True, reason="agreement phase margin miss in tests/misses.md: the tool predicts 77.0 deg "
-                   "at tt where ngspice gives 60.8 deg")
 def test_phase_margin_agrees(agreement):
     row = next(row for row in agreement["agreement"] if row["figure"] == "phase_margin")
     assert row["passed"], f"predicted {row['predicted']:.1f} deg, simulated {row['simulated']:.1f} deg"

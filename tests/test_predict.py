@@ -9,7 +9,8 @@ from scipy.optimize import brentq
 from artsize import passives
 from artsize.design import load_design
 from artsize.lookup import lookup
-from artsize.ota import Point
+from artsize import predict
+from artsize.ota import Point, topology
 from artsize.predict import SWING_EDGE, cmfb_loop, settling, swing
 from artsize.sizing import size
 from spice import simulate
@@ -39,50 +40,65 @@ def feedback_factor(result, k):
 
 # second simulation of the small-signal half circuit
 
-def transistor(name, drain, gate, source, body, point):
-    """Elements of one small-signal MOS, leaving out those whose ends are one node."""
-    junction = max(point["CDD"] - point["CGD"], 0.0)
-    elements = [
-        (f"G{name}m", drain, source, (gate, source), point["GM"]),
-        (f"G{name}b", drain, source, (body, source), point["GMB"]),
-        (f"R{name}", drain, source, None, 1 / point["GDS"]),
-        (f"C{name}gs", gate, source, None, point["CGS"]),
-        (f"C{name}gd", gate, drain, None, point["CGD"]),
-        (f"C{name}gb", gate, body, None, max(point["CGG"] - point["CGS"] - point["CGD"], 0.0)),
-        (f"C{name}db", drain, body, None, junction),
-        (f"C{name}sb", source, body, None, junction),
-    ]
+TERMINALS = "gdsb"
+
+
+def transistor(name, nodes, point):
+    """Elements of one small-signal MOS at its nodes (g, d, s, b): its conductances, its
+    capacitance matrix dQX/dVY, one entry at a time, and its junctions. An entry is a
+    capacitor fed by a copy of the column terminal's voltage, whose current a current-
+    controlled source takes out of the row terminal, since the matrix is not symmetric.
+    The matrix is written out here apart from the tool's stamp. A row at ground or at a
+    mirror node is left out, as that terminal's current flows in the other half."""
+    g, d, s, b = (nodes[t] for t in TERMINALS)
     lines = []
-    for element, a, b, control, value in elements:
-        if control is not None and control[0] != control[1]:
-            lines.append(f"{element} {a} {b} {control[0]} {control[1]} {value:.12e}")
-        elif control is None and a != b:
-            lines.append(f"{element} {a} {b} {value:.12e}")
+    for element, control, value in (("m", (g, s), point["GM"]), ("b", (b, s), point["GMB"])):
+        if control[0] != control[1]:
+            lines.append(f"G{name}{element} {d} {s} {control[0]} {control[1]} {value:.12e}")
+    if d != s:
+        lines.append(f"R{name} {d} {s} {1 / point['GDS']:.12e}")
+    matrix = {(x, y): point[f"C{x}{y}".upper()] for x in TERMINALS for y in TERMINALS}
+    matrix["g", "s"], matrix["g", "d"] = -point["CGS"], -point["CGD"]
+    for side, junction in (("d", point["CAPBD"]), ("s", point["CAPBS"])):
+        for pair, sign in (((side, side), 1), (("b", "b"), 1), ((side, "b"), -1), (("b", side), -1)):
+            matrix[pair] += sign * junction
+    for (x, y), value in matrix.items():
+        row, column = nodes[x], nodes[y]
+        if row == "0" or row.endswith("b_mirror") or column == "0" or value == 0:
+            continue
+        tag = f"{name}{x}{y}"
+        lines += [f"E{tag} a{tag} 0 {column} 0 1", f"C{tag} a{tag} k{tag} {abs(value):.12e}",
+                  f"V{tag} k{tag} 0 0", f"F{tag} {row} 0 V{tag} {1 if value > 0 else -1}"]
     return lines
 
 
+# The half circuit's nets by the description's; the other side's nets are mirror images.
+HALF = {"X": "x", "O1": "o1", "Y": "y", "OUT": "out", "OUTP": "out", "OUTN": "outb_mirror", "O1P": "o1",
+        "O1N": "o1b_mirror"}
+
+
 def half_circuit(result, loop):
-    """The differential half circuit at the nominal point as a linear deck. Open, the unit
-    source drives M1's gate and Cf loads OUT. With the loop opened at M1's gate, the source
-    drives M1's transconductance alone and N is the loaded gate, so -v(N) is the loop gain."""
-    devices = {name: {key: float(value[0]) for key, value in point.items()} for name, point in result.op.devices.items()}
+    """The differential half circuit at the nominal point as a linear deck, every device with
+    the same four-terminal values as the tool's, the reset switches off as in phase 2. Open,
+    the unit source drives M1's gate and Cf loads OUT. With the loop opened at M1's gate, the
+    source drives M1's transconductance alone and N is the loaded gate, so -v(N) is the loop
+    gain."""
+    devices = {name: {key: float(np.asarray(value)[0]) for key, value in point.items()}
+               for name, point in predict.phase_two_devices(result.op).items()}
     bias = {key: float(result.op.bias[key][0]) for key in ("Rz", "Cc", "RS", "CS")}
     load = {key: value * 1e-12 for key, value in result.design["load"].items()}
-    gate = "n" if loop else "in"
-    one = devices["M1"]
-    lines = [
-        "VIN in 0 dc 0 ac 1",
-        f"GM1 x 0 in 0 {one['GM']:.12e}",
-        f"RM1 x 0 {1 / one['GDS']:.12e}",
-        f"CM1g {gate} 0 {one['CGG'] - one['CGD']:.12e}",
-        f"CM1gd {gate} x {one['CGD']:.12e}",
-        f"CM1db x 0 {max(one['CDD'] - one['CGD'], 0.0):.12e}",
-    ]
-    for name, drain, gate_node, source in (
-        ("M4", "x", "0", "0"), ("M6", "o1", "0", "x"), ("M8", "o1", "0", "y"),
-        ("M10", "y", "0", "0"), ("M12", "out", "o1", "0"), ("M14", "out", "0", "0"),
-    ):
-        lines += transistor(name, drain, gate_node, source, "0", devices[name])
+    nets = dict(HALF, INP="n" if loop else "in")
+    lines = ["VIN in 0 dc 0 ac 1", "EOUTMIRROR outb_mirror 0 out 0 -1", "EO1MIRROR o1b_mirror 0 o1 0 -1"]
+    for device in topology(result.design):
+        nodes = dict(zip(TERMINALS, (nets.get(net, "0") for net in (device.gate, device.drain, device.source, device.body))))
+        if set(nodes.values()) == {"0"}:
+            continue
+        elements = transistor(device.name, nodes, devices[device.name])
+        if device.gate == "INP":
+            # the loop opens at the pair's transconductance, which the unit source drives
+            elements = [line.replace(f" {nodes['g']} 0 ", " in 0 ", 1) if line.startswith(f"G{device.name}m") else line
+                        for line in elements]
+        lines += elements
     lines += [
         f"RZ o1 mid {bias['Rz']:.12e}",
         f"CC mid out {bias['Cc']:.12e}",
