@@ -55,17 +55,42 @@ class Network:
 
     def estimate(self, drain, gate, source, body, point, control=None):
         """The sizing's first-order MOS, which chooses the currents: reciprocal capacitances
-        from cgs, cgd and cdd alone, and no source junction of its own."""
-        control = control or gate
-        self.transconductance(drain, source, control, source, point["GM"])
-        self.transconductance(drain, source, body, source, point["GMB"])
-        self.conductance(drain, source, point["GDS"])
+        from cgs, cgd and cdd alone, and a source junction taken equal to the drain's."""
         junction = np.maximum(point["CDD"] - point["CGD"], 0.0)
-        self.capacitance(gate, source, point["CGS"])
-        self.capacitance(gate, drain, point["CGD"])
-        self.capacitance(gate, body, np.maximum(point["CGG"] - point["CGS"] - point["CGD"], 0.0))
-        self.capacitance(drain, body, junction)
-        self.capacitance(source, body, junction)
+        capacitors = {
+            "GS": point["CGS"], "GD": point["CGD"], "GB": np.maximum(point["CGG"] - point["CGS"] - point["CGD"], 0.0),
+            "DB": junction, "SB": junction,
+        }
+        capacitance = {x + y: 0 * junction for x in TERMINALS for y in TERMINALS}
+        for (a, b), value in capacitors.items():
+            for pair, sign in ((a + a, 1), (b + b, 1), (a + b, -1), (b + a, -1)):
+                capacitance[pair] = capacitance[pair] + sign * value
+        self._matrices(drain, gate, source, body, point, control, capacitance)
+
+    def device(self, drain, gate, source, body, point, control=None):
+        """A MOS device as its four-terminal conductance and capacitance matrices, with its
+        drain and source junctions, from table quantities at its own operating point. The
+        capacitance matrix is BSIM4's, dQX/dVY, which is not symmetric. The stamp is the same
+        for either polarity. control, where given, is the node whose voltage the conductances
+        see in place of the gate's, which opens a loop at the device's transconductance."""
+        capacitance = {x + y: point[f"C{x}{y}"] for x in TERMINALS for y in TERMINALS}
+        capacitance["GS"], capacitance["GD"] = -point["CGS"], -point["CGD"]
+        for side, junction in (("D", point["CAPBD"]), ("S", point["CAPBS"])):
+            for pair, sign in ((side + side, 1), ("BB", 1), (side + "B", -1), ("B" + side, -1)):
+                capacitance[pair] = capacitance[pair] + sign * junction
+        self._matrices(drain, gate, source, body, point, control, capacitance)
+
+    def _matrices(self, drain, gate, source, body, point, control, capacitance):
+        nodes = {"G": gate, "D": drain, "S": source, "B": body}
+        controls = dict(nodes, G=control or gate)
+        gm, gds, gmb = point["GM"], point["GDS"], point["GMB"]
+        drained = {"G": gm, "D": gds, "S": -(gm + gmb + gds), "B": gmb}
+        conductance = {f"D{y}": value for y, value in drained.items()}
+        conductance.update({f"S{y}": -value for y, value in drained.items()})
+        for (x, y), value in conductance.items():
+            self._mirrored(nodes[x], controls[y], value, False)
+        for (x, y), value in capacitance.items():
+            self._mirrored(nodes[x], nodes[y], value, True)
 
     def _mirrored(self, row, column, value, capacitive):
         """Stamp where a node written -NAME is the mirror image of NAME. A mirror node's own
@@ -75,28 +100,6 @@ class Network:
         if column.startswith("-"):
             column, value = column[1:], -value
         self._stamp(row, column, value, capacitive)
-
-    def device(self, drain, gate, source, body, point, control=None):
-        """A MOS device as its four-terminal conductance and capacitance matrices, with its
-        drain and source junctions, from table quantities at its own operating point. The
-        capacitance matrix is BSIM4's, dQX/dVY, which is not symmetric. The stamp is the same
-        for either polarity. control, where given, is the node whose voltage the conductances
-        see in place of the gate's, which opens a loop at the device's transconductance."""
-        nodes = {"G": gate, "D": drain, "S": source, "B": body}
-        controls = dict(nodes, G=control or gate)
-        gm, gds, gmb = point["GM"], point["GDS"], point["GMB"]
-        drained = {"G": gm, "D": gds, "S": -(gm + gmb + gds), "B": gmb}
-        conductance = {f"D{y}": value for y, value in drained.items()}
-        conductance.update({f"S{y}": -value for y, value in drained.items()})
-        capacitance = {x + y: point[f"C{x}{y}"] for x in TERMINALS for y in TERMINALS}
-        capacitance["GS"], capacitance["GD"] = -point["CGS"], -point["CGD"]
-        for side, junction in (("D", point["CAPBD"]), ("S", point["CAPBS"])):
-            for pair, sign in ((side + side, 1), ("BB", 1), (side + "B", -1), ("B" + side, -1)):
-                capacitance[pair] = capacitance[pair] + sign * junction
-        for (x, y), value in conductance.items():
-            self._mirrored(nodes[x], controls[y], value, False)
-        for (x, y), value in capacitance.items():
-            self._mirrored(nodes[x], nodes[y], value, True)
 
     def solve(self, frequencies):
         """Node voltages, shaped (point, frequency, node), for the unit source."""
