@@ -19,7 +19,7 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check describe agreement powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check describe agreement agreement-corners powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -77,6 +77,10 @@ describe: | venv
 agreement: build/netlists/ota.spice tables-ci
 	$(ARTSIZE) agree ota --folder $(TABLES) --rows $(AGREE_ROWS)
 
+# The block figures at all 28 sign-off points, one ngspice run per corner.
+agreement-corners: build/netlists/ota.spice tables-ci
+	@$(call timed,$(ARTSIZE) agree ota --corner all --folder $(TABLES),agreement-corners)
+
 # The OTA powered up from 0 V: all 80 cases with a table, or the fixed subset that CI runs.
 powerup: build/netlists/ota.spice | venv
 	$(ARTSIZE) powerup --cases all
@@ -98,7 +102,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout tables-ci size-check powerup-ci
+test: netlists layout tables-ci size-check powerup-ci agreement-corners
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -11,17 +12,20 @@ from artsize.design import load_design
 from artsize.devices import DEVICES, DeviceError, check_diffusions
 from artsize.kit import find_kit
 from artsize.netlist import cells
-from artsize.ota import NOT_SATURATED, Operating, Sized, topology
+from artsize.ota import NOT_SATURATED, Operating, Sized, signoff_corners, topology
 from artsize.predict import small_signal
 from artsize.sizes import load_sizes
 from artsize.sizing import nominal_point
-from artsize.tables import TableBuildError, deck_template, run_ngspice
+from artsize.tables import GMIN_STEPPING, TableBuildError, deck_template, run_ngspice
 
 DESIGN = "design/ota/design.toml"
 SIZES = "design/ota/sizes.json"
 NETLIST = "build/netlists/ota.spice"
 OUT = "build/agree/ota.json"
 RUN = "build/agree/ota"
+LIMITS = "signoff/ota.limits.toml"
+CORNERS_OUT = "build/agree/corners.json"
+CORNERS_RUN = "build/agree/corners"
 COMMAND = "artsize agree ota"
 CELL = "ota"
 
@@ -144,16 +148,30 @@ def transistors(text, cell=CELL):
     return found
 
 
-def render_deck(design, netlist, devices):
+def library(point):
+    """The model lines of a point's process and resistor and capacitor corner."""
+    kit = find_kit()
+    if point.rc == "nominal":
+        return f".lib {kit.library} {point.process}"
+    return kit.corner_text(point.process, point.rc)
+
+
+def render_deck(design, netlist, devices, points=None):
+    """The deck at the nominal point with every device printed, or at the points of one
+    process and resistor corner with the block figures alone, each prefixed by its index."""
     conditions, load = design["conditions"], design["load"]
-    point = nominal_point(design)
+    single = points is None
+    points = [nominal_point(design)] if single else points
     sample, back = load["sample_pf"], load["feedback_pf"]
     return deck_template("agree_ota.spice.j2").render(
-        corner=point.process, temp=point.temp, vdd=conditions["vdd"], vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
-        library=find_kit().library, netlist=Path(netlist).resolve(),
+        title=points[0].name if single else f"{points[0].process}, rc {points[0].rc}",
+        points=[{"name": point.name, "vdd": f"{point.vdd:g}", "temp": f"{point.temp:g}", "prefix": "" if single else f"p{k}_"}
+                for k, point in enumerate(points)],
+        vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
+        library=library(points[0]), netlist=Path(netlist).resolve(),
         load=f"{load['load_pf']:g}p", feedback=f"{back:g}p", sample=f"{sample:g}p",
         replica=f"{back * sample / (back + sample):g}p",
-        devices=[{"name": device.name, "path": device.path.lower()} for device in devices],
+        devices=[{"name": device.name, "path": device.path.lower()} for device in devices] if single else [],
         quantities=PRINTED,
     )
 
@@ -405,6 +423,91 @@ def _number(value):
     return float(value)
 
 
+# every sign-off point
+
+def predict_points(design, sizes, points):
+    """The tool's block figures at every point, for the given sizes."""
+    sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
+    op = Operating(design, sized, points)
+    figures = small_signal(design, op)
+    return [{"dc_gain": float(figures["gain"][k]), "ugf": float(figures["ugf"][k]),
+             "phase_margin": float(figures["phase_margin"][k]), "supply_current": float(op.supply_current[k])}
+            for k in range(len(points))]
+
+
+def simulate_corner(arguments):
+    """One ngspice run of a corner's points; the block figures of each point."""
+    design, netlist, points, folder = arguments
+    try:
+        run_ngspice(render_deck(design, netlist, [], points), folder, GMIN_STEPPING)
+    except TableBuildError as error:
+        raise AgreementError(f"simulation: {error}") from None
+    values = printed_numbers((Path(folder) / "ngspice.log").read_text())
+    found = []
+    for k, point in enumerate(points):
+        missing = [name for name in SCALARS if f"p{k}_{name}" not in values]
+        if missing:
+            raise AgreementError(f"simulation: no value for {missing[0]} at {point.name}")
+        found.append({name: values[f"p{k}_{name}"] for name in SCALARS})
+    return found
+
+
+def corner_table(results):
+    lines = [
+        "| Point | Gain pred. (dB) | Gain sim. (dB) | UGF pred. (MHz) | UGF sim. (MHz) | PM pred. (deg) | PM sim. (deg) | PM diff. (deg) | Current pred. (mA) | Current sim. (mA) | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        p, s = result["predicted"], result["simulated"]
+        lines.append(
+            f"| {result['point']} | {20 * math.log10(p['dc_gain']):.2f} | {20 * math.log10(s['dc_gain']):.2f} | "
+            f"{p['ugf'] * 1e-6:.1f} | {s['ugf'] * 1e-6:.1f} | {p['phase_margin']:.1f} | {s['phase_margin']:.1f} | "
+            f"{p['phase_margin'] - s['phase_margin']:+.1f} | {p['supply_current'] * 1e3:.3f} | {s['supply_current'] * 1e3:.3f} | "
+            f"{'ok' if result['passed'] else 'FAIL: ' + ', '.join(result['missed'])} |")
+    return "\n".join(lines)
+
+
+def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, jobs):
+    """The block figures' agreement at every point of the named sign-off corners."""
+    design = load_design(design_path)
+    sizes = load_sizes(sizes_path)
+    corners = dict(signoff_corners(limits))
+    chosen = list(corners) if names == ["all"] else names
+    unknown = [name for name in chosen if name not in corners]
+    if unknown:
+        raise AgreementError(f"{limits}: no sign-off corner {unknown[0]}; the corners are {', '.join(corners)}")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise AgreementError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
+    try:
+        check_diffusions(text, netlist)
+    except DeviceError as error:
+        raise AgreementError(str(error)) from None
+    points = [point for name in chosen for point in corners[name]]
+    predicted = predict_points(design, sizes, points)
+    work = [(design, netlist, corners[name], Path(run) / name) for name in chosen]
+    with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        simulated = [figures for found in pool.map(simulate_corner, work) for figures in found]
+    results = []
+    for point, name, p, s in zip(points, [n for n in chosen for _ in corners[n]], predicted, simulated):
+        rows = [Row(figure, label, kind, p[figure], s[figure], tolerance) for figure, (label, kind, tolerance) in BLOCK.items()]
+        results.append({"corner": name, "point": point.name, "predicted": p, "simulated": s,
+                        "missed": [row.label for row in rows if not row.passed], "passed": all(row.passed for row in rows)})
+    print(f"agreement at {len(points)} points of {len(chosen)} sign-off corners, one ngspice run per corner")
+    print(corner_table(results))
+    worst = max(results, key=lambda result: abs(result["predicted"]["phase_margin"] - result["simulated"]["phase_margin"]))
+    difference = worst["predicted"]["phase_margin"] - worst["simulated"]["phase_margin"]
+    print(f"largest phase-margin difference: {difference:+.1f} deg at {worst['point']}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps({"source": f"written by `{COMMAND} --corner {' '.join(names)}`", "netlist": str(netlist),
+                                     "results": results}, indent=1) + "\n")
+    print(f"wrote {out}")
+    failed = [result for result in results if not result["passed"]]
+    print(f"agreement: {'PASS' if not failed else 'FAIL'} at {len(results) - len(failed)} of {len(results)} points")
+    return 0 if not failed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="artsize agree", description="hold the tool's prediction to an ngspice run of the netlist")
     parser.add_argument("block", choices=["ota"])
@@ -415,7 +518,16 @@ def main(argv=None):
     parser.add_argument("--run", default=RUN, help="ngspice's run folder, emptied first")
     parser.add_argument("--rows", nargs="+", choices=ROWS, default=list(ROWS), help="agreement rows that decide the verdict")
     parser.add_argument("--folder", default=None, help="table folder; ARTSIZE_TABLES or build/tables by default")
+    parser.add_argument("--corner", nargs="+", default=None,
+                        help="sign-off corners, or all: the block figures at each of their points, one ngspice run per corner")
+    parser.add_argument("--limits", default=LIMITS, help="the specification's corners and points")
+    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; the cores present by default")
     arguments = parser.parse_args(argv)
     if arguments.folder:
         os.environ["ARTSIZE_TABLES"] = arguments.folder
+    if arguments.corner:
+        out = CORNERS_OUT if arguments.out == OUT else arguments.out
+        run = CORNERS_RUN if arguments.run == RUN else arguments.run
+        return agree_corners(arguments.design, arguments.sizes, arguments.netlist, arguments.limits, arguments.corner,
+                             out, run, arguments.jobs)
     return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out, arguments.run, tuple(arguments.rows))

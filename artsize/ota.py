@@ -59,6 +59,12 @@ def read_limits(limits):
 
 def signoff_points(limits):
     """The sign-off corners, each at the temperatures and supplies of the binding rows."""
+    return [point for _, points in signoff_corners(limits) for point in points]
+
+
+def signoff_corners(limits):
+    """Each sign-off corner's name and its points at the temperatures and supplies of the
+    binding rows."""
     data = read_limits(limits)
     rows = [row for row in data.get("spec", []) if not row.get("stretch") and "at" in row]
     corners = data.get("corner", [])
@@ -66,13 +72,13 @@ def signoff_points(limits):
         raise SizingError(f"{limits}: no corners or no binding rows with an 'at' list")
     temps = sorted({t for row in rows for t in row["at"]["temp"]})
     supplies = sorted({v for row in rows for v in row["at"]["vdd"]})
-    points = []
+    found = []
     for corner in corners:
         if corner.get("res", "nominal") != corner.get("cap", corner.get("res", "nominal")):
             raise SizingError(f"{limits}: corner {corner['name']} moves resistors and capacitors apart")
         rc = corner.get("res", "nominal")
-        points += [Point(corner["process"], t, v, rc) for t in temps for v in supplies]
-    return points
+        found.append((corner["name"], [Point(corner["process"], t, v, rc) for t in temps for v in supplies]))
+    return found
 
 
 @dataclass(frozen=True)

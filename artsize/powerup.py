@@ -12,7 +12,7 @@ from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, printed_numbers, trans
 from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.kit import CORNERS, RC_CORNERS, find_kit
-from artsize.tables import TableBuildError, deck_template, run_ngspice
+from artsize.tables import GMIN_STEPPING, TableBuildError, deck_template, run_ngspice
 
 DESIGN = "design/ota/design.toml"
 RUN = "build/powerup"
@@ -38,9 +38,6 @@ INJECTOR_FRACTION = 1e-3
 # The operating point that the transient is held to must itself be the running state.
 REFERENCE_FLOOR = 0.5
 SUPPLY_TOLERANCE = 0.002
-# ngspice reaches some operating points only through its own gmin stepping, and says so on the way.
-# An operating point that it cannot reach ends in an error line, which still fails.
-ALLOWED = (r"Warning: singular matrix:\s+check node \S+", r"Warning: Dynamic gmin stepping failed")
 QUANTITIES = ("reference", "common_mode")
 FIGURE_LINE = re.compile(r"^(\S+ (?:reference|common_mode)) = (.*)$")
 COLUMNS = ("reference", "injector", "outp", "outn", "vdd")
@@ -183,7 +180,7 @@ def simulate_group(arguments):
     design, netlist, process, rc, group_cases, paths, folder = arguments
     folder = Path(folder)
     try:
-        run_ngspice(render_deck(design, netlist, process, rc, group_cases, paths), folder, ALLOWED)
+        run_ngspice(render_deck(design, netlist, process, rc, group_cases, paths), folder, GMIN_STEPPING)
     except TableBuildError as error:
         raise PowerupError(f"simulation: {error}") from None
     operating = parse_operating((folder / "ngspice.log").read_text(), group_cases)

@@ -32,12 +32,18 @@ SWITCH_NODES = {"MR1N": "OUT", "MR1P": "OUT", "MR2N": "O1", "MR2P": "O1"}
 
 
 def _off_switch(op, name, node):
-    """A reset switch as phase 2 has it: no gate drive and no Vds, its channel at the node."""
+    """A reset switch as phase 2 has it, its channel at the node with no Vds. Its gate sits as
+    far past its source as the node is from the gate's rail, below the tables' Vgs range and
+    orders of magnitude further off than at Vgs = 0, so we take its capacitances at Vgs = 0
+    and leave its conductances out, which at Vgs = 0 would halve the gain at fs, 85 C."""
     size = op.sizes[name]
     level = op.nodes[node]
     vsb = level if op.finger(name).device.polarity == "n" else op.vdd - level
     point = op.finger(name).at(0 * level, 0 * level, vsb)
-    return {key: value * (1 if key in PER_FINGER else size.count) for key, value in point.items()}
+    point = {key: value * (1 if key in PER_FINGER else size.count) for key, value in point.items()}
+    for key in ("GM", "GDS", "GMB"):
+        point[key] = 0 * point[key]
+    return point
 
 
 def phase_two_devices(op):

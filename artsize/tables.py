@@ -32,6 +32,10 @@ RUN_LIMIT = 1800
 
 # A clean sweep prints none of these words, so any of them fails the build, whatever the exit status.
 _BAD_LINE = re.compile(r"error|warning|fatal|could not find|interrupted", re.I)
+# ngspice reaches some operating points only through its own gmin stepping, and says so on the way.
+# A run that may need it allows these lines; an operating point that ngspice cannot reach still
+# ends in an error line, which fails.
+GMIN_STEPPING = (r"Warning: singular matrix:\s+check node \S+", r"Warning: Dynamic gmin stepping failed")
 
 
 class TableError(InputError, RuntimeError):

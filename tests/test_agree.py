@@ -264,6 +264,26 @@ def test_netlist_with_si_diffusions_fails(tmp_path):
     assert "not a bare number" in line
 
 
+def test_unknown_corner_fails(tmp_path):
+    line = error_line(run_agree(tmp_path, "--corner", "tt", "nocorner"))
+    assert "no sign-off corner nocorner" in line and "ss_rc_low" in line
+
+
+def test_corner_run_without_a_point_fails(tmp_path, monkeypatch):
+    """A corner run whose log lacks one point's figures is refused, not read as zero."""
+    design = load_design(DESIGN)
+    points = dict(agree.signoff_corners(ROOT / "signoff/ota.limits.toml"))["tt"]
+
+    def cut_run(deck, folder, allowed=()):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        printed = [f"p{k}_{name} = 1.0" for k in range(len(points) - 1) for name in agree.SCALARS]
+        (Path(folder) / "ngspice.log").write_text("\n".join(printed) + "\n")
+
+    monkeypatch.setattr(agree, "run_ngspice", cut_run)
+    with pytest.raises(AgreementError, match=f"no value for supply_current at {re.escape(points[-1].name)}"):
+        agree.simulate_corner((design, NETLIST, points, tmp_path / "run"))
+
+
 def test_garbled_sizes_fail(tmp_path):
     line = error_line(run_agree(tmp_path, "--sizes", "tests/cases/sizes/garbled.json"))
     assert "garbled.json" in line

@@ -17,7 +17,7 @@ from artsize.powerup import (
     COMMON_MODE_BAND, INJECTOR_FRACTION, RECORD_AFTER, REFERENCE_TOLERANCE, SETTLE_LIMIT, Case, PowerupError,
 )
 from artsize.sizes import load_sizes
-from artsize.tables import run_ngspice
+from artsize.tables import GMIN_STEPPING, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -316,7 +316,7 @@ def point(tmp_path_factory, design):
             measured += [f"meas tran {edge}_entry when v(outp)=${edge}_value cross=last",
                          f'echo "{case.name} {edge}_entry = $&{edge}_entry"']
     folder = tmp_path_factory.mktemp("powerup")
-    run_ngspice("\n".join(measured) + "\n", folder, powerup.ALLOWED)
+    run_ngspice("\n".join(measured) + "\n", folder, GMIN_STEPPING)
     log = (folder / "ngspice.log").read_text()
     operating = powerup.parse_operating(log, list(chosen))
     results = {}

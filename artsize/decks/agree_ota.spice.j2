@@ -1,9 +1,8 @@
-* OTA agreement at {{ corner }}, {{ temp }} C, {{ vdd }} V, written by artsize agree
-.lib {{ library }} {{ corner }}
+* OTA agreement at {{ title }}, written by artsize agree
+{{ library }}
 .include {{ netlist }}
 .option wnflag=1
-.temp {{ temp }}
-.param vdd={{ vdd }} vcmi={{ vcmi }} vcmo={{ vcmo }}
+.param vdd={{ points[0].vdd }} vcmi={{ vcmi }} vcmo={{ vcmo }}
 
 * open loop, 2 pF and the grounded feedback capacitor on each side
 vsupply_open vdd_open 0 {vdd}
@@ -51,18 +50,23 @@ rbias_n_loop inn_loop bias_n_loop 1e9
 
 .control
 set num_threads=1
+{% for point in points %}
+* {{ point.name }}
+alterparam vdd={{ point.vdd }}
+reset
+option temp={{ point.temp }}
 * operating point
 op
 let supply_current = -i(vsupply_open)
 let output_common_mode = (v(outp_open) + v(outn_open)) / 2
 let output_difference = v(outp_open) - v(outn_open)
-echo "supply_current = $&supply_current"
-echo "output_common_mode = $&output_common_mode"
-echo "output_difference = $&output_difference"
+echo "{{ point.prefix }}supply_current = $&supply_current"
+echo "{{ point.prefix }}output_common_mode = $&output_common_mode"
+echo "{{ point.prefix }}output_difference = $&output_difference"
 {% for device in devices %}
 {% for quantity in quantities %}
 let {{ quantity }}_{{ device.name }} = abs(@m.xopen.{{ device.path }}[{{ quantity }}])
-echo "{{ quantity }}_{{ device.name }} = ${{ '&' }}{{ quantity }}_{{ device.name }}"
+echo "{{ point.prefix }}{{ quantity }}_{{ device.name }} = ${{ '&' }}{{ quantity }}_{{ device.name }}"
 {% endfor %}
 {% endfor %}
 * open-loop gain and unity-gain frequency
@@ -71,10 +75,10 @@ let open_loop = v(outp_open) - v(outn_open)
 let open_loop_db = db(open_loop)
 let dc_gain = mag(open_loop[0])
 let dc_gain_real = real(open_loop[0])
-echo "dc_gain = $&dc_gain"
-echo "dc_gain_real = $&dc_gain_real"
+echo "{{ point.prefix }}dc_gain = $&dc_gain"
+echo "{{ point.prefix }}dc_gain_real = $&dc_gain_real"
 meas ac ugf when open_loop_db=0
-echo "ugf = $&ugf"
+echo "{{ point.prefix }}ugf = $&ugf"
 * loop gain at the feedback network
 let loop_gain = -(v(outp_loop) - v(outn_loop)) / (v(test_p_loop) - v(test_n_loop))
 let loop_gain_db = db(loop_gain)
@@ -82,16 +86,18 @@ let loop_phase = 180 / pi * cph(loop_gain)
 meas ac crossover when loop_gain_db=0
 meas ac crossover_phase find loop_phase at=crossover
 let phase_margin = 180 + crossover_phase
-echo "crossover = $&crossover"
-echo "phase_margin = $&phase_margin"
+echo "{{ point.prefix }}crossover = $&crossover"
+echo "{{ point.prefix }}phase_margin = $&phase_margin"
 * both fixtures at 10 MHz, for a hand check of the feedback factor
 let open_loop_magnitude = mag(open_loop)
 let loop_gain_magnitude = mag(loop_gain)
 meas ac open_loop_10m find open_loop_magnitude at=10e6
 meas ac loop_gain_10m find loop_gain_magnitude at=10e6
 meas ac loop_phase_10m find loop_phase at=10e6
-echo "open_loop_10m = $&open_loop_10m"
-echo "loop_gain_10m = $&loop_gain_10m"
-echo "loop_phase_10m = $&loop_phase_10m"
+echo "{{ point.prefix }}open_loop_10m = $&open_loop_10m"
+echo "{{ point.prefix }}loop_gain_10m = $&loop_gain_10m"
+echo "{{ point.prefix }}loop_phase_10m = $&loop_phase_10m"
+destroy all
+{% endfor %}
 .endc
 .end
