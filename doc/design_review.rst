@@ -397,10 +397,16 @@ parts, the data and the prediction, and the resize follows it.
        and the sense of cdg and cgd at the point above, where the swapped pair
        fails (``test_sense_of_cdg_and_cgd``). Every netlist line carries the
        drawn diffusion (``tests/test_netlist.py``), and the drawn input pair's
-       extraction agrees with it (``tests/test_extracted.py``). With them our
-       agreement check gives 60.8 deg at tt against 77.0 deg predicted. The
-       nodal prediction and the agreement at all 28 points come next, step 3
-       (``artsize:proof:agreement_ota:phase_margin``).
+       extraction agrees with it (``tests/test_extracted.py``). The prediction
+       is now a nodal solve with every device's four-terminal matrices and
+       junctions. ``tests/test_predict.py`` holds it to an ngspice AC run of the
+       same network written entry by entry, ``tests/test_agree.py::test_phase_margin_agrees``
+       to the transistor netlist at tt (60.8 deg both), and ``make
+       agreement-corners`` at 0159882 to ngspice at all 28 points, within 1.0
+       deg everywhere (largest at ff, rc low, 85 C, 1.6 V). The planted
+       ``reciprocal_capacitances`` fault puts it 16 deg high at tt and fails the
+       row. The CMFB figure by finding 26's method is not built yet
+       (``artsize:bench:cmfb_loop``).
    * - 22
      - A typical target of 70 deg with an 11.3 deg spread leaves 59 deg at the
        worst point before any wiring.

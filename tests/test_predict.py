@@ -55,7 +55,7 @@ def transistor(name, nodes, point):
     for element, control, value in (("m", (g, s), point["GM"]), ("b", (b, s), point["GMB"])):
         if control[0] != control[1]:
             lines.append(f"G{name}{element} {d} {s} {control[0]} {control[1]} {value:.12e}")
-    if d != s:
+    if d != s and point["GDS"] > 0:
         lines.append(f"R{name} {d} {s} {1 / point['GDS']:.12e}")
     matrix = {(x, y): point[f"C{x}{y}".upper()] for x in TERMINALS for y in TERMINALS}
     matrix["g", "s"], matrix["g", "d"] = -point["CGS"], -point["CGD"]

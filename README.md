@@ -92,7 +92,7 @@ CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` e
 | Each device's Vgs | within 25 mV |
 | Each device's gm/gds | within 25% |
 
-It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. Today the phase margin misses, 77.0 deg predicted against 60.8 deg simulated, as `tests/misses.md` records, and every other row agrees. `design/ota/README.md` holds both tables, the cases that must fail and the planted wrong-table fault.
+It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. The prediction is a nodal solve of the differential half circuit in which every device is its four-terminal conductance and capacitance matrices from the tables, with its drawn junctions, and every row agrees at tt, the phase margin 60.8 deg predicted against 60.8 deg simulated. `artsize agree ota --corner all` (also `make agreement-corners`, which `make test` runs) holds the gain, unity-gain frequency, phase margin and current to ngspice at all 28 sign-off points, one ngspice run per corner, and the phase margin agrees within 1.0 deg at every one. `design/ota/README.md` holds the tables, the cases that must fail and the planted faults.
 
 ## Power-up
 

@@ -195,14 +195,14 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 
 ## Predicted figures
 
-`artsize size ota` printed these figures at tt, 27 C, 1.5 V.
+`artsize size ota` at 0159882 printed these figures at tt, 27 C, 1.5 V.
 
 | Figure | Value |
 |---|---|
 | DC gain | 88.433 dB |
-| Unity-gain frequency | 184.018 MHz |
-| Loop crossover at the feedback factor | 102.432 MHz |
-| Phase margin | 77.032 deg |
+| Unity-gain frequency | 166.098 MHz |
+| Loop crossover at the feedback factor | 98.906 MHz |
+| Phase margin | 60.750 deg |
 | Supply current | 0.725 mA |
 | Output swing at 1% gain error | 2.400 Vpp differential, at least |
 | CMFB loop unity-gain frequency (estimate) | 50.595 MHz |
@@ -216,18 +216,20 @@ It printed these against the specification's binding rows, each at its worst sig
 | Row | Predicted | Limit | Worst point |
 |---|---|---|---|
 | dc_gain | 83.568 dB | at least 70 dB | fs, 85 C, 1.4 V |
-| unity_gain_frequency | 133.367 MHz | at least 100 MHz | ss, rc high, 0 C, 1.4 V |
-| phase_margin | 66.440 deg | at least 60 deg | ss, rc low, 85 C, 1.4 V |
+| unity_gain_frequency | 121.781 MHz | at least 100 MHz | ss, rc high, 0 C, 1.4 V |
+| phase_margin | 49.055 deg, below | at least 60 deg | ss, rc low, 85 C, 1.4 V |
 | supply_current | 1.101 mA | at most 1.2 mA | ff, rc low, 85 C, 1.6 V |
 | output_swing | 2.400 Vpp differential, at least | at least 1.6 Vpp | tt, 0 C, 1.4 V |
 
 The swing reaches the search's stop at every sign-off point, so the command names the first of them, and 2.400 Vpp is a lower bound there too.
 
+The gain, the unity-gain frequency, the crossover and the phase margin come from a nodal solve of the differential half circuit over frequency (`artsize/predict.py`). It is built from the description of the OTA: every device with a terminal on a net of the differential signal path is its four-terminal conductance matrix (gm, gds, gmb) and BSIM4's capacitance matrix from the tables, with its junctions at the drawn diffusion, at its own operating point and corner, and every passive is its kit value. The reset switches are off, as in phase 2. Their gates sit 0.7 V past their sources, below the tables' Vgs range, so we take their capacitances at Vgs = 0 and leave their channels out. With their conductance at Vgs = 0 the gain at fs, 85 C, 1.4 V read 67.8 dB against 84.1 dB in ngspice. The loop is opened at the input pair's transconductance. The currents are still chosen by the sizing's first-order estimate, the half circuit with reciprocal capacitances from cgs, cgd and cdd, which the settling rule and the unity-gain frequency target read, so the committed sizes did not move. The phase margin row now misses, 49.1 deg at ss, rc low, 85 C, 1.4 V against 60 deg, and the resize of the next step is to mend it.
+
 | Figure | Value |
 |---|---|
-| Unity-gain frequency at rc high, 85 C | 141.5 MHz at least, at ss, 1.4 V |
-| Settling at ss, rc high, 0 C, 1.4 V, the slowest point | linear 18.3 ns + reset slewing 9.2 ns + load slewing 5.5 ns = 33.0 ns, against 34.5 ns |
-| Settling at ff, rc high, 0 C, 1.4 V, the plan's trim corner | linear 15.1 ns + reset slewing 7.8 ns + load slewing 4.7 ns = 27.6 ns, against 34.5 ns |
+| Unity-gain frequency at rc high, 85 C | 128.2 MHz at least, at ss, 1.4 V |
+| Settling at ss, rc high, 0 C, 1.4 V, the slowest point | linear 18.7 ns + reset slewing 9.2 ns + load slewing 5.5 ns = 33.5 ns, against 34.5 ns |
+| Settling at ff, rc high, 0 C, 1.4 V, the plan's trim corner | linear 15.4 ns + reset slewing 7.8 ns + load slewing 4.7 ns = 28.0 ns, against 34.5 ns |
 | Reset on-resistance, worst of the 20 points | 1896 ohm across the outputs, 1765 ohm across the first-stage outputs |
 | Start-up injector current, worst of the 20 points | 9.11e-6 of the reference |
 
@@ -240,7 +242,7 @@ These are the tool's predictions from the gm/ID tables. The next section holds t
 | `tests/test_sizing.py` | the headroom rule just under and over its limit, with a nan margin and with each device's own worst point in either order, bad design files, the design's headroom, the cases below and that the lvt case's command writes nothing, the CMFB pair's move to the native device, DC gain and UGF against hand calculations, the UGF at rc high, 85 C, the effect of the PMOS cascode drop, the settling at the trim corner and at the slowest sign-off point, the generator line of `sizes.json`, the check on the committed sizes and on a copy with one finger changed, and that each case file is `design.toml` with its named change |
 | `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py` on and off the grid, the table edges and bad voltages, Vgs for a current and the current density at a gm/ID, the root finder, and the small-signal network against hand calculations |
 | `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, their rounding, the direction of their corners and of temperature, and their bad inputs, with the res_xhigh_po temperature miss listed |
-| `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built from the tool's small-signal values, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup |
+| `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built in the test from the tool's small-signal values, each device's capacitance matrix entry by entry, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup |
 
 ## Agreement with ngspice
 
@@ -314,20 +316,57 @@ The output common mode sits 5.1 mV under VCMO, where the sizing estimates -4.6 m
 
 ### Agreement
 
-The same run printed:
+The same run, at 0159882 with the nodal prediction, printed:
 
 | Figure | Predicted | Simulated | Difference | Tolerance | Verdict |
 |---|---|---|---|---|---|
-| DC gain (linear) | 26403 (88.43 dB) | 26241 (88.38 dB) | +0.6% | 25% | ok |
-| Unity-gain frequency | 184.0 MHz | 165.3 MHz | +11.4% | 25% | ok |
+| DC gain (linear) | 26337 (88.41 dB) | 26241 (88.38 dB) | +0.4% | 25% | ok |
+| Unity-gain frequency | 166.1 MHz | 165.3 MHz | +0.5% | 25% | ok |
 | Supply current | 0.725 mA | 0.725 mA | -0.1% | 25% | ok |
-| Phase margin at feedback factor 0.5 | 77.0 deg | 60.8 deg | +16.3 deg | 8 deg | FAIL |
+| Phase margin at feedback factor 0.5 | 60.8 deg | 60.8 deg | -0.0 deg | 8 deg | ok |
 | Vgs, worst of 38 devices (MC1) | 0.137 V | 0.132 V | +5.8 mV | 25 mV | ok |
 | gm/gds, worst of 34 devices (M10) | 51.5 | 51.1 | +0.9% | 25% | ok |
 
-The phase margin misses by 16.3 deg, the design review's finding 21, and it stays a listed miss in `tests/misses.md` and a row in `signoff/pending` until the prediction uses the whole capacitance matrix and the junctions that the tables now hold. Every transistor of the netlist now carries its drawn diffusion, which took the simulated phase margin from 67.1 to 60.8 deg and the unity-gain frequency from 176.3 to 165.3 MHz. The review's own netlist gave 67.0 deg with the model's default junctions and 63.1 deg with the diffusions that xschem's kit symbols compute, which take a 0.29 um strip where our layout template draws 0.5 um.
+Every row agrees. Before the prediction read the whole capacitance matrix and the junctions it gave 77.0 deg against the same 60.8 deg (design review finding 21). Every transistor of the netlist carries its drawn diffusion, which took the simulated phase margin from 67.1 to 60.8 deg and the unity-gain frequency from 176.3 to 165.3 MHz. The review's own netlist gave 67.0 deg with the model's default junctions and 63.1 deg with the diffusions that xschem's kit symbols compute, which take a 0.29 um strip where our layout template draws 0.5 um.
 
 At 10 MHz the loop fixture's gain is 0.483 of the open-loop gain, where Cf / (Cf + Cs + Cgg(M1)) = 1 / (2 + 0.066) = 0.484 by hand, and the loop lags by 93 deg there, so the loop is opened at the design's feedback factor and with the right sense. The check's prediction equals the one `artsize size ota` wrote, within 0.1% and 1 mV.
+
+### Every sign-off point
+
+`artsize agree ota --corner all` (also `make agreement-corners`, which `make test` runs) holds the block figures to ngspice at the 28 sign-off points, the seven corners of `signoff/ota.limits.toml` at 0 and 85 C and 1.4 and 1.6 V, with the tolerances of the nominal check. Each corner's four points run in one ngspice process, which takes the corner's process with its resistor and capacitor corner and changes the supply with `alterparam` and the temperature with `option temp`. The run at 0159882 printed:
+
+| Point | Gain pred. (dB) | Gain sim. (dB) | UGF pred. (MHz) | UGF sim. (MHz) | PM pred. (deg) | PM sim. (deg) | PM diff. (deg) | Current pred. (mA) | Current sim. (mA) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 C, 1.4 V | 87.06 | 86.99 | 154.1 | 153.3 | 61.0 | 60.9 | +0.1 | 0.629 | 0.629 | ok |
+| tt, 0 C, 1.6 V | 89.35 | 89.29 | 176.7 | 175.5 | 62.7 | 62.6 | +0.1 | 0.715 | 0.715 | ok |
+| tt, 85 C, 1.4 V | 86.11 | 86.09 | 157.7 | 157.6 | 58.0 | 58.5 | -0.5 | 0.797 | 0.797 | ok |
+| tt, 85 C, 1.6 V | 89.03 | 89.02 | 175.3 | 175.0 | 59.1 | 59.5 | -0.5 | 0.880 | 0.880 | ok |
+| ss, rc high, 0 C, 1.4 V | 86.32 | 86.41 | 121.8 | 123.4 | 66.5 | 66.4 | +0.2 | 0.513 | 0.521 | ok |
+| ss, rc high, 0 C, 1.6 V | 88.65 | 88.73 | 142.4 | 143.9 | 68.6 | 68.4 | +0.2 | 0.590 | 0.598 | ok |
+| ss, rc high, 85 C, 1.4 V | 86.22 | 86.29 | 128.2 | 129.7 | 64.3 | 64.5 | -0.2 | 0.659 | 0.667 | ok |
+| ss, rc high, 85 C, 1.6 V | 88.96 | 89.04 | 144.5 | 146.0 | 65.7 | 65.9 | -0.2 | 0.733 | 0.741 | ok |
+| ss, rc low, 0 C, 1.4 V | 85.95 | 86.00 | 162.7 | 164.1 | 52.1 | 52.1 | +0.0 | 0.703 | 0.713 | ok |
+| ss, rc low, 0 C, 1.6 V | 88.48 | 88.53 | 184.2 | 185.4 | 53.6 | 53.5 | +0.1 | 0.802 | 0.814 | ok |
+| ss, rc low, 85 C, 1.4 V | 84.45 | 84.46 | 165.5 | 167.0 | 49.1 | 49.4 | -0.3 | 0.899 | 0.910 | ok |
+| ss, rc low, 85 C, 1.6 V | 87.99 | 88.00 | 182.2 | 183.5 | 50.1 | 50.4 | -0.3 | 0.996 | 1.006 | ok |
+| ff, rc high, 0 C, 1.4 V | 87.95 | 87.76 | 154.2 | 150.6 | 69.6 | 69.5 | +0.1 | 0.586 | 0.579 | ok |
+| ff, rc high, 0 C, 1.6 V | 90.09 | 89.91 | 179.1 | 174.8 | 71.2 | 71.1 | +0.1 | 0.664 | 0.656 | ok |
+| ff, rc high, 85 C, 1.4 V | 87.07 | 87.01 | 160.4 | 158.3 | 66.4 | 67.2 | -0.7 | 0.748 | 0.739 | ok |
+| ff, rc high, 85 C, 1.6 V | 89.67 | 89.64 | 180.1 | 177.6 | 67.3 | 68.1 | -0.8 | 0.823 | 0.814 | ok |
+| ff, rc low, 0 C, 1.4 V | 87.47 | 87.29 | 195.6 | 191.9 | 54.1 | 54.3 | -0.1 | 0.791 | 0.782 | ok |
+| ff, rc low, 0 C, 1.6 V | 89.84 | 89.67 | 220.2 | 215.9 | 55.4 | 55.5 | -0.2 | 0.890 | 0.880 | ok |
+| ff, rc low, 85 C, 1.4 V | 84.98 | 84.98 | 196.2 | 194.7 | 50.3 | 51.3 | -1.0 | 1.004 | 0.993 | ok |
+| ff, rc low, 85 C, 1.6 V | 88.22 | 88.27 | 215.3 | 213.5 | 51.1 | 52.1 | -1.0 | 1.101 | 1.089 | ok |
+| sf, 0 C, 1.4 V | 86.50 | 86.40 | 141.5 | 140.8 | 59.7 | 60.2 | -0.5 | 0.571 | 0.575 | ok |
+| sf, 0 C, 1.6 V | 88.56 | 88.49 | 163.7 | 162.8 | 61.5 | 62.0 | -0.4 | 0.657 | 0.662 | ok |
+| sf, 85 C, 1.4 V | 86.30 | 86.26 | 146.7 | 146.8 | 57.2 | 58.1 | -0.9 | 0.733 | 0.737 | ok |
+| sf, 85 C, 1.6 V | 88.40 | 88.46 | 164.0 | 163.9 | 58.4 | 59.3 | -0.9 | 0.816 | 0.820 | ok |
+| fs, 0 C, 1.4 V | 86.99 | 87.10 | 167.4 | 166.7 | 61.5 | 61.1 | +0.4 | 0.694 | 0.690 | ok |
+| fs, 0 C, 1.6 V | 90.06 | 90.04 | 190.2 | 189.2 | 63.0 | 62.5 | +0.4 | 0.780 | 0.776 | ok |
+| fs, 85 C, 1.4 V | 83.57 | 84.05 | 174.9 | 175.0 | 57.8 | 58.4 | -0.6 | 0.909 | 0.900 | ok |
+| fs, 85 C, 1.6 V | 88.88 | 88.99 | 194.1 | 193.7 | 58.9 | 59.4 | -0.5 | 0.995 | 0.984 | ok |
+
+The prediction's phase margin is within 1.0 deg of ngspice at every point, the largest difference -1.0 deg at ff, rc low, 85 C, 1.6 V. It now sees what the circuit has with drawn diffusions and no wiring: 15 of the 28 points under the specification's 60 deg, the eight rc-low points (49.1 to 55.4 deg predicted), tt, sf and fs at 85 C (57.2 to 59.1 deg) and sf, 0 C, 1.4 V (59.7 deg). The row stays in `signoff/pending` (`ota:spec:phase_margin*`) until the resize.
 
 ### Cases and the planted fault
 
@@ -335,12 +374,14 @@ Each file in `tests/cases/agree/` changes some entries of `sizes.json`, and `tes
 
 | Case | Change | Rows that missed |
 |---|---|---|
-| `cc_doubled` | Cc of 8 units where the circuit has 4 | phase margin, +32.6 deg |
-| `second_stage_gm_id_halved` | M12 and M13 at 5 fingers where the circuit has 20, so at gm/ID 6.6 where the circuit runs them at 13 | DC gain -51%, unity-gain frequency -31%, Vgs of M12 and M13 +151 mV, their gm/gds -35% |
+| `cc_doubled` | Cc of 8 units where the circuit has 4 | phase margin, +29.6 deg |
+| `second_stage_gm_id_halved` | M12 and M13 at 5 fingers where the circuit has 20, so at gm/ID 6.6 where the circuit runs them at 13 | DC gain -51%, unity-gain frequency -32%, phase margin -15.3 deg, Vgs of M12 and M13 +151 mV, their gm/gds -35% |
 
-With Cc doubled the predicted unity-gain frequency falls only 13%, to 153 MHz, inside its 25%, since the second pole and the nulling zero sit near the crossover, so only the phase margin row catches that case.
+With Cc doubled the predicted unity-gain frequency falls only 14%, to 143 MHz, inside its 25%, since the second pole and the nulling zero sit near the crossover, so only the phase margin row catches that case.
 
-`tests/faults/wrong_device_table.patch` makes every lookup of nfet_01v8_lvt read the nfet_01v8 table. `signoff run` plants it in a copy and runs `make agreement` there with every row but the phase margin, which misses on the clean design too. Under it the gain moved -14.0%, the unity-gain frequency -13.3%, the current -8.9% and the phase margin +7.1 deg, all inside their tolerances, while 32 of the 76 rows missed: the Vgs of every nfet_01v8_lvt device but the switches and the start-up injector MS2, which is off, by 101 to 121 mV (M8 the most), and the gm/gds of 13 of them, by up to 91% (MB2). The patched sizing itself cannot run, since nfet_01v8 has no table at ss, where its model warns of a negative Eta0. With the bug at tt, 27 C alone, the sizing stopped at its headroom check, M8 keeping 83 mV at sf, 85 C, 1.6 V.
+`tests/faults/wrong_device_table.patch` makes every lookup of nfet_01v8_lvt read the nfet_01v8 table. `signoff run` plants it in a copy and runs `make agreement` there. Under it, applied to a copy of 0159882, the gain moved -14.0%, the unity-gain frequency -15.3%, the current -8.9% and the phase margin -1.5 deg, all inside their tolerances, while 32 of the 76 rows missed: the Vgs of every nfet_01v8_lvt device but the switches and the start-up injector MS2, which is off, by 101 to 121 mV (M8 the most), and the gm/gds of 13 of them, by up to 91% (MB2). The patched sizing itself cannot run, since nfet_01v8 has no table at ss, where its model warns of a negative Eta0. With the bug at tt, 27 C alone, the sizing stopped at its headroom check, M8 keeping 83 mV at sf, 85 C, 1.6 V.
+
+`tests/faults/reciprocal_capacitances.patch` makes the nodal solve stamp every device with reciprocal capacitances from cgs, cgd and cdd alone, as the prediction did before. `signoff run` plants it in a copy and runs `make agreement AGREE_ROWS=phase_margin`, which must fail. Under it the predicted phase margin at tt is 76.6 deg against the simulated 60.8 deg.
 
 ## Power-up
 
