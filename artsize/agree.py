@@ -210,7 +210,8 @@ def parse_figures(text, devices):
     return scalars
 
 
-def simulate(design, netlist, folder):
+def read_netlist(netlist):
+    """The netlist's text, refused when it cannot be read or a transistor lacks its drawn diffusion."""
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -220,7 +221,12 @@ def simulate(design, netlist, folder):
         check_diffusions(text, netlist)
     except DeviceError as error:
         raise AgreementError(str(error)) from None
-    devices = transistors(text)
+    return text
+
+
+def simulate(design, netlist, folder):
+    netlist = Path(netlist)
+    devices = transistors(read_netlist(netlist))
     deck = render_deck(design, netlist, devices)
     try:
         run_ngspice(deck, folder)
@@ -476,14 +482,7 @@ def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, job
     unknown = [name for name in chosen if name not in corners]
     if unknown:
         raise AgreementError(f"{limits}: no sign-off corner {unknown[0]}; the corners are {', '.join(corners)}")
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise AgreementError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
-    try:
-        check_diffusions(text, netlist)
-    except DeviceError as error:
-        raise AgreementError(str(error)) from None
+    read_netlist(netlist)
     points = [point for name in chosen for point in corners[name]]
     predicted = predict_points(design, sizes, points)
     work = [(design, netlist, corners[name], Path(run) / name) for name in chosen]
