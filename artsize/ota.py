@@ -94,6 +94,9 @@ class Device:
     gate: str
     source: str
     body: str
+    # The partner's drain, gate, source and body where they are not the mirror nets of the
+    # first's, as in the CMFB amplifier, whose two branches differ.
+    partner_nets: tuple = None
 
 
 # Devices of the folded-cascode OTA.
@@ -113,14 +116,15 @@ TELESCOPIC = (
     Device("M3", None, "pmos_source", "PMOS tail", "T", "VP", "VDD", "VDD"),
 ) + FOLDED[3:]
 CMFB = (
-    Device("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S", "0"),
+    Device("MC1", "MC2", "cmfb_pair", "CMFB pair (MC1 senses, MC2 takes VCMO)", "D", "SENSE", "S", "0", ("D2", "VCMO", "S", "0")),
     Device("MC3", None, "nmos_source", "CMFB tail", "S", "VA", "0", "0"),
-    Device("MC4", "MC5", "pmos_source", "CMFB current-source loads", "D", "VP", "VDD", "VDD"),
-    Device("MC6", "MC7", "pmos_cascode", "CMFB folding cascodes", "VCMFB", "VBPC", "D", "VDD"),
-    Device("MC8", "MC9", "nmos_load", "CMFB diodes (MC8 sets the gates of M10, M11)", "VCMFB", "VCMFB", "0", "0"),
+    Device("MC4", "MC5", "pmos_source", "CMFB current-source loads", "D", "VP", "VDD", "VDD", ("D2", "VP", "VDD", "VDD")),
+    Device("MC6", "MC7", "pmos_cascode", "CMFB folding cascodes", "VCMFB", "VBPC", "D", "VDD", ("VCMFB2", "VBPC", "D2", "VDD")),
+    Device("MC8", "MC9", "nmos_load", "CMFB diodes (MC8 sets the gates of M10, M11)", "VCMFB", "VCMFB", "0", "0",
+           ("VCMFB2", "VCMFB2", "0", "0")),
 )
 CMFB_MIRROR = CMFB[:2] + (
-    Device("MC4", "MC5", "pmos_source", "CMFB mirror load (MC4 is the diode)", "D", "D", "VDD", "VDD"),
+    Device("MC4", "MC5", "pmos_source", "CMFB mirror load (MC4 is the diode)", "D", "D", "VDD", "VDD", ("D2", "D", "VDD", "VDD")),
 )
 BIAS = (
     Device("MB1", None, "nmos_source", "reference diode", "VA", "VA", "0", "0"),

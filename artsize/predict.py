@@ -29,6 +29,9 @@ def feedback(design, op):
 HALF = {"X": "X", "O1": "O1", "Y": "Y", "OUT": "OUT", "OUTP": "OUT", "OUTN": "-OUT", "O1P": "O1", "O1N": "-O1"}
 # The reset switches are off in phase 2, where the loop works.
 SWITCH_NODES = {"MR1N": "OUT", "MR1P": "OUT", "MR2N": "O1", "MR2P": "O1"}
+# The common-mode step is integrated over 200 ns in 40 ps steps.
+CM_STEP = 40e-12
+CM_STEPS = 5000
 
 
 def _off_switch(op, name, node):
@@ -88,6 +91,63 @@ def _half_circuit(design, op, loop, nominal_only=False, estimate=False):
         net.capacitance("OUT", "0", back)
         net.capacitance("N", "0", 1e-15 * ones)
     return net
+
+
+# The common-mode half circuit's nodes. The sides' nets are one node each, and the shared nets of
+# the tail, the sense, the CMFB amplifier and the bias are nodes of their own, since the common
+# mode moves the bias lines too. Only the rails, the clocks and the references are grounds.
+COMMON = {"X": "X", "O1": "O1", "Y": "Y", "OUT": "OUT", "OUTP": "OUT", "OUTN": "~OUT", "O1P": "O1", "O1N": "~O1",
+          "INP": "N", "T": "T", "SENSE": "SENSE", "S": "S", "D": "D", "D2": "D2", "VCMFB": "VCMFB", "VCMFB2": "VCMFB2",
+          "VA": "VA", "VP": "VP", "VR": "VR", "VBPC": "VBPC", "ZP": "ZP", "VBNC": "VBNC", "ZN": "ZN", "VPO": "VPO", "SU": "SU"}
+SIDE = {"X", "O1", "Y", "OUT", "N"}
+
+
+def _common_mode_circuit(design, op, nominal_only=False):
+    """The common-mode half circuit of the OTA in the closed capacitive loop, with the CMFB
+    amplifier. A device on a side's node is stamped whole, and a device whose every node is
+    shared (the tail, the CMFB amplifier) at half its value, since the two halves share it.
+    The unit source drives VCMO, the gate of MC2."""
+    points = 1 if nominal_only else len(op.points)
+    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
+         for name, values in phase_two_devices(op).items()}
+    bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
+    net = Network(["MID", *sorted({node for node in COMMON.values() if not node.startswith("~")})], points)
+    nets = dict(COMMON, VCMO="in")
+    for device in topology(design):
+        members = [(device.name, (device.drain, device.gate, device.source, device.body))]
+        if device.partner_nets:
+            members.append((device.partner, device.partner_nets))
+        for name, names in members:
+            terminals = [nets.get(net_name, "0") for net_name in names]
+            if all(terminal in ("0", "in") for terminal in terminals):
+                continue
+            shared = not any(terminal.lstrip("~") in SIDE for terminal in terminals)
+            net.device(*terminals, d[device.name], scale=0.5 if shared else 1.0)
+    load = design["load"]
+    ones = np.ones(points)
+    net.conductance("O1", "MID", 1 / bias["Rz"])
+    net.capacitance("MID", "OUT", bias["Cc"])
+    net.conductance("OUT", "SENSE", 1 / bias["RS"])
+    net.capacitance("OUT", "SENSE", bias["CS"])
+    net.capacitance("OUT", "0", load["load_pf"] * 1e-12 * ones)
+    net.capacitance("N", "0", load["sample_pf"] * 1e-12 * ones)
+    net.capacitance("N", "OUT", load["feedback_pf"] * 1e-12 * ones)
+    # The reference resistor and the start-up pull-up are shared, so half of each.
+    net.conductance("VR", "0", 0.5 / bias["RB"])
+    net.conductance("SU", "0", 0.5 / op.resistance("RU")[:points])
+    return net
+
+
+def common_mode(design, op, nominal_only=False):
+    """Every common-mode loop at once, by a step of VCMO in the closed capacitive loop (design
+    review finding 26): the output common mode's overshoot over its value 200 ns after the
+    step, and the time of its peak. A return ratio taken at the CMFB path alone would leave
+    the loop through the input pair closed."""
+    net = _common_mode_circuit(design, op, nominal_only)
+    time = np.arange(1, CM_STEPS + 1) * CM_STEP
+    response = net.step(CM_STEP, CM_STEPS)[..., net.index["OUT"]]
+    peak = np.argmax(response, axis=1)
+    return {"cm_overshoot": response.max(axis=1) / response[:, -1] - 1, "cm_peak_time": time[peak]}
 
 
 def small_signal(design, op, nominal_only=False, estimate=False):
@@ -221,6 +281,7 @@ def predict(design, op, settling_only=False, estimate=False):
     if settling_only:
         return figures
     figures.update(cmfb_loop(design, op, figures))
+    figures.update(common_mode(design, op))
     figures.update(swing(design, op, figures))
     figures["current"] = op.supply_current
     figures["gain_db"] = 20 * np.log10(figures["gain"])

@@ -135,6 +135,8 @@ def report(result, limits_rows, signoff, seconds):
         ("CMFB loop unity-gain frequency (estimate)", figures["cmfb_ugf"], "MHz", 1e-6),
         ("CMFB loop phase margin (estimate)", figures["cmfb_phase_margin"], "deg", 1.0),
         ("output common mode above VCMO (estimate)", figures["cmfb_offset"], "mV", 1e3),
+        ("common-mode step overshoot", figures["cm_overshoot"], "%", 1e2),
+        ("common-mode step peak after", figures["cm_peak_time"], "ns", 1e9),
     ]
     for label, values, unit, factor in rows:
         value = _nominal(values) * factor
@@ -174,6 +176,9 @@ def report(result, limits_rows, signoff, seconds):
             f"{figures['settle_reset'][k] * 1e9:.1f} ns + load slewing {figures['settle_load'][k] * 1e9:.1f} ns = "
             f"{figures['settle'][k] * 1e9:.1f} ns against {budget:.1f} ns"
         )
+    k = signoff[int(np.argmax(figures["cm_overshoot"][signoff]))]
+    lines.append(f"common-mode step overshoot, worst of the sign-off points: {figures['cm_overshoot'][k] * 100:.1f}% "
+                 f"at {points[k].name}, peaking {figures['cm_peak_time'][k] * 1e9:.1f} ns after the step")
     worst = {label: float(np.max(values[result.headroom])) for label, values in op.switch_resistance.items()}
     lines.append("phase-1 reset on-resistance, worst of the headroom points: " + ", ".join(f"{label} {value:.0f} ohm" for label, value in worst.items()))
     lines.append(f"start-up injector current, worst of the headroom points: {np.max(op.startup_fraction[result.headroom]):.2e} of the reference")

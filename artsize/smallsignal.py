@@ -67,7 +67,7 @@ class Network:
                 capacitance[pair] = capacitance[pair] + sign * value
         self._matrices(drain, gate, source, body, point, control, capacitance)
 
-    def device(self, drain, gate, source, body, point, control=None):
+    def device(self, drain, gate, source, body, point, control=None, scale=1.0):
         """A MOS device as its four-terminal conductance and capacitance matrices, with its
         drain and source junctions, from table quantities at its own operating point. The
         capacitance matrix is BSIM4's, dQX/dVY, which is not symmetric. The stamp is the same
@@ -78,9 +78,9 @@ class Network:
         for side, junction in (("D", point["CAPBD"]), ("S", point["CAPBS"])):
             for pair, sign in ((side + side, 1), ("BB", 1), (side + "B", -1), ("B" + side, -1)):
                 capacitance[pair] = capacitance[pair] + sign * junction
-        self._matrices(drain, gate, source, body, point, control, capacitance)
+        self._matrices(drain, gate, source, body, point, control, capacitance, scale)
 
-    def _matrices(self, drain, gate, source, body, point, control, capacitance):
+    def _matrices(self, drain, gate, source, body, point, control, capacitance, scale=1.0):
         nodes = {"G": gate, "D": drain, "S": source, "B": body}
         controls = dict(nodes, G=control or gate)
         gm, gds, gmb = point["GM"], point["GDS"], point["GMB"]
@@ -88,17 +88,20 @@ class Network:
         conductance = {f"D{y}": value for y, value in drained.items()}
         conductance.update({f"S{y}": -value for y, value in drained.items()})
         for (x, y), value in conductance.items():
-            self._mirrored(nodes[x], controls[y], value, False)
+            self._mirrored(nodes[x], controls[y], scale * value, False)
         for (x, y), value in capacitance.items():
-            self._mirrored(nodes[x], nodes[y], value, True)
+            self._mirrored(nodes[x], nodes[y], scale * value, True)
 
     def _mirrored(self, row, column, value, capacitive):
-        """Stamp where a node written -NAME is the mirror image of NAME. A mirror node's own
-        equation is the other half's, so its row is left out."""
-        if row.startswith("-"):
+        """Stamp where a node written -NAME is the mirror image of NAME and one written ~NAME is
+        the other half's copy of NAME at the same voltage, as in the common mode. Such a node's
+        own equation is the other half's, so its row is left out."""
+        if row.startswith(("-", "~")):
             return
         if column.startswith("-"):
             column, value = column[1:], -value
+        elif column.startswith("~"):
+            column = column[1:]
         self._stamp(row, column, value, capacitive)
 
     def solve(self, frequencies):
@@ -107,6 +110,22 @@ class Network:
         matrix = self.conductance_matrix[:, None] + s * self.capacitance_matrix[:, None]
         drive = self.conductance_drive[:, None, :] + s[..., 0] * self.capacitance_drive[:, None, :]
         return np.linalg.solve(matrix, drive[..., None])[..., 0]
+
+    def step(self, interval, count):
+        """Node voltages, shaped (point, time, node), after a unit step of the source at time 0
+        from rest, by the trapezoidal rule at count steps of interval."""
+        forward = self.capacitance_matrix / interval + self.conductance_matrix / 2
+        backward = self.capacitance_matrix / interval - self.conductance_matrix / 2
+        voltages = np.zeros(self.conductance_drive.shape)
+        found = np.empty((voltages.shape[0], count, voltages.shape[1]))
+        for k in range(count):
+            # In the first interval the source rises from 0 to 1, which its capacitive drive sees
+            # once and its conductive drive by the mean of the two ends.
+            drive = self.conductance_drive / 2 + self.capacitance_drive / interval if k == 0 else self.conductance_drive
+            right = np.einsum("pij,pj->pi", backward, voltages) + drive
+            voltages = np.linalg.solve(forward, right[..., None])[..., 0]
+            found[:, k] = voltages
+        return found
 
     def voltage(self, solution, node):
         return solution[..., self.index[node]]

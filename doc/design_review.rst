@@ -366,8 +366,8 @@ The sized OTA was simulated at transistor level from its committed sizes, by a n
 built apart from the project's code, and one reviewer then read the changed plan and ran
 short decks on the same sizes. We have not rerun those decks, but our own agreement check
 on our netlist gives the same phase margin at tt (67.1 deg against 67.0 deg) with the
-model's default junctions. Rows 21 to 25 are here. The fix of finding 21 comes in two
-parts, the data and the prediction, and the resize follows it.
+model's default junctions. The fix of finding 21 came in two parts, the data and the
+prediction, and the resize follows it.
 
 .. list-table::
    :header-rows: 1
@@ -405,8 +405,7 @@ parts, the data and the prediction, and the resize follows it.
        agreement-corners`` at 0159882 to ngspice at all 28 points, within 1.0
        deg everywhere (largest at ff, rc low, 85 C, 1.6 V). The planted
        ``reciprocal_capacitances`` fault puts it 16 deg high at tt and fails the
-       row. The CMFB figure by finding 26's method is not built yet
-       (``artsize:bench:cmfb_loop``).
+       row.
    * - 22
      - A typical target of 70 deg with an 11.3 deg spread leaves 59 deg at the
        worst point before any wiring.
@@ -452,6 +451,20 @@ parts, the data and the prediction, and the resize follows it.
        (``tests/test_netlist.py::test_netlist_with_si_diffusions_is_refused``) and
        the OTA's netlist with SI units
        (``tests/test_agree.py::test_netlist_with_si_diffusions_fails``).
+   * - 26
+     - In the closed capacitive loop the output common mode returns to the input
+       pair through Cf / (Cf + Cs), and the tail's output conductance makes that a
+       positive loop, so a return ratio taken in the CMFB path alone reads -31 at
+       DC with its phase at 180 deg while the whole common-mode loop is stable.
+     - moderate
+     - The CMFB figure comes from a method that sees every common-mode loop: a
+       return ratio at a point that all of them pass, or the overshoot of a
+       common-mode step in the closed loop.
+     - In part. The prediction steps VCMO in the closed loop (9.3% overshoot at
+       tt, 20.9% at worst, ss, rc low, 85 C, 1.6 V), and
+       ``tests/test_predict.py::test_common_mode_step_against_the_netlist`` holds
+       it to ngspice on the netlist at tt (11.0%). The amp bench's CMFB fixture
+       waits for step 4 (``artsize:bench:cmfb_loop``).
 
 Switch on-resistance study
 --------------------------

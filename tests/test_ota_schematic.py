@@ -47,7 +47,7 @@ EXPECTED = {
 # The tool's nets of the first device of each pair, by their names in the schematic.
 NETS = {
     "X": "foldp", "INP": "inp", "T": "tail", "O1": "o1p", "Y": "yp", "OUT": "outp", "D": "cmd1", "SENSE": "sense",
-    "S": "cms", "0": "vss", "O1P": "o1p", "O1N": "o1n",
+    "S": "cms", "0": "vss", "O1P": "o1p", "O1N": "o1n", "D2": "cmd2",
 }
 PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ph1", "ph1b", "vdd", "vss"]
 INSTANCES = {"xpair": "ota_input_pair", "xcompp": "ota_compensation", "xcompn": "ota_compensation"}
@@ -122,6 +122,9 @@ def test_schematic_is_the_tools_topology():
     for device in topology(load_design(DESIGN / "design.toml")):
         nets = tuple(NETS.get(net, net.lower()) for net in (device.drain, device.gate, device.source, device.body))
         assert nets == EXPECTED[device.name], device.name
+        if device.partner_nets:
+            nets = tuple(NETS.get(net, net.lower()) for net in device.partner_nets)
+            assert nets == EXPECTED[device.partner], device.partner
 
 
 # the README's device table

@@ -13,7 +13,7 @@ from artsize import predict
 from artsize.ota import Point, topology
 from artsize.predict import SWING_EDGE, cmfb_loop, settling, swing
 from artsize.sizing import size
-from spice import simulate
+from spice import MODELS, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -371,3 +371,55 @@ def test_switch_on_resistance_by_hand_and_lookup(result):
     )
     assert (1 / conductance / nmos.count) / resistance == pytest.approx(1, abs=0.01)
     assert float(devices["MR1N"]["VDS"][0]) == float(devices["MR1P"]["VDS"][0]) == 0.0
+
+
+# the common-mode loops, against the transistor netlist
+
+def common_mode_step(netlist, folder):
+    """A 20 mV VCMO step at 10 ns in the closed capacitive loop at tt, 27 C, 1.5 V, on the OTA's
+    netlist: the output common mode before the step, at its peak, when it peaks and 200 ns
+    after the step."""
+    return simulate(f"""* common-mode step in the closed loop
+.lib {MODELS} tt
+.include {netlist}
+.option wnflag=1
+.temp 27
+vsupply vdd 0 1.5
+vcmo vcmo 0 pwl(0 0.7 10n 0.7 10.01n 0.72)
+vcmi cm 0 0.95
+xota inp inn outp outn vcmo 0 vdd vdd 0 ota
+cload_p outp 0 2p
+cload_n outn 0 2p
+cback_p outp inn 1p
+cback_n outn inp 1p
+csample_p inp 0 1p
+csample_n inn 0 1p
+rbias_p inp cm 1e9
+rbias_n inn cm 1e9
+.control
+set num_threads=1
+tran 20p 210n 0 20p
+let common = (v(outp) + v(outn)) / 2
+meas tran before find common at=9n
+meas tran peak max common from=10n to=60n
+meas tran peak_time when common=peak
+meas tran after find common at=210n
+echo "before = $&before"
+echo "peak = $&peak"
+echo "peak_time = $&peak_time"
+echo "after = $&after"
+.endc
+.end
+""", folder)
+
+
+def test_common_mode_step_against_the_netlist(result, tmp_path):
+    """The prediction's common-mode step at tt against ngspice on the OTA's netlist, the second
+    method of design review finding 26. The run at 0159882's sizes gave an overshoot of 9.3%
+    predicted and 11.0% simulated, each peaking 10.0 and 10.3 ns after the step."""
+    figures, log = common_mode_step(ROOT / "build/netlists/ota.spice", tmp_path)
+    step = figures["after"] - figures["before"]
+    assert 0.018 < step < 0.022, log
+    simulated = (figures["peak"] - figures["before"]) / step - 1
+    assert float(result.figures["cm_overshoot"][0]) == pytest.approx(simulated, abs=0.03), log
+    assert float(result.figures["cm_peak_time"][0]) == pytest.approx(figures["peak_time"] - 10e-9, rel=0.1), log

@@ -208,6 +208,8 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 | CMFB loop unity-gain frequency (estimate) | 50.595 MHz |
 | CMFB loop phase margin (estimate) | 51.180 deg |
 | Output common mode above VCMO (estimate) | -4.610 mV |
+| Common-mode step overshoot | 9.329% |
+| Common-mode step peak, after the step | 10.040 ns |
 
 The swing search stops 100 mV from each rail, and at tt both edges reach that stop, so 2.400 Vpp is a lower bound.
 
@@ -225,6 +227,8 @@ The swing reaches the search's stop at every sign-off point, so the command name
 
 The gain, the unity-gain frequency, the crossover and the phase margin come from a nodal solve of the differential half circuit over frequency (`artsize/predict.py`). It is built from the description of the OTA: every device with a terminal on a net of the differential signal path is its four-terminal conductance matrix (gm, gds, gmb) and BSIM4's capacitance matrix from the tables, with its junctions at the drawn diffusion, at its own operating point and corner, and every passive is its kit value. The reset switches are off, as in phase 2. Their gates sit 0.7 V past their sources, below the tables' Vgs range, so we take their capacitances at Vgs = 0 and leave their channels out. With their conductance at Vgs = 0 the gain at fs, 85 C, 1.4 V read 67.8 dB against 84.1 dB in ngspice. The loop is opened at the input pair's transconductance. The currents are still chosen by the sizing's first-order estimate, the half circuit with reciprocal capacitances from cgs, cgd and cdd, which the settling rule and the unity-gain frequency target read, so the committed sizes did not move. The phase margin row now misses, 49.1 deg at ss, rc low, 85 C, 1.4 V against 60 deg, and the resize of the next step is to mend it.
 
+The common mode has more than one loop. Besides the CMFB, the output common mode returns to the input pair through Cf / (Cf + Cs) = 0.5, and the tail's output conductance turns that into a positive loop, so a return ratio taken in the CMFB path alone reads a loop that is not there (design review finding 26). The prediction therefore steps VCMO in the closed capacitive loop, where every common-mode loop takes part, and reports the output common mode's overshoot over its value 200 ns later and the time of its peak. The common-mode half circuit holds one side's devices whole and the shared ones (the tail, the CMFB amplifier and the bias, whose lines the common mode moves too) at half their value, and it is integrated by the trapezoidal rule in 40 ps steps. `tests/test_predict.py::test_common_mode_step_against_the_netlist` holds the prediction at tt to a 20 mV VCMO step in ngspice on the OTA's netlist: 9.3% predicted against 11.0% simulated, within its 3 points, peaking 10.0 and 10.3 ns after the step. With the bias lines held as ideal grounds the prediction gave 6.4%, so they stay in the circuit.
+
 | Figure | Value |
 |---|---|
 | Unity-gain frequency at rc high, 85 C | 128.2 MHz at least, at ss, 1.4 V |
@@ -232,6 +236,7 @@ The gain, the unity-gain frequency, the crossover and the phase margin come from
 | Settling at ff, rc high, 0 C, 1.4 V, the plan's trim corner | linear 15.4 ns + reset slewing 7.8 ns + load slewing 4.7 ns = 28.0 ns, against 34.5 ns |
 | Reset on-resistance, worst of the 20 points | 1896 ohm across the outputs, 1765 ohm across the first-stage outputs |
 | Start-up injector current, worst of the 20 points | 9.11e-6 of the reference |
+| Common-mode step overshoot, worst of the sign-off points | 20.9% at ss, rc low, 85 C, 1.6 V, peaking 8.3 ns after the step |
 
 The command also prints how long it took to load the tables and to size. On 2026-12-19, five runs of `artsize size ota` pinned to one otherwise idle core of this machine printed between 0.93 and 1.21 s for the sizing with the tables loaded, so the one-second aim is met in some runs and missed by up to a fifth in others. A second sizing in the same process takes about 0.8 s, since the lookups of the first are cached.
 
