@@ -195,7 +195,7 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 
 ## Predicted figures
 
-`artsize size ota` at 0159882 printed these figures at tt, 27 C, 1.5 V.
+`artsize size ota` at ed73920 printed these figures at tt, 27 C, 1.5 V.
 
 | Figure | Value |
 |---|---|
@@ -247,7 +247,7 @@ These are the tool's predictions from the gm/ID tables. The next section holds t
 | `tests/test_sizing.py` | the headroom rule just under and over its limit, with a nan margin and with each device's own worst point in either order, bad design files, the design's headroom, the cases below and that the lvt case's command writes nothing, the CMFB pair's move to the native device, DC gain and UGF against hand calculations, the UGF at rc high, 85 C, the effect of the PMOS cascode drop, the settling at the trim corner and at the slowest sign-off point, the generator line of `sizes.json`, the check on the committed sizes and on a copy with one finger changed, and that each case file is `design.toml` with its named change |
 | `tests/test_operating.py` | the operating-point reads against `artsize/lookup.py` on and off the grid, the table edges and bad voltages, Vgs for a current and the current density at a gm/ID, the root finder, and the small-signal network against hand calculations |
 | `tests/test_passives.py` | the resistor and MIM equations against ngspice and by hand, their rounding, the direction of their corners and of temperature, and their bad inputs, with the res_xhigh_po temperature miss listed |
-| `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built in the test from the tool's small-signal values, each device's capacitance matrix entry by entry, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup |
+| `tests/test_predict.py` | the second simulation, an ngspice AC run of the differential half circuit at tt, 27 C, 1.5 V built in the test from the tool's small-signal values, each device's capacitance matrix entry by entry, against the tool's DC gain and UGF open and its loop crossover and phase margin with the loop opened at M1's gate, and the supply current, the settling parts at the trim corner, the swing edges, the CMFB loop, the start-up leak and the reset on-resistance by hand or by lookup, and the common-mode step against ngspice on the OTA's netlist |
 
 ## Agreement with ngspice
 
