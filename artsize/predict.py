@@ -111,18 +111,22 @@ def _common_mode_circuit(design, op, nominal_only=False):
     d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
          for name, values in phase_two_devices(op).items()}
     bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
-    net = Network(["MID", *sorted({node for node in COMMON.values() if not node.startswith("~")})], points)
     nets = dict(COMMON, VCMO="in")
+    stamps = []
     for device in topology(design):
-        members = [(device.name, (device.drain, device.gate, device.source, device.body))]
+        members = [(device.drain, device.gate, device.source, device.body)]
         if device.partner_nets:
-            members.append((device.partner, device.partner_nets))
-        for name, names in members:
+            members.append(device.partner_nets)
+        for names in members:
             terminals = [nets.get(net_name, "0") for net_name in names]
-            if all(terminal in ("0", "in") for terminal in terminals):
-                continue
-            shared = not any(terminal.lstrip("~") in SIDE for terminal in terminals)
-            net.device(*terminals, d[device.name], scale=0.5 if shared else 1.0)
+            if any(terminal not in ("0", "in") for terminal in terminals):
+                shared = not any(terminal.lstrip("~") in SIDE for terminal in terminals)
+                stamps.append((terminals, d[device.name], 0.5 if shared else 1.0))
+    # Only the nodes that a device touches, so that a CMFB without some branch leaves no empty row.
+    touched = {terminal.lstrip("~") for terminals, _, _ in stamps for terminal in terminals} - {"0", "in"}
+    net = Network(sorted(touched | {"MID", "OUT", "N", "SENSE", "VR", "SU"}), points)
+    for terminals, point, scale in stamps:
+        net.device(*terminals, point, scale=scale)
     load = design["load"]
     ones = np.ones(points)
     net.conductance("O1", "MID", 1 / bias["Rz"])
