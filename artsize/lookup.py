@@ -89,6 +89,11 @@ class Table:
                 self.data = {name: np.array(data[name]) for name in QUANTITIES}
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a table file ({error})") from None
+        grid = grid or standard_grid(self.device)
+        expected = {"L": grid.lengths, "VSB": grid.vsb, "VGS": grid.vgs.values(), "VDS": grid.vds_values}
+        for axis, values in expected.items():
+            if self.axes[axis].shape != (len(values),) or not np.allclose(self.axes[axis], np.array(values) / 1000, rtol=0, atol=1e-9):
+                raise TableError(f"{self.path}: its {axis} axis is not the grid's of its record")
         shape = tuple(len(self.axes[axis]) for axis in ("L", "VSB", "VGS", "VDS"))
         if any(values.shape != shape for values in self.data.values()):
             raise TableError(f"{self.path}: an array does not have the grid's shape {shape}")

@@ -142,9 +142,10 @@ def test_native_gap_between_bins():
 
 # Table records
 
-def copy_table(folder, name="nfet_01v8_lvt", **changes):
+def copy_table(folder, name="nfet_01v8_lvt", arrays_changed=None, **changes):
     with np.load(table_path(DEFAULT_FOLDER, name, "tt", 27)) as data:
         arrays = {key: np.array(data[key]) for key in data.files}
+    arrays.update(arrays_changed or {})
     table_record = json.loads(str(arrays.pop("record")))
     for key, value in changes.items():
         table_record[key] = value(table_record[key]) if callable(value) else value
@@ -172,6 +173,17 @@ def shorter_grid(grid):
 def test_changed_record_is_refused(tmp_path, key, change):
     copy_table(tmp_path, **{key: change})
     with pytest.raises(TableRecordError, match=f"its {key} is "):
+        Table("nfet_01v8_lvt", folder=tmp_path)
+
+
+@pytest.mark.parametrize("axis", ["L", "VSB", "VGS", "VDS"])
+def test_axis_unlike_the_grid_is_refused(tmp_path, axis):
+    """A table whose stored axis is scaled as a build with * 1000 in place of / 1000 would store
+    it, while its record still gives the grid, is refused rather than read without its body effect."""
+    with np.load(table_path(DEFAULT_FOLDER, "nfet_01v8_lvt", "tt", 27)) as data:
+        scaled = np.array(data[axis]) * 1e6
+    copy_table(tmp_path, arrays_changed={axis: scaled})
+    with pytest.raises(TableError, match=f"its {axis} axis is not the grid's"):
         Table("nfet_01v8_lvt", folder=tmp_path)
 
 

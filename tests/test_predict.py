@@ -160,7 +160,9 @@ def test_open_loop_against_ngspice(result, tmp_path):
 def test_loop_against_ngspice(result, tmp_path):
     figures = measured(result, True, tmp_path / "loop", ("crossover", "phase_margin"))
     assert figures["crossover"] / result.figures["crossover"][0] == pytest.approx(1, abs=0.01)
-    assert figures["phase_margin"] == pytest.approx(float(result.figures["phase_margin"][0]), abs=1.0)
+    # The tool and this run agreed within 0.012 deg at 0159882's sizes, so 0.1 deg leaves room for
+    # the tool's 20 points a decade and still sees a phase margin read 1 deg off.
+    assert figures["phase_margin"] == pytest.approx(float(result.figures["phase_margin"][0]), abs=0.1)
 
 
 # supply current

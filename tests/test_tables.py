@@ -495,3 +495,21 @@ def test_sense_of_cdg_and_cgd(printed_point):
     assert 10 * swapped["CDG"] != pytest.approx(expected["CDG"], rel=0.03, abs=1e-18)
     with pytest.raises(TableBuildError):
         check_matrix({name: np.array([value]) for name, value in swapped.items()}, "swapped")
+
+
+# A small build with a body bias, read back
+
+BODY_GRID = Grid(lengths=(500,), vsb=(0, 200), vgs=Sweep(0, 800, 400), vds=(Sweep(0, 600, 600),))
+
+
+def test_built_table_keeps_its_axes_and_capacitances(tmp_path):
+    """A table built at two body biases reads back with the grid's axes, the body effect in its
+    drain current, a positive gate-drain capacitance and a matrix that conserves charge."""
+    path, _, _, built = build_table(CASE_DEVICE.name, "tt", 27, grid=BODY_GRID, folder=tmp_path)
+    assert built
+    table = Table(CASE_DEVICE.name, "tt", 27, folder=tmp_path, grid=BODY_GRID)
+    assert list(table.axes["VSB"]) == [0.0, 0.2]
+    current = table.data["ID"][0, :, -1, -1]
+    assert current[1] < 0.9 * current[0]
+    assert table.data["CGD"][0, 0, -1, -1] > 0
+    check_matrix(table.data, path)
