@@ -532,6 +532,11 @@ class Operating:
             self.record("M10", self.nodes["VCMFB"], self.nodes["Y"], 0.0)
             self.offset_current = 0 * vdd
 
+    def refit_switches(self, sizes, vcmo):
+        """Take new sizes and solve the reset switches again, which no other branch reads."""
+        self.sizes = sizes
+        self._switches(vcmo)
+
     def _switches(self, vcmo):
         vdd = self.vdd
         self.switch_resistance = {}

@@ -117,12 +117,12 @@ def report(result, limits_rows, signoff, seconds):
         lines.append(f"{name:8} {size.type:18} w {size.w:.2f} um, l {size.l:.2f} um, m {size.m}")
     lines.append("")
     lines.append(f"headroom: least Vds - Vdsat of each device over the {len(result.headroom)} points (limit {HEADROOM * 1000:.0f} mV)")
-    for name, partner, role, margin, vds, point, reason in result.headroom_table():
-        if margin is None:
-            lines.append(f"  {name:5} {role:46} not checked: {reason}")
+    for row in result.headroom_table():
+        if row.margin is None:
+            lines.append(f"  {row.name:5} {row.role:46} not checked: {row.reason}")
         else:
-            verdict = "ok" if margin >= HEADROOM else "FAIL"
-            lines.append(f"  {name:5} {role:46} {margin * 1000:5.0f} mV (Vds {vds:.3f} V) at {point.name:20} {verdict}")
+            verdict = "ok" if row.margin >= HEADROOM else "FAIL"
+            lines.append(f"  {row.name:5} {row.role:46} {row.margin * 1000:5.0f} mV (Vds {row.vds:.3f} V) at {row.point.name:20} {verdict}")
     lines.append("")
     lines.append(f"predictions at {points[0].name}")
     rows = [
@@ -222,7 +222,7 @@ def run(design_path, limits, sizes_path, out, check):
     print(report(result, rows, signoff_points(limits), seconds))
     failures = check_headroom(result.headroom_table())
     if failures:
-        listed = "; ".join(f"{name} keeps {margin * 1000:.0f} mV at {point.name}" for name, _, _, margin, _, point, _ in failures)
+        listed = "; ".join(f"{row.name} keeps {row.margin * 1000:.0f} mV at {row.point.name}" for row in failures)
         count = f"{len(failures)} device{'s' if len(failures) > 1 else ''} keep{'' if len(failures) > 1 else 's'}"
         raise HeadroomFailure(f"headroom: {count} less than {HEADROOM * 1000:.0f} mV: {listed}")
     text = sizes_text(result, design_path)

@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -381,8 +382,7 @@ def size(design, limits):
             switch_fingers = math.ceil(switch_fingers * worst_ron / target)
             for name in ("MR1N", "MR1P", "MR2N", "MR2P"):
                 sizes[name] = Sized(sizes[name].type, sizes[name].l, switch_fingers)
-            op.sizes = sizes
-            op._switches(design["conditions"]["vcmo"])
+            op.refit_switches(sizes, design["conditions"]["vcmo"])
         # The settling is checked on a trial whose group choice is still moving too, since a
         # group's device type hardly moves the settling, and that saves a whole pass.
         figures = predict(trial, op, settling_only=True, estimate=True)
@@ -426,6 +426,19 @@ def _culprits(design, device):
     return above + [own.group]
 
 
+class HeadroomRow(NamedTuple):
+    """One device's least Vds - Vdsat over the headroom points, the Vds and point where it
+    falls, or the reason it is not checked."""
+
+    name: str
+    partner: str | None
+    role: str
+    margin: float | None
+    vds: float | None
+    point: Point | None
+    reason: str | None
+
+
 class Result:
     def __init__(self, design, sizes, flows, op, figures, points, headroom, notes, scale, settling_points=()):
         self.design = design
@@ -446,14 +459,14 @@ class Result:
         for device in topology(self.design):
             name, partner, role = device.name, device.partner, device.role
             if name in NOT_SATURATED:
-                rows.append((name, partner, role, None, None, None, NOT_SATURATED[name]))
+                rows.append(HeadroomRow(name, partner, role, None, None, None, NOT_SATURATED[name]))
                 continue
             margin, index = worst[name]
-            rows.append((name, partner, role, margin, float(self.op.devices[name]["VDS"][index]), self.points[index], None))
+            rows.append(HeadroomRow(name, partner, role, margin, float(self.op.devices[name]["VDS"][index]), self.points[index], None))
         return rows
 
 
 def check_headroom(rows):
     """The headroom rule: every saturated device keeps at least 100 mV of Vds - Vdsat."""
-    failures = [row for row in rows if row[3] is not None and not row[3] >= HEADROOM]
+    failures = [row for row in rows if row.margin is not None and not row.margin >= HEADROOM]
     return failures

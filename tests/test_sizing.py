@@ -11,7 +11,7 @@ from artsize.design import DesignError, load_design
 from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, headroom_points, topology
 from artsize.predict import small_signal
 from artsize.size_ota import sizes_text
-from artsize.sizing import TRIM_CORNER, Result, check_headroom, size
+from artsize.sizing import TRIM_CORNER, HeadroomRow, Result, check_headroom, size
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -47,7 +47,7 @@ def nominal(result, name, key):
 # headroom rule
 
 def row(name, margin):
-    return (name, None, "a saturated device", margin, 0.3, NOMINAL, None)
+    return HeadroomRow(name, None, "a saturated device", margin, 0.3, NOMINAL, None)
 
 
 def test_margin_under_limit_fails():
@@ -60,13 +60,13 @@ def test_margin_over_limit_passes():
 
 
 def test_unchecked_device_is_left_out():
-    unchecked = ("MR1N", None, "phase-1 reset of the outputs", None, None, None, "switch")
+    unchecked = HeadroomRow("MR1N", None, "phase-1 reset of the outputs", None, None, None, "switch")
     assert check_headroom([unchecked, row("M4", 0.101)]) == []
 
 
 def test_nan_margin_fails():
     rows = [row("M4", 0.101), row("M6", math.nan), row("M8", 0.099)]
-    assert [failed[0] for failed in check_headroom(rows)] == ["M6", "M8"]
+    assert [failed.name for failed in check_headroom(rows)] == ["M6", "M8"]
 
 
 # worst point of each device
@@ -92,13 +92,13 @@ def test_headroom_table_names_each_devices_own_worst_point(first, second):
     for name, margins in (("M4", first), ("M6", second)):
         devices[name] = {"MARGIN": np.array(margins), "VDS": np.array(margins) + 0.15}
     table = Result(design, {}, {}, StandIn(devices), {}, points, [1, 2], [], 1.0).headroom_table()
-    rows = {entry[0]: entry for entry in table}
+    rows = {entry.name: entry for entry in table}
     for name, margins in (("M4", first), ("M6", second)):
         k = 1 + int(np.argmin(margins[1:]))
-        assert rows[name][3] == margins[k]
-        assert rows[name][4] == pytest.approx(margins[k] + 0.15)
-        assert rows[name][5] == points[k]
-    assert {entry[0] for entry in check_headroom(table)} == {"M4", "M6"}
+        assert rows[name].margin == margins[k]
+        assert rows[name].vds == pytest.approx(margins[k] + 0.15)
+        assert rows[name].point == points[k]
+    assert {entry.name for entry in check_headroom(table)} == {"M4", "M6"}
 
 
 # design file
@@ -152,7 +152,7 @@ def test_design_passes_headroom_rule(result):
     assert len(result.headroom) == 20
     assert {result.points[k] for k in result.headroom} == set(headroom_points())
     table = result.headroom_table()
-    assert {entry[0] for entry in table if entry[3] is None} == set(NOT_SATURATED)
+    assert {entry.name for entry in table if entry.margin is None} == set(NOT_SATURATED)
     assert check_headroom(table) == []
 
 
@@ -165,14 +165,14 @@ def test_telescopic_stage_at_low_input_level_has_no_room():
 
 def test_lvt_cmfb_pair_leaves_its_tail_short():
     failures = check_headroom(size(load_design(CASES / "cmfb_lvt_pair.toml"), LIMITS).headroom_table())
-    assert [(entry[0], entry[5]) for entry in failures] == [("MC3", Point("fs", 85, 1.6))]
-    assert failures[0][3] < 0
+    assert [(entry.name, entry.point) for entry in failures] == [("MC3", Point("fs", 85, 1.6))]
+    assert failures[0].margin < 0
 
 
 def test_native_cmfb_pair_under_mirror_load_is_short():
     failures = check_headroom(size(load_design(CASES / "cmfb_native_mirror.toml"), LIMITS).headroom_table())
-    assert [(entry[0], entry[5]) for entry in failures] == [("MC1", Point("sf", 0, 1.4))]
-    assert 0 < failures[0][3] < HEADROOM
+    assert [(entry.name, entry.point) for entry in failures] == [("MC1", Point("sf", 0, 1.4))]
+    assert 0 < failures[0].margin < HEADROOM
 
 
 def test_lvt_cmfb_pair_command_writes_nothing(tmp_path):

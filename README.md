@@ -39,7 +39,7 @@ make tables        # every device, process and temperature but one, and the star
 
 The one left out is nfet_01v8 at ss. There the kit's model gives a negative Eta0 at L = 1 um, ngspice warns of it, and the build refuses the table, as it refuses any warning. No step reads that table.
 
-A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid, the finger width and the diffusion of one finger. A table whose record does not match the present kit or grid is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a raw file that is cut short or lacks a vector, a drain current that does not rise with Vgs or a capacitance matrix that does not sum to zero fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
+A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid, the finger width and the diffusion of one finger. A table whose record does not match the present kit or grid, or whose stored axes are not the grid's of its record, is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a raw file that is cut short or lacks a vector, a drain current that does not rise with Vgs or a capacitance matrix that does not sum to zero fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
 
 We look a point up in the style of the starter kit. Lengths are in um and voltages in V.
 
