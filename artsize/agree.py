@@ -9,7 +9,7 @@ from pathlib import Path
 
 from artsize.cli import InputError
 from artsize.design import load_design
-from artsize.devices import DEVICES, DeviceError, check_diffusions
+from artsize.devices import DEVICES, check_diffusions
 from artsize.kit import find_kit
 from artsize.netlist import cells
 from artsize.ota import NOT_SATURATED, Operating, Sized, signoff_corners, topology
@@ -217,10 +217,7 @@ def read_netlist(netlist):
         text = netlist.read_text()
     except OSError as error:
         raise AgreementError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
-    try:
-        check_diffusions(text, netlist)
-    except DeviceError as error:
-        raise AgreementError(str(error)) from None
+    check_diffusions(text, netlist)
     return text
 
 

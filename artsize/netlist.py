@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from artsize import cli
-from artsize.devices import DEVICES, DeviceError, check_diffusions
+from artsize.devices import DEVICES, check_diffusions
 from artsize.sizes import load_sizes
 
 PLACEHOLDER = re.compile(r"\{\{\s*([A-Za-z_]\w*)\.(\w+)\s*\}\}")
@@ -75,10 +75,7 @@ def add_diffusions(text, source):
             line = f"{line} {DEVICES[models[0]].diffusion_words(int(counts[0]))}"
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    try:
-        check_diffusions(text, source)
-    except DeviceError as error:
-        raise NetlistError(str(error)) from None
+    check_diffusions(text, source)
     return text
 
 

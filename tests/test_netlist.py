@@ -238,13 +238,13 @@ def test_netlist_with_si_diffusions_is_refused():
         check_diffusions((CASES / "si_diffusion.spice").read_text(), "si_diffusion.spice")
 
 
-@pytest.mark.parametrize("line, message", [
-    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 nf=198 m=1 ad=74.25", "gives ad 2 times"),
-    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 m=1", "no single whole finger count"),
-    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 nf=19.8 m=1", "no single whole finger count"),
+@pytest.mark.parametrize("line, error, message", [
+    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 nf=198 m=1 ad=74.25", DeviceError, "gives ad 2 times"),
+    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 m=1", NetlistError, "no single whole finger count"),
+    ("XM4 foldp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=297 nf=19.8 m=1", NetlistError, "no single whole finger count"),
 ])
-def test_bad_transistor_lines_are_refused(line, message):
-    with pytest.raises(NetlistError, match=message):
+def test_bad_transistor_lines_are_refused(line, error, message):
+    with pytest.raises(error, match=message):
         add_diffusions(f".subckt case a\n{line}\n.ends\n", "case")
 
 
