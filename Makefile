@@ -19,7 +19,7 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check describe agreement agreement-corners powerup powerup-ci bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -88,6 +88,12 @@ powerup: build/netlists/ota.spice | venv
 powerup-ci: build/netlists/ota.spice | venv
 	@$(call timed,$(ARTSIZE) powerup --cases ci,powerup)
 
+# A 0.5 V differential step at the OTA's input in the closed loop of phase 2, at tt and ss, with
+# each PMOS cascode held to a fraction of its operating-point current. It reads the input gate
+# capacitance from build/size/ota.json, which size-check writes.
+step: build/netlists/ota.spice size-check | venv
+	@$(call timed,$(ARTSIZE) step,step)
+
 layout: $(LAYOUTS) centroid
 
 build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/sizes.py artsize/devices.py | venv
@@ -102,7 +108,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout tables-ci size-check powerup-ci agreement-corners
+test: netlists layout tables-ci size-check powerup-ci step agreement-corners
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

@@ -36,6 +36,9 @@ BLOCK = {
     "supply_current": ("supply current", "relative", 0.25),
     "phase_margin": ("phase margin at the feedback factor", "absolute", 8.0),
 }
+# The simulated phase margin must keep this much at every sign-off point before extraction,
+# which leaves the wiring 3 deg of the specification's 60 (design review finding 22).
+PHASE_MARGIN_BEFORE_EXTRACTION = 63.0
 VGS_TOLERANCE = 0.025
 GM_GDS_TOLERANCE = 0.25
 ROWS = (*BLOCK, "vgs", "gm_gds")
@@ -470,6 +473,14 @@ def corner_table(results):
     return "\n".join(lines)
 
 
+def least_phase_margin(results):
+    """The least simulated phase margin and its point. A NaN counts as the least, so that an
+    undecided margin fails."""
+    margins = [result["simulated"]["phase_margin"] for result in results]
+    k = min(range(len(margins)), key=lambda index: -math.inf if math.isnan(margins[index]) else margins[index])
+    return margins[k], results[k]["point"]
+
+
 def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, jobs):
     """The block figures' agreement at every point of the named sign-off corners."""
     design = load_design(design_path)
@@ -499,9 +510,13 @@ def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, job
     Path(out).write_text(json.dumps({"source": f"written by `{COMMAND} --corner {' '.join(names)}`", "netlist": str(netlist),
                                      "results": results}, indent=1) + "\n")
     print(f"wrote {out}")
+    margin, where = least_phase_margin(results)
+    held = margin >= PHASE_MARGIN_BEFORE_EXTRACTION
+    print(f"simulated phase margin, least: {margin:.1f} deg at {where} (at least {PHASE_MARGIN_BEFORE_EXTRACTION:g} before "
+          f"extraction) {'ok' if held else 'FAIL'}")
     failed = [result for result in results if not result["passed"]]
     print(f"agreement: {'PASS' if not failed else 'FAIL'} at {len(results) - len(failed)} of {len(results)} points")
-    return 0 if not failed else 1
+    return 0 if not failed and held else 1
 
 
 def main(argv=None):

@@ -63,12 +63,14 @@ def parser():
     commands.add_parser("size", help="size a block from the tables and check its headroom (artsize size ota --help)")
     commands.add_parser("agree", help="hold the prediction to an ngspice run of the netlist (artsize agree ota --help)")
     commands.add_parser("powerup", help="power the OTA up from 0 V at the corners (artsize powerup --help)")
+    commands.add_parser("step", help="step the OTA's input by 0.5 V in the closed loop (artsize step --help)")
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    # The accuracy check, the sizing, the agreement check and the power-up test parse their own options.
+    # The accuracy check, the sizing, the agreement check, the power-up test and the step test parse
+    # their own options.
     if argv[:1] == ["accuracy"]:
         from artsize import accuracy as check
 
@@ -85,6 +87,10 @@ def main(argv=None):
         from artsize import powerup
 
         return powerup.main(argv[1:])
+    if argv[:1] == ["step"]:
+        from artsize import step
+
+        return step.main(argv[1:])
     arguments = parser().parse_args(argv)
     return arguments.run(arguments)
 

@@ -25,7 +25,7 @@ SECTIONS = {
         "load_step_v": (0.0, 2.0),
         "switch_ron_ohm": (1, 1e6),
     },
-    "compensation": {"cc_pf": (0.01, 100), "cc_units": (1, 64), "rz_resistor": RESISTOR_WIDTH},
+    "compensation": {"cc_pf": (0.01, 100), "cc_units": (1, 64), "rz_ratio": (0.5, 4), "rz_resistor": RESISTOR_WIDTH},
     "first_stage": {"topology": TOPOLOGIES, "fold_ratio": (0.05, 10), "pmos_drop_v": (0.02, 1.0), "nmos_drop_v": (0.02, 1.0)},
     "cmfb": {
         "load": CMFB_LOADS,
@@ -49,11 +49,12 @@ SIZED_GROUPS = (
     "input_pair", "nmos_source", "pmos_source", "pmos_cascode", "nmos_cascode", "nmos_load", "second_stage",
     "output_source", "cmfb_pair",
 )
-LENGTH_GROUPS = ("pmos_bias_triode", "nmos_bias_triode", "switch_n", "switch_p")
+LENGTH_GROUPS = ("pmos_bias_triode", "nmos_bias_triode", "pmos_replica", "switch_n", "switch_p")
 COUNTED_GROUPS = ("startup_sense", "startup_injector")
 POLARITY = {
     "input_pair": None, "nmos_source": "n", "pmos_source": "p", "pmos_cascode": "p", "nmos_cascode": "n",
     "nmos_load": "n", "second_stage": "n", "output_source": "p", "cmfb_pair": "n", "pmos_bias_triode": "p", "nmos_bias_triode": "n",
+    "pmos_replica": "p",
     "switch_n": "n", "switch_p": "p", "startup_sense": "n", "startup_injector": "n",
 }
 

@@ -133,7 +133,7 @@ BIAS = (
     Device("MB4", None, "pmos_source", "reference mirror diode", "VP", "VP", "VDD", "VDD"),
     Device("MB5", None, "nmos_source", "PMOS cascode bias sink", "VBPC", "VA", "0", "0"),
     Device("MB6", None, "pmos_bias_triode", "PMOS cascode bias, triode device", "ZP", "VBPC", "VDD", "VDD"),
-    Device("MB7", None, "pmos_cascode", "PMOS cascode bias, replica diode", "VBPC", "VBPC", "ZP", "VDD"),
+    Device("MB7", None, "pmos_replica", "PMOS cascode bias, replica diode", "VBPC", "VBPC", "ZP", "VDD"),
     Device("MB8", None, "pmos_source", "NMOS cascode bias source", "VBNC", "VP", "VDD", "VDD"),
     Device("MB9", None, "nmos_cascode", "NMOS cascode bias, replica diode", "VBNC", "VBNC", "ZN", "0"),
     Device("MB10", None, "nmos_bias_triode", "NMOS cascode bias, triode device", "ZN", "VBNC", "0", "0"),

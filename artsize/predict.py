@@ -29,7 +29,10 @@ def feedback(design, op):
 HALF = {"X": "X", "O1": "O1", "Y": "Y", "OUT": "OUT", "OUTP": "OUT", "OUTN": "-OUT", "O1P": "O1", "O1N": "-O1"}
 # The reset switches are off in phase 2, where the loop works.
 SWITCH_NODES = {"MR1N": "OUT", "MR1P": "OUT", "MR2N": "O1", "MR2P": "O1"}
-# The common-mode step is integrated over 200 ns in 40 ps steps.
+# The closed loop's small step and the common-mode step are integrated in 40 ps steps, over
+# 80 ns and 200 ns.
+SETTLE_STEP = 40e-12
+SETTLE_STEPS = 2000
 CM_STEP = 40e-12
 CM_STEPS = 5000
 
@@ -58,24 +61,27 @@ def phase_two_devices(op):
     return devices
 
 
-def _half_circuit(design, op, loop, nominal_only=False, estimate=False):
+def _half_circuit(design, op, fixture, nominal_only=False, estimate=False):
     """The differential half circuit of the OTA, every device at its own operating point with
-    its four-terminal matrices, and every passive at its kit value. With estimate, the devices
-    are the sizing's first-order ones and the reset switches are left out."""
+    its four-terminal matrices, and every passive at its kit value. The fixture is "open" for
+    the open-loop gain, "return" for the loop's return ratio at the design's feedback network
+    and "closed" for the closed loop driven through Cs. With estimate, the devices are the
+    sizing's first-order ones and the reset switches are left out."""
     points = 1 if nominal_only else len(op.points)
     d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
          for name, values in phase_two_devices(op).items()}
     bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
     net = Network(["X", "O1", "MID", "OUT", "Y", "N"], points)
-    # The loop is opened at the input pair's transconductance, which sees the unit source, while
-    # its gate node N carries the pair's capacitances and the feedback network.
-    nets = dict(HALF, INP="N" if loop else "in")
+    # For the return ratio the loop is opened at the input pair's transconductance, which sees
+    # the unit source, while its gate node N carries the pair's capacitances and the feedback network.
+    nets = dict(HALF, INP="in" if fixture == "open" else "N")
+    control = "in" if fixture in ("open", "return") else None
     for device in topology(design):
         terminals = [nets.get(name, "0") for name in (device.drain, device.gate, device.source, device.body)]
         if all(terminal == "0" for terminal in terminals) or (estimate and device.name in SWITCH_NODES):
             continue
         stamp = net.estimate if estimate else net.device
-        stamp(*terminals, d[device.name], control="in" if device.gate == "INP" else None)
+        stamp(*terminals, d[device.name], control=control if device.gate == "INP" else None)
     net.conductance("O1", "MID", 1 / bias["Rz"])
     net.capacitance("MID", "OUT", bias["Cc"])
     net.conductance("OUT", "0", 1 / bias["RS"])
@@ -83,14 +89,37 @@ def _half_circuit(design, op, loop, nominal_only=False, estimate=False):
     ones = np.ones(points)
     net.capacitance("OUT", "0", design["load"]["load_pf"] * 1e-12 * ones)
     back = design["load"]["feedback_pf"] * 1e-12 * ones
-    if loop:
-        net.capacitance("N", "0", design["load"]["sample_pf"] * 1e-12 * ones)
-        net.inverted_capacitance("N", "OUT", back)
-        net.inverted_capacitance("OUT", "N", back)
-    else:
+    if fixture == "open":
         net.capacitance("OUT", "0", back)
         net.capacitance("N", "0", 1e-15 * ones)
+        return net
+    net.capacitance("N", "in" if fixture == "closed" else "0", design["load"]["sample_pf"] * 1e-12 * ones)
+    net.inverted_capacitance("N", "OUT", back)
+    net.inverted_capacitance("OUT", "N", back)
     return net
+
+
+def fold_pole(design, op, nominal_only=False):
+    """The fold node's pole, the PMOS cascode's transconductance over every capacitance on the
+    node, junctions included, as the half circuit of the return ratio holds them."""
+    net = _half_circuit(design, op, "return", nominal_only=nominal_only)
+    node = net.index["X"]
+    points = net.capacitance_matrix.shape[0]
+    return np.asarray(op.devices["M6"]["GM"])[:points] / (2 * math.pi * net.capacitance_matrix[:, node, node])
+
+
+def linear_settling(design, op, nominal_only=False, estimate=False):
+    """The time the closed loop takes to settle to the design's error after a small step of its
+    drive, from its own step response, so that a pole and zero close together count too. NaN
+    where it has not settled by the end of the record."""
+    net = _half_circuit(design, op, "closed", nominal_only=nominal_only, estimate=estimate)
+    response = net.step(SETTLE_STEP, SETTLE_STEPS)[..., net.index["OUT"]]
+    final = np.real(net.voltage(net.solve([1.0]), "OUT")[:, 0])
+    error = design["targets"]["settle_error"]
+    outside = np.abs(response - final[:, None]) > error * np.abs(final[:, None])
+    last = np.where(outside.any(axis=1), outside.shape[1] - 1 - np.argmax(outside[:, ::-1], axis=1), -1)
+    found = (last + 1) * SETTLE_STEP
+    return np.where(outside[:, -1], np.nan, found)
 
 
 # The common-mode half circuit's nodes. The sides' nets are one node each, and the shared nets of
@@ -158,12 +187,12 @@ def small_signal(design, op, nominal_only=False, estimate=False):
     """Open-loop gain, unity-gain frequency, first-stage gain, and the loop's crossover and
     phase margin at the design's feedback network, at every point or at the first alone.
     estimate takes the sizing's first-order devices, which choose the currents."""
-    open_loop = _half_circuit(design, op, loop=False, nominal_only=nominal_only, estimate=estimate)
+    open_loop = _half_circuit(design, op, "open", nominal_only=nominal_only, estimate=estimate)
     solution = open_loop.solve(FREQUENCIES)
     gain = open_loop.voltage(solution, "OUT")
     first = np.abs(open_loop.voltage(solution, "O1")[:, 0])
     ugf, _ = crossing(FREQUENCIES, gain)
-    closed = _half_circuit(design, op, loop=True, nominal_only=nominal_only, estimate=estimate)
+    closed = _half_circuit(design, op, "return", nominal_only=nominal_only, estimate=estimate)
     loop_gain = -closed.voltage(closed.solve(FREQUENCIES), "N")
     crossover, phase = crossing(FREQUENCIES, loop_gain)
     return {
@@ -261,32 +290,41 @@ def swing(design, op, figures):
     return {"swing_upper": upper, "swing_lower": lower, "swing": 4 * half, "swing_bound": bound}
 
 
-def settling(design, op, figures):
-    """Settling time of a full-scale residue from the phase-1 reset: linear settling of the
-    loop to the stated error, slewing of the output by the reset step, and slewing of the
-    next stage's load by the rest of its swing, each in seconds."""
+def slewing(design, op):
+    """Slewing of the output by the reset step, and of the next stage's load by the rest of its
+    swing, in seconds. The first stage slews Cc on each side with the smaller of its input
+    device's current and its cascode's, since a cascode with less than the input device's
+    current turns off."""
     targets = design["targets"]
-    d = op.devices
     _, series = feedback(design, op)
     load = design["load"]["load_pf"] * 1e-12
     output = load + series + op.bias["Cc"] + op.bias["CS"]
     pull_up = op.bias["second"]
+    first = np.minimum(op.bias["input"], op.bias["branch"])
     reset_step = targets["reset_step_v"]
-    linear = math.log(1 / targets["settle_error"]) / (2 * math.pi * figures["crossover"])
-    reset = np.maximum(reset_step * output / pull_up, reset_step * op.bias["Cc"] / op.bias["tail"])
+    reset = np.maximum(reset_step * output / pull_up, reset_step * op.bias["Cc"] / first)
     extra = (targets["load_step_v"] - reset_step) * load / pull_up
-    del d
-    return {"settle_linear": linear, "settle_reset": reset, "settle_load": extra, "settle": linear + reset + extra}
+    return {"settle_reset": reset, "settle_load": extra}
+
+
+def settling(design, op, estimate=False):
+    """Settling time of a full-scale residue from the phase-1 reset: linear settling of the
+    closed loop to the stated error and the two slewing parts, each in seconds."""
+    figures = {"settle_linear": linear_settling(design, op, estimate=estimate)}
+    figures.update(slewing(design, op))
+    figures["settle"] = figures["settle_linear"] + figures["settle_reset"] + figures["settle_load"]
+    return figures
 
 
 def predict(design, op, settling_only=False, estimate=False):
     figures = small_signal(design, op, estimate=estimate)
-    figures.update(settling(design, op, figures))
+    figures.update(settling(design, op, estimate=estimate))
     if settling_only:
         return figures
     figures.update(cmfb_loop(design, op, figures))
     figures.update(common_mode(design, op))
     figures.update(swing(design, op, figures))
+    figures["fold_pole"] = fold_pole(design, op)
     figures["current"] = op.supply_current
     figures["gain_db"] = 20 * np.log10(figures["gain"])
     return figures

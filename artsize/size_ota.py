@@ -13,7 +13,7 @@ from artsize.lookup import table
 from artsize.operating import fingers
 from artsize.ota import FINGER, HEADROOM, SizingError, read_limits, topology
 from artsize.predict import SWING_EDGE
-from artsize.sizing import TRIM_CORNER, check_headroom, size
+from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, check_headroom, size
 
 DESIGN = "design/ota/design.toml"
 LIMITS = "signoff/ota.limits.toml"
@@ -32,6 +32,14 @@ PREDICTED = {
 
 
 class HeadroomFailure(SizingError):
+    pass
+
+
+class FoldPoleFailure(SizingError):
+    pass
+
+
+class CascodeFailure(SizingError):
     pass
 
 
@@ -176,6 +184,17 @@ def report(result, limits_rows, signoff, seconds):
             f"{figures['settle_reset'][k] * 1e9:.1f} ns + load slewing {figures['settle_load'][k] * 1e9:.1f} ns = "
             f"{figures['settle'][k] * 1e9:.1f} ns against {budget:.1f} ns"
         )
+    ratio, k = result.fold_pole_ratio()
+    lines.append(
+        f"fold-node pole, least over the sign-off points: {ratio:.2f} times the loop crossover, {figures['fold_pole'][k] * 1e-6:.0f} "
+        f"against {figures['crossover'][k] * 1e-6:.1f} MHz at {points[k].name} (at least {FOLD_POLE_RATIO:g}) "
+        f"{'ok' if ratio >= FOLD_POLE_RATIO else 'FAIL'}"
+    )
+    ratio, k = result.cascode_ratio()
+    lines.append(
+        f"cascode current, least over every point: {ratio:.3f} times the input device's at {points[k].name} "
+        f"(at least {CASCODE_RATIO:g}) {'ok' if ratio >= CASCODE_RATIO else 'FAIL'}"
+    )
     k = signoff[int(np.argmax(figures["cm_overshoot"][signoff]))]
     lines.append(f"common-mode step overshoot, worst of the sign-off points: {figures['cm_overshoot'][k] * 100:.1f}% "
                  f"at {points[k].name}, peaking {figures['cm_peak_time'][k] * 1e9:.1f} ns after the step")
@@ -225,6 +244,14 @@ def run(design_path, limits, sizes_path, out, check):
         listed = "; ".join(f"{row.name} keeps {row.margin * 1000:.0f} mV at {row.point.name}" for row in failures)
         count = f"{len(failures)} device{'s' if len(failures) > 1 else ''} keep{'' if len(failures) > 1 else 's'}"
         raise HeadroomFailure(f"headroom: {count} less than {HEADROOM * 1000:.0f} mV: {listed}")
+    ratio, k = result.fold_pole_ratio()
+    if not ratio >= FOLD_POLE_RATIO:
+        raise FoldPoleFailure(f"fold node: its pole is {ratio:.2f} times the loop crossover at {result.points[k].name}, "
+                              f"under {FOLD_POLE_RATIO:g}")
+    ratio, k = result.cascode_ratio()
+    if not ratio >= CASCODE_RATIO:
+        raise CascodeFailure(f"cascode current: {ratio:.3f} times the input device's at {result.points[k].name}, "
+                             f"under {CASCODE_RATIO:g}")
     text = sizes_text(result, design_path)
     if check:
         try:

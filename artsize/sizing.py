@@ -16,7 +16,17 @@ UGF_TOLERANCE = 0.02
 # Largest difference between M10's current and the branch current, as a fraction of it,
 # that a sizing pass may leave for the CMFB loop to take up.
 CMFB_TOLERANCE = 0.05
-SETTLE_STEPS = 8
+SETTLE_STEPS = 10
+# The fold node's pole is held at least this many times above the loop crossover at every
+# sign-off point, and the cascode current at least this many times the input device's at
+# every point, so that a full-scale step never turns a cascode off.
+FOLD_POLE_RATIO = 3.0
+CASCODE_RATIO = 1.2
+# The settling search stops once a passing unity-gain frequency factor is within this ratio of
+# the greatest failing one, or uses this share of the budget. It aims a little inside the budget.
+SCALE_TOLERANCE = 1.02
+SETTLE_USE = 0.97
+SETTLE_AIM = 0.985
 TRIM_CORNER = ("ff", 0, "high")
 
 # First guesses of each device's Vds and Vsb, for the first pass only. Later passes read
@@ -58,7 +68,8 @@ def currents(design, parasitics, bandwidth=1.0):
     pair = gm_pair / groups["cmfb_pair"].gm_id
     return {
         "gm1": gm1, "input": input_current, "branch": branch, "beta": beta, "effective_load": effective_load,
-        "gm12": gm12, "second": second, "rz": (effective_load + cc) / (gm12 * cc),
+        "gm12": gm12, "second": second,
+        "rz": design["compensation"]["rz_ratio"] * (effective_load + cc) / (gm12 * cc),
         "cmfb_folded": branch / ratio, "cmfb_pair": pair,
         "reference": design["bias"]["reference_ua"] * 1e-6, "cascode_bias": design["bias"]["cascode_bias_ua"] * 1e-6,
     }
@@ -181,7 +192,7 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
             sizes[name] = sized(name, groups[names[name][1]], current)
     reference = groups["nmos_source"]
     sizes["MB2"] = Sized(reference.type, reference.l, max(1, round(design["bias"]["reference_ratio"] * sizes["MB1"].nf)))
-    sizes.update(_cascode_bias(design, flows, point, sizes, sized))
+    sizes.update(_cascode_bias(design, flows, point, sizes, sized, bias_of))
     for name, group in (("MS1", "startup_sense"), ("MS2", "startup_injector")):
         sizes[name] = Sized(groups[group].type, groups[group].l, groups[group].fingers)
     for name, group in (("MR1N", "switch_n"), ("MR1P", "switch_p"), ("MR2N", "switch_n"), ("MR2P", "switch_p")):
@@ -202,28 +213,31 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
     return sizes
 
 
-def _cascode_bias(design, flows, point, sizes, sized):
+def _cascode_bias(design, flows, point, sizes, sized, bias_of):
     """The triode device of each cascode bias carries the bias branch current at the design's
     drop, so the fold sources and M10 get that Vds. The branch current is then rounded to
-    whole fingers of the triode device."""
+    whole fingers of the triode device. The replica diode gets the fingers that give the
+    cascode's own Vgs at that current, at its Vds and with the drop as its Vsb, so a replica
+    longer than the cascode still puts the cascode's source at the drop."""
     groups = design.groups
     pair = [(point.process, point.temp)]
     result = {}
-    for kind, triode, replica, feed, sink in (
-        ("pmos", "MB6", "MB7", "MB5", "nmos_source"),
-        ("nmos", "MB10", "MB9", "MB8", "pmos_source"),
+    for kind, cascode_device, triode, replica, replica_group, feed, sink in (
+        ("pmos", "M6", "MB6", "MB7", "pmos_replica", "MB5", "nmos_source"),
+        ("nmos", "M8", "MB10", "MB9", "nmos_cascode", "MB8", "pmos_source"),
     ):
         drop = design["first_stage"][f"{kind}_drop_v"]
         cascode = groups[f"{kind}_cascode"]
-        vgs = 0.5
-        for _ in range(3):
-            vgs, replica_finger = density(cascode.type, cascode.l, cascode.gm_id, vgs, drop, point)
+        vds, _ = bias_of(cascode_device)
+        vgs, _ = density(cascode.type, cascode.l, cascode.gm_id, vds, drop, point)
         bottom = groups[f"{kind}_bias_triode"]
         per_finger = float(fingers(bottom.type, bottom.l, pair).current(drop + vgs, drop, 0.0)[0][0])
         count = max(1, round(flows["cascode_bias"] / per_finger))
         current = count * per_finger
+        diode = groups[replica_group]
+        replica_finger = float(fingers(diode.type, diode.l, pair).current(vgs, vgs, drop)[0][0])
         result[triode] = Sized(bottom.type, bottom.l, count)
-        result[replica] = Sized(cascode.type, cascode.l, max(1, round(current / replica_finger)))
+        result[replica] = Sized(diode.type, diode.l, max(1, round(current / replica_finger)))
         result[feed] = sized(feed, groups[sink], current)
     return result
 
@@ -340,7 +354,8 @@ def size(design, limits):
     # The plan puts the settling rule at ff, rc high, 0 C, its lowest-current corner. The rule
     # is held at every sign-off point and at that corner, since in this bias the current is
     # least at ss, rc high, 0 C.
-    settling_points = sorted({points.index(p) for p in signoff_points(limits)} | {
+    signoff = sorted(points.index(p) for p in signoff_points(limits))
+    settling_points = sorted(set(signoff) | {
         k for k, p in enumerate(points) if (p.process, p.temp, p.rc) == TRIM_CORNER
     })
     choice = {name: 0 for name, group in design.groups.items() if len(group.types) > 1}
@@ -350,6 +365,7 @@ def size(design, limits):
     switch_fingers = 1
     start = None
     limit = SETTLE_STEPS + sum(len(design.groups[name].types) for name in choice) + 2
+    failed, passed = None, None
     for _ in range(limit):
         op = None
         trial = design
@@ -385,24 +401,47 @@ def size(design, limits):
             op.refit_switches(sizes, design["conditions"]["vcmo"])
         # The settling is checked on a trial whose group choice is still moving too, since a
         # group's device type hardly moves the settling, and that saves a whole pass.
-        figures = predict(trial, op, settling_only=True, estimate=True)
+        figures = predict(trial, op, settling_only=True)
         slowest = settling_points[int(np.argmax(figures["settle"][settling_points]))]
         settle = float(figures["settle"][slowest])
+        if not math.isfinite(settle):
+            raise SizingError(f"the closed loop has not settled to {design['targets']['settle_error']:g} by the end of its "
+                              f"step response at {points[slowest].name}")
         budget = design["targets"]["settle_fraction"] * design["targets"]["phase_ns"] * 1e-9
         if settle <= budget and not moved:
-            figures = predict(trial, op)
-            for name, k in choice.items():
-                taken = f"{trial.groups[name].type} at L = {trial.groups[name].l:g} um"
-                notes.append(f"{name}: {taken}" + (f", because {'; '.join(reasons[name])}" if reasons[name] else ""))
-            return Result(trial, sizes, flows, op, figures, points, headroom, notes, scale, settling_points)
-        if settle > budget:
-            raised = scale * settle / budget * 1.01
-            notes.append(
-                f"settling at {points[slowest].name} took {settle * 1e9:.1f} ns against {budget * 1e9:.1f} ns, so the "
-                f"unity-gain frequency target went from {scale:.3f} to {raised:.3f} times the design's"
-            )
-            scale = raised
-    raise SizingError(f"the sizing did not settle in {limit} steps")
+            passed = (scale, settle, slowest,
+                      Result(trial, sizes, flows, op, None, points, headroom, notes, scale, settling_points, signoff))
+            if failed is None or scale <= failed[0] * SCALE_TOLERANCE or settle >= SETTLE_USE * budget:
+                break
+        elif settle > budget:
+            failed = (scale, settle, slowest)
+        if settle > budget and not passed:
+            scale = scale * settle / budget * 1.01
+        elif failed and passed and not moved:
+            scale = _between(failed, passed, budget)
+    else:
+        raise SizingError(f"the sizing did not settle in {limit} steps")
+    scale, settle, slowest, result = passed
+    result.figures = predict(result.design, result.op)
+    for name, k in choice.items():
+        taken = f"{result.design.groups[name].type} at L = {result.design.groups[name].l:g} um"
+        notes.append(f"{name}: {taken}" + (f", because {'; '.join(reasons[name])}" if reasons[name] else ""))
+    if failed is not None:
+        notes.insert(0, f"settling at {points[slowest].name} takes {settle * 1e9:.2f} ns against {budget * 1e9:.1f} ns with the "
+                        f"unity-gain frequency target at {scale:.3f} times the design's, where at {failed[0]:.3f} times it took "
+                        f"{failed[1] * 1e9:.2f} ns at {points[failed[2]].name}")
+    return result
+
+
+def _between(failed, passed, budget):
+    """The next factor between the greatest that failed and the least that passed, where the
+    line through their settling times in log-log meets the aim inside the budget, kept a
+    tenth of the way in from either end so that the bracket always shrinks."""
+    low, high = math.log(failed[0]), math.log(passed[0])
+    slope = (math.log(passed[1]) - math.log(failed[1])) / (high - low)
+    aim = math.log(SETTLE_AIM * budget)
+    found = low + (aim - math.log(failed[1])) / slope if slope < 0 else (low + high) / 2
+    return math.exp(min(max(found, low + 0.1 * (high - low)), high - 0.1 * (high - low)))
 
 
 def _margins(design, op, headroom):
@@ -440,7 +479,7 @@ class HeadroomRow(NamedTuple):
 
 
 class Result:
-    def __init__(self, design, sizes, flows, op, figures, points, headroom, notes, scale, settling_points=()):
+    def __init__(self, design, sizes, flows, op, figures, points, headroom, notes, scale, settling_points=(), signoff=()):
         self.design = design
         self.sizes = sizes
         self.flows = flows
@@ -451,6 +490,16 @@ class Result:
         self.notes = notes
         self.scale = scale
         self.settling_points = list(settling_points)
+        self.signoff = list(signoff)
+
+    def fold_pole_ratio(self):
+        """The fold node's pole over the loop crossover, least over the sign-off points, and
+        that point's index."""
+        return least(self.figures["fold_pole"] / self.figures["crossover"], self.signoff)
+
+    def cascode_ratio(self):
+        """The cascode current over the input device's, least over every point, and that point's index."""
+        return least(self.op.bias["branch"] / self.op.bias["input"], range(len(self.points)))
 
     def headroom_table(self):
         """Each saturated device's least margin over the headroom points, and where."""
@@ -464,6 +513,14 @@ class Result:
             margin, index = worst[name]
             rows.append(HeadroomRow(name, partner, role, margin, float(self.op.devices[name]["VDS"][index]), self.points[index], None))
         return rows
+
+
+def least(values, indices):
+    """The least of the values at the indices, and its index. A NaN counts as the least, so
+    that an undecided value fails its rule."""
+    chosen = np.asarray(values, dtype=float)[list(indices)]
+    k = int(np.argmin(np.where(np.isnan(chosen), -np.inf, chosen)))
+    return float(chosen[k]), list(indices)[k]
 
 
 def check_headroom(rows):

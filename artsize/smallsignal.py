@@ -114,7 +114,7 @@ class Network:
     def step(self, interval, count):
         """Node voltages, shaped (point, time, node), after a unit step of the source at time 0
         from rest, by the trapezoidal rule at count steps of interval."""
-        forward = self.capacitance_matrix / interval + self.conductance_matrix / 2
+        forward = np.linalg.inv(self.capacitance_matrix / interval + self.conductance_matrix / 2)
         backward = self.capacitance_matrix / interval - self.conductance_matrix / 2
         voltages = np.zeros(self.conductance_drive.shape)
         found = np.empty((voltages.shape[0], count, voltages.shape[1]))
@@ -123,7 +123,7 @@ class Network:
             # once and its conductive drive by the mean of the two ends.
             drive = self.conductance_drive / 2 + self.capacitance_drive / interval if k == 0 else self.conductance_drive
             right = np.einsum("pij,pj->pi", backward, voltages) + drive
-            voltages = np.linalg.solve(forward, right[..., None])[..., 0]
+            voltages = np.einsum("pij,pj->pi", forward, right)
             found[:, k] = voltages
         return found
 

@@ -284,6 +284,27 @@ def test_corner_run_without_a_point_fails(tmp_path, monkeypatch):
         agree.simulate_corner((design, NETLIST, points, tmp_path / "run"))
 
 
+def margins(*values):
+    return [{"point": f"p{k}", "simulated": {"phase_margin": value}} for k, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, least, point", [((63.1, 62.9), 62.9, "p1"), ((62.9, 63.1), 62.9, "p0"), ((70.0, 63.1, 80.0), 63.1, "p1")])
+def test_least_phase_margin_in_any_order(values, least, point):
+    assert agree.least_phase_margin(margins(*values)) == (least, point)
+
+
+@pytest.mark.parametrize("value, held", [(agree.PHASE_MARGIN_BEFORE_EXTRACTION - 0.1, False), (agree.PHASE_MARGIN_BEFORE_EXTRACTION + 0.1, True)])
+def test_phase_margin_before_extraction_at_its_limit(value, held):
+    found, _ = agree.least_phase_margin(margins(75.0, value))
+    assert (found >= agree.PHASE_MARGIN_BEFORE_EXTRACTION) is held
+
+
+def test_undecided_phase_margin_fails():
+    found, point = agree.least_phase_margin(margins(75.0, float("nan")))
+    assert point == "p1"
+    assert not found >= agree.PHASE_MARGIN_BEFORE_EXTRACTION
+
+
 def test_garbled_sizes_fail(tmp_path):
     line = error_line(run_agree(tmp_path, "--sizes", "tests/cases/sizes/garbled.json"))
     assert "garbled.json" in line

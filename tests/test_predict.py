@@ -11,7 +11,7 @@ from artsize.design import load_design
 from artsize.lookup import lookup
 from artsize import predict
 from artsize.ota import Point, topology
-from artsize.predict import SWING_EDGE, cmfb_loop, settling, swing
+from artsize.predict import SWING_EDGE, cmfb_loop, slewing, swing
 from artsize.sizing import size
 from spice import MODELS, simulate
 
@@ -180,7 +180,7 @@ def test_supply_current_by_hand(result):
 
 # settling parts at the trim corner
 
-def hand_settling(result, k, tail):
+def hand_settling(result, k, first):
     targets, load = result.design["targets"], result.design["load"]
     back, sample, output = (load[key] * 1e-12 for key in ("feedback_pf", "sample_pf", "load_pf"))
     gate = at(result, "M1", "CGG", k)
@@ -189,34 +189,35 @@ def hand_settling(result, k, tail):
     node = output + back * (sample + gate) / (back + sample + gate) + cc + sense
     step = targets["reset_step_v"]
     return {
-        "settle_linear": math.log(1 / targets["settle_error"]) / (2 * math.pi * result.figures["crossover"][k]),
-        "settle_reset": max(step * node / second, step * cc / tail),
+        "settle_reset": max(step * node / second, step * cc / first),
         "settle_load": (targets["load_step_v"] - step) * output / second,
     }
 
 
-def test_settling_parts_by_hand_at_trim_corner(result):
+def test_slewing_parts_by_hand_at_trim_corner(result):
     k = result.points.index(TRIM)
-    hand = hand_settling(result, k, at(result, "M3", "ID", k))
+    hand = hand_settling(result, k, min(at(result, "M1", "ID", k), at(result, "M6", "ID", k)))
     for key, value in hand.items():
         assert value / result.figures[key][k] == pytest.approx(1, abs=0.01), key
 
 
-def test_reset_slewing_takes_the_first_stage_when_it_is_longer(result):
-    # Output slewing is the longer part in the design, so a stand-in with a tenth of the
-    # tail current makes Cc over the tail the longer one.
+@pytest.mark.parametrize("starved", ["input", "branch"])
+def test_reset_slewing_takes_the_first_stage_when_it_is_longer(result, starved):
+    # Output slewing is the longer part in the design, so a stand-in with a tenth of the input
+    # device's or of the cascode's current makes Cc over that current the longer one, whichever
+    # of the two is the smaller.
     k = result.points.index(TRIM)
     op = result.op
-    tail = op.bias["tail"] / 10
-    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, "tail": tail})
-    found = settling(result.design, stand_in, result.figures)
-    design = hand_settling(result, k, at(result, "M3", "ID", k))
-    weak = hand_settling(result, k, float(tail[k]))
+    weak = op.bias[starved] / 10
+    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, starved: weak})
+    found = slewing(result.design, stand_in)
+    design = hand_settling(result, k, min(at(result, "M1", "ID", k), at(result, "M6", "ID", k)))
+    slow = hand_settling(result, k, float(weak[k]))
     step, cc = result.design["targets"]["reset_step_v"], float(op.bias["Cc"][k])
-    assert design["settle_reset"] > step * cc / at(result, "M3", "ID", k)
-    assert weak["settle_reset"] == pytest.approx(step * cc / float(tail[k]))
-    assert weak["settle_reset"] > design["settle_reset"]
-    assert found["settle_reset"][k] / weak["settle_reset"] == pytest.approx(1, abs=0.01)
+    assert design["settle_reset"] > step * cc / at(result, "M1", "ID", k)
+    assert slow["settle_reset"] == pytest.approx(step * cc / float(weak[k]))
+    assert slow["settle_reset"] > design["settle_reset"]
+    assert found["settle_reset"][k] / slow["settle_reset"] == pytest.approx(1, abs=0.01)
 
 
 # output swing

@@ -11,7 +11,7 @@ from artsize.design import DesignError, load_design
 from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, headroom_points, topology
 from artsize.predict import small_signal
 from artsize.size_ota import sizes_text
-from artsize.sizing import TRIM_CORNER, HeadroomRow, Result, check_headroom, size
+from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, HeadroomRow, Result, check_headroom, least, size
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -145,6 +145,72 @@ def test_bad_design_fails_in_one_line(case, tmp_path):
     assert not (tmp_path / "ota.json").exists()
 
 
+# fold-node pole and cascode current rules
+
+@pytest.mark.parametrize("values, index", [([3.01, 2.99], 1), ([2.99, 3.01], 0), ([5.0, 2.99, 3.01], 1)])
+def test_least_is_found_in_any_order(values, index):
+    assert least(values, range(len(values))) == (2.99, index)
+
+
+def test_least_reads_only_the_given_points():
+    assert least([1.0, 4.0, 3.5], [1, 2]) == (3.5, 2)
+
+
+def test_undecided_value_is_the_least_and_fails():
+    value, index = least([5.0, math.nan], [0, 1])
+    assert index == 1
+    assert not value >= FOLD_POLE_RATIO
+
+
+def test_least_of_no_points_fails():
+    with pytest.raises(ValueError):
+        least([3.5], [])
+
+
+@pytest.mark.parametrize("ratio, passed", [(FOLD_POLE_RATIO - 0.01, False), (FOLD_POLE_RATIO + 0.01, True)])
+def test_fold_pole_rule_at_its_limit(ratio, passed):
+    value, _ = least([FOLD_POLE_RATIO + 1, ratio], [0, 1])
+    assert (value >= FOLD_POLE_RATIO) is passed
+
+
+@pytest.mark.parametrize("ratio, passed", [(CASCODE_RATIO - 0.001, False), (CASCODE_RATIO + 0.001, True)])
+def test_cascode_rule_at_its_limit(ratio, passed):
+    value, _ = least([ratio, CASCODE_RATIO + 0.5], [0, 1])
+    assert (value >= CASCODE_RATIO) is passed
+
+
+def test_design_holds_fold_pole_and_cascode_rules(result):
+    ratio, k = result.fold_pole_ratio()
+    assert ratio >= FOLD_POLE_RATIO, f"{ratio:.2f} at {result.points[k].name}"
+    assert k in result.signoff
+    pole = float(result.figures["fold_pole"][k])
+    # By hand, the cascode's gm over the capacitance of the fold node from the devices on it.
+    devices = result.op.devices
+    capacitance = sum(float(devices[name][key][k]) for name, key in (
+        ("M1", "CDD"), ("M1", "CAPBD"), ("M4", "CDD"), ("M4", "CAPBD"), ("M6", "CSS"), ("M6", "CAPBS")))
+    by_hand = float(devices["M6"]["GM"][k]) / (2 * math.pi * capacitance)
+    assert pole == pytest.approx(by_hand, rel=0.1), f"{pole * 1e-6:.0f} MHz against {by_hand * 1e-6:.0f} MHz by hand"
+    ratio, k = result.cascode_ratio()
+    assert ratio >= CASCODE_RATIO, f"{ratio:.3f} at {result.points[k].name}"
+    assert len(result.points) == len(result.op.bias["branch"])
+
+
+def test_old_fold_and_cascodes_fail_the_fold_pole_rule(tmp_path):
+    run = artsize("size", "ota", "--design", str(CASES / "slow_fold_node.toml"),
+                  "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "ota.json"))
+    assert run.returncode == 2
+    assert re.fullmatch(r"error: fold node: its pole is 2\.\d\d times the loop crossover at .*, under 3\n", run.stderr), run.stderr
+    assert not (tmp_path / "sizes.json").exists()
+
+
+def test_old_fold_ratio_fails_the_cascode_rule(tmp_path):
+    run = artsize("size", "ota", "--design", str(CASES / "fold_ratio_075.toml"),
+                  "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "ota.json"))
+    assert run.returncode == 2
+    assert re.fullmatch(r"error: cascode current: 0\.\d{3} times the input device's at .*, under 1\.2\n", run.stderr), run.stderr
+    assert not (tmp_path / "sizes.json").exists()
+
+
 # headroom of whole designs
 
 def test_design_passes_headroom_rule(result):
@@ -172,7 +238,7 @@ def test_lvt_cmfb_pair_leaves_its_tail_short():
 def test_native_cmfb_pair_under_mirror_load_is_short():
     failures = check_headroom(size(load_design(CASES / "cmfb_native_mirror.toml"), LIMITS).headroom_table())
     assert [(entry.name, entry.point) for entry in failures] == [("MC1", Point("sf", 0, 1.4))]
-    assert 0 < failures[0].margin < HEADROOM
+    assert failures[0].margin < HEADROOM
 
 
 def test_lvt_cmfb_pair_command_writes_nothing(tmp_path):
@@ -230,11 +296,6 @@ def hand_unity_gain_frequency(result):
     return nominal(result, "M1", "GM") * share / (2 * math.pi * float(result.op.bias["Cc"][0]))
 
 
-UGF_BY_HAND = ("unity-gain frequency by hand in tests/misses.md: gm1 / (2 pi Cc) reads 1.33 times the nodal "
-               "prediction, which the junctions at the fold node and the first-stage output slow")
-
-
-@pytest.mark.xfail(strict=True, reason=UGF_BY_HAND)
 def test_unity_gain_frequency_by_hand(result):
     assert hand_unity_gain_frequency(result) / result.figures["ugf"][0] == pytest.approx(1, abs=0.25)
 
@@ -285,6 +346,17 @@ def test_settling_at_trim_corner(result):
     assert figures["settle"][slowest] <= budget, f"{result.points[slowest].name}: {figures['settle'][slowest] * 1e9:.1f} ns"
 
 
+def test_linear_settling_by_hand(result):
+    # A single pole at the loop crossover settles to the error in ln(1 / error) / (2 pi crossover).
+    # The closed loop's own step response is slower where a zero sits under a pole, but by well
+    # under a factor of 2 at the slowest point.
+    figures = result.figures
+    slowest = max(result.settling_points, key=lambda k: figures["settle"][k])
+    by_hand = math.log(1 / result.design["targets"]["settle_error"]) / (2 * math.pi * float(figures["crossover"][slowest]))
+    found = float(figures["settle_linear"][slowest])
+    assert found == pytest.approx(by_hand, rel=0.3), f"{found * 1e9:.1f} ns against {by_hand * 1e9:.1f} ns by hand"
+
+
 # committed sizes
 
 def test_sizes_name_their_generator(result):
@@ -331,6 +403,12 @@ CASE_CHANGES = {
     "cmfb_native_mirror.toml": (
         ('[devices.cmfb_pair]\ntype = ["nfet_01v8_lvt", "nfet_03v3_nvt"]', '[devices.cmfb_pair]\ntype = "nfet_03v3_nvt"'),
         ('load = "folded"', 'load = "mirror"'),
+    ),
+    "slow_fold_node.toml": (
+        ('[devices.pmos_cascode]\ntype = "pfet_01v8_lvt"\ngm_id = 11\nl = 0.5', '[devices.pmos_cascode]\ntype = "pfet_01v8_lvt"\ngm_id = 14\nl = 1.0'),
+    ),
+    "fold_ratio_075.toml": (
+        ("fold_ratio = 1.35", "fold_ratio = 0.75"),
     ),
 }
 

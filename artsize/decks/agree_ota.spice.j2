@@ -16,13 +16,17 @@ cback_n_open outn_open 0 {{ feedback }}
 * The DC point is held by a very large RC on the differential output, fed back to the inputs
 * round VCMI. A resistor from each output to the opposite input would also close the common
 * mode through the input pair, and the operating point then latches with both outputs low.
+* Each hold is clamped to 0.25 V either way of its input's level, which the operating point
+* never nears. The kit's res_xhigh_po body falls towards zero resistance at about 1 kV across
+* it, and with an unbounded hold the DC solve found a spurious solution with the CMFB sense
+* node there and the inputs driven past the rails.
 edifference_open difference_open 0 outp_open outn_open 1
 rhold_open difference_open held_open 1e9
 chold_open held_open 0 1
 vac_p_open drive_p_open cm_open dc 0 ac 0.5
 vac_n_open drive_n_open cm_open dc 0 ac -0.5
-ehold_p_open inp_open drive_p_open held_open 0 -0.5
-ehold_n_open inn_open drive_n_open held_open 0 0.5
+bhold_p_open inp_open drive_p_open v = -0.5 * max(-0.5, min(0.5, v(held_open)))
+bhold_n_open inn_open drive_n_open v = 0.5 * max(-0.5, min(0.5, v(held_open)))
 
 * closed capacitive loop at the design's feedback factor, opened at the output end of each Cf,
 * where each output keeps the load that Cf in series with Cs presents
@@ -43,10 +47,11 @@ csample_n_loop inn_loop 0 {{ sample }}
 edifference_loop difference_loop 0 outp_loop outn_loop 1
 rhold_loop difference_loop held_loop 1e9
 chold_loop held_loop 0 1
-ehold_p_loop bias_p_loop cm_loop held_loop 0 -0.5
-ehold_n_loop bias_n_loop cm_loop held_loop 0 0.5
+bhold_p_loop bias_p_loop cm_loop v = -0.5 * max(-0.5, min(0.5, v(held_loop)))
+bhold_n_loop bias_n_loop cm_loop v = 0.5 * max(-0.5, min(0.5, v(held_loop)))
 rbias_p_loop inp_loop bias_p_loop 1e9
 rbias_n_loop inn_loop bias_n_loop 1e9
+
 
 .control
 set num_threads=1

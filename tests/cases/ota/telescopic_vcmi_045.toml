@@ -14,7 +14,7 @@ feedback_pf = 1.0
 
 [targets]
 ugf_mhz = 145
-second_pole_ratio = 1.3
+second_pole_ratio = 2.0
 cmfb_ugf_ratio = 0.2
 phase_ns = 46
 settle_error = 2.5e-4
@@ -26,11 +26,12 @@ switch_ron_ohm = 2000
 [compensation]
 cc_pf = 0.6
 cc_units = 4
+rz_ratio = 1.25
 rz_resistor = "res_high_po_0p69"
 
 [first_stage]
 topology = "telescopic"
-fold_ratio = 0.75
+fold_ratio = 1.35
 pmos_drop_v = 0.30
 nmos_drop_v = 0.30
 
@@ -64,13 +65,13 @@ l = 1.0
 
 [devices.pmos_source]
 type = "pfet_01v8_lvt"
-gm_id = 12
-l = 1.0
+gm_id = 10
+l = 2.0
 
 [devices.pmos_cascode]
 type = "pfet_01v8_lvt"
-gm_id = 14
-l = 0.75
+gm_id = 11
+l = 0.5
 
 [devices.nmos_cascode]
 type = "nfet_01v8_lvt"
@@ -104,6 +105,10 @@ l = 4.0
 [devices.nmos_bias_triode]
 type = "nfet_01v8_lvt"
 l = 4.0
+
+[devices.pmos_replica]
+type = "pfet_01v8_lvt"
+l = 1.0
 
 [devices.switch_n]
 type = "nfet_01v8_lvt"

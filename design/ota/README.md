@@ -33,7 +33,7 @@ The table below is written by `make describe` from the tool's description of the
 | MB4 | pfet_01v8_lvt | pmos_source | reference mirror diode | VP | VP | VDD | VDD |
 | MB5 | nfet_01v8_lvt | nmos_source | PMOS cascode bias sink | VBPC | VA | 0 | 0 |
 | MB6 | pfet_01v8_lvt | pmos_bias_triode | PMOS cascode bias, triode device | ZP | VBPC | VDD | VDD |
-| MB7 | pfet_01v8_lvt | pmos_cascode | PMOS cascode bias, replica diode | VBPC | VBPC | ZP | VDD |
+| MB7 | pfet_01v8_lvt | pmos_replica | PMOS cascode bias, replica diode | VBPC | VBPC | ZP | VDD |
 | MB8 | pfet_01v8_lvt | pmos_source | NMOS cascode bias source | VBNC | VP | VDD | VDD |
 | MB9 | nfet_01v8_lvt | nmos_cascode | NMOS cascode bias, replica diode | VBNC | VBNC | ZN | 0 |
 | MB10 | nfet_01v8_lvt | nmos_bias_triode | NMOS cascode bias, triode device | ZN | VBNC | 0 | 0 |
