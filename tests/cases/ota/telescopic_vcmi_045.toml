@@ -26,7 +26,7 @@ switch_ron_ohm = 2000
 [compensation]
 cc_pf = 0.6
 cc_units = 4
-rz_ratio = 1.25
+rz_ratio = 1.15
 rz_resistor = "res_high_po_0p69"
 
 [first_stage]

@@ -4,7 +4,7 @@ Each file changes some entries of `design/ota/sizes.json`. `tests/test_agree.py`
 
 | File | Change | Rows that must miss |
 |---|---|---|
-| `cc_doubled.toml` | Cc of 8 units where the circuit has 4 | the unity-gain frequency |
-| `second_stage_gm_id_halved.toml` | M12 and M13 at 5 fingers where the circuit has 20, so at about gm/ID 6.5 where the circuit runs them at 13 | the DC gain, and the Vgs of M12 and M13 |
+| `cc_doubled.toml` | Cc of 8 units where the circuit has 4 | the phase margin, by more than 20 deg |
+| `second_stage_gm_id_halved.toml` | M12 and M13 at 6 fingers where the circuit has 23, so at about gm/ID 6.5 where the circuit runs them at 13 | the DC gain, and the Vgs of M12 and M13 |
 
 The test also holds each changed entry to differ from the committed one, so a case cannot drift into the good design.
