@@ -401,6 +401,7 @@ def test_cc_doubled_fails(agreement, design, tmp_path):
 def test_second_stage_gm_id_halved_fails(agreement, design, tmp_path):
     prediction, missed = missed_rows(agreement, design, case_sizes(tmp_path, "second_stage_gm_id_halved"))
     second = prediction["devices"]["M12"]
-    assert second["gm"] / second["id"] == pytest.approx(6.5, rel=0.05)
+    committed = agreement["operating"][[entry["name"] for entry in agreement["operating"]].index("M12")]["predicted"]
+    assert (second["gm"] / second["id"]) / (committed["gm"] / committed["id"]) == pytest.approx(0.5, abs=0.05)
     assert {"DC gain (linear)", "M12 Vgs", "M13 Vgs"} <= set(missed)
     assert math.isfinite(missed["DC gain (linear)"])

@@ -14,6 +14,11 @@ xota cm cm outp outn vcmo ph1 0 vdd 0 ota
 cload_p outp 0 {{ load }}
 cload_n outn 0 {{ load }}
 
+* The kit's res_xhigh_po body falls towards zero resistance at about 1 kV across it, and the
+* operating point's gmin stepping at tt, rc high strayed there and printed an error before it
+* recovered. Start the CMFB sense node at VCMO. The transients start from 0 V and ignore it.
+.nodeset v(xota.sense)={vcmo}
+
 .control
 set num_threads=1
 set wr_singlescale
