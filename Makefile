@@ -88,9 +88,9 @@ powerup: build/netlists/ota.spice | venv
 powerup-ci: build/netlists/ota.spice | venv
 	@$(call timed,$(ARTSIZE) powerup --cases ci,powerup)
 
-# A 0.5 V differential step at the OTA's input in the closed loop of phase 2, at tt and ss, with
-# each PMOS cascode held to a fraction of its operating-point current. It reads the input gate
-# capacitance from build/size/ota.json, which size-check writes.
+# A 0.5 V step at the OTA's input, rising and falling, in phase 2's closed loop at tt and at ss,
+# 0 C, 1.4 V. It reads the input gate capacitance and the predicted settling from
+# build/size/ota.json, which size-check writes.
 step: build/netlists/ota.spice size-check | venv
 	@$(call timed,$(ARTSIZE) step,step)
 

@@ -8,7 +8,8 @@ test or run that is to cover it.
 The tests of findings 4 and 11 exist with the gm/ID tables, and those of findings 1, 3,
 5, 16 and 17 and part of finding 2 with the OTA sizing and its agreement check, and that of
 finding 14 with the power-up test of the bias, and the tables' and netlists' part of
-findings 21 and 25 with the whole capacitance matrix and the drawn diffusions. Every other
+findings 21 and 25 with the whole capacitance matrix and the drawn diffusions, and those
+of findings 22 to 24 with the resize of the OTA and its fold step test. Every other
 test or run belongs to
 a later step of the plan's build order, and the pending row named beside it keeps it open
 in ``signoff/pending``. The steps are 2 gm/ID tables, 3 OTA sizing, 4 comparator and
@@ -411,10 +412,15 @@ prediction, and the resize follows it.
        worst point before any wiring.
      - serious
      - At least 63 deg at the worst point before extraction, about 74 deg typical.
-     - Not built. The resize of the OTA for 63 deg at every one of the 28 points
-       on the schematic with drawn diffusions, step 3, after the nodal
-       prediction, and the amp bench at 28 points (step 4, ``ota:spec:phase_margin*``,
-       ``artsize:bench:loop_probe``).
+     - Written. The resized OTA (design/ota/README.md, "Phase margin") holds
+       66.0 deg simulated at its worst point, ss, rc low, 85 C, 1.4 V, and 76.1
+       deg at tt, on the schematic netlist with drawn diffusions. ``make
+       agreement-corners`` holds the simulated phase margin to 63 deg at all 28
+       points and printed that least at ac3b8e3, with the prediction within 0.9
+       deg everywhere. ``tests/test_agree.py::test_phase_margin_before_extraction_at_its_limit``
+       and its neighbours hold that check just past 63 deg, in either order and
+       with a nan. After extraction the row waits for the amp bench at 28
+       points (step 4, ``ota:spec:phase_margin*``, ``artsize:bench:loop_probe``).
    * - 23
      - Cutting the crossover for phase margin takes the slow point (ss, rc high,
        0 C, 1.4 V) to 87 to 94 MHz and about 40 ns of settling, since the rc
@@ -425,8 +431,18 @@ prediction, and the resize follows it.
        crossover at the worst point by shorter fold sources and cascodes (both at
        0.5 um recover 11 to 14 deg), and the cascode's replica diode gets a length
        that keeps its margin.
-     - Not built. The same resize with the sizing's pole check, step 3, and the
-       amp bench at 28 points (step 4, ``ota:spec:phase_margin*``).
+     - Written. The sizing fails when the fold node's pole, the PMOS cascode's gm
+       over every capacitance on the node, is under 3 times the loop crossover at
+       any sign-off point. The design holds 4.35 times at worst, with the PMOS
+       cascodes at gm/ID 11 and L = 0.5 um and their replica diode in a group of
+       its own at L = 1 um, where it keeps 189 mV. The unity-gain frequency target
+       did not fall, and the slow point keeps 118.7 MHz simulated.
+       ``tests/cases/ota/slow_fold_node.toml`` (cascodes at gm/ID 14 and L = 1
+       um) must fail at 2.19 times
+       (``tests/test_sizing.py::test_old_fold_and_cascodes_fail_the_fold_pole_rule``),
+       and the estimate is held to a hand sum of the node's capacitances
+       (``test_design_holds_fold_pole_and_cascode_rules``). The amp bench at
+       28 points waits for step 4 (``ota:spec:phase_margin*``).
    * - 24
      - With a fold ratio of 0.75 the fold sources carry less than the tail, so a
        0.5 V step turns the PMOS cascode off (fold node 1.20 V to 0.47 V at tt)
@@ -434,9 +450,21 @@ prediction, and the resize follows it.
      - serious
      - Fold ratio at least 1.2, and the settling rule slews with the smaller of
        the tail and the cascode current.
-     - Not built. The same resize with a step test in which each cascode keeps a
-       stated fraction of its current, step 3, and the ``mdac`` bench (step 5,
-       ``artsize:bench:mdac_residue``).
+     - Written. The fold ratio is 1.35, and the sizing fails when a cascode
+       carries under 1.2 times its input device's current at any point (least
+       1.290 at sf, 0 C, 1.6 V); ``tests/cases/ota/fold_ratio_075.toml`` must
+       fail at 0.687 times
+       (``tests/test_sizing.py::test_old_fold_ratio_fails_the_cascode_rule``).
+       The settling rule slews Cc on each side with the smaller of the input
+       device's and the cascode's current
+       (``tests/test_predict.py::test_reset_slewing_takes_the_first_stage_when_it_is_longer``).
+       ``make step`` steps the schematic's input by 0.5 V, rising and falling,
+       at tt and at ss, 0 C, 1.4 V, and each cascode must keep 0.10 of its
+       current: at ac3b8e3 the least was 0.114, and its settling was within 30%
+       of the sizing's. The same step on the first fold ratio's sizes turns each
+       starved cascode off and must fail
+       (``tests/test_step.py::test_old_fold_ratio_lets_a_cascode_turn_off``).
+       The ``mdac`` bench waits for step 5 (``artsize:bench:mdac_residue``).
    * - 25
      - The kit sets ``.option scale=1.0u``, so ad and as written with SI suffixes
        scale to nothing and the junctions vanish silently, in the tables and the

@@ -223,14 +223,14 @@ echo "finger_ua = $&finger_ua"
 # drawn diffusions
 
 def test_fold_source_line_carries_its_drawn_diffusion():
-    """M4 has 217 fingers of 1.5 um. Each finger owns half a 0.5 um strip on each side, so
-    ad = 217 x 0.5 x 1.5 / 2 = 81.375 um2 and pd = 217 x (0.5 + 1.5) = 434 um, bare numbers
+    """M4 has 206 fingers of 1.5 um. Each finger owns half a 0.5 um strip on each side, so
+    ad = 206 x 0.5 x 1.5 / 2 = 77.25 um2 and pd = 206 x (0.5 + 1.5) = 412 um, bare numbers
     since the kit's .option scale=1.0u applies to them."""
     netlist = ROOT / "build/netlists/ota.spice"
     assert netlist.is_file(), f"{netlist} is missing; make netlists builds it"
     line = next(line for line in netlist.read_text().splitlines() if line.startswith("XM4 "))
-    assert "nf=217" in line.split()
-    assert line.split()[-4:] == ["ad=81.375", "as=81.375", "pd=434", "ps=434"]
+    assert "nf=206" in line.split()
+    assert line.split()[-4:] == ["ad=77.25", "as=77.25", "pd=412", "ps=412"]
 
 
 def test_netlist_with_si_diffusions_is_refused():

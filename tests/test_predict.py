@@ -201,23 +201,26 @@ def test_slewing_parts_by_hand_at_trim_corner(result):
         assert value / result.figures[key][k] == pytest.approx(1, abs=0.01), key
 
 
-@pytest.mark.parametrize("starved", ["input", "branch"])
-def test_reset_slewing_takes_the_first_stage_when_it_is_longer(result, starved):
-    # Output slewing is the longer part in the design, so a stand-in with a tenth of the input
-    # device's or of the cascode's current makes Cc over that current the longer one, whichever
-    # of the two is the smaller.
+@pytest.mark.parametrize("weak, longer", [("input", "first stage"), ("branch", "first stage"), ("second", "output")])
+def test_reset_slewing_takes_the_longer_part(result, weak, longer):
+    # A stand-in with a tenth of the input device's, the cascode's or the second stage's current
+    # makes that part of the reset slewing the longer one, in either order.
     k = result.points.index(TRIM)
     op = result.op
-    weak = op.bias[starved] / 10
-    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, starved: weak})
+    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, weak: op.bias[weak] / 10})
     found = slewing(result.design, stand_in)
-    design = hand_settling(result, k, min(at(result, "M1", "ID", k), at(result, "M6", "ID", k)))
-    slow = hand_settling(result, k, float(weak[k]))
-    step, cc = result.design["targets"]["reset_step_v"], float(op.bias["Cc"][k])
-    assert design["settle_reset"] > step * cc / at(result, "M1", "ID", k)
-    assert slow["settle_reset"] == pytest.approx(step * cc / float(weak[k]))
-    assert slow["settle_reset"] > design["settle_reset"]
-    assert found["settle_reset"][k] / slow["settle_reset"] == pytest.approx(1, abs=0.01)
+    bias = stand_in.bias
+    targets, load = result.design["targets"], result.design["load"]
+    back, sample, output = (load[key] * 1e-12 for key in ("feedback_pf", "sample_pf", "load_pf"))
+    gate = at(result, "M1", "CGG", k)
+    cc, sense = float(op.bias["Cc"][k]), float(op.bias["CS"][k])
+    node = output + back * (sample + gate) / (back + sample + gate) + cc + sense
+    step = targets["reset_step_v"]
+    first = step * cc / min(float(bias["input"][k]), float(bias["branch"][k]))
+    second = step * node / float(bias["second"][k])
+    assert (first > second) is (longer == "first stage")
+    assert float(found["settle_reset"][k]) == pytest.approx(max(first, second), rel=0.01)
+    assert float(found["settle_reset"][k]) > float(result.figures["settle_reset"][k])
 
 
 # output swing

@@ -71,7 +71,7 @@ pfet_01v8 misses, as `tests/misses.md` records: its model's gds changes steeply 
 
 ## OTA sizing
 
-`artsize size ota` (also `make size`) sizes every device of the two-stage OTA from the tables and the designer's choices in `design/ota/design.toml`: gm/ID and L of each group of devices that share a gate, the load, the feedback factor, the targets, VCMI and VCMO. It solves every branch's node voltages at the 20 headroom points and the sign-off corners, fails when any saturated device keeps less than 100 mV of Vds - Vdsat anywhere, and prints each device's size and operating point at tt, its worst margin and where, and the predicted gain, unity-gain frequency, phase margin, current, swing, CMFB loop and settling time. It writes `design/ota/sizes.json` (committed) and the prediction `build/size/ota.json`, and prints how long the sizing took with the tables loaded.
+`artsize size ota` (also `make size`) sizes every device of the two-stage OTA from the tables and the designer's choices in `design/ota/design.toml`: gm/ID and L of each group of devices that share a gate, the load, the feedback factor, the targets, VCMI and VCMO. It solves every branch's node voltages at the 20 headroom points and the sign-off corners, fails when any saturated device keeps less than 100 mV of Vds - Vdsat anywhere, when the fold node's pole is under 3 times the loop crossover at any sign-off point, or when a cascode carries under 1.2 times its input device's current at any point, and prints each device's size and operating point at tt, its worst margin and where, and the predicted gain, unity-gain frequency, phase margin, current, swing, CMFB loop and settling time. It writes `design/ota/sizes.json` (committed) and the prediction `build/size/ota.json`, and prints how long the sizing took with the tables loaded.
 
 ```
 artsize size ota                      # write design/ota/sizes.json and build/size/ota.json
@@ -92,11 +92,15 @@ CI runs `make size-check`, which is the `--check` form. `design/ota/README.md` e
 | Each device's Vgs | within 25 mV |
 | Each device's gm/gds | within 25% |
 
-It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. The prediction is a nodal solve of the differential half circuit in which every device is its four-terminal conductance and capacitance matrices from the tables, with its drawn junctions, and every row agrees at tt, the phase margin 60.8 deg predicted against 60.8 deg simulated. `artsize agree ota --corner all` (also `make agreement-corners`, which `make test` runs) holds the gain, unity-gain frequency, phase margin and current to ngspice at all 28 sign-off points, one ngspice run per corner, and the phase margin agrees within 1.0 deg at every one. `design/ota/README.md` holds the tables, the cases that must fail and the planted faults.
+It also checks the simulated operating point: every device meant to be saturated has Vds above Vdsat, the output common mode is within 20 mV of VCMO and the reference current within 10% of its target. It exits with status 1 on any miss. The prediction is a nodal solve of the differential half circuit in which every device is its four-terminal conductance and capacitance matrices from the tables, with its drawn junctions, and every row agrees at tt, the phase margin 76.6 deg predicted against 76.1 deg simulated at ac3b8e3. `artsize agree ota --corner all` (also `make agreement-corners`, which `make test` runs) holds the gain, unity-gain frequency, phase margin and current to ngspice at all 28 sign-off points, one ngspice run per corner, and also holds the simulated phase margin to at least 63 deg at every point, which leaves 3 deg of the specification's 60 to the wiring. At ac3b8e3 the phase margin agreed within 0.9 deg at every point, and the simulated least was 66.0 deg. `design/ota/README.md` holds the tables, the cases that must fail and the planted faults.
 
 ## Power-up
 
 `artsize powerup` (also `make powerup`) shows that the OTA's beta-multiplier bias starts. It ramps VDD from 0 V with every node discharged, in 1 us and in 1 ms, to 1.4 and 1.6 V, at the five processes, 0 and 85 C and rc high and low, on the whole OTA schematic. The reference current must be within 1% and the output common mode within 5 mV of their operating points by 20 us after the ramp, and the start-up injector must then carry at most 1e-3 of the reference. It prints a table and exits with status 1 on any miss. `make test` runs `make powerup-ci`, a fixed subset of 32 of the 80 cases. `design/ota/README.md` holds the table and the planted fault.
+
+## Fold step
+
+`artsize step` (also `make step`, which `make test` runs) steps the OTA's input by 0.5 V in phase 2's closed capacitive loop on the whole schematic, rising and falling, at tt, 27 C, 1.5 V and at ss, 0 C, 1.4 V. Each PMOS cascode must keep at least 0.10 of its operating-point current throughout, so that a full step never turns it off, and the output's settling must be within 30% of the sizing's prediction for the same step. It prints a table and exits with status 1 on any miss. `design/ota/README.md` holds the table and the case at the first fold ratio, which must fail.
 
 ## Sign-off
 
@@ -127,7 +131,7 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, common-centroid check |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, fold step test, common-centroid check |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
 | `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
