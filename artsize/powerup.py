@@ -13,6 +13,7 @@ from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.kit import CORNERS, RC_CORNERS, find_kit
 from artsize.tables import GMIN_STEPPING, TableBuildError, deck_template, run_ngspice
+from artsize.waveform import read_wrdata
 
 DESIGN = "design/ota/design.toml"
 RUN = "build/powerup"
@@ -137,40 +138,10 @@ def parse_operating(text, group_cases):
 
 
 def read_waveform(path, paths):
-    """One case's transient as written by wrdata, refusing anything missing, short or odd."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PowerupError(f"{path}: cannot read the waveform ({error.strerror})") from None
-    if not lines:
-        raise PowerupError(f"{path}: the waveform file is empty")
-    header = lines[0].split()
+    """One case's transient as written by wrdata, refusing anything missing, short or odd. The
+    injector may hold zero on every row."""
     expected = ["time", paths[REFERENCE_DEVICE], paths[INJECTOR_DEVICE], "v(outp)", "v(outn)", "v(vdd)"]
-    if [name.lower() for name in header] != expected:
-        raise PowerupError(f"{path}: the header names {' '.join(header)[:120]}, not the transient's time and vectors")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(expected):
-            raise PowerupError(f"{path}: line {number} has {len(words)} columns, not {len(expected)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise PowerupError(f"{path}: line {number} is not all numbers") from None
-    data = np.array(rows)
-    if len(data) < 10:
-        raise PowerupError(f"{path}: only {len(data)} rows")
-    if not np.all(np.isfinite(data)):
-        raise PowerupError(f"{path}: the waveform holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise PowerupError(f"{path}: time does not rise on every row")
-    # ngspice writes a vector that it did not save as one value on every row.
-    for k, name in enumerate(COLUMNS, start=1):
-        if data[0, k] != 0 and np.all(data[:, k] == data[0, k]):
-            raise PowerupError(f"{path}: {name} holds {data[0, k]:g} on every row, so ngspice did not save it")
-    waveform = {"time": data[:, 0]}
-    waveform.update({name: data[:, k + 1] for k, name in enumerate(COLUMNS)})
+    waveform = read_wrdata(path, expected, ("time", *COLUMNS), PowerupError, zero_may_hold=True)
     waveform["reference"] = np.abs(waveform["reference"])
     waveform["injector"] = np.abs(waveform["injector"])
     return waveform

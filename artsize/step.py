@@ -12,10 +12,11 @@ import numpy as np
 from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, library, printed_numbers, transistors
 from artsize.cli import InputError
 from artsize.design import load_design
-from artsize.ota import Point as SizingPoint
 from artsize.netlist import NetlistError, cells
+from artsize.ota import Point as SizingPoint
 from artsize.powerup import settle_time
 from artsize.tables import TableBuildError, deck_template, run_ngspice
+from artsize.waveform import read_wrdata
 
 DESIGN = "design/ota/design.toml"
 PREDICTION = "build/size/ota.json"
@@ -207,40 +208,10 @@ def parse_operating(text):
 
 
 def read_waveform(path, paths):
-    """One point's transient as written by wrdata, refusing anything missing, short or odd."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StepError(f"{path}: cannot read the waveform ({error.strerror})") from None
-    if not lines:
-        raise StepError(f"{path}: the waveform file is empty")
-    header = lines[0].split()
+    """One point's transient as written by wrdata, refusing anything missing, short or odd. Every
+    vector of this record moves with the step, so none may hold one value on every row."""
     expected = ["time", *(paths[name] for name in CASCODES), "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
-    if [name.lower() for name in header] != expected:
-        raise StepError(f"{path}: the header names {' '.join(header)[:120]}, not the transient's time and vectors")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(expected):
-            raise StepError(f"{path}: line {number} has {len(words)} columns, not {len(expected)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise StepError(f"{path}: line {number} is not all numbers") from None
-    data = np.array(rows)
-    if len(data) < 10:
-        raise StepError(f"{path}: only {len(data)} rows")
-    if not np.all(np.isfinite(data)):
-        raise StepError(f"{path}: the waveform holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise StepError(f"{path}: time does not rise on every row")
-    # ngspice writes a vector that it did not save as one value on every row, and every vector
-    # of this record moves with the step.
-    for k, name in enumerate(WRITTEN[1:], start=1):
-        if np.all(data[:, k] == data[0, k]):
-            raise StepError(f"{path}: {name} holds {data[0, k]:g} on every row, so ngspice did not save it")
-    return {name: data[:, k] for k, name in enumerate(WRITTEN)}
+    return read_wrdata(path, expected, WRITTEN, StepError)
 
 
 def simulate_point(arguments):

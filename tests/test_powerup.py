@@ -293,6 +293,15 @@ def test_start_up_relies_on_no_native_device():
     assert all("sky130_fd_pr__nfet_01v8_lvt" in words for words in branch)
 
 
+def test_deck_sets_no_starting_voltage(design):
+    """ngspice starts a uic transient from a .nodeset or .ic value, so the deck may hold neither,
+    or the record would not start from 0 V."""
+    paths = powerup.device_paths(NETLIST)
+    deck = powerup.render_deck(design, NETLIST, "tt", "high", [Case("tt", "high", 0, 1.4, 1e-6)], paths)
+    assert "tran " in deck and " uic" in deck
+    assert not [line for line in deck.lower().splitlines() if line.startswith((".nodeset", ".ic"))]
+
+
 # one point against ngspice's own measure and the tool's prediction
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,11 @@
 * OTA power-up at {{ process }}, rc {{ rc }}, written by artsize powerup
 {{ corner }}
 .include {{ netlist }}
-.option wnflag=1
+* The operating point steps the sources rather than gmin when Newton alone fails. ngspice's
+* gmin stepping at tt, rc high strayed to where the kit's res_xhigh_po body falls towards zero
+* resistance, at about 1 kV, and printed an error before it recovered. A .nodeset would also
+* set the start of the uic transients, which must start from 0 V.
+.option wnflag=1 gminsteps=0
 .param vdd={{ cases[0].vdd }} ramp={{ cases[0].ramp }} vcmi={{ vcmi }} vcmo={{ vcmo }}
 
 * Every source ramps from 0 V with the supply, and phase 1 holds the reset switches on.
@@ -13,11 +17,6 @@ vcmo vcmo 0 dc {vcmo} pwl(0 0 {ramp} {vcmo})
 xota cm cm outp outn vcmo ph1 0 vdd 0 ota
 cload_p outp 0 {{ load }}
 cload_n outn 0 {{ load }}
-
-* The kit's res_xhigh_po body falls towards zero resistance at about 1 kV across it, and the
-* operating point's gmin stepping at tt, rc high strayed there and printed an error before it
-* recovered. Start the CMFB sense node at VCMO. The transients start from 0 V and ignore it.
-.nodeset v(xota.sense)={vcmo}
 
 .control
 set num_threads=1
