@@ -436,46 +436,46 @@ Each case is held to the operating point that ngspice finds at its own process, 
 
 MS2 drains from VP, so its current adds to the reference mirror and 1e-3 of the reference moves every bias current by 0.1%. A case whose supply does not read half its final value halfway up its ramp, whose record starts with current in the reference or ends early, or whose waveform file is missing or garbled stops the run with an error.
 
-There are 80 cases: the five processes, rc high and low, 0 and 85 C, 1.4 and 1.6 V and both ramps. The kit's library pairs each process with typical resistors and capacitors, so the deck reads the process's section with the rc high or low parameter and model files in place of the typical ones. Each process and resistor corner runs its eight cases in one ngspice process, changing the supply and the ramp with `alterparam` and the temperature with `option temp`, so the 80 cases cost 10 model loads. `make powerup` runs all 80, and at 163aeb0 it took 28 s on 8 cores. CI runs `make powerup-ci`, the fixed subset of ss, ff, sf and fs at 0 and 85 C, both ramps, both resistor corners and 1.4 V, 32 cases in 8 ngspice processes, which took 29 s pinned to two cores with `taskset -c 0,1`.
+There are 80 cases: the five processes, rc high and low, 0 and 85 C, 1.4 and 1.6 V and both ramps. The kit's library pairs each process with typical resistors and capacitors, so the deck reads the process's section with the rc high or low parameter and model files in place of the typical ones. Each process and resistor corner runs its eight cases in one ngspice process, changing the supply and the ramp with `alterparam` and the temperature with `option temp`, so the 80 cases cost 10 model loads. `make powerup` runs all 80, and at 18eae77 it took 27 s on 8 cores. CI runs `make powerup-ci`, the fixed subset of ss, ff, sf and fs at 0 and 85 C, both ramps, both resistor corners and 1.4 V, 32 cases in 8 ngspice processes, which took 29 s pinned to two cores with `taskset -c 0,1`.
 
-`make powerup` at 163aeb0, with the resized OTA, printed this table. A settling time is counted from the end of the ramp, and a negative one means that the quantity was in its band before the ramp ended.
+`make powerup` at 18eae77, with the resized OTA, printed this table. A settling time is counted from the end of the ramp, and a negative one means that the quantity was in its band before the ramp ended.
 
 | Point | Reference (uA) | Output CM (V) | Settled after the 1 us ramp (us) | Settled after the 1 ms ramp (us) | Injector, largest (of the reference) | Verdict |
 |---|---|---|---|---|---|---|
-| tt, rc high, 0 C, 1.4 V | 7.856 | 0.6935 | 0.00 | -6.59 | 3.4e-08 | pass |
-| tt, rc high, 0 C, 1.6 V | 8.436 | 0.6957 | 0.00 | -6.46 | 3.8e-08 | pass |
+| tt, rc high, 0 C, 1.4 V | 7.856 | 0.6935 | 0.07 | -6.59 | 3.4e-08 | pass |
+| tt, rc high, 0 C, 1.6 V | 8.447 | 0.6961 | 0.00 | -5.97 | 3.8e-08 | pass |
 | tt, rc high, 85 C, 1.4 V | 9.446 | 0.7101 | 0.33 | -6.25 | 3.3e-06 | pass |
 | tt, rc high, 85 C, 1.6 V | 9.983 | 0.7118 | 0.27 | -6.25 | 3.7e-06 | pass |
-| tt, rc low, 0 C, 1.4 V | 10.891 | 0.6970 | 0.15 | -6.31 | 2.6e-08 | pass |
-| tt, rc low, 0 C, 1.6 V | 11.664 | 0.6991 | 0.19 | -6.54 | 2.9e-08 | pass |
+| tt, rc low, 0 C, 1.4 V | 10.891 | 0.6970 | 0.17 | -6.31 | 2.6e-08 | pass |
+| tt, rc low, 0 C, 1.6 V | 11.664 | 0.6991 | 0.17 | -6.54 | 2.9e-08 | pass |
 | tt, rc low, 85 C, 1.4 V | 13.104 | 0.7143 | 0.37 | -6.25 | 2.5e-06 | pass |
 | tt, rc low, 85 C, 1.6 V | 13.824 | 0.7162 | 0.31 | -6.25 | 2.8e-06 | pass |
-| ss, rc high, 0 C, 1.4 V | 7.775 | 0.6931 | 0.15 | -6.37 | 1.5e-08 | pass |
-| ss, rc high, 0 C, 1.6 V | 8.383 | 0.6954 | 0.00 | -6.51 | 1.7e-08 | pass |
-| ss, rc high, 85 C, 1.4 V | 9.400 | 0.7099 | 0.21 | -6.25 | 1.8e-06 | pass |
-| ss, rc high, 85 C, 1.6 V | 9.960 | 0.7118 | 0.21 | -6.25 | 2.0e-06 | pass |
-| ss, rc low, 0 C, 1.4 V | 10.828 | 0.6967 | 0.11 | -6.39 | 1.2e-08 | pass |
-| ss, rc low, 0 C, 1.6 V | 11.640 | 0.6989 | 0.15 | -6.43 | 1.3e-08 | pass |
-| ss, rc low, 85 C, 1.4 V | 13.104 | 0.7141 | 0.33 | -6.25 | 1.3e-06 | pass |
+| ss, rc high, 0 C, 1.4 V | 7.775 | 0.6931 | 0.17 | -6.41 | 1.5e-08 | pass |
+| ss, rc high, 0 C, 1.6 V | 8.383 | 0.6954 | 0.00 | -6.23 | 1.7e-08 | pass |
+| ss, rc high, 85 C, 1.4 V | 9.400 | 0.7100 | 0.21 | -6.25 | 1.8e-06 | pass |
+| ss, rc high, 85 C, 1.6 V | 9.960 | 0.7118 | 0.20 | -6.25 | 2.0e-06 | pass |
+| ss, rc low, 0 C, 1.4 V | 10.828 | 0.6967 | 0.03 | -6.23 | 1.2e-08 | pass |
+| ss, rc low, 0 C, 1.6 V | 11.640 | 0.6989 | 0.15 | -6.44 | 1.3e-08 | pass |
+| ss, rc low, 85 C, 1.4 V | 13.104 | 0.7142 | 0.33 | -6.25 | 1.3e-06 | pass |
 | ss, rc low, 85 C, 1.6 V | 13.857 | 0.7161 | 0.27 | -6.25 | 1.5e-06 | pass |
-| ff, rc high, 0 C, 1.4 V | 7.930 | 0.6938 | 0.00 | -6.59 | 7.5e-08 | pass |
-| ff, rc high, 0 C, 1.6 V | 8.484 | 0.6959 | 0.11 | -6.60 | 8.4e-08 | pass |
+| ff, rc high, 0 C, 1.4 V | 7.930 | 0.6938 | 0.00 | -6.58 | 7.5e-08 | pass |
+| ff, rc high, 0 C, 1.6 V | 8.484 | 0.6959 | 0.13 | -6.57 | 8.4e-08 | pass |
 | ff, rc high, 85 C, 1.4 V | 9.529 | 0.7102 | 0.41 | -6.25 | 6.1e-06 | pass |
 | ff, rc high, 85 C, 1.6 V | 10.045 | 0.7118 | 0.33 | -6.25 | 6.7e-06 | pass |
-| ff, rc low, 0 C, 1.4 V | 10.947 | 0.6972 | 0.23 | -6.44 | 5.7e-08 | pass |
-| ff, rc low, 0 C, 1.6 V | 11.685 | 0.6992 | 0.21 | -6.22 | 6.5e-08 | pass |
+| ff, rc low, 0 C, 1.4 V | 10.948 | 0.6972 | 0.25 | -6.44 | 5.7e-08 | pass |
+| ff, rc low, 0 C, 1.6 V | 11.685 | 0.6992 | 0.23 | -6.23 | 6.5e-08 | pass |
 | ff, rc low, 85 C, 1.4 V | 13.152 | 0.7144 | 0.39 | -6.25 | 4.7e-06 | pass |
 | ff, rc low, 85 C, 1.6 V | 13.842 | 0.7161 | 0.33 | -6.25 | 5.2e-06 | pass |
-| sf, rc high, 0 C, 1.4 V | 7.509 | 0.6945 | 0.00 | -6.25 | 1.0e-07 | pass |
-| sf, rc high, 0 C, 1.6 V | 8.116 | 0.6968 | 0.09 | -6.17 | 1.1e-07 | pass |
-| sf, rc high, 85 C, 1.4 V | 9.092 | 0.7103 | 0.21 | -6.25 | 7.6e-06 | pass |
+| sf, rc high, 0 C, 1.4 V | 7.512 | 0.6948 | 0.03 | -6.25 | 1.0e-07 | pass |
+| sf, rc high, 0 C, 1.6 V | 8.120 | 0.6969 | 0.09 | -6.16 | 1.1e-07 | pass |
+| sf, rc high, 85 C, 1.4 V | 9.092 | 0.7103 | 0.23 | -6.25 | 7.6e-06 | pass |
 | sf, rc high, 85 C, 1.6 V | 9.647 | 0.7121 | 0.21 | -6.25 | 8.4e-06 | pass |
-| sf, rc low, 0 C, 1.4 V | 10.429 | 0.6978 | 0.17 | -6.29 | 7.7e-08 | pass |
-| sf, rc low, 0 C, 1.6 V | 11.236 | 0.7000 | 0.16 | -6.24 | 8.7e-08 | pass |
-| sf, rc low, 85 C, 1.4 V | 12.631 | 0.7145 | 0.27 | -6.25 | 5.8e-06 | pass |
-| sf, rc low, 85 C, 1.6 V | 13.375 | 0.7163 | 0.23 | -6.25 | 6.4e-06 | pass |
-| fs, rc high, 0 C, 1.4 V | 8.216 | 0.6924 | 0.00 | -6.25 | 1.1e-08 | pass |
-| fs, rc high, 0 C, 1.6 V | 8.771 | 0.6945 | 0.11 | -6.25 | 1.3e-08 | pass |
+| sf, rc low, 0 C, 1.4 V | 10.430 | 0.6978 | 0.17 | -6.29 | 7.7e-08 | pass |
+| sf, rc low, 0 C, 1.6 V | 11.236 | 0.7000 | 0.17 | -6.24 | 8.7e-08 | pass |
+| sf, rc low, 85 C, 1.4 V | 12.631 | 0.7145 | 0.29 | -6.25 | 5.8e-06 | pass |
+| sf, rc low, 85 C, 1.6 V | 13.375 | 0.7163 | 0.25 | -6.25 | 6.4e-06 | pass |
+| fs, rc high, 0 C, 1.4 V | 8.216 | 0.6924 | 0.03 | -6.25 | 1.1e-08 | pass |
+| fs, rc high, 0 C, 1.6 V | 8.775 | 0.6947 | 0.13 | -6.25 | 1.3e-08 | pass |
 | fs, rc high, 85 C, 1.4 V | 9.945 | 0.7099 | 0.51 | -6.25 | 1.4e-06 | pass |
 | fs, rc high, 85 C, 1.6 V | 10.466 | 0.7116 | 0.43 | -6.25 | 1.5e-06 | pass |
 | fs, rc low, 0 C, 1.4 V | 11.369 | 0.6961 | 0.29 | -6.25 | 8.5e-09 | pass |
@@ -483,9 +483,9 @@ There are 80 cases: the five processes, rc high and low, 0 and 85 C, 1.4 and 1.6
 | fs, rc low, 85 C, 1.4 V | 13.749 | 0.7141 | 0.49 | -6.25 | 1.1e-06 | pass |
 | fs, rc low, 85 C, 1.6 V | 14.450 | 0.7160 | 0.42 | -6.25 | 1.2e-06 | pass |
 
-All 80 cases pass. On the 1 us ramp both quantities are in their bands at most 0.51 us after the ramp ends. On the 1 ms ramp the reference is in its band 17 to 27 us before the ramp ends, and the output common mode follows VCMO, which ramps with the supply, and so enters its 5 mV band 6.2 to 6.6 us before the end. The injector carries at most 8.4e-6 of the reference (sf, rc high, 85 C, 1.6 V), where the sizing predicts at most 8.96e-6 over its 20 headroom points.
+All 80 cases pass. On the 1 us ramp both quantities are in their bands at most 0.51 us after the ramp ends. On the 1 ms ramp the reference is in its band 15 to 27 us before the ramp ends, and the output common mode follows VCMO, which ramps with the supply, and so enters its 5 mV band 6.0 to 6.6 us before the end. The injector carries at most 8.4e-6 of the reference (sf, rc high, 85 C, 1.6 V), where the sizing predicts at most 8.96e-6 over its 20 headroom points.
 
-The deck starts the operating point's CMFB sense node at VCMO with `.nodeset`. Without it the operating point's gmin stepping at tt, rc high strayed to the kit's res_xhigh_po body at about 1 kV, printed an error and then recovered to the same operating point, and the run stopped on the error. The transients start from 0 V and do not read the nodeset.
+The deck sets `gminsteps=0`, so that when Newton alone does not find the operating point ngspice steps the sources rather than gmin. With gmin stepping, the operating point at tt, rc high strayed to where the kit's res_xhigh_po body falls towards zero resistance, at about 1 kV, printed an error and then recovered to the same operating point, and the run stopped on the error. A `.nodeset` on the CMFB sense node removed the error too, but ngspice also starts a `uic` transient from a nodeset's value, so the record no longer started from 0 V. `tests/test_powerup.py::test_deck_sets_no_starting_voltage` holds the deck to neither a `.nodeset` nor an `.ic`.
 
 No node relies on a native device turning off. The start-up sense MS1 and the injector MS2 are nfet_01v8_lvt. Once VA rises, MS1 pulls SU to 33 mV at tt, 27 C, and MS2's gate sits there, far under its threshold at every point. The native CMFB pair MC1 and MC2 conducts in every state, and nothing waits for it to turn off. `tests/test_powerup.py` checks that every transistor on SU is nfet_01v8_lvt.
 
