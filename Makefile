@@ -38,10 +38,13 @@ tables: | venv
 	$(ARTSIZE) tables --folder $(TABLES) --export-mat --device nfet_01v8 --corner tt ff sf fs
 
 # Only what the tests and the sizing read: the OTA's devices at the 20 headroom points and
-# at tt, 27 C, and the two standard-threshold devices at tt, 27 C.
+# at tt, 27 C, the two standard-threshold devices at tt, 27 C, and the two tables of the accuracy
+# cases at 27 C that no other test reads.
 tables-ci: | venv
 	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) --corner tt ss ff sf fs --temp 0 85
 	$(ARTSIZE) tables --folder $(TABLES) --device $(OTA_DEVICES) nfet_01v8 pfet_01v8 --corner tt --temp 27
+	$(ARTSIZE) tables --folder $(TABLES) --device nfet_01v8_lvt --corner ff --temp 27
+	$(ARTSIZE) tables --folder $(TABLES) --device nfet_03v3_nvt --corner fs --temp 27
 
 # The OTA's sizes from design/ota/design.toml. CI only checks that the committed sizes.json
 # is what the tool writes now.

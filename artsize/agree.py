@@ -93,14 +93,14 @@ class Row:
 
 # prediction
 
-def predict(design, sizes):
+def predict(design, sizes, folder=None):
     """The tool's operating point and figures at the design's nominal point, for the given sizes."""
     sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
     needed = [name for device in topology(design) for name in (device.name, device.partner) if name] + list(PASSIVES)
     missing = [name for name in needed if name not in sized]
     if missing:
         raise AgreementError(f"the sizes file has no entry for {', '.join(missing)}")
-    op = Operating(design, sized, [nominal_point(design)])
+    op = Operating(design, sized, [nominal_point(design)], folder)
     figures = small_signal(design, op)
     devices = {}
     for device in topology(design):
@@ -399,10 +399,10 @@ def _tolerance(row):
     return f"{row.tolerance:g} deg" if row.figure == "phase_margin" else f"{row.tolerance * 1000:g} mV"
 
 
-def agree(design_path, sizes_path, netlist, out, run, judged=ROWS):
+def agree(design_path, sizes_path, netlist, out, run, judged=ROWS, folder=None):
     design = load_design(design_path)
     sizes = load_sizes(sizes_path)
-    prediction = predict(design, sizes)
+    prediction = predict(design, sizes, folder)
     simulation = simulate(design, netlist, run)
     devices = operating_rows(prediction, simulation)
     checks = operating_checks(design, simulation, devices)
@@ -431,10 +431,10 @@ def _number(value):
 
 # every sign-off point
 
-def predict_points(design, sizes, points):
+def predict_points(design, sizes, points, folder=None):
     """The tool's block figures at every point, for the given sizes."""
     sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
-    op = Operating(design, sized, points)
+    op = Operating(design, sized, points, folder)
     figures = small_signal(design, op)
     return [{"dc_gain": float(figures["gain"][k]), "ugf": float(figures["ugf"][k]),
              "phase_margin": float(figures["phase_margin"][k]), "supply_current": float(op.supply_current[k])}
@@ -481,7 +481,7 @@ def least_phase_margin(results):
     return margins[k], results[k]["point"]
 
 
-def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, jobs):
+def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, jobs, folder=None):
     """The block figures' agreement at every point of the named sign-off corners."""
     design = load_design(design_path)
     sizes = load_sizes(sizes_path)
@@ -492,7 +492,7 @@ def agree_corners(design_path, sizes_path, netlist, limits, names, out, run, job
         raise AgreementError(f"{limits}: no sign-off corner {unknown[0]}; the corners are {', '.join(corners)}")
     read_netlist(netlist)
     points = [point for name in chosen for point in corners[name]]
-    predicted = predict_points(design, sizes, points)
+    predicted = predict_points(design, sizes, points, folder)
     work = [(design, netlist, corners[name], Path(run) / name) for name in chosen]
     with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         simulated = [figures for found in pool.map(simulate_corner, work) for figures in found]
@@ -528,17 +528,16 @@ def main(argv=None):
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--run", default=RUN, help="ngspice's run folder, emptied first")
     parser.add_argument("--rows", nargs="+", choices=ROWS, default=list(ROWS), help="agreement rows that decide the verdict")
-    parser.add_argument("--folder", default=None, help="table folder; ARTSIZE_TABLES or build/tables by default")
+    parser.add_argument("--folder", default=None, help="table folder; build/tables by default")
     parser.add_argument("--corner", nargs="+", default=None,
                         help="sign-off corners, or all: the block figures at each of their points, one ngspice run per corner")
     parser.add_argument("--limits", default=LIMITS, help="the specification's corners and points")
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; the cores present by default")
     arguments = parser.parse_args(argv)
-    if arguments.folder:
-        os.environ["ARTSIZE_TABLES"] = arguments.folder
     if arguments.corner:
         out = CORNERS_OUT if arguments.out == OUT else arguments.out
         run = CORNERS_RUN if arguments.run == RUN else arguments.run
         return agree_corners(arguments.design, arguments.sizes, arguments.netlist, arguments.limits, arguments.corner,
-                             out, run, arguments.jobs)
-    return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out, arguments.run, tuple(arguments.rows))
+                             out, run, arguments.jobs, arguments.folder)
+    return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out, arguments.run, tuple(arguments.rows),
+                 arguments.folder)

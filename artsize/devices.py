@@ -3,7 +3,9 @@ from dataclasses import dataclass
 
 from artsize.cli import InputError
 
-LVT_LENGTHS = (350, 400, 500, 600, 750, 1000, 1500, 2000, 2500, 3000, 4000)
+# 2.25 um halves the widest step inside a model bin, where nfet_01v8_lvt's gds at 2.13 um read
+# 5.7% low against ngspice from the 2, 2.5 and 3 um tables, and 1.7% low with it.
+LVT_LENGTHS = (350, 400, 500, 600, 750, 1000, 1500, 2000, 2250, 2500, 3000, 4000)
 # The contacted source or drain strip that the layout template draws between two gates, in nm.
 # Tiles share their end strips with the next tile, so each finger owns half a strip on each side.
 DIFFUSION_LENGTH = 500

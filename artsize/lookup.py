@@ -1,5 +1,4 @@
 import math
-import os
 import zipfile
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from artsize.devices import device_type
+from artsize.interpolation import point_weights
 from artsize.kit import find_kit
 from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TableError, read_record, record, standard_grid, table_path
 
@@ -18,6 +18,10 @@ BASES = (*QUANTITIES, "W")
 VOLTAGES = ("VGS", "VTH", "VDSAT")
 ON_NODE = 1e-12
 EDGE = 1e-9
+# A lookup by gm/ID above this share of the curve's peak is refused. gm/ID flattens towards its
+# peak, so a small error in it moves Vgs by millivolts and the weak-inversion current by up to
+# 19% against ngspice at 0.96 of the peak, where at 0.85 the worst of our cases was 2.6%.
+PEAK_SHARE = 0.85
 
 
 class TableMissingError(TableError):
@@ -43,21 +47,20 @@ class OutOfTableError(TableError):
         super().__init__(f"{where}: {axis} = {value:g} is {self.excess:.3g} {side}")
 
 
+class NearPeakError(OutOfTableError):
+    def __init__(self, where, value, peak):
+        TableError.__init__(
+            self, f"{where}: gm/ID = {value:g} is above {PEAK_SHARE:g} of its peak {peak:.4g}, too near the peak to look up"
+        )
+        self.axis = "gm/ID (1/V)"
+        self.value = value
+        self.low = None
+        self.high = PEAK_SHARE * peak
+        self.excess = value - self.high
+
+
 def _weights(nodes, x, raw_nodes, raw_x):
-    """Indices and weights of local cubic Lagrange interpolation, exact at every node."""
-    hits = np.flatnonzero(np.abs(raw_nodes - raw_x) <= ON_NODE * max(1.0, abs(raw_x)))
-    if hits.size:
-        return np.array([hits[0]]), np.array([1.0])
-    count = len(nodes)
-    i = int(np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, count - 2))
-    index = np.arange(max(0, i - 1), min(count, i + 3))
-    points = nodes[index]
-    weights = np.ones(len(index))
-    for k in range(len(index)):
-        for m in range(len(index)):
-            if m != k:
-                weights[k] *= (x - points[m]) / (points[k] - points[m])
-    return index, weights
+    return point_weights(nodes, x, raw_nodes, raw_x, ON_NODE)
 
 
 class Table:
@@ -67,7 +70,7 @@ class Table:
         self.device = device_type(device)
         self.corner = corner
         self.temp = temp
-        folder = Path(folder or os.environ.get("ARTSIZE_TABLES", DEFAULT_FOLDER))
+        folder = Path(folder or DEFAULT_FOLDER)
         self.path = table_path(folder, self.device.name, corner, temp)
         if not self.path.is_file():
             raise TableMissingError(
@@ -223,6 +226,8 @@ class Table:
         low, high = float(np.min(curve)), float(curve[0])
         if gm_id < low - EDGE or gm_id > high + EDGE:
             raise OutOfTableError(where, "gm/ID (1/V)", gm_id, low, high)
+        if gm_id > PEAK_SHARE * high:
+            raise NearPeakError(where, gm_id, high)
         difference = curve - gm_id
         difference[np.abs(difference) <= ON_NODE * gm_id] = 0.0
         crossings = []
@@ -263,7 +268,7 @@ _tables = {}
 
 
 def table(device, corner="tt", temp=27, folder=None, kit="sky130A"):
-    key = (device, corner, temp, str(folder or os.environ.get("ARTSIZE_TABLES", DEFAULT_FOLDER)), kit)
+    key = (device, corner, temp, str(folder or DEFAULT_FOLDER), kit)
     if key not in _tables:
         _tables[key] = Table(device, corner, temp, folder, kit)
     return _tables[key]

@@ -1,6 +1,7 @@
 import numpy as np
 
-from artsize.lookup import EDGE, FLOOR, ON_NODE, SPREAD, OutOfTableError, TableError, table
+from artsize.interpolation import Axes, Axis
+from artsize.lookup import EDGE, FLOOR, ON_NODE, PEAK_SHARE, SPREAD, NearPeakError, OutOfTableError, TableError, table
 from artsize.tables import QUANTITIES
 
 ITERATIONS = 60
@@ -8,69 +9,6 @@ ITERATIONS = 60
 
 class OperatingError(TableError):
     pass
-
-
-OFFSETS = np.arange(-1, 3)
-
-
-class Axis:
-    """One table axis, with the denominators of its local cubic Lagrange weights computed
-    once. The nodes are the same four (three at the ends of the axis) as lookup._weights
-    takes, so the values agree with lookup's."""
-
-    def __init__(self, nodes):
-        self.nodes = np.asarray(nodes, dtype=float)
-        count = len(self.nodes)
-        self.count = count
-        index = np.arange(count - 1)[:, None] + OFFSETS
-        self.valid = (index >= 0) & (index < count)
-        self.index = np.minimum(np.maximum(index, 0), count - 1)
-        points = self.nodes[self.index]
-        inverse = np.zeros(index.shape)
-        for k in range(4):
-            product = np.ones(count - 1)
-            for m in range(4):
-                if m != k:
-                    product *= np.where(self.valid[:, m], points[:, k] - points[:, m], 1.0)
-            inverse[:, k] = np.where(self.valid[:, k], 1 / np.where(self.valid[:, k], product, 1.0), 0.0)
-        self.inverse = inverse
-
-    def weights(self, x):
-        interval = np.minimum(np.maximum(np.searchsorted(self.nodes, x, side="right") - 1, 0), self.count - 2)
-        index = self.index[interval]
-        offset = np.where(self.valid[interval], x[:, None] - self.nodes[index], 1.0)
-        d0, d1, d2, d3 = offset.T
-        products = np.stack((d1 * d2 * d3, d0 * d2 * d3, d0 * d1 * d3, d0 * d1 * d2), axis=1)
-        return index, products * self.inverse[interval]
-
-
-class Axes:
-    """Several axes searched as one, so that the weights of Vsb, Vgs and Vds at every point
-    take one pass of array operations. Axis k's nodes are shifted by SHIFT times k."""
-
-    SHIFT = 100.0
-
-    def __init__(self, axes):
-        parts = [Axis(nodes) for nodes in axes]
-        self.counts = np.array([part.count for part in parts])
-        self.node_start = np.concatenate([[0], np.cumsum(self.counts)[:-1]])
-        self.row_start = np.concatenate([[0], np.cumsum(self.counts - 1)[:-1]])
-        self.nodes = np.concatenate([part.nodes + k * self.SHIFT for k, part in enumerate(parts)])
-        self.local = np.concatenate([part.nodes for part in parts])
-        self.index = np.concatenate([part.index for part in parts])
-        self.valid = np.concatenate([part.valid for part in parts])
-        self.inverse = np.concatenate([part.inverse for part in parts])
-
-    def weights(self, values, which):
-        """Local node indices and weights of each value on the axis that which names."""
-        position = np.searchsorted(self.nodes, values + which * self.SHIFT, side="right") - 1
-        local = np.minimum(np.maximum(position - self.node_start[which], 0), self.counts[which] - 2)
-        row = self.row_start[which] + local
-        index = self.index[row]
-        offset = np.where(self.valid[row], values[:, None] - self.local[index + self.node_start[which][:, None]], 1.0)
-        d0, d1, d2, d3 = offset.T
-        products = np.stack((d1 * d2 * d3, d0 * d2 * d3, d0 * d1 * d3, d0 * d1 * d2), axis=1)
-        return index, products * self.inverse[row]
 
 
 def solve(residual, low, high, tolerance=1e-7, what="root"):
@@ -328,6 +266,8 @@ class Fingers:
                 raise OutOfTableError(
                     self._where(p, vds[p], vsb[p]), "gm/ID (1/V)", float(gm_id[p]), float(after.min()), float(row[start])
                 )
+            if gm_id[p] > PEAK_SHARE * row[start]:
+                raise NearPeakError(self._where(p, vds[p], vsb[p]), float(gm_id[p]), float(row[start]))
             low[p], high[p] = nodes[start + crossings[0]], nodes[start + crossings[0] + 1]
 
         def residual(vgs):

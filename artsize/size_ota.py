@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import time
 from pathlib import Path
 
@@ -213,18 +212,18 @@ def limit_rows(limits):
     return rows
 
 
-def load_tables(design, points):
+def load_tables(design, points, folder=None):
     """Read every table the sizing reads, and stack each device's lengths over the points."""
     pairs = [(point.process, point.temp) for point in points]
     for group in design.groups.values():
         for kind, length in group.candidates():
             for point in points:
-                table(kind, point.process, point.temp)
-            fingers(kind, length, pairs)
-            fingers(kind, length, pairs[:1])
+                table(kind, point.process, point.temp, folder)
+            fingers(kind, length, pairs, folder)
+            fingers(kind, length, pairs[:1], folder)
 
 
-def run(design_path, limits, sizes_path, out, check):
+def run(design_path, limits, sizes_path, out, check, folder=None):
     from artsize.ota import signoff_points
     from artsize.sizing import all_points
 
@@ -232,10 +231,10 @@ def run(design_path, limits, sizes_path, out, check):
     rows = limit_rows(limits)
     points = all_points(design, limits)
     start = time.perf_counter()
-    load_tables(design, points)
+    load_tables(design, points, folder)
     loaded = time.perf_counter() - start
     start = time.perf_counter()
-    result = size(design, limits)
+    result = size(design, limits, folder)
     seconds = time.perf_counter() - start
     print(f"tables: {loaded:.2f} s to load")
     print(report(result, rows, signoff_points(limits), seconds))
@@ -278,8 +277,6 @@ def main(argv=None):
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--out", default=PREDICTION)
     parser.add_argument("--check", action="store_true", help="fail when the committed sizes differ from what the tool writes")
-    parser.add_argument("--folder", default=None, help="table folder; ARTSIZE_TABLES or build/tables by default")
+    parser.add_argument("--folder", default=None, help="table folder; build/tables by default")
     arguments = parser.parse_args(argv)
-    if arguments.folder:
-        os.environ["ARTSIZE_TABLES"] = arguments.folder
-    return run(arguments.design, arguments.limits, arguments.sizes, arguments.out, arguments.check)
+    return run(arguments.design, arguments.limits, arguments.sizes, arguments.out, arguments.check, arguments.folder)

@@ -95,21 +95,21 @@ def _device_currents(design, flows):
 _densities = {}
 
 
-def density(kind, l, gm_id, vds, vsb, point):
+def density(kind, l, gm_id, vds, vsb, point, folder=None):
     """Vgs and finger current at a gm/ID, with Vds and Vsb rounded to 10 mV, so that later
     passes, whose voltages barely move, reuse the lookups of the pass before."""
     vds, vsb = round(vds, 2), round(vsb, 2)
-    key = (kind, l, gm_id, vds, vsb, point.process, point.temp)
+    key = (kind, l, gm_id, vds, vsb, point.process, point.temp, str(folder))
     if key not in _densities:
-        vgs, per_finger = fingers(kind, l, [(point.process, point.temp)]).density(gm_id, vds, vsb)
+        vgs, per_finger = fingers(kind, l, [(point.process, point.temp)], folder).density(gm_id, vds, vsb)
         _densities[key] = float(vgs[0]), float(per_finger[0])
     return _densities[key]
 
 
-def _fingers_for(design, name, group, current, vds, vsb, point):
+def _fingers_for(design, name, group, current, vds, vsb, point, folder=None):
     diode = name in DIODES or (name == "MC4" and design["cmfb"]["load"] == "mirror")
     for _ in range(3 if diode else 1):
-        vgs, per_finger = density(group.type, group.l, group.gm_id, vds, vsb, point)
+        vgs, per_finger = density(group.type, group.l, group.gm_id, vds, vsb, point, folder)
         if diode:
             if vgs < NO_ROOM:
                 raise HeadroomError(name, f"{name} is a diode whose Vgs at gm/ID {group.gm_id:g} is {vgs * 1000:.0f} mV, so it has no Vds")
@@ -140,14 +140,14 @@ MIRRORS = {
 gates = {name: gate for names, gate in MIRRORS.values() for name in names}
 
 
-def _mirror_fingers(group, current, vgs, vds, vsb, point):
+def _mirror_fingers(group, current, vgs, vds, vsb, point, folder=None):
     """Fingers of a mirror output that carries the current at the gate voltage its diode
     sets, at its own Vds and Vsb, so that each branch gets the current it was sized for."""
-    per_finger = float(fingers(group.type, group.l, [(point.process, point.temp)]).current(vgs, vds, vsb)[0][0])
+    per_finger = float(fingers(group.type, group.l, [(point.process, point.temp)], folder).current(vgs, vds, vsb)[0][0])
     return max(1, int(round(current / per_finger)))
 
 
-def assign(design, flows, previous, point, switch_fingers, pair=None):
+def assign(design, flows, previous, point, switch_fingers, pair=None, folder=None):
     """Every device's size for the branch currents, at each device's Vds and Vsb in the
     previous operating point, or at the first guesses.
 
@@ -167,8 +167,8 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
     def sized(name, group, current):
         vds, vsb = bias_of(name)
         if previous is not None and name in gates:
-            return Sized(group.type, group.l, _mirror_fingers(group, current, gates[name](previous), vds, vsb, point))
-        return Sized(group.type, group.l, _fingers_for(design, name, group, current, vds, vsb, point))
+            return Sized(group.type, group.l, _mirror_fingers(group, current, gates[name](previous), vds, vsb, point, folder))
+        return Sized(group.type, group.l, _fingers_for(design, name, group, current, vds, vsb, point, folder))
 
     for name, current in _device_currents(design, flows).items():
         group = groups[names[name][1]]
@@ -186,13 +186,13 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
         # The branch current is what the fold sources leave over the input devices in that
         # operating point, which the mirrors set a few percent off the sized value.
         branch = float(previous.bias["branch"][0])
-        control = float(fingers(load.type, load.l, pair).vgs(branch / load.count, lower, 0.0, guess=0.6)[0])
-        folded = diode.count * float(fingers(diode.type, diode.l, pair).current(control, control, 0.0)[0][0])
+        control = float(fingers(load.type, load.l, pair, folder).vgs(branch / load.count, lower, 0.0, guess=0.6)[0])
+        folded = diode.count * float(fingers(diode.type, diode.l, pair, folder).current(control, control, 0.0)[0][0])
         for name, current in (("MC4", flows["cmfb_pair"] + folded), ("MC6", folded)):
             sizes[name] = sized(name, groups[names[name][1]], current)
     reference = groups["nmos_source"]
     sizes["MB2"] = Sized(reference.type, reference.l, max(1, round(design["bias"]["reference_ratio"] * sizes["MB1"].nf)))
-    sizes.update(_cascode_bias(design, flows, point, sizes, sized, bias_of))
+    sizes.update(_cascode_bias(design, flows, point, sized, bias_of, folder))
     for name, group in (("MS1", "startup_sense"), ("MS2", "startup_injector")):
         sizes[name] = Sized(groups[group].type, groups[group].l, groups[group].fingers)
     for name, group in (("MR1N", "switch_n"), ("MR1P", "switch_p"), ("MR2N", "switch_n"), ("MR2P", "switch_p")):
@@ -205,7 +205,7 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
     compensation = design["compensation"]
     sizes["Cc"] = _capacitor(compensation["cc_pf"] * 1e-12, int(compensation["cc_units"]))
     sizes["Rz"] = _resistor(compensation["rz_resistor"], flows["rz"], point)
-    sizes["RB"] = _resistor(design["bias"]["reference_resistor"], _reference_resistance(design, sizes, point), point)
+    sizes["RB"] = _resistor(design["bias"]["reference_resistor"], _reference_resistance(design, sizes, point, folder), point)
     cmfb = design["cmfb"]
     sizes["RS1"] = sizes["RS2"] = _resistor(cmfb["sense_resistor"], cmfb["sense_ohm"], point)
     sizes["CS1"] = sizes["CS2"] = _capacitor(cmfb["sense_ff"] * 1e-15, 1)
@@ -213,7 +213,7 @@ def assign(design, flows, previous, point, switch_fingers, pair=None):
     return sizes
 
 
-def _cascode_bias(design, flows, point, sizes, sized, bias_of):
+def _cascode_bias(design, flows, point, sized, bias_of, folder=None):
     """The triode device of each cascode bias carries the bias branch current at the design's
     drop, so the fold sources and M10 get that Vds. The branch current is then rounded to
     whole fingers of the triode device. The replica diode gets the fingers that give the
@@ -229,13 +229,13 @@ def _cascode_bias(design, flows, point, sizes, sized, bias_of):
         drop = design["first_stage"][f"{kind}_drop_v"]
         cascode = groups[f"{kind}_cascode"]
         vds, _ = bias_of(cascode_device)
-        vgs, _ = density(cascode.type, cascode.l, cascode.gm_id, vds, drop, point)
+        vgs, _ = density(cascode.type, cascode.l, cascode.gm_id, vds, drop, point, folder)
         bottom = groups[f"{kind}_bias_triode"]
-        per_finger = float(fingers(bottom.type, bottom.l, pair).current(drop + vgs, drop, 0.0)[0][0])
+        per_finger = float(fingers(bottom.type, bottom.l, pair, folder).current(drop + vgs, drop, 0.0)[0][0])
         count = max(1, round(flows["cascode_bias"] / per_finger))
         current = count * per_finger
         diode = groups[replica_group]
-        replica_finger = float(fingers(diode.type, diode.l, pair).current(vgs, vgs, drop)[0][0])
+        replica_finger = float(fingers(diode.type, diode.l, pair, folder).current(vgs, vgs, drop)[0][0])
         result[triode] = Sized(bottom.type, bottom.l, count)
         result[replica] = Sized(diode.type, diode.l, max(1, round(current / replica_finger)))
         result[feed] = sized(feed, groups[sink], current)
@@ -245,27 +245,27 @@ def _cascode_bias(design, flows, point, sizes, sized, bias_of):
 _resistances = {}
 
 
-def _reference_resistance(design, sizes, point):
+def _reference_resistance(design, sizes, point, folder=None):
     """The resistance that sets the reference current in the beta multiplier at the nominal point."""
-    key = (sizes["MB1"], sizes["MB2"], sizes["MB4"], design["bias"]["reference_ua"], point)
+    key = (sizes["MB1"], sizes["MB2"], sizes["MB4"], design["bias"]["reference_ua"], point, str(folder))
     if key not in _resistances:
-        _resistances[key] = _solve_reference_resistance(design, sizes, point)
+        _resistances[key] = _solve_reference_resistance(design, sizes, point, folder)
     return _resistances[key]
 
 
-def _solve_reference_resistance(design, sizes, point):
+def _solve_reference_resistance(design, sizes, point, folder=None):
     """RB for the reference current in MB1. MB3 copies MB4's current at a larger Vds, so
     MB2 and RB carry a little less than MB1, and RB is solved for that current."""
     pair = [(point.process, point.temp)]
     current = design["bias"]["reference_ua"] * 1e-6
     first, second, copy, mirror = sizes["MB1"], sizes["MB2"], sizes["MB3"], sizes["MB4"]
-    va = float(fingers(first.type, first.l, pair).vgs(current / first.count, 0.5, 0.0, diode=True)[0])
-    vsg = float(fingers(copy.type, copy.l, pair).vgs(current / copy.count, point.vdd - va, 0.0)[0])
-    other = mirror.count * float(fingers(mirror.type, mirror.l, pair).current(vsg, vsg, 0.0)[0][0])
+    va = float(fingers(first.type, first.l, pair, folder).vgs(current / first.count, 0.5, 0.0, diode=True)[0])
+    vsg = float(fingers(copy.type, copy.l, pair, folder).vgs(current / copy.count, point.vdd - va, 0.0)[0])
+    other = mirror.count * float(fingers(mirror.type, mirror.l, pair, folder).current(vsg, vsg, 0.0)[0][0])
     drop = 0.05
     vgs2 = va
     for _ in range(30):
-        vgs2 = float(fingers(second.type, second.l, pair).vgs(other / second.count, point.vdd - vsg - drop, drop, guess=vgs2)[0])
+        vgs2 = float(fingers(second.type, second.l, pair, folder).vgs(other / second.count, point.vdd - vsg - drop, drop, guess=vgs2)[0])
         following = va - vgs2
         if abs(following - drop) < 1e-6:
             break
@@ -283,7 +283,7 @@ def parasitics(op):
     }
 
 
-def size_once(design, points, scale=1.0, switch_fingers=1, start=None):
+def size_once(design, points, scale=1.0, switch_fingers=1, start=None, folder=None):
     """One sizing. Each pass sizes every device at its Vds and Vsb at the nominal point in
     the pass before, and moves the bandwidth factor so that the predicted unity-gain
     frequency there meets the target times scale. From the second pass on, it stops once a
@@ -303,9 +303,9 @@ def size_once(design, points, scale=1.0, switch_fingers=1, start=None):
     flows = currents(design, parasitics(previous) if previous is not None else {}, bandwidth)
     tried = []
     for count in range(first, first + PASSES):
-        sizes = assign(design, flows, previous, points[0], switch_fingers, pair)
+        sizes = assign(design, flows, previous, points[0], switch_fingers, pair, folder)
         pair = sizes["M1"].nf
-        previous = Operating(design, sizes, points if count else points[:1], start=previous)
+        previous = Operating(design, sizes, points if count else points[:1], folder=folder, start=previous)
         ugf = float(small_signal(design, previous, nominal_only=True, estimate=True)["ugf"][0])
         if not math.isfinite(ugf):
             raise SizingError("the open-loop gain never falls through 1, so the OTA has no unity-gain frequency")
@@ -338,7 +338,7 @@ def all_points(design, limits):
     return points
 
 
-def size(design, limits):
+def size(design, limits, folder=None):
     """Size the OTA, choose each group's device type, fit the switches and the settling
     budget, and return the sizes, the operating points at every point and the predictions.
 
@@ -373,7 +373,7 @@ def size(design, limits):
             kind, length = design.groups[name].candidates()[k]
             trial = trial.with_group(name, types=(kind,), lengths=(length,))
         try:
-            sizes, flows, op, start = size_once(trial, points, scale, switch_fingers, start)
+            sizes, flows, op, start = size_once(trial, points, scale, switch_fingers, start, folder)
             short = {name: f"{name} keeps {margin * 1000:.0f} mV at {points[k].name}" for name, (margin, k) in
                      _margins(trial, op, headroom).items() if margin < HEADROOM}
         except HeadroomError as error:

@@ -1,4 +1,7 @@
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,7 +9,7 @@ import pytest
 from artsize import accuracy
 from artsize.accuracy import SWEEP, AccuracyError, Point, errors, read_operating, verdict
 from artsize.devices import DEVICES
-from artsize.lookup import lookup
+from artsize.lookup import PEAK_SHARE, NearPeakError, lookup, table
 from spice import MODELS, simulate
 
 
@@ -174,3 +177,62 @@ def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys):
         print()
         print(accuracy.report(name, points, rows_found))
     assert misses == []
+
+
+# the six points that missed the limits
+
+MISSED = tomllib.loads((Path(__file__).parent / "cases/accuracy/missed_points.toml").read_text())["point"]
+BY_GM_ID = [point for point in MISSED if "gm_id" in point]
+BY_VGS = [point for point in MISSED if "vgs" in point]
+
+
+def where(point):
+    return f"{point['device']} at {point['corner']}, {point['temp']} C"
+
+
+def test_missed_points_are_six():
+    assert len(BY_GM_ID) == 5 and len(BY_VGS) == 1
+
+
+def peaks(point):
+    """The peak gm/ID at each table length that a lookup at the point's length reads. A lookup by
+    gm/ID solves for Vgs at each of those lengths, so the band holds at each."""
+    data = table(point["device"], point["corner"], point["temp"])
+    index, _ = data._length_weights(point["l"], "test")
+    return [float(data.gm_id_range(float(length), point["vds"], point["vsb"])[1][0]) for length in data.axes["L"][index]]
+
+
+@pytest.mark.parametrize("point", BY_GM_ID, ids=where)
+def test_lookup_near_the_gm_id_peak_is_refused(point):
+    bias = {key: point[key] for key in ("l", "vds", "vsb")}
+    assert PEAK_SHARE * min(peaks(point)) < point["gm_id"] <= max(peaks(point)) * 1.05
+    shown = re.escape(f"Vds = {point['vds']:g} V, Vsb = {point['vsb']:g} V: gm/ID = {point['gm_id']:g} is above {PEAK_SHARE:g}")
+    with pytest.raises(NearPeakError, match=f"^{re.escape(where(point))}, L = .* um, {shown}"):
+        lookup(point["device"], "ID_W", gm_id=point["gm_id"], corner=point["corner"], temp=point["temp"], **bias)
+
+
+@pytest.mark.parametrize("point", BY_GM_ID, ids=where)
+def test_lookup_just_inside_the_peak_band_meets_the_limits(point, tmp_path):
+    """At the same device, corner and bias, gm/ID just under PEAK_SHARE of the least of those
+    peaks is looked up, and ngspice at that point agrees within the accuracy check's limits."""
+    bias = {key: point[key] for key in ("l", "vds", "vsb")}
+    device, corner, temp = point["device"], point["corner"], point["temp"]
+    gm_id = 0.999 * PEAK_SHARE * min(peaks(point))
+    looked = {"corner": corner, "temp": temp, "gm_id": gm_id, **bias}
+    inside = Point(bias["l"], bias["vds"], bias["vsb"], gm_id, lookup(device, "VGS", **looked),
+                   {ratio: lookup(device, ratio, **looked) for ratio in accuracy.RATIOS})
+    data = accuracy.simulate(device, [inside], corner, temp, tmp_path)
+    found = errors([inside], data, DEVICES[device].finger_width / 1000)[0]
+    # One point meets the worst-case limits, since a median of one is that point.
+    assert all(abs(found[key]) < accuracy.WORST_LIMIT for key in ("ID_W", "gm_id_error", "GM_GDS", "FT")), found
+    assert abs(found["vgs_error"]) < accuracy.VGS_LIMIT, found
+
+
+@pytest.mark.parametrize("point", BY_VGS, ids=where)
+def test_gds_between_the_long_tables_meets_the_limit(point, tmp_path):
+    bias = {key: point[key] for key in ("l", "vds", "vsb")}
+    device, corner, temp = point["device"], point["corner"], point["temp"]
+    predicted = lookup(device, "GDS", vgs=point["vgs"], corner=corner, temp=temp, **bias)
+    data = accuracy.simulate(device, [Point(bias["l"], bias["vds"], bias["vsb"], 10.0, point["vgs"])], corner, temp, tmp_path)
+    simulated = abs(data[SWEEP, accuracy.PRINTED.index("gds")])
+    assert abs(predicted / simulated - 1) < accuracy.WORST_LIMIT, f"{predicted / simulated - 1:+.2%}"

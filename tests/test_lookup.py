@@ -6,7 +6,9 @@ import pytest
 
 from artsize.devices import DEVICES
 from artsize.kit import find_kit
-from artsize.lookup import AmbiguousLookupError, OutOfTableError, Table, TableMissingError, TableRecordError, lookup, table
+from artsize.lookup import (
+    PEAK_SHARE, AmbiguousLookupError, NearPeakError, OutOfTableError, Table, TableMissingError, TableRecordError, lookup, table,
+)
 from artsize.tables import DEFAULT_FOLDER, QUANTITIES, Grid, Sweep, TableError, record, table_path, write_table
 from spice import simulate
 
@@ -112,17 +114,22 @@ def test_axis_ends(name, argument, axis, label, shown, end, outward):
 @pytest.mark.parametrize("name", OTA_DEVICES)
 @pytest.mark.parametrize("end, outward", [("greatest", 1), ("least", -1)])
 def test_gm_id_ends(name, end, outward):
+    """The least gm/ID is the curve's end, and the greatest is PEAK_SHARE of its peak."""
     bias = {key: MIDDLE[key] for key in ("l", "vds", "vsb")}
     _, curve = table(name).gm_id_range(**bias)
     assert curve[0] > curve[-1]
-    edge = float(curve[0] if end == "greatest" else curve[-1])
+    edge = float(PEAK_SHARE * curve[0] if end == "greatest" else curve[-1])
     lookup(name, "ID", gm_id=edge - 0.001 * outward, **bias)
-    with pytest.raises(OutOfTableError) as error:
+    with pytest.raises(NearPeakError if end == "greatest" else OutOfTableError) as error:
         lookup(name, "ID", gm_id=edge + 0.001 * outward, **bias)
     assert error.value.axis == "gm/ID (1/V)"
     assert error.value.excess == pytest.approx(0.001, abs=1e-9)
     message = str(error.value)
-    assert message.startswith(f"{name} at tt, 27 C, L = 0.75 um, Vds = 0.6 V, Vsb = 0.2 V: gm/ID (1/V) = {edge + 0.001 * outward:g} ")
+    where = f"{name} at tt, 27 C, L = 0.75 um, Vds = 0.6 V, Vsb = 0.2 V: gm/ID"
+    if end == "greatest":
+        assert message.startswith(f"{where} = {edge + 0.001:g} is above {PEAK_SHARE:g} of its peak {curve[0]:.4g}")
+    else:
+        assert message.startswith(f"{where} (1/V) = {edge - 0.001:g} ")
 
 
 # The native device's step between model bins
@@ -265,9 +272,11 @@ def test_gm_id_range_starts_at_the_greatest(tmp_path, gm_id, nodes, curve):
     found_nodes, found_curve = data.gm_id_range(**SMALL_BIAS)
     assert found_nodes.tolist() == pytest.approx(nodes)
     assert found_curve.tolist() == pytest.approx(curve, rel=1e-12)
-    assert data.vgs_at(30.0, **SMALL_BIAS) == pytest.approx(nodes[0])
+    with pytest.raises(NearPeakError):
+        data.vgs_at(30.0, **SMALL_BIAS)
     with pytest.raises(OutOfTableError) as error:
         data.vgs_at(30.001, **SMALL_BIAS)
+    assert not isinstance(error.value, NearPeakError)
     assert error.value.high == pytest.approx(30.0, rel=1e-12)
     assert error.value.low == pytest.approx(curve[-1], rel=1e-12)
 
@@ -288,7 +297,7 @@ def test_gm_id_reached_twice_is_refused(tmp_path):
     ("nfet_01v8_lvt", 0.553, [0.5, 0.6, 0.75]),
     ("nfet_01v8_lvt", 0.7, [0.5, 0.6, 0.75, 1.0]),
     ("nfet_01v8_lvt", 0.45, [0.35, 0.4, 0.5]),
-    ("nfet_01v8_lvt", 2.1, [2.0, 2.5, 3.0]),
+    ("nfet_01v8_lvt", 2.1, [2.0, 2.25, 2.5]),
     ("pfet_01v8_lvt", 1.2, [1.0, 1.5]),
     ("nfet_03v3_nvt", 0.57, [0.5, 0.55, 0.6]),
     ("nfet_03v3_nvt", 0.7, [0.61, 0.75, 0.9]),

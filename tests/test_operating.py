@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from artsize.devices import DEVICES
-from artsize.lookup import OutOfTableError, lookup, lookup_vgs
+from artsize.lookup import PEAK_SHARE, NearPeakError, OutOfTableError, lookup, lookup_vgs
 from artsize.operating import Fingers, OperatingError, fingers, solve
 from artsize.smallsignal import Network, crossing
 
@@ -77,7 +77,7 @@ def test_current_is_the_conduction_part_of_at(name, built):
 
 def test_length_off_the_table_lists_the_table_lengths():
     for l in (0.45, 0.5 + 1e-6):
-        with pytest.raises(OperatingError, match="use one of 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 2.5, 3, 4 um"):
+        with pytest.raises(OperatingError, match="use one of 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2, 2.25, 2.5, 3, 4 um"):
             Fingers("nfet_01v8_lvt", l, POINTS)
 
 
@@ -186,12 +186,23 @@ def test_density_past_the_gm_id_peak_fails(built):
     fingers = built["pfet_01v8_lvt"]
     current, gm = fingers.curves(0.6, 0.2)
     peak = np.max(gm / current, axis=1)
-    fingers.density(peak * 0.999, 0.6, 0.2)
-    gm_id = peak * 0.999
+    gm_id = peak * 0.5
     gm_id[1] = peak[1] * 1.001
     with pytest.raises(OutOfTableError, match="at ss, 85 C") as caught:
         fingers.density(gm_id, 0.6, 0.2)
     assert caught.value.axis == "gm/ID (1/V)"
+    assert not isinstance(caught.value, NearPeakError)
+
+
+def test_density_near_the_gm_id_peak_is_refused(built):
+    fingers = built["pfet_01v8_lvt"]
+    current, gm = fingers.curves(0.6, 0.2)
+    peak = np.max(gm / current, axis=1)
+    fingers.density(peak * PEAK_SHARE * 0.999, 0.6, 0.2)
+    gm_id = peak * PEAK_SHARE * 0.999
+    gm_id[1] = peak[1] * PEAK_SHARE * 1.001
+    with pytest.raises(NearPeakError, match="at ss, 85 C.*too near the peak"):
+        fingers.density(gm_id, 0.6, 0.2)
 
 
 # Root finder

@@ -11,7 +11,8 @@ from artsize.design import DesignError, load_design
 from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, headroom_points, topology
 from artsize.predict import small_signal
 from artsize.size_ota import sizes_text
-from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, HeadroomRow, Result, check_headroom, least, size
+from artsize.lookup import TableMissingError
+from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, HeadroomRow, Result, check_headroom, density, least, size
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -355,6 +356,34 @@ def test_linear_settling_by_hand(result):
     by_hand = math.log(1 / result.design["targets"]["settle_error"]) / (2 * math.pi * float(figures["crossover"][slowest]))
     found = float(figures["settle_linear"][slowest])
     assert found == pytest.approx(by_hand, rel=0.3), f"{found * 1e9:.1f} ns against {by_hand * 1e9:.1f} ns by hand"
+
+
+# the table folder
+
+def linked_tables(folder, leave_out):
+    """A table folder whose files link to build/tables, but for the one left out."""
+    for source in (ROOT / "build/tables").glob("*/*.npz"):
+        if source.relative_to(ROOT / "build/tables") != Path(leave_out):
+            (folder / source.parent.name).mkdir(exist_ok=True)
+            (folder / source.parent.name / source.name).symlink_to(source)
+    return folder
+
+
+def test_density_reads_its_own_folder(tmp_path):
+    point = Point("tt", 27, 1.5)
+    found = density("nfet_01v8_lvt", 0.5, 18, 0.5, 0.0, point, ROOT / "build/tables")
+    assert found[1] > 0
+    with pytest.raises(TableMissingError, match=re.escape(str(tmp_path))):
+        density("nfet_01v8_lvt", 0.5, 18, 0.5, 0.0, point, tmp_path)
+
+
+def test_sizing_reads_each_folder_in_one_process(result, tmp_path):
+    folder = linked_tables(tmp_path, "pfet_01v8_lvt/ss_85.npz")
+    with pytest.raises(TableMissingError) as error:
+        size(load_design(DESIGN), LIMITS, folder)
+    assert f"no table for pfet_01v8_lvt at ss, 85 C in {folder}" in str(error.value)
+    again = size(load_design(DESIGN), LIMITS, ROOT / "build/tables")
+    assert {name: size.nf for name, size in again.sizes.items()} == {name: size.nf for name, size in result.sizes.items()}
 
 
 # committed sizes

@@ -279,13 +279,13 @@ def test_model_hash_follows_one_byte(tmp_path, monkeypatch):
 def test_lvt_grid_counts(name):
     grid = standard_grid(DEVICES[name])
     assert grid.lengths == LVT_LENGTHS
-    assert set(grid.lengths) >= {350, 400, 500, 600, 750, 1000, 1500, 2000, 3000, 4000}
-    assert len(grid.lengths) == 11
+    assert set(grid.lengths) >= {350, 400, 500, 600, 750, 1000, 1500, 2000, 2250, 3000, 4000}
+    assert len(grid.lengths) == 12
     assert len(grid.vsb) == 9
     assert grid.vgs.values() == list(range(0, 1601, 25))
     assert len(grid.vgs.values()) == 65
     assert len(grid.vds_values) == 41
-    assert grid.points == 11 * 9 * 65 * 41 == 263_835
+    assert grid.points == 12 * 9 * 65 * 41 == 287_820
 
 
 def test_native_grid_counts():

@@ -1,6 +1,6 @@
 * transmission gate on-resistance at 1.4 V, cold against hot
 * A study deck, not a sign-off bench. The process is the last word of the .lib line and of
-* "set corner", and the loop in doc/design_review.rst rewrites both for each process.
+* "set corner", and the loop in benches/study/README.md rewrites both for each process.
 * The widths give at most 364 Ohm over 0.25 to 1.25 V at tt, 27 C, 1.5 V.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 

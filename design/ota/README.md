@@ -112,7 +112,7 @@ Most choices follow the plan's budget. The less obvious ones are these.
 
 The input pair is sized at gm/ID 18, above the plan's 14 to 16, which gives more gm1 per uA. The settling rule (below) then raises its current in the same 16 fingers, so at tt it runs at gm/ID 18.0 with a Vgs of 0.624 V, which leaves the tail 0.33 V. Its finger count is a multiple of 8, because the layout draws each device in two rows of ABBA groups with an even finger count in each group.
 
-The tail and every device on VA (the nmos_source group) run at gm/ID 16 rather than the plan's 8 to 10. The low Vdsat lets the tail keep its margin with VCMI at 0.95 V (182 mV at its worst point).
+The tail and every device on VA (the nmos_source group) run at gm/ID 16 rather than the plan's 8 to 10. The low Vdsat lets the tail keep its margin with VCMI at 0.95 V (185 mV at its worst point).
 
 The second-stage current sources M14 and M15 sit on their own gate line VPO, in the output_source group at gm/ID 9 and L = 1 um. On VP they would share the fold sources' gm/ID 10 and L = 2 um, where pfet_01v8_lvt carries only about 0.31 uA/um (tt, 27 C, Vsd 0.8 V), so M14 would need some 735 um per side for the 230 uA it is sized for. At gm/ID 9 it carries 0.94 uA/um at the same point. At the gate voltage that MB12 sets and its own Vsd of 0.8 V it carries 1.04 uA/um, so it is 220.5 um wide, and it still keeps 439 mV of margin.
 
@@ -551,7 +551,7 @@ Five design files in `tests/cases/ota/` must fail a rule of the sizing, and `tes
 | slow_fold_node | PMOS cascodes at gm/ID 14 and L = 1 um | `error: fold node: its pole is 2.19 times the loop crossover at ff, rc low, 85 C, 1.6 V, under 3` |
 | fold_ratio_075 | fold_ratio 0.75 | `error: cascode current: 0.687 times the input device's at sf, 0 C, 1.6 V, under 1.2` |
 
-The telescopic stage has no room for its PMOS cascode already at the nominal point, where the first pass solves. The lvt pair's tail goes short at fs, 85 C, 1.6 V. The design's own note gives -28 mV at the same point, from the tool's first trial with the lvt pair, before the settling rule raised the UGF target. The plan expected the mirror-loaded native pair to fail because its drains would sit below its sources (design review finding 16), and now they do, by 16 mV less than its Vdsat at sf, 0 C, 1.4 V. In the first sizing its drains sat 134 mV above its sources, and it failed by margin alone. The report says its CMFB loop figures are not estimated, since the tool estimates the loop only for the folded load. The slow fold node's case predicts 50.0 deg at ss, rc low, 85 C, 1.4 V, and the old fold ratio's 65.4 deg, so the fold ratio's case fails on the cascode current alone.
+The telescopic stage has no room for its PMOS cascode already at the nominal point, where the first pass solves. The lvt pair's tail goes short at fs, 85 C, 1.6 V. The design's own note gives -28 mV at the same point, from the tool's first trial with the lvt pair, before the settling rule raised the UGF target. The plan expected the mirror-loaded native pair to fail because its drains would sit below its sources (design review finding 16). In our sizing it fails by margin, its Vds 16 mV short of its Vdsat at sf, 0 C, 1.4 V, where in the first sizing it kept 43 mV with its drains 134 mV above its sources. The report says its CMFB loop figures are not estimated, since the tool estimates the loop only for the folded load. The slow fold node's case predicts 50.0 deg at ss, rc low, 85 C, 1.4 V, and the old fold ratio's 65.4 deg, so the fold ratio's case fails on the cascode current alone.
 
 ## Limits of the model
 
