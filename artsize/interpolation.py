@@ -64,12 +64,24 @@ class Axes:
         return index, products * self.inverse[row]
 
 
+_axes = {}
+
+
+def axis(nodes):
+    """The Axis of these nodes, built once for each set of nodes."""
+    nodes = np.asarray(nodes, dtype=float)
+    key = nodes.tobytes()
+    if key not in _axes:
+        _axes[key] = Axis(nodes)
+    return _axes[key]
+
+
 def point_weights(nodes, x, raw_nodes, raw_x, on_node):
     """Node indices and weights of one value on an axis, exact at every node: a value within
     on_node of a node, by the raw coordinates, takes that node alone."""
     hits = np.flatnonzero(np.abs(raw_nodes - raw_x) <= on_node * max(1.0, abs(raw_x)))
     if hits.size:
         return np.array([hits[0]]), np.array([1.0])
-    index, weights = Axis(nodes).weights(np.array([x], dtype=float))
+    index, weights = axis(nodes).weights(np.array([x], dtype=float))
     keep = weights[0] != 0
     return index[0][keep], weights[0][keep]
