@@ -91,8 +91,8 @@ powerup: build/netlists/ota.spice | venv
 powerup-ci: build/netlists/ota.spice | venv
 	@$(call timed,$(ARTSIZE) powerup --cases ci,powerup)
 
-# A 0.5 V step at the OTA's input, rising and falling, in phase 2's closed loop at tt and at ss,
-# 0 C, 1.4 V. It reads the input gate capacitance and the predicted settling from
+# A 0.5 V step at the OTA's input, rising and falling, in phase 2's closed loop at tt, at ss, 0 C,
+# 1.4 V and at sf, 0 C, 1.6 V. It reads the input gate capacitance and the predicted settling from
 # build/size/ota.json, which size-check writes.
 step: build/netlists/ota.spice size-check | venv
 	@$(call timed,$(ARTSIZE) step,step)

@@ -81,8 +81,12 @@ class Point:
         return SizingPoint(self.process, self.temp, self.vdd, self.rc).name
 
 
-# A rising step starves M6 and a falling one M7.
-POINTS = tuple(Point(process, temp, vdd, sign=sign) for process, temp, vdd in (("tt", 27, 1.5), ("ss", 0, 1.4)) for sign in (1, -1))
+# A rising step starves M6 and a falling one M7. sf, 0 C, 1.6 V is where the sizing finds the
+# least cascode current for its input device's.
+POINTS = tuple(
+    Point(process, temp, vdd, sign=sign)
+    for process, temp, vdd in (("tt", 27, 1.5), ("ss", 0, 1.4), ("sf", 0, 1.6)) for sign in (1, -1)
+)
 
 
 # inputs

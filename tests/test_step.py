@@ -371,14 +371,15 @@ def test_falling_step_drives_the_other_way(tmp_path):
 
 
 def test_each_point_is_stepped_both_ways():
-    assert {(point.process, point.temp, point.vdd) for point in step.POINTS} == {("tt", 27, 1.5), ("ss", 0, 1.4)}
-    assert sorted(point.sign for point in step.POINTS) == [-1, -1, 1, 1]
-    assert len({point.name for point in step.POINTS}) == 4
+    assert {(point.process, point.temp, point.vdd) for point in step.POINTS} == {("tt", 27, 1.5), ("ss", 0, 1.4), ("sf", 0, 1.6)}
+    assert sorted(point.sign for point in step.POINTS) == [-1, -1, -1, 1, 1, 1]
+    assert len({point.name for point in step.POINTS}) == 6
 
 
 # the sizing's settling
 
-def prediction_file(tmp_path, points=("tt, 27 C, 1.5 V", "ss, 0 C, 1.4 V"), linear=(11e-9, 14e-9), slewing=(6e-9, 8e-9)):
+def prediction_file(tmp_path, points=("tt, 27 C, 1.5 V", "ss, 0 C, 1.4 V", "sf, 0 C, 1.6 V"), linear=(11e-9, 14e-9, 12e-9),
+                    slewing=(6e-9, 8e-9, 7e-9)):
     path = tmp_path / "ota.json"
     path.write_text(json.dumps({"points": list(points), "block": {"settle_linear": list(linear), "settle_reset": list(slewing)}}))
     return path
@@ -388,13 +389,14 @@ def test_sizing_settling_is_read_by_point(tmp_path):
     found = step.read_settling(prediction_file(tmp_path), step.POINTS, 0.4)
     assert found["tt_27c_1p5v_up"] == found["tt_27c_1p5v_down"] == (11e-9, 6e-9, 0.4)
     assert found["ss_0c_1p4v_up"] == (14e-9, 8e-9, 0.4)
+    assert found["sf_0c_1p6v_down"] == (12e-9, 7e-9, 0.4)
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"points": ("tt, 27 C, 1.5 V",), "linear": (11e-9,), "slewing": (6e-9,)}, "no point ss, 0 C, 1.4 V"),
-    ({"linear": (11e-9,)}, "missing or not a number"),
-    ({"slewing": (6e-9, float("nan"))}, "not two positive times"),
-    ({"linear": (0.0, 14e-9)}, "not two positive times"),
+    ({"points": ("tt, 27 C, 1.5 V", "sf, 0 C, 1.6 V"), "linear": (11e-9, 12e-9), "slewing": (6e-9, 7e-9)}, "no point ss, 0 C, 1.4 V"),
+    ({"linear": (11e-9, 14e-9)}, "missing or not a number"),
+    ({"slewing": (6e-9, float("nan"), 7e-9)}, "not two positive times"),
+    ({"linear": (0.0, 14e-9, 12e-9)}, "not two positive times"),
 ])
 def test_bad_sizing_settling_fails(tmp_path, changes, message):
     with pytest.raises(StepError, match=message):

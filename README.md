@@ -100,7 +100,7 @@ It also checks the simulated operating point: every device meant to be saturated
 
 ## Fold step
 
-`artsize step` (also `make step`, which `make test` runs) steps the OTA's input by 0.5 V in phase 2's closed capacitive loop on the whole schematic, rising and falling, at tt, 27 C, 1.5 V and at ss, 0 C, 1.4 V. Each PMOS cascode must keep at least 0.10 of its operating-point current throughout, so that a full step never turns it off, and the output's settling must be within 30% of the sizing's prediction for the same step. It prints a table and exits with status 1 on any miss. `design/ota/README.md` holds the table and the case at the first fold ratio, which must fail.
+`artsize step` (also `make step`, which `make test` runs) steps the OTA's input by 0.5 V in phase 2's closed capacitive loop on the whole schematic, rising and falling, at tt, 27 C, 1.5 V, at ss, 0 C, 1.4 V and at sf, 0 C, 1.6 V, where the sizing finds the least cascode current. Each PMOS cascode must keep at least 0.10 of its operating-point current throughout, so that a full step never turns it off, and the output's settling must be within 30% of the sizing's prediction for the same step. It prints a table and exits with status 1 on any miss. `design/ota/README.md` holds the table and the case at the first fold ratio, which must fail.
 
 ## Sign-off
 

@@ -508,7 +508,7 @@ On the 1 us ramp the common mode overshoots the upper edge for about 8 ns, and t
 
 ## Fold step
 
-A full-scale step puts the whole tail into one input device, and the PMOS cascode on that side then carries the fold source's current less the whole tail. With the first fold ratio of 0.75 that is nothing, and the cascode turned off (design review finding 24). `artsize step` (also `make step`, which `make test` runs) shows on the whole OTA schematic that each cascode keeps a stated share of its current. The deck, `artsize/decks/step.spice.j2`, holds the OTA in phase 2's closed loop: Cs from a drive source to each input, Cf from each output to the opposite input, CL on each output, and the agreement deck's clamped hold for the DC point, which stays frozen through the transient. At 1 ns the drive steps in 100 ps by 0.5 V (Cs + Cf + Cin) / Cs, with Cin the input device's gate capacitance from `build/size/ota.json`, so that charge sharing alone would move the OTA's differential input by 0.5 V. Each point runs a rising and a falling step, which starve M6 and M7 in turn, and the transient runs 100 ns in steps of at most 10 ps.
+A full-scale step puts the whole tail into one input device, and the PMOS cascode on that side then carries the fold source's current less the whole tail. With the first fold ratio of 0.75 that is nothing, and the cascode turned off (design review finding 24). `artsize step` (also `make step`, which `make test` runs) shows on the whole OTA schematic that each cascode keeps a stated share of its current. The deck, `artsize/decks/step.spice.j2`, holds the OTA in phase 2's closed loop: Cs from a drive source to each input, Cf from each output to the opposite input, CL on each output, and the agreement deck's clamped hold for the DC point, which stays frozen through the transient. At 1 ns the drive steps in 100 ps by 0.5 V (Cs + Cf + Cin) / Cs, with Cin the input device's gate capacitance from `build/size/ota.json`, so that charge sharing alone would move the OTA's differential input by 0.5 V. It runs at tt, 27 C, 1.5 V, at ss, 0 C, 1.4 V and at sf, 0 C, 1.6 V, where the sizing finds the least cascode current for its input device's. Each point runs a rising and a falling step, which starve M6 and M7 in turn, and the transient runs 100 ns in steps of at most 10 ps.
 
 | What | Limit |
 |---|---|
@@ -517,7 +517,7 @@ A full-scale step puts the whole tail into one input device, and the PMOS cascod
 | The input's first jump, the largest within 2 ns of the edge | within 25% of 0.5 V, or the bench is in error |
 | The record | from the operating point (each cascode within 1% of it before the edge, the output common mode within 20 mV of VCMO), to 100 ns, settled 10 ns before its end |
 
-The sizing's prediction for the step is its closed-loop linear settling at the point plus its reset slewing scaled from the 0.4 V reset step to the step's own half output difference, with no load step, since CL here starts at the operating point. While the drive's edge rises, the first-stage outputs pull the outputs against the step through Rz and Cc, and Cf passes that kick on to the inputs, so the input's first jump reads 0.59 V. We keep the drive at the charge-sharing value and report the jump, and the 25% tolerance is a check that the bench holds the right capacitors. `make step` at ac3b8e3 printed this table.
+The sizing's prediction for the step is its closed-loop linear settling at the point plus its reset slewing scaled from the 0.4 V reset step to the step's own half output difference, with no load step, since CL here starts at the operating point. While the drive's edge rises, the first-stage outputs pull the outputs against the step through Rz and Cc, and Cf passes that kick on to the inputs, so the input's first jump reads 0.59 V. We keep the drive at the charge-sharing value and report the jump, and the 25% tolerance is a check that the bench holds the right capacitors. `make step` at 6220a42 printed this table, with the sizes of ac3b8e3.
 
 | Point | Input jump (V) | M6 at rest (uA) | M6 least (of rest) | M7 at rest (uA) | M7 least (of rest) | Settled after the edge (ns) | Sizing's settling (ns) | Final output difference (V) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -525,8 +525,10 @@ The sizing's prediction for the step is its closed-loop linear settling at the p
 | tt, 27 C, 1.5 V, falling | 0.5911 | 52.86 | 0.878 | 52.86 | 0.137 | 19.02 | 21.52 | -1.0324 | pass |
 | ss, 0 C, 1.4 V, rising | 0.5912 | 47.66 | 0.114 | 47.66 | 0.859 | 24.55 | 20.02 | 1.0324 | pass |
 | ss, 0 C, 1.4 V, falling | 0.5912 | 47.66 | 0.859 | 47.66 | 0.114 | 24.55 | 20.02 | -1.0324 | pass |
+| sf, 0 C, 1.6 V, rising | 0.5918 | 47.92 | 0.139 | 47.92 | 0.854 | 18.72 | 21.91 | 1.0325 | pass |
+| sf, 0 C, 1.6 V, falling | 0.5918 | 47.92 | 0.854 | 47.92 | 0.139 | 18.72 | 21.91 | -1.0325 | pass |
 
-At the design's fold ratio the starved cascode keeps 0.35 / 1.35 = 26% of its current at rest with the whole tail in one input device, and it dips to 13.7% at tt and 11.4% at ss, 0 C, 1.4 V while the fold node moves. The simulated settling is 12% faster than the sizing's at tt and 23% slower at ss, 0 C, 1.4 V. The step runs at these two points only. The tool's cascode rule covers every point, and its least ratio, 1.290 at sf, 0 C, 1.6 V, leaves the starved cascode 22% at rest there, but the step has not been simulated there.
+At the design's fold ratio the starved cascode keeps 0.35 / 1.35 = 26% of its current at rest with the whole tail in one input device, and it dips to 13.7% at tt and 11.4% at ss, 0 C, 1.4 V while the fold node moves. The simulated settling is 12% faster than the sizing's at tt, 23% slower at ss, 0 C, 1.4 V and 15% faster at sf, 0 C, 1.6 V. The step runs at these three points only, and the tool's cascode rule covers every point.
 
 `tests/test_step.py` holds the judge to synthetic records: each cascode 1% above and below the share with the other one low in turn, the least taken over the record in either order, a reversed current, an input jump 1% inside and outside its tolerance on either side, settling by hand on an exponential and after ringing, the sizing's settling 1% inside and outside 30% on either side and scaled with the step, a record that does not start from the operating point or is cut short, and the waveform files of `tests/cases/step/`, every one but the good one refused. It also sizes `tests/cases/ota/fold_ratio_075.toml`, netlists the schematic with its sizes and runs `artsize step` on it, which must fail with both cascodes under the share. Run by hand at ac3b8e3 in the same way, it printed:
 
