@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIZES := design/ota/sizes.json
 CELLS := ota_input_pair ota_compensation
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/sky130/*.py layout/sky130/*.layermap)
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/ota.spice
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/ota.spice build/netlists/comparator.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # Run the package from this tree rather than through the editable install, which points at the
 # tree it was installed from, so that a patched copy of the project runs its own code.
@@ -19,7 +19,7 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tables tables-ci size size-check describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check size-comparator agreement-comparator describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -70,6 +70,20 @@ build/netlists/%.spice: design/ota/%.sch $(SIZES) xschemrc artsize/netlist.py ar
 	$(PYTHON) -m artsize.netlist $< --sizes $(SIZES) --out $@
 
 build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym)
+
+# The comparator's port order is its symbol's.
+build/netlists/comparator.spice: design/comparator/comparator.sch design/comparator/comparator.sym design/comparator/sizes.json \
+		xschemrc artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
+	$(PYTHON) -m artsize.netlist design/comparator/comparator.sch --sizes design/comparator/sizes.json --out $@
+
+# The comparator's thresholds from the tables, and their agreement with ngspice on its netlist,
+# which misses today (tests/misses.md), so make test does not run it.
+size-comparator: tables-ci
+	$(ARTSIZE) size comparator --folder $(TABLES)
+
+agreement-comparator: build/netlists/comparator.spice | venv
+	$(ARTSIZE) size comparator --check --folder $(TABLES)
+	$(ARTSIZE) agree comparator
 
 # The device table of design/ota/README.md from the tool's description of the OTA.
 describe: | venv

@@ -75,10 +75,18 @@ def main(argv=None):
         from artsize import accuracy as check
 
         return check.main(argv[1:])
+    if argv[:2] == ["size", "comparator"]:
+        from artsize import comparator
+
+        return comparator.main(argv[2:])
     if argv[:1] == ["size"]:
         from artsize import size_ota
 
         return size_ota.main(argv[1:])
+    if argv[:2] == ["agree", "comparator"]:
+        from artsize import agree_comparator
+
+        return agree_comparator.main(argv[2:])
     if argv[:1] == ["agree"]:
         from artsize import agree
 

@@ -102,6 +102,10 @@ It also checks the simulated operating point: every device meant to be saturated
 
 `artsize step` (also `make step`, which `make test` runs) steps the OTA's input by 0.5 V in phase 2's closed capacitive loop on the whole schematic, rising and falling, at tt, 27 C, 1.5 V, at ss, 0 C, 1.4 V and at sf, 0 C, 1.6 V, where the sizing finds the least cascode current. Each PMOS cascode must keep at least 0.10 of its operating-point current throughout, so that a full step never turns it off, and the output's settling must be within 30% of the sizing's prediction for the same step. It prints a table and exits with status 1 on any miss. `design/ota/README.md` holds the table and the case at the first fold ratio, which must fail.
 
+## Comparator
+
+`artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. That agreement misses today, by 79 mV, which `tests/misses.md` lists and `design/comparator/README.md` explains, and the comparator's decision time, spread, kickback and error budget are not built yet.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -131,8 +135,10 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, fold step test, common-centroid check |
+| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, fold step test, comparator thresholds and their agreement check, common-centroid check |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
+| `design/comparator/` | the comparator's `design.toml`, schematic, symbol and `sizes.json` |
+| `benches/study/` | study decks, with the switch on-resistance study |
 | `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
 | `signoff/` | `ota.toml`, the locked limits and the pending list |
