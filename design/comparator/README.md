@@ -31,7 +31,7 @@ The table lists the description in `artsize/comparator.py`, which the sizing and
 
 ## Thresholds
 
-The sizing finds each comparator's threshold as the differential input, about the input common mode of 0.70 V, at which the two sides' source conductances are equal. Each conductance is the tables' GDS of its device at its own Vgs and at a Vds of 10 mV, the triode nodes' voltage when the latch starts to decide, times its fingers. It holds both thresholds within 15% of 300 mV and of the right sign at tt, 27 C and at the 20 headroom points, and fails with a named error at the furthest. `artsize size comparator` at THISRUN printed:
+The sizing finds each comparator's threshold as the differential input, about the input common mode of 0.70 V, at which the two sides' source conductances are equal. Each conductance is the tables' GDS of its device at its own Vgs and at a Vds of 10 mV, the triode nodes' voltage when the latch starts to decide, times its fingers. It holds both thresholds within 15% of 300 mV and of the right sign at tt, 27 C and at the 20 headroom points, and fails with a named error at the furthest. `artsize size comparator` at c50b78c printed:
 
 | Point | Upper (mV) | Lower (mV) |
 |---|---|---|
@@ -63,7 +63,7 @@ The case `tests/cases/comparator/lvt_triode.toml`, the triode devices in nfet_01
 
 ## Agreement with ngspice
 
-`artsize agree comparator` (also `make agreement-comparator`) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at THISRUN printed:
+`artsize agree comparator` (also `make agreement-comparator`) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at c50b78c printed:
 
 | Comparator | Predicted (mV) | Simulated (mV) | Difference (mV) | Tolerance (mV) | Verdict |
 |---|---|---|---|---|---|
