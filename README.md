@@ -55,7 +55,7 @@ Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from 
 
 `artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
 
-`make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run at f2c9a6e on this 8-core machine, with the whole capacitance matrix and the junctions in the table, gave a median of three of 11.98 s for the table against 10.35 s for the load, a ratio of 1.16 against the target of at most 1.5. Nearly all of the table's time is the model load, and reading the raw files and writing the table take 0.1 to 0.2 s. The 35 tables of `make tables-ci`, pinned to two cores with `taskset -c 0,1`, took 426 s with the same code, inside the plan's 10 minutes.
+`make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run at f2c9a6e on this 8-core machine, with the whole capacitance matrix and the junctions in the table, gave a median of three of 11.98 s for the table against 10.35 s for the load, a ratio of 1.16 against the target of at most 1.5. Nearly all of the table's time is the model load, and reading the raw files and writing the table take 0.1 to 0.2 s. The 35 tables of `make tables-ci`, pinned to two cores with `taskset -c 0,1`, took 426 s with the same code, inside the plan's 10 minutes. With the 2.25 um length and the two tables of the accuracy cases, the 37 tables took 524 s in a whole `.ci/run` at 689ab30 pinned to the same two cores.
 
 `make accuracy` compares lookups at 200 fixed-seed random points per device, off every grid axis, with direct ngspice operating points, and CI does the same at 20 points per device. The limits are 1% median and 5% worst for ID/W, gm/ID, gm/gds and fT, and 5 mV for Vgs. Its run of 19 December 2026 at tt, 27 C (seed 1) gave these worst errors, with every median under 0.25%:
 
