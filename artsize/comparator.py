@@ -10,6 +10,7 @@ from artsize.cli import InputError
 from artsize.devices import DEVICES
 from artsize.operating import OperatingError, fingers, solve
 from artsize.ota import Device, Point, headroom_points
+from artsize.sizes import write_sizes
 
 DESIGN = "design/comparator/design.toml"
 SIZES = "design/comparator/sizes.json"
@@ -206,18 +207,7 @@ def run(design_path, sizes_path, out, check_sizes, folder=None):
     found = thresholds(design, points, folder)
     print(report(design, found, points))
     check(design, found, points)
-    text = sizes_text(design, design_path)
-    if check_sizes:
-        try:
-            committed = Path(sizes_path).read_text()
-        except OSError as error:
-            raise ComparatorError(f"{sizes_path}: cannot read the committed sizes ({error.strerror})") from None
-        if committed != text:
-            raise ComparatorError(f"{sizes_path} differs from what `{COMMAND}` writes now; run `{COMMAND}` and commit the result")
-        print(f"{sizes_path} matches what `{COMMAND}` writes now")
-    else:
-        Path(sizes_path).write_text(text)
-        print(f"wrote {sizes_path}")
+    write_sizes(sizes_path, sizes_text(design, design_path), COMMAND, check_sizes)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(json.dumps({
         "source": f"written by `{COMMAND}`", "points": [point.name for point in points],

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from artsize.cli import InputError
 from artsize.design import load_design
 from artsize.lookup import table
 from artsize.operating import fingers
 from artsize.ota import FINGER, HEADROOM, SizingError, read_limits, topology
 from artsize.predict import SWING_EDGE
+from artsize.sizes import write_sizes
 from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, check_headroom, size
 
 DESIGN = "design/ota/design.toml"
@@ -251,18 +251,7 @@ def run(design_path, limits, sizes_path, out, check, folder=None):
     if not ratio >= CASCODE_RATIO:
         raise CascodeFailure(f"cascode current: {ratio:.3f} times the input device's at {result.points[k].name}, "
                              f"under {CASCODE_RATIO:g}")
-    text = sizes_text(result, design_path)
-    if check:
-        try:
-            committed = Path(sizes_path).read_text()
-        except OSError as error:
-            raise InputError(f"{sizes_path}: cannot read the committed sizes ({error.strerror})") from None
-        if committed != text:
-            raise InputError(f"{sizes_path} differs from what `{COMMAND}` writes now; run `{COMMAND}` and commit the result")
-        print(f"{sizes_path} matches what `{COMMAND}` writes now")
-    else:
-        Path(sizes_path).write_text(text)
-        print(f"wrote {sizes_path}")
+    write_sizes(sizes_path, sizes_text(result, design_path), COMMAND, check)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(json.dumps(prediction(result), indent=1) + "\n")
     print(f"wrote {out}")

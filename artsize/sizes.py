@@ -89,3 +89,18 @@ def _count(where, field, value):
     if value <= 0:
         raise SizeError(f"{where}: field {field}: {value!r} is not a positive integer")
     return value
+
+
+def write_sizes(path, text, command, check):
+    """Write a block's sizes, or with check hold the committed file to them and write nothing."""
+    if not check:
+        Path(path).write_text(text)
+        print(f"wrote {path}")
+        return
+    try:
+        committed = Path(path).read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read the committed sizes ({error.strerror})") from None
+    if committed != text:
+        raise SizeError(f"{path} differs from what `{command}` writes now; run `{command}` and commit the result")
+    print(f"{path} matches what `{command}` writes now")
