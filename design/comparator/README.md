@@ -70,7 +70,7 @@ The case `tests/cases/comparator/lvt_triode.toml`, the triode devices in nfet_01
 | upper | 308.7 | 387.4 | -78.7 | 45.0 | FAIL |
 | lower | -308.7 | -387.4 | +78.7 | 45.0 | FAIL |
 
-The agreement misses, and `tests/misses.md` lists it. The enable devices move the threshold. With M11 and M12 replaced by shorts in a copy of the netlist the same bisection gave 300.0 mV, 8.7 mV from the prediction, and with the branch capacitors at about 2 fF in place of 20 fF it gave 387.4 mV again. While LATCH is low, EP and EN float up to about 1.26 V in the operating point, and one reading is that the charge they hold meets SP and SN when the enable devices turn on, which we have not tested. The next step is to make the circuit decide on its conductances again, for example by holding EP and EN low during the reset, or to predict what moves it, and the agreement decides between them. Without the enable devices the reset would draw current through both sides between decisions.
+The agreement misses, and `tests/misses.md` lists it. The enable devices move the threshold. With M11 and M12 replaced by shorts in a copy of the netlist the same bisection gave 300.0 mV, 8.7 mV from the prediction, and with the branch capacitors at about 2 fF in place of 20 fF it gave 387.4 mV again. While LATCH is low, EP and EN float up to about 1.26 V in the operating point, and one reading was that the charge they hold meets SP and SN when the enable devices turn on. A copy of the netlist with one-finger NMOS pull-downs on EP and EN, driven by an inverter of LATCH, gave 360.1 mV, so that charge is only part of the shift, and we have not found the rest. The next step is to make the circuit decide on its conductances again, for example by holding EP and EN low during the reset, or to predict what moves it, and the agreement decides between them. Without the enable devices the reset would draw current through both sides between decisions.
 
 The cases `tests/cases/agree/comparator_reference_three_fifths.toml` (the reference devices at 3/5 of the input devices' width) and `comparator_references_swapped.toml` (REF+ and REF- swapped) must fail the agreement against the same simulation, and do.
 
