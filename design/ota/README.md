@@ -517,7 +517,7 @@ A full-scale step puts the whole tail into one input device, and the PMOS cascod
 | The input's first jump, the largest within 2 ns of the edge | within 25% of 0.5 V, or the bench is in error |
 | The record | from the operating point (each cascode within 1% of it before the edge, the output common mode within 20 mV of VCMO), to 100 ns, settled 10 ns before its end |
 
-The sizing's prediction for the step is its closed-loop linear settling at the point plus its reset slewing scaled from the 0.4 V reset step to the step's own half output difference, with no load step, since CL here starts at the operating point. While the drive's edge rises, the first-stage outputs pull the outputs against the step through Rz and Cc, and Cf passes that kick on to the inputs, so the input's first jump reads 0.59 V. We keep the drive at the charge-sharing value and report the jump, and the 25% tolerance is a check that the bench holds the right capacitors. `make step` at 6220a42 printed this table, with the sizes of ac3b8e3.
+The sizing's prediction for the step is its closed-loop linear settling at the point plus its reset slewing scaled from the 0.4 V reset step to the step's own half output difference, with no load step, since CL here starts at the operating point. While the drive's edge rises, the first-stage outputs pull the outputs against the step through Rz and Cc, and Cf passes that kick on to the inputs, so the input's first jump reads 0.59 V. We keep the drive at the charge-sharing value and report the jump, and the 25% tolerance is a check that the bench holds the right capacitors. `make step` at 689ab30 printed this table, with the sizes of ac3b8e3.
 
 | Point | Input jump (V) | M6 at rest (uA) | M6 least (of rest) | M7 at rest (uA) | M7 least (of rest) | Settled after the edge (ns) | Sizing's settling (ns) | Final output difference (V) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
