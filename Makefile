@@ -76,12 +76,11 @@ build/netlists/comparator.spice: design/comparator/comparator.sch design/compara
 		xschemrc artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist design/comparator/comparator.sch --sizes design/comparator/sizes.json --out $@
 
-# The comparator's thresholds from the tables, and their agreement with ngspice on its netlist,
-# which misses today (tests/misses.md), so make test does not run it.
+# The comparator's thresholds from the tables, and their agreement with ngspice on its netlist.
 size-comparator: tables-ci
 	$(ARTSIZE) size comparator --folder $(TABLES)
 
-agreement-comparator: build/netlists/comparator.spice | venv
+agreement-comparator: build/netlists/comparator.spice tables-ci | venv
 	$(ARTSIZE) size comparator --check --folder $(TABLES)
 	$(ARTSIZE) agree comparator
 
@@ -125,7 +124,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci size-check
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 
-test: netlists layout tables-ci size-check powerup-ci step agreement-corners
+test: netlists layout tables-ci size-check powerup-ci step agreement-corners agreement-comparator
 	@$(call timed,$(PYTHON) -m pytest -q,pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

@@ -22,22 +22,22 @@ NOMINAL = Point("tt", 27, 1.5)
 # and reference triode devices set the source conductance of that side's latch device, and the
 # side with the more conductance pulls its latch node down first. The IN+ side pulls LN, so OUTP
 # goes high when IN+ - IN- is past the threshold. LATCH low resets LP and LN to VDD and opens the
-# enable devices, so no current flows between decisions, and the NAND latch holds the outputs.
+# foot switch under all four triode devices, so no current flows between decisions, and the NAND
+# latch holds the outputs.
 TRIODES = (
-    Device("M1", None, "input_triode", "input triode, IN+ side", "SP", "INP", "VSS", "VSS"),
-    Device("M2", None, "reference_triode", "reference triode, IN+ side", "SP", "REFN", "VSS", "VSS"),
-    Device("M3", None, "input_triode", "input triode, IN- side", "SN", "INN", "VSS", "VSS"),
-    Device("M4", None, "reference_triode", "reference triode, IN- side", "SN", "REFP", "VSS", "VSS"),
+    Device("M1", None, "input_triode", "input triode, IN+ side", "SP", "INP", "FT", "VSS"),
+    Device("M2", None, "reference_triode", "reference triode, IN+ side", "SP", "REFN", "FT", "VSS"),
+    Device("M3", None, "input_triode", "input triode, IN- side", "SN", "INN", "FT", "VSS"),
+    Device("M4", None, "reference_triode", "reference triode, IN- side", "SN", "REFP", "FT", "VSS"),
 )
 LATCH = (
-    Device("M5", None, "latch_n", "latch, IN+ side", "LN", "LP", "EP", "VSS"),
-    Device("M6", None, "latch_n", "latch, IN- side", "LP", "LN", "EN", "VSS"),
+    Device("M5", None, "latch_n", "latch, IN+ side", "LN", "LP", "SP", "VSS"),
+    Device("M6", None, "latch_n", "latch, IN- side", "LP", "LN", "SN", "VSS"),
     Device("M7", None, "latch_p", "latch load, IN+ side", "LN", "LP", "VDD", "VDD"),
     Device("M8", None, "latch_p", "latch load, IN- side", "LP", "LN", "VDD", "VDD"),
     Device("M9", None, "reset_p", "reset of LN", "LN", "LATCH", "VDD", "VDD"),
     Device("M10", None, "reset_p", "reset of LP", "LP", "LATCH", "VDD", "VDD"),
-    Device("M11", None, "enable_n", "enable, IN+ side", "EP", "LATCH", "SP", "VSS"),
-    Device("M12", None, "enable_n", "enable, IN- side", "EN", "LATCH", "SN", "VSS"),
+    Device("M11", None, "enable_n", "foot switch under the triode devices", "FT", "LATCH", "VSS", "VSS"),
 )
 OUTPUT_LATCH = (
     Device("M13", None, "gate_p", "output latch, OUTP pull-up from LN", "OUTP", "LN", "VDD", "VDD"),

@@ -114,8 +114,6 @@ def test_simulated_thresholds_are_of_opposite_sign(simulated):
     assert simulated["upper"] == pytest.approx(-simulated["lower"], abs=2e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="comparator threshold agreement in tests/misses.md: the strobed cell decides at "
-                                       "387 mV where the conductance balance predicts 309 mV")
 def test_prediction_agrees_with_the_netlist(design, simulated):
     found = rows(design, nominal_prediction(DESIGN), simulated)
     assert all(row["passed"] for row in found), found

@@ -104,8 +104,8 @@ def test_description_is_sized(sizes):
 # cases that the check must refuse
 
 def test_swapped_net_is_refused(netlist, sizes):
-    swapped = edited(netlist, "M5", "XM5 ln lp ep", "XM5 lp ln ep")
-    assert differences(swapped, sizes) == ["XM5 is on lp ln ep vss, not ln lp ep vss"]
+    swapped = edited(netlist, "M5", "XM5 ln lp sp", "XM5 lp ln sp")
+    assert differences(swapped, sizes) == ["XM5 is on lp ln sp vss, not ln lp sp vss"]
 
 
 def test_swapped_capacitor_plates_are_refused(netlist, sizes):

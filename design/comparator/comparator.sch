@@ -17,8 +17,8 @@ spiceprefix=X
 }
 N -180 -1030 -180 -1050 {lab=sp}
 C {lab_pin.sym} -180 -1050 3 0 {name=l1 sig_type=std_logic lab=sp}
-N -180 -970 -180 -950 {lab=vss}
-C {lab_pin.sym} -180 -950 1 0 {name=l2 sig_type=std_logic lab=vss}
+N -180 -970 -180 -950 {lab=ft}
+C {lab_pin.sym} -180 -950 1 0 {name=l2 sig_type=std_logic lab=ft}
 N -220 -1000 -240 -1000 {lab=inp}
 C {lab_pin.sym} -240 -1000 0 0 {name=l3 sig_type=std_logic lab=inp}
 N -180 -1000 -160 -1000 {lab=vss}
@@ -33,8 +33,8 @@ spiceprefix=X
 }
 N 20 -1030 20 -1050 {lab=sp}
 C {lab_pin.sym} 20 -1050 3 0 {name=l5 sig_type=std_logic lab=sp}
-N 20 -970 20 -950 {lab=vss}
-C {lab_pin.sym} 20 -950 1 0 {name=l6 sig_type=std_logic lab=vss}
+N 20 -970 20 -950 {lab=ft}
+C {lab_pin.sym} 20 -950 1 0 {name=l6 sig_type=std_logic lab=ft}
 N -20 -1000 -40 -1000 {lab=refn}
 C {lab_pin.sym} -40 -1000 0 0 {name=l7 sig_type=std_logic lab=refn}
 N 20 -1000 40 -1000 {lab=vss}
@@ -49,8 +49,8 @@ spiceprefix=X
 }
 N 280 -1030 280 -1050 {lab=sn}
 C {lab_pin.sym} 280 -1050 3 0 {name=l9 sig_type=std_logic lab=sn}
-N 280 -970 280 -950 {lab=vss}
-C {lab_pin.sym} 280 -950 1 0 {name=l10 sig_type=std_logic lab=vss}
+N 280 -970 280 -950 {lab=ft}
+C {lab_pin.sym} 280 -950 1 0 {name=l10 sig_type=std_logic lab=ft}
 N 320 -1000 340 -1000 {lab=refp}
 C {lab_pin.sym} 340 -1000 0 1 {name=l11 sig_type=std_logic lab=refp}
 N 280 -1000 260 -1000 {lab=vss}
@@ -65,8 +65,8 @@ spiceprefix=X
 }
 N 480 -1030 480 -1050 {lab=sn}
 C {lab_pin.sym} 480 -1050 3 0 {name=l13 sig_type=std_logic lab=sn}
-N 480 -970 480 -950 {lab=vss}
-C {lab_pin.sym} 480 -950 1 0 {name=l14 sig_type=std_logic lab=vss}
+N 480 -970 480 -950 {lab=ft}
+C {lab_pin.sym} 480 -950 1 0 {name=l14 sig_type=std_logic lab=ft}
 N 520 -1000 540 -1000 {lab=inn}
 C {lab_pin.sym} 540 -1000 0 1 {name=l15 sig_type=std_logic lab=inn}
 N 480 -1000 460 -1000 {lab=vss}
@@ -95,7 +95,7 @@ N 1100 -1030 1100 -1050 {lab=sn}
 C {lab_pin.sym} 1100 -1050 3 0 {name=l19 sig_type=std_logic lab=sn}
 N 1100 -970 1100 -950 {lab=vss}
 C {lab_pin.sym} 1100 -950 1 0 {name=l20 sig_type=std_logic lab=vss}
-T {latch: resets, cross-coupled pair, enable devices} -200 -800 0 0 0.3 0.3 {}
+T {latch: resets, cross-coupled pair, foot switch} -200 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -600 0 0 {name=M9
 W=\{\{M9.w\}\}
 L=\{\{M9.l\}\}
@@ -170,8 +170,8 @@ spiceprefix=X
 }
 N 20 -430 20 -450 {lab=ln}
 C {lab_pin.sym} 20 -450 3 0 {name=l37 sig_type=std_logic lab=ln}
-N 20 -370 20 -350 {lab=ep}
-C {lab_pin.sym} 20 -350 1 0 {name=l38 sig_type=std_logic lab=ep}
+N 20 -370 20 -350 {lab=sp}
+C {lab_pin.sym} 20 -350 1 0 {name=l38 sig_type=std_logic lab=sp}
 N -20 -400 -40 -400 {lab=lp}
 C {lab_pin.sym} -40 -400 0 0 {name=l39 sig_type=std_logic lab=lp}
 N 20 -400 40 -400 {lab=vss}
@@ -186,8 +186,8 @@ spiceprefix=X
 }
 N 280 -430 280 -450 {lab=lp}
 C {lab_pin.sym} 280 -450 3 0 {name=l41 sig_type=std_logic lab=lp}
-N 280 -370 280 -350 {lab=en}
-C {lab_pin.sym} 280 -350 1 0 {name=l42 sig_type=std_logic lab=en}
+N 280 -370 280 -350 {lab=sn}
+C {lab_pin.sym} 280 -350 1 0 {name=l42 sig_type=std_logic lab=sn}
 N 320 -400 340 -400 {lab=ln}
 C {lab_pin.sym} 340 -400 0 1 {name=l43 sig_type=std_logic lab=ln}
 N 280 -400 260 -400 {lab=vss}
@@ -200,30 +200,14 @@ mult=\{\{M11.m\}\}
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 20 -230 20 -250 {lab=ep}
-C {lab_pin.sym} 20 -250 3 0 {name=l45 sig_type=std_logic lab=ep}
-N 20 -170 20 -150 {lab=sp}
-C {lab_pin.sym} 20 -150 1 0 {name=l46 sig_type=std_logic lab=sp}
+N 20 -230 20 -250 {lab=ft}
+C {lab_pin.sym} 20 -250 3 0 {name=l45 sig_type=std_logic lab=ft}
+N 20 -170 20 -150 {lab=vss}
+C {lab_pin.sym} 20 -150 1 0 {name=l46 sig_type=std_logic lab=vss}
 N -20 -200 -40 -200 {lab=latch}
 C {lab_pin.sym} -40 -200 0 0 {name=l47 sig_type=std_logic lab=latch}
 N 20 -200 40 -200 {lab=vss}
 C {lab_pin.sym} 40 -200 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 1 {name=M12
-W=\{\{M12.w\}\}
-L=\{\{M12.l\}\}
-nf=\{\{M12.nf\}\}
-mult=\{\{M12.m\}\}
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 280 -230 280 -250 {lab=en}
-C {lab_pin.sym} 280 -250 3 0 {name=l49 sig_type=std_logic lab=en}
-N 280 -170 280 -150 {lab=sn}
-C {lab_pin.sym} 280 -150 1 0 {name=l50 sig_type=std_logic lab=sn}
-N 320 -200 340 -200 {lab=latch}
-C {lab_pin.sym} 340 -200 0 1 {name=l51 sig_type=std_logic lab=latch}
-N 280 -200 260 -200 {lab=vss}
-C {lab_pin.sym} 260 -200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {output latch: two NAND gates, OUTP side and OUTN side} 800 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=M13
 W=\{\{M13.w\}\}

@@ -37,10 +37,11 @@ type = "pfet_01v8_lvt"
 l = 0.35
 fingers = 2
 
+# One foot switch under all four triode devices, wide so that its drop stays small and shared.
 [devices.enable_n]
 type = "nfet_01v8_lvt"
 l = 0.35
-fingers = 4
+fingers = 16
 
 [devices.gate_n]
 type = "nfet_01v8_lvt"

@@ -104,7 +104,7 @@ It also checks the simulated operating point: every device meant to be saturated
 
 ## Comparator
 
-`artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. That agreement misses today, by 79 mV, which `tests/misses.md` lists and `design/comparator/README.md` explains, and the comparator's decision time, spread, kickback and error budget are not built yet.
+`artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. At tt the prediction is 13 mV from the simulated 295 mV, inside the 45 mV that the check allows, and `make test` runs it. The comparator's decision time, spread, kickback and error budget are not built yet.
 
 ## Sign-off
 
