@@ -63,7 +63,7 @@ The case `tests/cases/comparator/lvt_triode.toml`, the triode devices in nfet_01
 
 ## Agreement with ngspice
 
-`artsize agree comparator` (also `make agreement-comparator`, which `make test` runs) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at THISRUN printed:
+`artsize agree comparator` (also `make agreement-comparator`, which `make test` runs) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at 38dd007 printed:
 
 | Comparator | Predicted (mV) | Simulated (mV) | Difference (mV) | Tolerance (mV) | Verdict |
 |---|---|---|---|---|---|
