@@ -116,9 +116,11 @@ First review
      - serious
      - nfet_03v3_nvt triode devices at L = 0.5 um (0.31 V at the same points), and the threshold
        predicted from table conductances.
-     - Not built: the ``comparator`` threshold at tt, ss and ff (``artsize:bench:comparator``), and
-       an agreement case with lvt triode devices, which must fail
-       (``artsize:proof:agreement_comparator``).
+     - ``tests/test_comparator.py::test_lvt_triodes_miss_the_threshold`` (217.1 mV, past 15%) and
+       ``test_native_triodes_hold_the_threshold_at_every_point`` (307 to 312 mV at tt and the 20
+       points). ``make agreement-comparator`` at 38dd007: 295.4 mV simulated at tt against 308.7
+       mV predicted. Not built: the ``comparator`` bench at every corner
+       (``artsize:bench:comparator``).
    * - 11
      - The tables stopped at Vsb = 0.6 V, below where PMOS devices and the switches sit, so sizing
        and the switch agreement could not run at tt.
