@@ -66,14 +66,14 @@ bench-tables: | venv
 
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: design/ota/%.sch $(SIZES) xschemrc artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
+build/netlists/%.spice: design/ota/%.sch $(SIZES) xschemrc artsize/netlist.py artsize/circuit.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist $< --sizes $(SIZES) --out $@
 
 build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym)
 
 # The comparator's port order is its symbol's.
 build/netlists/comparator.spice: design/comparator/comparator.sch design/comparator/comparator.sym design/comparator/sizes.json \
-		xschemrc artsize/netlist.py artsize/sizes.py artsize/devices.py | venv
+		xschemrc artsize/netlist.py artsize/circuit.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist design/comparator/comparator.sch --sizes design/comparator/sizes.json --out $@
 
 # The comparator's thresholds from the tables, and their agreement with ngspice on its netlist.
@@ -86,7 +86,7 @@ agreement-comparator: build/netlists/comparator.spice tables-ci | venv
 
 # The device table of design/ota/README.md from the tool's description of the OTA.
 describe: | venv
-	$(PYTHON) -m artsize.describe
+	$(PYTHON) -m artsize.ota.describe
 
 # The tool's prediction of the committed sizes at the nominal point against ngspice on the
 # OTA's netlist, with the operating-point checks. AGREE_ROWS names the rows that decide.
@@ -112,7 +112,7 @@ step: build/netlists/ota.spice size-check | venv
 
 layout: $(LAYOUTS) centroid
 
-build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/sizes.py artsize/devices.py | venv
+build/gds/%.gds: $(LAYOUT_SOURCES) $(SIZES) artsize/circuit.py artsize/devices.py | venv
 	$(PYTHON) -m layout.$* --sizes $(SIZES) --out $@
 
 centroid: build/gds/ota_input_pair.gds | venv

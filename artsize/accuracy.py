@@ -13,7 +13,8 @@ from artsize import cli
 from artsize.devices import DEVICES, device_type
 from artsize.kit import find_kit
 from artsize.lookup import AmbiguousLookupError, OutOfTableError, lookup, table
-from artsize.tables import TableError, run_ngspice
+from artsize.ngspice import run_ngspice
+from artsize.tables import TableError
 
 MEDIAN_LIMIT = 0.01
 WORST_LIMIT = 0.05

@@ -8,7 +8,8 @@ from pathlib import Path
 from artsize import cli
 from artsize.devices import device_type
 from artsize.kit import find_kit
-from artsize.tables import BENCH_GRID, build_table, run_ngspice
+from artsize.ngspice import run_ngspice
+from artsize.tables import BENCH_GRID, build_table
 
 DEVICE = "nfet_01v8_lvt"
 CORNER = "tt"

@@ -76,27 +76,27 @@ def main(argv=None):
 
         return check.main(argv[1:])
     if argv[:2] == ["size", "comparator"]:
-        from artsize import comparator
+        from artsize.comparator import sizing
 
-        return comparator.main(argv[2:])
+        return sizing.main(argv[2:])
     if argv[:1] == ["size"]:
-        from artsize import size_ota
+        from artsize.ota import size_command
 
-        return size_ota.main(argv[1:])
+        return size_command.main(argv[1:])
     if argv[:2] == ["agree", "comparator"]:
-        from artsize import agree_comparator
+        from artsize.comparator import agreement
 
-        return agree_comparator.main(argv[2:])
+        return agreement.main(argv[2:])
     if argv[:1] == ["agree"]:
-        from artsize import agree
+        from artsize.ota import agreement
 
-        return agree.main(argv[1:])
+        return agreement.main(argv[1:])
     if argv[:1] == ["powerup"]:
-        from artsize import powerup
+        from artsize.benches import powerup
 
         return powerup.main(argv[1:])
     if argv[:1] == ["step"]:
-        from artsize import step
+        from artsize.benches import step
 
         return step.main(argv[1:])
     arguments = parser().parse_args(argv)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from artsize import cli
 from artsize.devices import DEVICES, check_diffusions
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
 
 PLACEHOLDER = re.compile(r"\{\{\s*([A-Za-z_]\w*)\.(\w+)\s*\}\}")
 FIELDS = ("type", "w", "l", "nf", "m")

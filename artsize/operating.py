@@ -5,6 +5,8 @@ from artsize.lookup import EDGE, FLOOR, ON_NODE, PEAK_SHARE, SPREAD, NearPeakErr
 from artsize.tables import QUANTITIES
 
 ITERATIONS = 60
+# Table quantities that a device of many fingers shares with one finger; the rest scale with the count.
+PER_FINGER = ("VTH", "VDSAT")
 
 
 class OperatingError(TableError):

@@ -1,20 +1,17 @@
 import json
 import os
 import re
-import shutil
-import subprocess
-import time
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from artsize.cli import InputError
 from artsize.devices import check_diffusions, device_type
 from artsize.kit import find_kit, ngspice_version
+from artsize.ngspice import NgspiceError, deck_template, run_ngspice
 
 FORMAT = 2
 DEFAULT_FOLDER = Path("build/tables")
@@ -28,15 +25,6 @@ QUANTITIES = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", *MATRIX, "CAPBD", "CAPBS
 # A row or column of the capacitance matrix must sum to zero within this part of its largest entry.
 CONSERVATION = 1e-5
 TEMPERATURES = (0, 27, 85)
-RUN_LIMIT = 1800
-
-# A clean sweep prints none of these words, so any of them fails the build, whatever the exit status.
-_BAD_LINE = re.compile(r"error|warning|fatal|could not find|interrupted", re.I)
-# ngspice reaches some operating points only through its own gmin stepping, and says so on the way.
-# A run that may need it allows these lines; an operating point that ngspice cannot reach still
-# ends in an error line, which fails.
-GMIN_STEPPING = (r"Warning: singular matrix:\s+check node \S+", r"Warning: Dynamic gmin stepping failed")
-
 
 class TableError(InputError, RuntimeError):
     pass
@@ -134,18 +122,6 @@ def vector(device, instance, quantity):
     return f"@m.{instance}.{device.instance}[{quantity}]"
 
 
-def deck_template(name):
-    """One of the package's jinja2 ngspice decks."""
-    environment = jinja2.Environment(
-        loader=jinja2.PackageLoader("artsize", "decks"),
-        trim_blocks=True,
-        lstrip_blocks=True,
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return environment.get_template(name)
-
-
 def render_deck(device, corner, temp, grid, kit):
     instances = _instances(device, grid)
     sweeps = [
@@ -165,15 +141,6 @@ def render_deck(device, corner, temp, grid, kit):
         vgs={"start": grid.vgs.start / 1000, "stop": grid.vgs.stop / 1000, "step": grid.vgs.step / 1000},
         sweeps=sweeps,
     )
-
-
-def check_log(log, allowed=()):
-    """Every line of ngspice's output that names an error or a warning, such as a missing model bin,
-    but for lines that match one of the allowed patterns in full."""
-    return [
-        line.strip() for line in log.splitlines()
-        if _BAD_LINE.search(line) and not any(re.fullmatch(pattern, line.strip()) for pattern in allowed)
-    ]
 
 
 def _raw_name(name):
@@ -308,36 +275,6 @@ def collect(folder, device, grid):
     return printed
 
 
-def run_ngspice(deck, folder, allowed=()):
-    """Run one deck in its own folder. Returns the seconds it took."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.spice").write_text(deck)
-    if not shutil.which("ngspice"):
-        raise TableBuildError("ngspice is not on PATH")
-    start = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.spice"],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=RUN_LIMIT,
-        )
-    except subprocess.TimeoutExpired:
-        raise TableBuildError(f"{folder}: ngspice ran past {RUN_LIMIT} s and was stopped") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise TableBuildError(f"{folder}: ngspice exited with status {result.returncode}; see ngspice.log")
-    bad = check_log(log, allowed)
-    if bad:
-        raise TableBuildError(f"{folder}: ngspice printed {len(bad)} error or warning lines, first: {bad[0]}")
-    return time.monotonic() - start
-
-
 def write_table(path, arrays, table_record):
     """Write through a temporary name, so that a failed build never leaves a table behind."""
     path = Path(path)
@@ -417,7 +354,7 @@ def build_tables(devices, corners, temps, folder=DEFAULT_FOLDER, kit_name="sky13
             device, corner, temp = futures[future][:3]
             try:
                 path, points, seconds, built = future.result()
-            except TableError as error:
+            except (TableError, NgspiceError) as error:
                 failures.append(str(error))
                 out(f"tables {count}/{len(work)} {device} {corner} {temp} C failed: {error}")
                 continue

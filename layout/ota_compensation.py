@@ -14,7 +14,7 @@ import laygo2.object.database as database
 import laygo2.object.physical as physical
 
 from artsize import cli
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
 from layout import LayoutError
 from layout.export import write_gds
 from layout.sky130 import grids, rules, templates

@@ -14,7 +14,7 @@ import laygo2.object.database as database
 import laygo2.object.physical as physical
 
 from artsize import centroid, cli
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
 from layout import LayoutError
 from layout.export import write_gds
 from layout.sky130 import grids, templates
@@ -38,13 +38,13 @@ def plan(sizes):
     if missing:
         raise LayoutError(f"the sizes file has no entry for {', '.join(missing)}")
     first, second, dummy = sizes[FIRST], sizes[SECOND], sizes[DUMMY]
-    for device in (first, second, dummy):
+    for name, device in ((FIRST, first), (SECOND, second), (DUMMY, dummy)):
         finger = templates.DEVICES[device.type]["finger_width"]
         if abs(device.finger_width * 1000 - finger) > 0.5:
-            raise LayoutError(f"{device.name}: finger width {device.finger_width} um is not the "
+            raise LayoutError(f"{name}: finger width {device.finger_width} um is not the "
                              f"template's {finger / 1000} um")
         if device.m != 1:
-            raise LayoutError(f"{device.name}: m = {device.m}; the common-centroid layout draws fingers only")
+            raise LayoutError(f"{name}: m = {device.m}; the common-centroid layout draws fingers only")
     if (first.type, first.l, first.nf) != (second.type, second.l, second.nf):
         raise LayoutError(f"{FIRST} and {SECOND} differ; a common-centroid pair needs equal devices")
     if dummy.type != first.type or dummy.l != first.l:

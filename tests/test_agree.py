@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from artsize import agree
-from artsize.agree import AgreementError, Row, Transistor
-from artsize.design import load_design
+from artsize.circuit import load_sizes
 from artsize.netlist import NetlistError
-from artsize.sizes import load_sizes
+from artsize.ngspice import NgspiceError, Transistor
+from artsize.ota import agreement
+from artsize.ota.agreement import AgreementError, Row
+from artsize.ota.design import load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -24,7 +25,7 @@ CASES = ROOT / "tests/cases/agree"
 
 def run_agree(tmp_path, *arguments):
     command = [sys.executable, "-m", "artsize.command", "agree", "ota", "--run", str(tmp_path / "run"),
-               "--out", str(tmp_path / "agree.json"), *arguments]
+               "--out", str(tmp_path / "agreement.json"), *arguments]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
 
 
@@ -36,13 +37,13 @@ def error_line(result):
 
 
 @pytest.fixture(scope="module")
-def agreement(tmp_path_factory):
+def nominal_run(tmp_path_factory):
     """One run of the agreement check on the committed design, sizes and netlist."""
     assert NETLIST.is_file(), f"{NETLIST} is missing; make netlists builds it"
     folder = tmp_path_factory.mktemp("agree")
     result = run_agree(folder)
     assert result.returncode in (0, 1), result.stdout + result.stderr
-    return {"result": result, **json.loads((folder / "agree.json").read_text())}
+    return {"result": result, **json.loads((folder / "agreement.json").read_text())}
 
 
 # rows at their tolerances
@@ -50,24 +51,24 @@ def agreement(tmp_path_factory):
 @pytest.mark.parametrize("figure", ["dc_gain", "ugf", "supply_current"])
 @pytest.mark.parametrize("ratio, passed", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
 def test_relative_row_at_its_tolerance(figure, ratio, passed):
-    label, kind, tolerance = agree.BLOCK[figure]
+    label, kind, tolerance = agreement.BLOCK[figure]
     assert Row(figure, label, kind, ratio * 1e-3, 1e-3, tolerance).passed is passed
 
 
 @pytest.mark.parametrize("offset, passed", [(7.99, True), (8.01, False), (-7.99, True), (-8.01, False)])
 def test_phase_margin_row_at_its_tolerance(offset, passed):
-    label, kind, tolerance = agree.BLOCK["phase_margin"]
+    label, kind, tolerance = agreement.BLOCK["phase_margin"]
     assert Row("phase_margin", label, kind, 67.0 + offset, 67.0, tolerance).passed is passed
 
 
 @pytest.mark.parametrize("offset, passed", [(0.0249, True), (0.0251, False), (-0.0249, True), (-0.0251, False)])
 def test_vgs_row_at_its_tolerance(offset, passed):
-    assert Row("vgs", "M1 Vgs", "absolute", 0.641 + offset, 0.641, agree.VGS_TOLERANCE).passed is passed
+    assert Row("vgs", "M1 Vgs", "absolute", 0.641 + offset, 0.641, agreement.VGS_TOLERANCE).passed is passed
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
 def test_gm_gds_row_at_its_tolerance(ratio, passed):
-    assert Row("gm_gds", "M1 gm/gds", "relative", 100 * ratio, 100.0, agree.GM_GDS_TOLERANCE).passed is passed
+    assert Row("gm_gds", "M1 gm/gds", "relative", 100 * ratio, 100.0, agreement.GM_GDS_TOLERANCE).passed is passed
 
 
 @pytest.mark.parametrize("simulated", [0.0, -1.0])
@@ -76,29 +77,29 @@ def test_relative_row_against_no_simulated_value_fails(simulated):
 
 
 def vgs_row(name, difference):
-    return Row("vgs", f"{name} Vgs", "absolute", 0.6 + difference, 0.6, agree.VGS_TOLERANCE)
+    return Row("vgs", f"{name} Vgs", "absolute", 0.6 + difference, 0.6, agreement.VGS_TOLERANCE)
 
 
 def test_worst_row_in_either_order():
     small, large = vgs_row("M1", 0.010), vgs_row("M3", -0.020)
-    assert agree.worst([small, large], "vgs") is large
-    assert agree.worst([large, small], "vgs") is large
+    assert agreement.worst([small, large], "vgs") is large
+    assert agreement.worst([large, small], "vgs") is large
 
 
 def test_worst_row_of_equals_is_the_first():
     first, second = vgs_row("M1", 0.010), vgs_row("M3", -0.010)
-    assert agree.worst([first, second], "vgs") is first
+    assert agreement.worst([first, second], "vgs") is first
 
 
 def test_worst_row_counts_an_undefined_difference_as_largest():
     undefined = Row("gm_gds", "M4 gm/gds", "relative", 25.0, 0.0, 0.25)
     defined = Row("gm_gds", "M6 gm/gds", "relative", 50.0, 25.0, 0.25)
-    assert agree.worst([defined, undefined], "gm_gds") is undefined
-    assert agree.worst([undefined, defined], "gm_gds") is undefined
+    assert agreement.worst([defined, undefined], "gm_gds") is undefined
+    assert agreement.worst([undefined, defined], "gm_gds") is undefined
 
 
 def test_rows_left_out_do_not_decide():
-    rows = agree.agreement_rows(
+    rows = agreement.agreement_rows(
         {"dc_gain": 2.0, "ugf": 1.0, "supply_current": 1.0, "phase_margin": 90.0},
         {"dc_gain": 1.0, "ugf": 1.0, "supply_current": 1.0, "phase_margin": 60.0}, [], judged=("ugf", "supply_current"),
     )
@@ -109,7 +110,7 @@ def test_rows_left_out_do_not_decide():
 def test_predicted_device_missing_from_the_netlist_fails():
     point = {"id": 1e-5, "vgs": 0.6, "vds": 0.3, "gm": 1e-4, "gds": 1e-6, "vdsat": 0.1}
     with pytest.raises(AgreementError, match="no M5"):
-        agree.operating_rows({"devices": {"M4": point, "M5": point}}, {"devices": {"M4": point}})
+        agreement.operating_rows({"devices": {"M4": point, "M5": point}}, {"devices": {"M4": point}})
 
 
 # operating-point checks
@@ -134,30 +135,30 @@ def design():
 
 @pytest.mark.parametrize("offset, passed", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
 def test_output_common_mode_at_its_tolerance(design, offset, passed):
-    checks = agree.operating_checks(design, simulated_point(common_mode=0.70 + offset), [])
+    checks = agreement.operating_checks(design, simulated_point(common_mode=0.70 + offset), [])
     assert verdicts(checks)["output common mode - VCMO"] is passed
 
 
 @pytest.mark.parametrize("error, passed", [(0.099, True), (0.101, False), (-0.099, True), (-0.101, False)])
 def test_bias_current_at_its_tolerance(design, error, passed):
-    checks = agree.operating_checks(design, simulated_point(reference=10e-6 * (1 + error)), [])
+    checks = agreement.operating_checks(design, simulated_point(reference=10e-6 * (1 + error)), [])
     assert verdicts(checks)["bias current (MB1) against 10 uA"] is passed
 
 
 @pytest.mark.parametrize("margin, passed", [(0.001, True), (-0.001, False)])
 def test_saturation_just_either_side(design, margin, passed):
-    checks = agree.operating_checks(design, simulated_point(), [device("M4", 0.300, 0.300 - margin)])
+    checks = agreement.operating_checks(design, simulated_point(), [device("M4", 0.300, 0.300 - margin)])
     assert verdicts(checks)["M4 Vds above Vdsat"] is passed
 
 
 def test_least_saturation_in_either_order(design):
     tight, roomy = device("M10", 0.30, 0.14), device("M4", 0.30, 0.13)
     for order in ([tight, roomy], [roomy, tight]):
-        assert agree.least_saturation(agree.operating_checks(design, simulated_point(), order))["device"] == "M10"
+        assert agreement.least_saturation(agreement.operating_checks(design, simulated_point(), order))["device"] == "M10"
 
 
 def test_inverted_gain_fails(design):
-    checks = agree.operating_checks(design, simulated_point(sense=-1.0), [])
+    checks = agreement.operating_checks(design, simulated_point(sense=-1.0), [])
     assert not verdicts(checks)["open-loop gain has the sense of the symbol"]
 
 
@@ -165,7 +166,7 @@ def test_missing_reference_device_fails(design):
     point = simulated_point()
     del point["devices"]["MB1"]
     with pytest.raises(AgreementError, match="MB1"):
-        agree.operating_checks(design, point, [])
+        agreement.operating_checks(design, point, [])
 
 
 # simulation output
@@ -174,37 +175,37 @@ PAIR = Transistor("M1", "xpair.xm1.msky130_fd_pr__nfet_01v8_lvt")
 
 
 def printed(skip=None, extra=""):
-    names = list(agree.SCALARS) + [f"{quantity}_M1" for quantity in agree.PRINTED]
+    names = list(agreement.SCALARS) + [f"{quantity}_M1" for quantity in agreement.PRINTED]
     lines = [f"{name} = {1.5e-5 * (k + 1):g}" for k, name in enumerate(names) if name != skip]
     return "Note: ngspice chatter\n" + "\n".join(lines) + "\n" + extra
 
 
 def test_parse_reads_every_figure():
-    values = agree.parse_figures(printed(), [PAIR])
+    values = agreement.parse_figures(printed(), [PAIR])
     assert values["supply_current"] == pytest.approx(1.5e-5)
-    assert set(values["devices"]["M1"]) == set(agree.PRINTED)
+    assert set(values["devices"]["M1"]) == set(agreement.PRINTED)
 
 
 def test_parse_refuses_a_missing_figure():
     with pytest.raises(AgreementError, match="phase_margin"):
-        agree.parse_figures(printed(skip="phase_margin"), [PAIR])
+        agreement.parse_figures(printed(skip="phase_margin"), [PAIR])
 
 
 def test_parse_refuses_a_missing_device_quantity():
     with pytest.raises(AgreementError, match="vdsat_M1"):
-        agree.parse_figures(printed(skip="vdsat_M1"), [PAIR])
+        agreement.parse_figures(printed(skip="vdsat_M1"), [PAIR])
 
 
 @pytest.mark.parametrize("value", ["1.2.3", "nan", "inf", ""])
 def test_parse_refuses_a_garbled_value(value):
     text = printed(skip="ugf") + f"ugf = {value}\n"
-    with pytest.raises(AgreementError, match="ugf"):
-        agree.parse_figures(text, [PAIR])
+    with pytest.raises((NgspiceError, AgreementError), match="ugf"):
+        agreement.parse_figures(text, [PAIR])
 
 
 def test_parse_refuses_a_figure_printed_twice():
-    with pytest.raises(AgreementError, match="twice"):
-        agree.parse_figures(printed(extra="ugf = 1e8\n"), [PAIR])
+    with pytest.raises(NgspiceError, match="twice"):
+        agreement.parse_figures(printed(extra="ugf = 1e8\n"), [PAIR])
 
 
 # netlist walk
@@ -222,7 +223,7 @@ XM2 d2 b t vss sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=2 m=1
 
 
 def test_transistors_are_found_through_the_hierarchy():
-    found = agree.transistors(NESTED, "top")
+    found = agreement.transistors(NESTED, "top")
     assert [(device.name, device.path) for device in found] == [
         ("M3", "xm3.msky130_fd_pr__nfet_01v8_lvt"),
         ("M1", "xpair.xm1.msky130_fd_pr__nfet_01v8_lvt"),
@@ -231,19 +232,19 @@ def test_transistors_are_found_through_the_hierarchy():
 
 
 def test_transistors_of_a_missing_cell_fail():
-    with pytest.raises(AgreementError, match="no .subckt named ota"):
-        agree.transistors(NESTED, "ota")
+    with pytest.raises(NetlistError, match="no .subckt named ota"):
+        agreement.transistors(NESTED, "ota")
 
 
 def test_unclosed_cell_fails():
     with pytest.raises(NetlistError, match="no .ends"):
-        agree.transistors(NESTED.rsplit(".ends", 1)[0], "top")
+        agreement.transistors(NESTED.rsplit(".ends", 1)[0], "top")
 
 
 def test_transistor_named_twice_fails():
     text = NESTED.replace("XM2 d2", "XM3 d2")
-    with pytest.raises(AgreementError, match="M3"):
-        agree.transistors(text, "top")
+    with pytest.raises(NetlistError, match="M3"):
+        agreement.transistors(text, "top")
 
 
 # bad inputs of the command
@@ -272,16 +273,16 @@ def test_unknown_corner_fails(tmp_path):
 def test_corner_run_without_a_point_fails(tmp_path, monkeypatch):
     """A corner run whose log lacks one point's figures is refused, not read as zero."""
     design = load_design(DESIGN)
-    points = dict(agree.signoff_corners(ROOT / "signoff/ota.limits.toml"))["tt"]
+    points = dict(agreement.signoff_corners(ROOT / "signoff/ota.limits.toml"))["tt"]
 
     def cut_run(deck, folder, allowed=()):
         Path(folder).mkdir(parents=True, exist_ok=True)
-        printed = [f"p{k}_{name} = 1.0" for k in range(len(points) - 1) for name in agree.SCALARS]
+        printed = [f"p{k}_{name} = 1.0" for k in range(len(points) - 1) for name in agreement.SCALARS]
         (Path(folder) / "ngspice.log").write_text("\n".join(printed) + "\n")
 
-    monkeypatch.setattr(agree, "run_ngspice", cut_run)
+    monkeypatch.setattr(agreement, "run_ngspice", cut_run)
     with pytest.raises(AgreementError, match=f"no value for supply_current at {re.escape(points[-1].name)}"):
-        agree.simulate_corner((design, NETLIST, points, tmp_path / "run"))
+        agreement.simulate_corner((design, NETLIST, points, tmp_path / "run"))
 
 
 def margins(*values):
@@ -290,19 +291,19 @@ def margins(*values):
 
 @pytest.mark.parametrize("values, least, point", [((63.1, 62.9), 62.9, "p1"), ((62.9, 63.1), 62.9, "p0"), ((70.0, 63.1, 80.0), 63.1, "p1")])
 def test_least_phase_margin_in_any_order(values, least, point):
-    assert agree.least_phase_margin(margins(*values)) == (least, point)
+    assert agreement.least_phase_margin(margins(*values)) == (least, point)
 
 
-@pytest.mark.parametrize("value, held", [(agree.PHASE_MARGIN_BEFORE_EXTRACTION - 0.1, False), (agree.PHASE_MARGIN_BEFORE_EXTRACTION + 0.1, True)])
+@pytest.mark.parametrize("value, held", [(agreement.PHASE_MARGIN_BEFORE_EXTRACTION - 0.1, False), (agreement.PHASE_MARGIN_BEFORE_EXTRACTION + 0.1, True)])
 def test_phase_margin_before_extraction_at_its_limit(value, held):
-    found, _ = agree.least_phase_margin(margins(75.0, value))
-    assert (found >= agree.PHASE_MARGIN_BEFORE_EXTRACTION) is held
+    found, _ = agreement.least_phase_margin(margins(75.0, value))
+    assert (found >= agreement.PHASE_MARGIN_BEFORE_EXTRACTION) is held
 
 
 def test_undecided_phase_margin_fails():
-    found, point = agree.least_phase_margin(margins(75.0, float("nan")))
+    found, point = agreement.least_phase_margin(margins(75.0, float("nan")))
     assert point == "p1"
-    assert not found >= agree.PHASE_MARGIN_BEFORE_EXTRACTION
+    assert not found >= agreement.PHASE_MARGIN_BEFORE_EXTRACTION
 
 
 def test_garbled_sizes_fail(tmp_path):
@@ -322,52 +323,52 @@ def test_missing_design_fails(tmp_path):
 
 # the committed OTA
 
-def test_operating_point_holds(agreement):
-    failed = [check["check"] for check in agreement["checks"] if not check["passed"]]
+def test_operating_point_holds(nominal_run):
+    failed = [check["check"] for check in nominal_run["checks"] if not check["passed"]]
     assert failed == []
-    assert "operating point: PASS" in agreement["result"].stdout
+    assert "operating point: PASS" in nominal_run["result"].stdout
 
 
-def test_every_transistor_is_in_the_operating_point_table(agreement):
-    names = {row["name"] for row in agreement["operating"]}
+def test_every_transistor_is_in_the_operating_point_table(nominal_run):
+    names = {row["name"] for row in nominal_run["operating"]}
     sizes = load_sizes(SIZES)
     assert names == {name for name, size in sizes.items() if size.type.startswith(("nfet", "pfet"))}
 
 
-def test_every_row_but_the_phase_margin_agrees(agreement):
-    missed = [row["label"] for row in agreement["agreement"] if row["figure"] != "phase_margin" and not row["passed"]]
+def test_every_row_but_the_phase_margin_agrees(nominal_run):
+    missed = [row["label"] for row in nominal_run["agreement"] if row["figure"] != "phase_margin" and not row["passed"]]
     assert missed == []
 
 
-def test_phase_margin_agrees(agreement):
-    row = next(row for row in agreement["agreement"] if row["figure"] == "phase_margin")
+def test_phase_margin_agrees(nominal_run):
+    row = next(row for row in nominal_run["agreement"] if row["figure"] == "phase_margin")
     assert row["passed"], f"predicted {row['predicted']:.1f} deg, simulated {row['simulated']:.1f} deg"
 
 
-def test_exit_status_follows_the_verdicts(agreement):
-    passed = agreement["operating_point_passed"] and agreement["agreement_passed"]
-    assert agreement["result"].returncode == (0 if passed else 1)
-    assert ("agreement: PASS" in agreement["result"].stdout) is agreement["agreement_passed"]
+def test_exit_status_follows_the_verdicts(nominal_run):
+    passed = nominal_run["operating_point_passed"] and nominal_run["agreement_passed"]
+    assert nominal_run["result"].returncode == (0 if passed else 1)
+    assert ("agreement: PASS" in nominal_run["result"].stdout) is nominal_run["agreement_passed"]
 
 
-def test_prediction_is_the_sizings(agreement):
+def test_prediction_is_the_sizings(nominal_run):
     """The check predicts the committed sizes as the sizing did when it wrote them."""
     assert PREDICTION.is_file(), f"{PREDICTION} is missing; make size-check writes it"
     sizing = json.loads(PREDICTION.read_text())
-    rows = {row["figure"]: row["predicted"] for row in agreement["agreement"] if row["figure"] in agree.BLOCK}
+    rows = {row["figure"]: row["predicted"] for row in nominal_run["agreement"] if row["figure"] in agreement.BLOCK}
     assert rows["dc_gain"] == pytest.approx(10 ** (sizing["block"]["gain_db"][0] / 20), rel=1e-3)
     assert rows["ugf"] == pytest.approx(sizing["block"]["ugf"][0], rel=1e-3)
     assert rows["phase_margin"] == pytest.approx(sizing["block"]["phase_margin"][0], abs=0.05)
     assert rows["supply_current"] == pytest.approx(sizing["block"]["current"][0], rel=1e-3)
-    for row in agreement["operating"]:
+    for row in nominal_run["operating"]:
         if row["predicted"] is not None:
             assert row["predicted"]["vgs"] == pytest.approx(sizing["devices"][row["name"]]["vgs"], abs=1e-3), row["name"]
 
 
-def test_loop_fixture_sees_the_feedback_factor(agreement):
+def test_loop_fixture_sees_the_feedback_factor(nominal_run):
     """At 10 MHz the loop gain over the open-loop gain is the feedback factor, Cf / (Cf + Cs) = 0.5
     by hand when the 66 fF input gate is left out, and the loop lags by about 90 deg there."""
-    simulation = agreement["simulation"]
+    simulation = nominal_run["simulation"]
     assert simulation["loop_gain_10m"] / simulation["open_loop_10m"] == pytest.approx(0.5, rel=0.05)
     assert -120 < simulation["loop_phase_10m"] < -60
 
@@ -386,22 +387,22 @@ def case_sizes(tmp_path, name):
     return load_sizes(path)
 
 
-def missed_rows(agreement, design, sizes):
-    prediction = agree.predict(design, sizes)
-    simulation = agreement["simulation"]
-    rows = agree.agreement_rows(prediction, simulation, agree.operating_rows(prediction, simulation))
+def missed_rows(nominal_run, design, sizes):
+    prediction = agreement.predict(design, sizes)
+    simulation = nominal_run["simulation"]
+    rows = agreement.agreement_rows(prediction, simulation, agreement.operating_rows(prediction, simulation))
     return prediction, {row.label: row.difference for row in rows if not row.passed}
 
 
-def test_cc_doubled_fails(agreement, design, tmp_path):
-    _, missed = missed_rows(agreement, design, case_sizes(tmp_path, "cc_doubled"))
+def test_cc_doubled_fails(nominal_run, design, tmp_path):
+    _, missed = missed_rows(nominal_run, design, case_sizes(tmp_path, "cc_doubled"))
     assert missed["phase margin at the feedback factor"] > 20
 
 
-def test_second_stage_gm_id_halved_fails(agreement, design, tmp_path):
-    prediction, missed = missed_rows(agreement, design, case_sizes(tmp_path, "second_stage_gm_id_halved"))
+def test_second_stage_gm_id_halved_fails(nominal_run, design, tmp_path):
+    prediction, missed = missed_rows(nominal_run, design, case_sizes(tmp_path, "second_stage_gm_id_halved"))
     second = prediction["devices"]["M12"]
-    committed = agreement["operating"][[entry["name"] for entry in agreement["operating"]].index("M12")]["predicted"]
+    committed = nominal_run["operating"][[entry["name"] for entry in nominal_run["operating"]].index("M12")]["predicted"]
     assert (second["gm"] / second["id"]) / (committed["gm"] / committed["id"]) == pytest.approx(0.5, abs=0.05)
     assert {"DC gain (linear)", "M12 Vgs", "M13 Vgs"} <= set(missed)
     assert math.isfinite(missed["DC gain (linear)"])

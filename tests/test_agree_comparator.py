@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from artsize import agree_comparator
-from artsize.agree_comparator import VDD, ComparatorAgreementError, read_prediction, rows, threshold, windows
-from artsize.comparator import NOMINAL, load_design, thresholds
+from artsize.comparator import agreement
+from artsize.comparator.agreement import VDD, ComparatorAgreementError, read_prediction, rows, threshold, windows
+from artsize.comparator.design import load_design
+from artsize.comparator.sizing import NOMINAL, thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/comparator/design.toml"
@@ -21,7 +22,7 @@ def design():
 @pytest.fixture(scope="module")
 def simulated(design, tmp_path_factory):
     assert NETLIST.is_file(), f"{NETLIST} is missing; make netlists builds it"
-    return agree_comparator.simulate(design, NETLIST, tmp_path_factory.mktemp("agree"))
+    return agreement.simulate(design, NETLIST, tmp_path_factory.mktemp("agree"))
 
 
 def printed(design, side="upper", low=-VDD, high=VDD, least=VDD, below=None, above=None):
@@ -99,7 +100,7 @@ def test_missing_prediction_fails(tmp_path):
 
 def test_missing_netlist_fails(design, tmp_path):
     with pytest.raises(ComparatorAgreementError, match="make netlists builds it"):
-        agree_comparator.simulate(design, tmp_path / "none.spice", tmp_path / "run")
+        agreement.simulate(design, tmp_path / "none.spice", tmp_path / "run")
 
 
 # against ngspice on the netlist

@@ -8,15 +8,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artsize import comparator
-from artsize.comparator import ComparatorError, load_design, thresholds, worst_miss
-from artsize.ota import Point, headroom_points
+from artsize.circuit import Point, headroom_points
+from artsize.comparator import sizing
+from artsize.comparator.design import ComparatorError, load_design
+from artsize.comparator.sizing import thresholds, worst_miss
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/comparator/design.toml"
 SIZES = ROOT / "design/comparator/sizes.json"
 CASES = ROOT / "tests/cases/comparator"
-POINTS = [comparator.NOMINAL] + headroom_points()
+POINTS = [sizing.NOMINAL] + headroom_points()
 
 
 @pytest.fixture(scope="module")
@@ -60,16 +61,16 @@ def test_balance_of_linear_conductances_is_the_width_ratio(design, monkeypatch):
     def linear(design, group, vgs, points, folder=None):
         return design["devices"][group]["fingers"] * (np.asarray(vgs) - 0.1)
 
-    monkeypatch.setattr(comparator, "conductance", linear)
+    monkeypatch.setattr(sizing, "conductance", linear)
     found = thresholds(design, POINTS[:2])
     assert found["upper"] == pytest.approx([0.3, 0.3], abs=1e-6)
     assert found["lower"] == pytest.approx([-0.3, -0.3], abs=1e-6)
 
 
 def test_native_triodes_hold_the_threshold_at_every_point(design, found):
-    comparator.check(design, found, POINTS)
+    sizing.check(design, found, POINTS)
     # By the finding behind the native devices, 0.31 V at tt, ss, 0 C and ff, 85 C.
-    for point in (comparator.NOMINAL, Point("ss", 0, 1.4), Point("ff", 85, 1.4)):
+    for point in (sizing.NOMINAL, Point("ss", 0, 1.4), Point("ff", 85, 1.4)):
         assert found["upper"][POINTS.index(point)] == pytest.approx(0.31, abs=0.005)
     assert found["lower"] == pytest.approx(-found["upper"], rel=1e-6)
 
@@ -80,7 +81,7 @@ def test_lvt_triodes_miss_the_threshold():
     case = load_design(CASES / "lvt_triode.toml")
     found = thresholds(case, POINTS)
     with pytest.raises(ComparatorError, match=r"the upper threshold is 2\d\d\.\d mV at .*past the 15% of the specification"):
-        comparator.check(case, found, POINTS)
+        sizing.check(case, found, POINTS)
 
 
 # the design file and the sizes
@@ -119,7 +120,7 @@ def test_reference_devices_are_three_eighths_of_the_input_devices(design):
 
 
 def test_check_passes_on_committed_sizes(tmp_path):
-    command = [sys.executable, "-m", "artsize.command", "size", "comparator", "--check", "--out", str(tmp_path / "comparator.json")]
+    command = [sys.executable, "-m", "artsize.command", "size", "comparator", "--check", "--out", str(tmp_path / "sizing.json")]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
     assert f"{SIZES.relative_to(ROOT)} matches" in run.stdout
@@ -128,8 +129,8 @@ def test_check_passes_on_committed_sizes(tmp_path):
 
 def test_lvt_case_command_writes_nothing(tmp_path):
     command = [sys.executable, "-m", "artsize.command", "size", "comparator", "--design", str(CASES / "lvt_triode.toml"),
-               "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "comparator.json")]
+               "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "sizing.json")]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 2
     assert run.stderr.startswith("error: the upper threshold is ")
-    assert not (tmp_path / "sizes.json").exists() and not (tmp_path / "comparator.json").exists()
+    assert not (tmp_path / "sizes.json").exists() and not (tmp_path / "sizing.json").exists()

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from artsize.comparator import CAPACITORS, CIRCUIT, PORTS
+from artsize.circuit import load_sizes
+from artsize.comparator.topology import CAPACITORS, CIRCUIT, PORTS
 from artsize.netlist import NetlistError, cells
-from artsize.sizes import load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/comparator"

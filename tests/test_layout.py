@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from artsize import centroid
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
 from layout import ota_compensation, ota_input_pair
 from layout.export import write_gds
 from layout.sky130 import templates

@@ -8,7 +8,7 @@ import pytest
 from artsize import passives
 from artsize.devices import DeviceError, check_diffusions
 from artsize.netlist import NetlistError, add_diffusions, fill
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
 from spice import compensation_impedance, input_pair_fixture, simulate
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from artsize import describe
-from artsize.design import load_design
+from artsize.circuit import load_sizes
 from artsize.netlist import cells
-from artsize.ota import topology
-from artsize.sizes import load_sizes
+from artsize.ota import describe
+from artsize.ota.design import load_design
+from artsize.ota.topology import topology
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota"

@@ -6,18 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artsize import powerup
-from artsize.agree import BIAS_TOLERANCE
-from artsize.design import load_design
-from artsize.kit import Kit, KitError, find_kit
-from artsize.netlist import cells
-from artsize.ota import Operating, Point, Sized
-from artsize.passives import resistance
-from artsize.powerup import (
+from artsize.benches import powerup
+from artsize.benches.powerup import (
     COMMON_MODE_BAND, INJECTOR_FRACTION, RECORD_AFTER, REFERENCE_TOLERANCE, SETTLE_LIMIT, Case, PowerupError,
 )
-from artsize.sizes import load_sizes
-from artsize.tables import GMIN_STEPPING, run_ngspice
+from artsize.circuit import Point, load_sizes
+from artsize.kit import Kit, KitError, find_kit
+from artsize.netlist import cells
+from artsize.ngspice import GMIN_STEPPING, run_ngspice
+from artsize.ota.agreement import BIAS_TOLERANCE
+from artsize.ota.design import load_design
+from artsize.ota.operating_point import Operating
+from artsize.passives import resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
@@ -352,9 +352,7 @@ def test_common_mode_settle_agrees_with_ngspice_measure(point):
 
 
 def test_reference_and_injector_agree_with_the_tool(point, design):
-    sizes = load_sizes(SIZES)
-    sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
-    op = Operating(design, sized, [Point("ss", 85, 1.4, "high")])
+    op = Operating(design, load_sizes(SIZES), [Point("ss", 85, 1.4, "high")])
     for result, _, _ in point.values():
         assert result["operating_reference"] == pytest.approx(op.bias["reference"][0], rel=BIAS_TOLERANCE)
         ratio = result["injector_fraction"] / op.startup_fraction[0]

@@ -7,12 +7,13 @@ import pytest
 from scipy.optimize import brentq
 
 from artsize import passives
-from artsize.design import load_design
+from artsize.circuit import Point
 from artsize.lookup import lookup
-from artsize import predict
-from artsize.ota import Point, topology
-from artsize.predict import SWING_EDGE, cmfb_loop, slewing, swing
-from artsize.sizing import size
+from artsize.ota import prediction
+from artsize.ota.design import load_design
+from artsize.ota.prediction import SWING_EDGE, cmfb_loop, slewing, swing
+from artsize.ota.sizing import size
+from artsize.ota.topology import topology
 from spice import MODELS, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,7 +85,7 @@ def half_circuit(result, loop):
     source drives M1's transconductance alone and N is the loaded gate, so -v(N) is the loop
     gain."""
     devices = {name: {key: float(np.asarray(value)[0]) for key, value in point.items()}
-               for name, point in predict.phase_two_devices(result.op).items()}
+               for name, point in prediction.phase_two_devices(result.op).items()}
     bias = {key: float(result.op.bias[key][0]) for key in ("Rz", "Cc", "RS", "CS")}
     load = {key: value * 1e-12 for key, value in result.design["load"].items()}
     nets = dict(HALF, INP="n" if loop else "in")

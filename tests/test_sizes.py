@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from artsize.sizes import Device, SizeError, load_sizes
+from artsize.circuit import Size, SizeError, load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/sizes"
@@ -10,9 +10,9 @@ CASES = ROOT / "tests/cases/sizes"
 
 def test_good_file_loads():
     devices = load_sizes(CASES / "good.json")
-    assert devices["M1"] == Device("M1", "nfet_01v8_lvt", 12.0, 0.5, 8, 1)
+    assert devices["M1"] == Size("nfet_01v8_lvt", 0.5, 8, 1, 12.0)
     assert devices["M1"].finger_width == 1.5
-    assert devices["Cc"] == Device("Cc", "cap_mim_m3_1", 8.52, 8.52, 1, 4)
+    assert devices["Cc"] == Size("cap_mim_m3_1", 8.52, 1, 4, 8.52)
     assert devices["Rz"].l == 4.2
 
 

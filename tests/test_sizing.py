@@ -7,12 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artsize.design import DesignError, load_design
-from artsize.ota import HEADROOM, NOT_SATURATED, HeadroomError, Point, headroom_points, topology
-from artsize.predict import small_signal
-from artsize.size_ota import sizes_text
+from artsize.circuit import HEADROOM, Point, headroom_points
 from artsize.lookup import TableMissingError
-from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, HeadroomRow, Result, check_headroom, density, least, size
+from artsize.ota.design import DesignError, load_design
+from artsize.ota.operating_point import HeadroomError
+from artsize.ota.prediction import small_signal
+from artsize.ota.size_command import sizes_text
+from artsize.ota.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, HeadroomRow, Result, check_headroom, density, least, size
+from artsize.ota.topology import NOT_SATURATED, topology
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"

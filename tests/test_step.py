@@ -7,21 +7,22 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artsize import size_ota, step
-from artsize.agree import COMMON_MODE_TOLERANCE
-from artsize.design import load_design
-from artsize.sizing import size
-from artsize.step import (
-    CASCODE_FRACTION, INPUT_JUMP, JUMP_TOLERANCE, JUMP_WINDOW, RESTING_TOLERANCE, SETTLE_AGREEMENT, STEADY, STEP_AT, STOP, Point,
+from artsize.benches import step
+from artsize.benches.step import (
+    CASCODE_FRACTION, INPUT_JUMP, JUMP_TOLERANCE, JUMP_WINDOW, RESTING_TOLERANCE, SETTLE_AGREEMENT, STEADY, STEP_AT, STOP, Case,
     StepError,
 )
+from artsize.ota import size_command
+from artsize.ota.agreement import COMMON_MODE_TOLERANCE
+from artsize.ota.design import load_design
+from artsize.ota.sizing import size
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota/design.toml"
 CASES = ROOT / "tests/cases/step"
 PATHS = {"M6": "@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[id]", "M7": "@m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[id]"}
 OPERATING = {"M6": 5.6e-5, "M7": 5.6e-5}
-POINT = Point("ss", 0, 1.4)
+CASE = Case("ss", 0, 1.4)
 SETTLE_ERROR = 2.5e-4
 VCMO = 0.7
 SAMPLE = 5e-12
@@ -61,7 +62,7 @@ def synthetic(jump=INPUT_JUMP, dips=(), settle=20e-9, final=1.0):
 
 
 def judge(waveform, operating=OPERATING, predicted=PREDICTED):
-    return step.judge(POINT, waveform, operating, SETTLE_ERROR, VCMO, predicted)
+    return step.judge(CASE, waveform, operating, SETTLE_ERROR, VCMO, predicted)
 
 
 @pytest.fixture(scope="module")
@@ -346,7 +347,7 @@ def test_deck_holds_the_design(tmp_path, load, gate):
         assert count == 1
     path = tmp_path / "design.toml"
     path.write_text(text)
-    deck = step.render_deck(load_design(path), tmp_path / "ota.spice", POINT, PATHS, gate)
+    deck = step.render_deck(load_design(path), tmp_path / "ota.spice", CASE, PATHS, gate)
     assert deck.splitlines()[0] == "* OTA fold step at ss, rc nominal, 0 C, 1.4 V, rising, written by artsize step"
     assert capacitors(deck) == {
         "csample_p": ("drive_p", "inp", pytest.approx(sample * 1e-12)), "csample_n": ("drive_n", "inn", pytest.approx(sample * 1e-12)),
@@ -364,16 +365,16 @@ def test_deck_holds_the_design(tmp_path, load, gate):
 
 
 def test_falling_step_drives_the_other_way(tmp_path):
-    rising = drive_levels(step.render_deck(load_design(DESIGN), tmp_path / "ota.spice", POINT, PATHS, 65e-15))
-    falling = drive_levels(step.render_deck(load_design(DESIGN), tmp_path / "ota.spice", Point("ss", 0, 1.4, sign=-1), PATHS, 65e-15))
+    rising = drive_levels(step.render_deck(load_design(DESIGN), tmp_path / "ota.spice", CASE, PATHS, 65e-15))
+    falling = drive_levels(step.render_deck(load_design(DESIGN), tmp_path / "ota.spice", Case("ss", 0, 1.4, sign=-1), PATHS, 65e-15))
     assert rising["vdrive_p"] > 0 > rising["vdrive_n"]
     assert falling == {"vdrive_p": rising["vdrive_n"], "vdrive_n": rising["vdrive_p"]}
 
 
 def test_each_point_is_stepped_both_ways():
-    assert {(point.process, point.temp, point.vdd) for point in step.POINTS} == {("tt", 27, 1.5), ("ss", 0, 1.4), ("sf", 0, 1.6)}
-    assert sorted(point.sign for point in step.POINTS) == [-1, -1, -1, 1, 1, 1]
-    assert len({point.name for point in step.POINTS}) == 6
+    assert {(point.process, point.temp, point.vdd) for point in step.CASES} == {("tt", 27, 1.5), ("ss", 0, 1.4), ("sf", 0, 1.6)}
+    assert sorted(point.sign for point in step.CASES) == [-1, -1, -1, 1, 1, 1]
+    assert len({point.name for point in step.CASES}) == 6
 
 
 # the sizing's settling
@@ -386,7 +387,7 @@ def prediction_file(tmp_path, points=("tt, 27 C, 1.5 V", "ss, 0 C, 1.4 V", "sf, 
 
 
 def test_sizing_settling_is_read_by_point(tmp_path):
-    found = step.read_settling(prediction_file(tmp_path), step.POINTS, 0.4)
+    found = step.read_settling(prediction_file(tmp_path), step.CASES, 0.4)
     assert found["tt_27c_1p5v_up"] == found["tt_27c_1p5v_down"] == (11e-9, 6e-9, 0.4)
     assert found["ss_0c_1p4v_up"] == (14e-9, 8e-9, 0.4)
     assert found["sf_0c_1p6v_down"] == (12e-9, 7e-9, 0.4)
@@ -400,7 +401,7 @@ def test_sizing_settling_is_read_by_point(tmp_path):
 ])
 def test_bad_sizing_settling_fails(tmp_path, changes, message):
     with pytest.raises(StepError, match=message):
-        step.read_settling(prediction_file(tmp_path, **changes), step.POINTS, 0.4)
+        step.read_settling(prediction_file(tmp_path, **changes), step.CASES, 0.4)
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"points": []}', '{"points": ["tt, 27 C, 1.5 V"], "block": {}}'])
@@ -408,12 +409,12 @@ def test_garbled_sizing_settling_fails(tmp_path, text):
     path = tmp_path / "ota.json"
     path.write_text(text)
     with pytest.raises(StepError):
-        step.read_settling(path, step.POINTS, 0.4)
+        step.read_settling(path, step.CASES, 0.4)
 
 
 def test_missing_sizing_settling_fails(tmp_path):
     with pytest.raises(StepError, match="make size writes it"):
-        step.read_settling(tmp_path / "none.json", step.POINTS, 0.4)
+        step.read_settling(tmp_path / "none.json", step.CASES, 0.4)
 
 
 # the command
@@ -436,8 +437,8 @@ def test_old_fold_ratio_lets_a_cascode_turn_off(tmp_path):
     case = ROOT / "tests/cases/ota/fold_ratio_075.toml"
     result = size(load_design(case), ROOT / "signoff/ota.limits.toml")
     sizes, prediction, netlist = tmp_path / "sizes.json", tmp_path / "ota.json", tmp_path / "ota.spice"
-    sizes.write_text(size_ota.sizes_text(result, str(case)))
-    prediction.write_text(json.dumps(size_ota.prediction(result)))
+    sizes.write_text(size_command.sizes_text(result, str(case)))
+    prediction.write_text(json.dumps(size_command.prediction(result)))
     subprocess.run([sys.executable, "-m", "artsize.netlist", "design/ota/ota.sch", "--sizes", str(sizes), "--out", str(netlist)],
                    cwd=ROOT, check=True, capture_output=True, timeout=300)
     command = [sys.executable, "-m", "artsize.command", "step", "--design", str(case), "--netlist", str(netlist),

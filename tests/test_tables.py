@@ -13,6 +13,7 @@ from artsize.command import main
 from artsize.devices import DEVICES, LVT_LENGTHS, DeviceError, DeviceType, check_diffusions
 from artsize.kit import KitError, find_kit
 from artsize.lookup import Table
+from artsize.ngspice import NgspiceError, check_log, run_ngspice
 from artsize.tables import (
     PRINTED,
     Grid,
@@ -20,13 +21,11 @@ from artsize.tables import (
     TableBuildError,
     TableError,
     build_table,
-    check_log,
     check_matrix,
     collect,
     parse_sweep,
     record,
     render_deck,
-    run_ngspice,
     standard_grid,
     table_path,
     vector,
@@ -54,7 +53,7 @@ def no_run(deck, folder):
 
 
 def failed_run(deck, folder):
-    raise TableBuildError(f"{folder}: ngspice exited with status 1; see ngspice.log")
+    raise NgspiceError(f"{folder}: ngspice exited with status 1; see ngspice.log")
 
 
 # Native device outside its model bins
@@ -69,7 +68,7 @@ def test_native_at_one_micron_is_refused_before_ngspice(tmp_path, monkeypatch):
 def test_native_at_one_micron_fails_in_ngspice(tmp_path):
     deck = render_deck(DEVICES["nfet_03v3_nvt"], "tt", 27, NATIVE_LONG, find_kit())
     assert " l=1 nf=1" in deck
-    with pytest.raises(TableBuildError, match="ngspice exited with status"):
+    with pytest.raises(NgspiceError, match="ngspice exited with status"):
         run_ngspice(deck, tmp_path / "run")
     assert "could not find a valid modelname" in (tmp_path / "run/ngspice.log").read_text()
 
@@ -78,7 +77,7 @@ def test_native_at_one_micron_fails_in_ngspice(tmp_path):
 def test_model_warning_fails_the_build(tmp_path):
     """At ss the kit's nfet_01v8 model gives a negative Eta0 at L = 1 um. ngspice runs on and exits 0, but warns."""
     grid = Grid(lengths=(1000,), vsb=(0,), vgs=Sweep(0, 500, 250), vds=(Sweep(0, 500, 500),))
-    with pytest.raises(TableBuildError, match="Eta0"):
+    with pytest.raises(NgspiceError, match="Eta0"):
         build_table("nfet_01v8", "ss", 27, grid=grid, folder=tmp_path)
     assert not table_path(tmp_path, "nfet_01v8", "ss", 27).exists()
 
@@ -154,7 +153,7 @@ def test_log_with_bad_line_fails(case, line):
 
 def test_warning_fails_a_run_that_exits_cleanly(tmp_path):
     deck = "* resistor run with one planted line\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\necho Warning: planted line\n.endc\n.end\n"
-    with pytest.raises(TableBuildError, match="first: Warning: planted line"):
+    with pytest.raises(NgspiceError, match="first: Warning: planted line"):
         run_ngspice(deck, tmp_path / "run")
 
 
@@ -170,7 +169,7 @@ def test_failed_ngspice_run_removes_older_table(tmp_path, monkeypatch):
     device = DEVICES["nfet_03v3_nvt"]
     path = older_table(tmp_path, device, NATIVE_LONG, kit_hash="0" * 64)
     monkeypatch.setattr(DeviceType, "check_length", lambda self, length: None)
-    with pytest.raises(TableBuildError, match="ngspice exited with status"):
+    with pytest.raises(NgspiceError, match="ngspice exited with status"):
         build_table(device.name, "tt", 27, grid=NATIVE_LONG, folder=tmp_path)
     assert list(path.parent.iterdir()) == []
 
@@ -178,7 +177,7 @@ def test_failed_ngspice_run_removes_older_table(tmp_path, monkeypatch):
 def test_failed_forced_rebuild_removes_table(tmp_path, monkeypatch):
     path = older_table(tmp_path, CASE_DEVICE, CASE_GRID)
     monkeypatch.setattr(tables, "run_ngspice", failed_run)
-    with pytest.raises(TableBuildError):
+    with pytest.raises(NgspiceError):
         build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path, force=True)
     assert list(path.parent.iterdir()) == []
 
@@ -195,7 +194,7 @@ def test_failed_build_removes_garbled_table(tmp_path, monkeypatch, kind):
     path = older_table(tmp_path, CASE_DEVICE, CASE_GRID, kit_hash="0" * 64)
     garble(path, kind)
     monkeypatch.setattr(tables, "run_ngspice", failed_run)
-    with pytest.raises(TableError):
+    with pytest.raises(NgspiceError):
         build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path)
     assert list(path.parent.iterdir()) == []
 

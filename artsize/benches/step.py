@@ -9,14 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, library, printed_numbers, transistors
+from artsize.circuit import Point
 from artsize.cli import InputError
-from artsize.design import load_design
 from artsize.netlist import NetlistError, cells
-from artsize.ota import Point as SizingPoint
-from artsize.powerup import settle_time
-from artsize.tables import TableBuildError, deck_template, run_ngspice
-from artsize.waveform import read_wrdata
+from artsize.ngspice import deck_template, library, printed_numbers, read_wrdata, run_ngspice, settle_time, transistors
+from artsize.ota.agreement import CELL, COMMON_MODE_TOLERANCE, NETLIST
+from artsize.ota.design import load_design
+from artsize.ota.prediction import feedback
 
 DESIGN = "design/ota/design.toml"
 PREDICTION = "build/size/ota.json"
@@ -59,7 +58,7 @@ class StepError(InputError, RuntimeError):
 
 
 @dataclass(frozen=True)
-class Point:
+class Case:
     process: str
     temp: int
     vdd: float
@@ -78,13 +77,13 @@ class Point:
 
     @property
     def sizing_name(self):
-        return SizingPoint(self.process, self.temp, self.vdd, self.rc).name
+        return Point(self.process, self.temp, self.vdd, self.rc).name
 
 
 # A rising step starves M6 and a falling one M7. sf, 0 C, 1.6 V is where the sizing finds the
 # least cascode current for its input device's.
-POINTS = tuple(
-    Point(process, temp, vdd, sign=sign)
+CASES = tuple(
+    Case(process, temp, vdd, sign=sign)
     for process, temp, vdd in (("tt", 27, 1.5), ("ss", 0, 1.4), ("sf", 0, 1.6)) for sign in (1, -1)
 )
 
@@ -100,7 +99,7 @@ def read_netlist(netlist):
 
 def device_paths(text, netlist="netlist"):
     """The ngspice drain-current vectors of the PMOS cascodes."""
-    paths = {device.name: device.path.lower() for device in transistors(text)}
+    paths = {device.name: device.path.lower() for device in transistors(text, CELL)}
     missing = [name for name in CASCODES if name not in paths]
     if missing:
         raise StepError(f"{netlist}: no {' or '.join(missing)}, which the step test reads")
@@ -155,7 +154,7 @@ def read_gate_capacitance(path, drawn):
     return float(value)
 
 
-def read_settling(path, points, reset_step):
+def read_settling(path, cases, reset_step):
     """The sizing's linear settling and reset slewing at each point, by the point's name."""
     path = Path(path)
     try:
@@ -167,38 +166,36 @@ def read_settling(path, points, reset_step):
     except (json.JSONDecodeError, TypeError, KeyError):
         raise StepError(f"{path}: the prediction has no points or no block settle_linear and settle_reset") from None
     found = {}
-    for point in points:
-        if point.sizing_name not in names:
-            raise StepError(f"{path}: the prediction has no point {point.sizing_name}")
-        k = names.index(point.sizing_name)
+    for case in cases:
+        if case.sizing_name not in names:
+            raise StepError(f"{path}: the prediction has no point {case.sizing_name}")
+        k = names.index(case.sizing_name)
         try:
             values = float(linear[k]), float(slewing[k])
         except (IndexError, TypeError, ValueError):
-            raise StepError(f"{path}: the prediction's settling at {point.sizing_name} is missing or not a number") from None
+            raise StepError(f"{path}: the prediction's settling at {case.sizing_name} is missing or not a number") from None
         if not all(math.isfinite(value) and value > 0 for value in values):
-            raise StepError(f"{path}: the prediction's settling at {point.sizing_name} is {values}, not two positive times")
-        found[point.name] = (*values, reset_step)
+            raise StepError(f"{path}: the prediction's settling at {case.sizing_name} is {values}, not two positive times")
+        found[case.name] = (*values, reset_step)
     return found
 
 
 def drive_step(design, gate):
     """The differential drive step that first moves the OTA's own input difference by INPUT_JUMP."""
-    load = design["load"]
-    sample, back = load["sample_pf"] * 1e-12, load["feedback_pf"] * 1e-12
-    return INPUT_JUMP * (sample + back + gate) / sample
+    return INPUT_JUMP / feedback(design["load"], gate).input_share
 
 
 # simulation
 
-def render_deck(design, netlist, point, paths, gate):
+def render_deck(design, netlist, case, paths, gate):
     conditions, load = design["conditions"], design["load"]
     return deck_template("step.spice.j2").render(
-        point=point.label, corner=library(point), netlist=Path(netlist).resolve(), temp=point.temp, vdd=f"{point.vdd:g}",
+        point=case.label, corner=library(case), netlist=Path(netlist).resolve(), temp=case.temp, vdd=f"{case.vdd:g}",
         vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
         sample=f"{load['sample_pf']:g}p", feedback=f"{load['feedback_pf']:g}p", load=f"{load['load_pf']:g}p",
-        edge=f"{STEP_AT:g}", edge_end=f"{STEP_AT + EDGE:g}", drive_p=f"{point.sign * drive_step(design, gate) / 2:.6g}", drive_n=f"{-point.sign * drive_step(design, gate) / 2:.6g}",
+        edge=f"{STEP_AT:g}", edge_end=f"{STEP_AT + EDGE:g}", drive_p=f"{case.sign * drive_step(design, gate) / 2:.6g}", drive_n=f"{-case.sign * drive_step(design, gate) / 2:.6g}",
         cascodes=[paths[name] for name in CASCODES], currents=[(name, paths[name]) for name in CASCODES],
-        step=f"{MAX_STEP:g}", stop=f"{STOP:g}", max_step=f"{MAX_STEP:g}", waveform=f"{point.name}.txt",
+        step=f"{MAX_STEP:g}", stop=f"{STOP:g}", max_step=f"{MAX_STEP:g}", waveform=f"{case.name}.txt",
     )
 
 
@@ -218,49 +215,46 @@ def read_waveform(path, paths):
     return read_wrdata(path, expected, WRITTEN, StepError)
 
 
-def simulate_point(arguments):
-    design, netlist, point, paths, gate, predicted, folder = arguments
+def simulate_case(arguments):
+    design, netlist, case, paths, gate, predicted, folder = arguments
     folder = Path(folder)
-    try:
-        run_ngspice(render_deck(design, netlist, point, paths, gate), folder)
-    except TableBuildError as error:
-        raise StepError(f"simulation: {error}") from None
+    run_ngspice(render_deck(design, netlist, case, paths, gate), folder)
     operating = parse_operating((folder / "ngspice.log").read_text())
-    waveform = read_waveform(folder / f"{point.name}.txt", paths)
-    return judge(point, waveform, operating, design["targets"]["settle_error"], design["conditions"]["vcmo"], predicted)
+    waveform = read_waveform(folder / f"{case.name}.txt", paths)
+    return judge(case, waveform, operating, design["targets"]["settle_error"], design["conditions"]["vcmo"], predicted)
 
 
 # judgement
 
-def judge(point, waveform, operating, settle_error, vcmo, predicted):
+def judge(case, waveform, operating, settle_error, vcmo, predicted):
     """The verdict of one point, with its figures and the reasons for any miss. predicted holds
     the sizing's linear settling and reset slewing at the point and the reset step it slews."""
     time = waveform["time"]
     if time[0] > 0 or time[-1] < STOP * (1 - 1e-6):
-        raise StepError(f"{point.name}: the record runs from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+        raise StepError(f"{case.name}: the record runs from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
                         f"not from 0 to {STOP * 1e9:g} ns")
     before = time < STEP_AT
     after = time >= STEP_AT
     common_mode = float(waveform["outp"][0] + waveform["outn"][0]) / 2
     if abs(common_mode - vcmo) > COMMON_MODE_TOLERANCE:
-        raise StepError(f"{point.name}: the output common mode rests at {common_mode:.4f} V, more than "
+        raise StepError(f"{case.name}: the output common mode rests at {common_mode:.4f} V, more than "
                         f"{COMMON_MODE_TOLERANCE * 1e3:g} mV from VCMO, so the operating point is not the running state")
     difference = waveform["inp"] - waveform["inn"]
     window = after & (time <= STEP_AT + JUMP_WINDOW)
     if not before.any() or not window.any():
-        raise StepError(f"{point.name}: the record has no sample before the edge or none within {JUMP_WINDOW * 1e9:g} ns after it")
+        raise StepError(f"{case.name}: the record has no sample before the edge or none within {JUMP_WINDOW * 1e9:g} ns after it")
     jump = float(np.max(np.abs(difference[window] - difference[before][-1])))
     if abs(jump - INPUT_JUMP) > JUMP_TOLERANCE * INPUT_JUMP:
-        raise StepError(f"{point.name}: the differential input jumps {jump:.4f} V, not within {JUMP_TOLERANCE * 100:g}% of "
+        raise StepError(f"{case.name}: the differential input jumps {jump:.4f} V, not within {JUMP_TOLERANCE * 100:g}% of "
                         f"{INPUT_JUMP:g} V, so the drive does not give the step the test is for")
     reasons, cascodes = [], {}
     for name in CASCODES:
         resting, current = operating[name], waveform[name]
         if resting == 0:
-            raise StepError(f"{point.name}: {name} carries no current at the operating point")
+            raise StepError(f"{case.name}: {name} carries no current at the operating point")
         start = float(current[before][-1])
         if abs(start - resting) > RESTING_TOLERANCE * abs(resting):
-            raise StepError(f"{point.name}: {name} carries {start:.4e} A before the step, not its operating-point "
+            raise StepError(f"{case.name}: {name} carries {start:.4e} A before the step, not its operating-point "
                             f"{resting:.4e} A, so the transient does not start from the operating point")
         least = float(np.min(current[after] / resting))
         cascodes[name] = {"operating": resting, "least_fraction": least}
@@ -280,7 +274,7 @@ def judge(point, waveform, operating, settle_error, vcmo, predicted):
         reasons.append(f"the output settles in {settle * 1e9:.2f} ns against the sizing's {expected * 1e9:.2f} ns, "
                        f"more than {SETTLE_AGREEMENT * 100:g}% apart")
     return {
-        "point": asdict(point), "name": point.name, "input_jump": jump, "cascodes": cascodes,
+        "case": asdict(case), "name": case.name, "input_jump": jump, "cascodes": cascodes,
         "resting_common_mode": common_mode, "resting_output": resting_output, "final_output": final, "settle": settle, "settle_band": band,
         "predicted_settle": expected, "passed": not reasons, "reasons": reasons,
     }
@@ -298,7 +292,7 @@ def table(results):
         figures = [f"{abs(result['cascodes'][name]['operating']) * 1e6:.2f} | {result['cascodes'][name]['least_fraction']:.3f}"
                       for name in CASCODES]
         settle = "not settled" if result["settle"] is None else f"{result['settle'] * 1e9:.2f}"
-        lines.append(f"| {Point(**result['point']).label} | {result['input_jump']:.4f} | {' | '.join(figures)} | {settle} | "
+        lines.append(f"| {Case(**result['case']).label} | {result['input_jump']:.4f} | {' | '.join(figures)} | {settle} | "
                      f"{result['predicted_settle'] * 1e9:.2f} | "
                      f"{result['final_output']:.4f} | {'pass' if result['passed'] else 'FAIL'} |")
     return "\n".join(lines)
@@ -310,10 +304,10 @@ def step(design_path, netlist, prediction, run, out, jobs):
     paths = device_paths(text, netlist)
     gate = read_gate_capacitance(prediction, drawn_size(text, INPUT_DEVICE, netlist))
     drive = drive_step(design, gate)
-    settling = read_settling(prediction, POINTS, design["targets"]["reset_step_v"])
-    work = [(design, netlist, point, paths, gate, settling[point.name], Path(run) / point.name) for point in POINTS]
+    settling = read_settling(prediction, CASES, design["targets"]["reset_step_v"])
+    work = [(design, netlist, case, paths, gate, settling[case.name], Path(run) / case.name) for case in CASES]
     with ProcessPoolExecutor(max_workers=jobs or min(len(work), len(os.sched_getaffinity(0)))) as pool:
-        results = list(pool.map(simulate_point, work))
+        results = list(pool.map(simulate_case, work))
     print(f"fold step: the drive steps {drive:.4f} V differentially at {STEP_AT * 1e9:g} ns in {EDGE * 1e12:g} ps, "
           f"for a {INPUT_JUMP:g} V jump at the OTA's input with {INPUT_DEVICE}'s {gate * 1e15:.1f} fF gate, and each PMOS "
           f"cascode must keep {CASCODE_FRACTION:g} of its operating-point current, and the settling to "

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from artsize.design import load_design
+from artsize.circuit import FINGER, HEADROOM, read_limits, signoff_points, write_sizes
 from artsize.lookup import table
 from artsize.operating import fingers
-from artsize.ota import FINGER, HEADROOM, SizingError, read_limits, topology
-from artsize.predict import SWING_EDGE
-from artsize.sizes import write_sizes
-from artsize.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, check_headroom, size
+from artsize.ota.design import load_design
+from artsize.ota.operating_point import SizingError
+from artsize.ota.prediction import SWING_EDGE
+from artsize.ota.sizing import CASCODE_RATIO, FOLD_POLE_RATIO, TRIM_CORNER, all_points, check_headroom, size
+from artsize.ota.topology import topology
 
 DESIGN = "design/ota/design.toml"
 LIMITS = "signoff/ota.limits.toml"
@@ -224,9 +225,6 @@ def load_tables(design, points, folder=None):
 
 
 def run(design_path, limits, sizes_path, out, check, folder=None):
-    from artsize.ota import signoff_points
-    from artsize.sizing import all_points
-
     design = load_design(design_path)
     rows = limit_rows(limits)
     points = all_points(design, limits)

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from artsize.agree import COMMON_MODE_TOLERANCE, NETLIST, printed_numbers, transistors
 from artsize.cli import InputError
-from artsize.design import load_design
 from artsize.kit import CORNERS, RC_CORNERS, find_kit
-from artsize.tables import GMIN_STEPPING, TableBuildError, deck_template, run_ngspice
-from artsize.waveform import read_wrdata
+from artsize.ngspice import GMIN_STEPPING, deck_template, printed_numbers, read_wrdata, run_ngspice, settle_time, transistors
+from artsize.ota.agreement import CELL, COMMON_MODE_TOLERANCE, NETLIST
+from artsize.ota.design import load_design
 
 DESIGN = "design/ota/design.toml"
 RUN = "build/powerup"
@@ -106,7 +105,7 @@ def device_paths(netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise PowerupError(f"{netlist}: cannot read the netlist ({error.strerror}); make netlists builds it") from None
-    paths = {device.name: device.path.lower() for device in transistors(text)}
+    paths = {device.name: device.path.lower() for device in transistors(text, CELL)}
     missing = [name for name in (REFERENCE_DEVICE, INJECTOR_DEVICE) if name not in paths]
     if missing:
         raise PowerupError(f"{netlist}: no {' or '.join(missing)}, which the power-up test reads")
@@ -150,27 +149,13 @@ def read_waveform(path, paths):
 def simulate_group(arguments):
     design, netlist, process, rc, group_cases, paths, folder = arguments
     folder = Path(folder)
-    try:
-        run_ngspice(render_deck(design, netlist, process, rc, group_cases, paths), folder, GMIN_STEPPING)
-    except TableBuildError as error:
-        raise PowerupError(f"simulation: {error}") from None
+    run_ngspice(render_deck(design, netlist, process, rc, group_cases, paths), folder, GMIN_STEPPING)
     operating = parse_operating((folder / "ngspice.log").read_text(), group_cases)
     return {case.name: judge(case, read_waveform(folder / f"{case.name}.txt", paths), operating[case.name], design)
             for case in group_cases}
 
 
 # judgement
-
-def settle_time(time, values, target, band):
-    """The time of the first sample from which every sample to the end lies within band of target,
-    or None when the last sample lies outside it."""
-    outside = np.abs(np.asarray(values) - target) > band
-    if outside[-1]:
-        return None
-    if not outside.any():
-        return float(time[0])
-    return float(time[np.flatnonzero(outside)[-1] + 1])
-
 
 def judge(case, waveform, operating, design):
     """The verdict of one case, with its figures and the reasons for any miss."""

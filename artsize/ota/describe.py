@@ -3,9 +3,9 @@ import sys
 from pathlib import Path
 
 from artsize import cli
-from artsize.design import load_design
-from artsize.ota import topology
-from artsize.sizes import load_sizes
+from artsize.circuit import load_sizes
+from artsize.ota.design import load_design
+from artsize.ota.topology import topology
 
 DESIGN = "design/ota/design.toml"
 SIZES = "design/ota/sizes.json"
@@ -46,7 +46,7 @@ def rewrite(text, table, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m artsize.describe", description="write the OTA's device table into its README")
+    parser = argparse.ArgumentParser(prog="python -m artsize.ota.describe", description="write the OTA's device table into its README")
     parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--readme", default=README)

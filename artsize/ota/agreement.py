@@ -7,16 +7,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from artsize.circuit import load_sizes, signoff_corners
 from artsize.cli import InputError
-from artsize.design import load_design
-from artsize.devices import DEVICES, check_diffusions
-from artsize.kit import find_kit
-from artsize.netlist import cells
-from artsize.ota import NOT_SATURATED, Operating, Sized, signoff_corners, topology
-from artsize.predict import small_signal
-from artsize.sizes import load_sizes
-from artsize.sizing import nominal_point
-from artsize.tables import GMIN_STEPPING, TableBuildError, deck_template, run_ngspice
+from artsize.devices import check_diffusions
+from artsize.ngspice import GMIN_STEPPING, deck_template, library, printed_numbers, run_ngspice, transistors
+from artsize.ota.design import load_design
+from artsize.ota.operating_point import Operating
+from artsize.ota.prediction import feedback, small_signal
+from artsize.ota.sizing import nominal_point
+from artsize.ota.topology import NOT_SATURATED, topology
 
 DESIGN = "design/ota/design.toml"
 SIZES = "design/ota/sizes.json"
@@ -59,12 +58,6 @@ class AgreementError(InputError, RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Transistor:
-    name: str
-    path: str
-
-
 @dataclass
 class Row:
     figure: str
@@ -95,22 +88,21 @@ class Row:
 
 def predict(design, sizes, folder=None):
     """The tool's operating point and figures at the design's nominal point, for the given sizes."""
-    sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
     needed = [name for device in topology(design) for name in (device.name, device.partner) if name] + list(PASSIVES)
-    missing = [name for name in needed if name not in sized]
+    missing = [name for name in needed if name not in sizes]
     if missing:
         raise AgreementError(f"the sizes file has no entry for {', '.join(missing)}")
-    op = Operating(design, sized, [nominal_point(design)], folder)
+    op = Operating(design, sizes, [nominal_point(design)], folder)
     figures = small_signal(design, op)
     devices = {}
     for device in topology(design):
         name, partner = device.name, device.partner
         point = op.devices[name]
         entry = {key.lower(): float(point[key][0]) for key in ("ID", "VGS", "VDS", "GM", "GDS", "VDSAT")}
-        entry["type"] = sized[name].type
+        entry["type"] = sizes[name].type
         devices[name] = entry
         if partner:
-            devices[partner] = dict(entry, type=sized[partner].type)
+            devices[partner] = dict(entry, type=sizes[partner].type)
     return {
         "devices": devices,
         "dc_gain": float(figures["gain"][0]),
@@ -121,43 +113,6 @@ def predict(design, sizes, folder=None):
 
 
 # simulation
-
-def transistors(text, cell=CELL):
-    """Every MOS device of the cell, by its name in the schematic and its instance path in ngspice."""
-    blocks = cells(text)
-    if cell not in blocks:
-        raise AgreementError(f"netlist: no .subckt named {cell}")
-    found = []
-
-    def walk(name, prefix, depth):
-        if depth > 8:
-            raise AgreementError(f"netlist: {name} nests too deep")
-        for words in blocks[name]["lines"]:
-            instance = words[0].lower()
-            models = [word for word in words if word.startswith("sky130_fd_pr__")]
-            if models and models[0].removeprefix("sky130_fd_pr__") in DEVICES:
-                found.append(Transistor(words[0][1:], f"{prefix}{instance}.m{models[0]}"))
-                continue
-            names = [word for word in words[1:] if "=" not in word]
-            if instance.startswith("x") and names and names[-1] in blocks:
-                walk(names[-1], f"{prefix}{instance}.", depth + 1)
-    walk(cell, "", 0)
-    names = [device.name for device in found]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise AgreementError(f"netlist: transistor names {', '.join(twice)} stand more than once")
-    if not found:
-        raise AgreementError(f"netlist: {cell} holds no transistor")
-    return found
-
-
-def library(point):
-    """The model lines of a point's process and resistor and capacitor corner."""
-    kit = find_kit()
-    if point.rc == "nominal":
-        return f".lib {kit.library} {point.process}"
-    return kit.corner_text(point.process, point.rc)
-
 
 def render_deck(design, netlist, devices, points=None):
     """The deck at the nominal point with every device printed, or at the points of one
@@ -173,30 +128,10 @@ def render_deck(design, netlist, devices, points=None):
         vcmi=conditions["vcmi"], vcmo=conditions["vcmo"],
         library=library(points[0]), netlist=Path(netlist).resolve(),
         load=f"{load['load_pf']:g}p", feedback=f"{back:g}p", sample=f"{sample:g}p",
-        replica=f"{back * sample / (back + sample):g}p",
+        replica=f"{feedback(load).series * 1e12:g}p",
         devices=[{"name": device.name, "path": device.path.lower()} for device in devices] if single else [],
         quantities=PRINTED,
     )
-
-
-def printed_numbers(text, pattern=FIGURE_LINE, error=AgreementError):
-    """Every value that a deck printed on a line that pattern matches as name and number, each once."""
-    values = {}
-    for line in text.splitlines():
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise error(f"simulation: {name} is printed as {value!r}, not a number") from None
-        if not math.isfinite(number):
-            raise error(f"simulation: {name} is {value}")
-        if name in values:
-            raise error(f"simulation: {name} is printed twice")
-        values[name] = number
-    return values
 
 
 def parse_figures(text, devices):
@@ -226,12 +161,9 @@ def read_netlist(netlist):
 
 def simulate(design, netlist, folder):
     netlist = Path(netlist)
-    devices = transistors(read_netlist(netlist))
+    devices = transistors(read_netlist(netlist), CELL)
     deck = render_deck(design, netlist, devices)
-    try:
-        run_ngspice(deck, folder)
-    except TableBuildError as error:
-        raise AgreementError(f"simulation: {error}") from None
+    run_ngspice(deck, folder)
     return parse_figures((Path(folder) / "ngspice.log").read_text(), devices)
 
 
@@ -433,8 +365,7 @@ def _number(value):
 
 def predict_points(design, sizes, points, folder=None):
     """The tool's block figures at every point, for the given sizes."""
-    sized = {name: Sized(device.type, device.l, device.nf, device.m, device.w) for name, device in sizes.items()}
-    op = Operating(design, sized, points, folder)
+    op = Operating(design, sizes, points, folder)
     figures = small_signal(design, op)
     return [{"dc_gain": float(figures["gain"][k]), "ugf": float(figures["ugf"][k]),
              "phase_margin": float(figures["phase_margin"][k]), "supply_current": float(op.supply_current[k])}
@@ -444,10 +375,7 @@ def predict_points(design, sizes, points, folder=None):
 def simulate_corner(arguments):
     """One ngspice run of a corner's points; the block figures of each point."""
     design, netlist, points, folder = arguments
-    try:
-        run_ngspice(render_deck(design, netlist, [], points), folder, GMIN_STEPPING)
-    except TableBuildError as error:
-        raise AgreementError(f"simulation: {error}") from None
+    run_ngspice(render_deck(design, netlist, [], points), folder, GMIN_STEPPING)
     values = printed_numbers((Path(folder) / "ngspice.log").read_text())
     found = []
     for k, point in enumerate(points):

@@ -4,10 +4,10 @@ import math
 import re
 from pathlib import Path
 
-from artsize.agree import library, printed_numbers
 from artsize.cli import InputError
-from artsize.comparator import DESIGN, NOMINAL, PREDICTION, load_design
-from artsize.tables import TableBuildError, deck_template, run_ngspice
+from artsize.comparator.design import DESIGN, load_design
+from artsize.comparator.sizing import NOMINAL, PREDICTION
+from artsize.ngspice import deck_template, library, printed_numbers, run_ngspice
 
 NETLIST = "build/netlists/comparator.spice"
 RUN = "build/agree/comparator"
@@ -109,10 +109,7 @@ def table(found):
 def simulate(design, netlist, run):
     if not Path(netlist).is_file():
         raise ComparatorAgreementError(f"{netlist}: no netlist; make netlists builds it")
-    try:
-        run_ngspice(render_deck(design, netlist), run)
-    except TableBuildError as error:
-        raise ComparatorAgreementError(f"simulation: {error}") from None
+    run_ngspice(render_deck(design, netlist), run)
     values = printed_numbers((Path(run) / "ngspice.log").read_text(), FIGURE_LINE, ComparatorAgreementError)
     return {side: threshold(side, window, values) for side, window in windows(design).items()}
 

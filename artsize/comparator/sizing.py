@@ -1,108 +1,20 @@
 import argparse
 import json
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from artsize import passives
-from artsize.cli import InputError
+from artsize.circuit import Point, headroom_points, write_sizes
+from artsize.comparator.design import DESIGN, ComparatorError, load_design
+from artsize.comparator.topology import CAPACITORS, CIRCUIT
 from artsize.devices import DEVICES
 from artsize.operating import OperatingError, fingers, solve
-from artsize.ota import Device, Point, headroom_points
-from artsize.sizes import write_sizes
 
-DESIGN = "design/comparator/design.toml"
 SIZES = "design/comparator/sizes.json"
 PREDICTION = "build/size/comparator.json"
 COMMAND = "artsize size comparator"
 NOMINAL = Point("tt", 27, 1.5)
-
-# One comparator, a resistive-divider latched comparator after Cho and Gray. Each side's input
-# and reference triode devices set the source conductance of that side's latch device, and the
-# side with the more conductance pulls its latch node down first. The IN+ side pulls LN, so OUTP
-# goes high when IN+ - IN- is past the threshold. LATCH low resets LP and LN to VDD and opens the
-# foot switch under all four triode devices, so no current flows between decisions, and the NAND
-# latch holds the outputs.
-TRIODES = (
-    Device("M1", None, "input_triode", "input triode, IN+ side", "SP", "INP", "FT", "VSS"),
-    Device("M2", None, "reference_triode", "reference triode, IN+ side", "SP", "REFN", "FT", "VSS"),
-    Device("M3", None, "input_triode", "input triode, IN- side", "SN", "INN", "FT", "VSS"),
-    Device("M4", None, "reference_triode", "reference triode, IN- side", "SN", "REFP", "FT", "VSS"),
-)
-LATCH = (
-    Device("M5", None, "latch_n", "latch, IN+ side", "LN", "LP", "SP", "VSS"),
-    Device("M6", None, "latch_n", "latch, IN- side", "LP", "LN", "SN", "VSS"),
-    Device("M7", None, "latch_p", "latch load, IN+ side", "LN", "LP", "VDD", "VDD"),
-    Device("M8", None, "latch_p", "latch load, IN- side", "LP", "LN", "VDD", "VDD"),
-    Device("M9", None, "reset_p", "reset of LN", "LN", "LATCH", "VDD", "VDD"),
-    Device("M10", None, "reset_p", "reset of LP", "LP", "LATCH", "VDD", "VDD"),
-    Device("M11", None, "enable_n", "foot switch under the triode devices", "FT", "LATCH", "VSS", "VSS"),
-)
-OUTPUT_LATCH = (
-    Device("M13", None, "gate_p", "output latch, OUTP pull-up from LN", "OUTP", "LN", "VDD", "VDD"),
-    Device("M14", None, "gate_p", "output latch, OUTP pull-up from OUTN", "OUTP", "OUTN", "VDD", "VDD"),
-    Device("M15", None, "gate_n", "output latch, OUTP pull-down from LN", "OUTP", "LN", "QP", "VSS"),
-    Device("M16", None, "gate_n", "output latch, OUTP pull-down from OUTN", "QP", "OUTN", "VSS", "VSS"),
-    Device("M17", None, "gate_p", "output latch, OUTN pull-up from LP", "OUTN", "LP", "VDD", "VDD"),
-    Device("M18", None, "gate_p", "output latch, OUTN pull-up from OUTP", "OUTN", "OUTP", "VDD", "VDD"),
-    Device("M19", None, "gate_n", "output latch, OUTN pull-down from LP", "OUTN", "LP", "QN", "VSS"),
-    Device("M20", None, "gate_n", "output latch, OUTN pull-down from OUTP", "QN", "OUTP", "VSS", "VSS"),
-)
-CIRCUIT = TRIODES + LATCH + OUTPUT_LATCH
-# Each side's branch capacitor, from its triode node to VSS, which the decision charges, so that
-# it rests on the branch's charge rather than on the first instant's currents.
-CAPACITORS = (("C1", "SP"), ("C2", "SN"))
-PORTS = ("inp", "inn", "refp", "refn", "latch", "outp", "outn", "vdd", "vss")
-
-SECTIONS = {
-    "conditions": ("input_cm", "vrefp", "vrefn"),
-    "threshold": ("share", "tolerance", "decision_vds"),
-}
-GROUPS = ("input_triode", "reference_triode", "latch_n", "latch_p", "reset_p", "enable_n", "gate_n", "gate_p")
-
-
-class ComparatorError(InputError, RuntimeError):
-    pass
-
-
-def load_design(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ComparatorError(f"{path}: cannot read the design file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ComparatorError(f"{path}: not valid TOML ({error})") from None
-    for section, keys in SECTIONS.items():
-        entry = data.get(section)
-        if not isinstance(entry, dict):
-            raise ComparatorError(f"{path}: section [{section}] is missing")
-        for key in keys:
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ComparatorError(f"{path}: [{section}] {key} = {value!r} is not a number")
-    groups = data.get("devices")
-    if not isinstance(groups, dict):
-        raise ComparatorError(f"{path}: section [devices] is missing")
-    for name in GROUPS:
-        group = groups.get(name)
-        if not isinstance(group, dict):
-            raise ComparatorError(f"{path}: [devices.{name}] is missing")
-        polarity = "p" if name.endswith("_p") else "n"
-        if group.get("type") not in DEVICES or DEVICES[group["type"]].polarity != polarity:
-            kind = "PMOS" if polarity == "p" else "NMOS"
-            raise ComparatorError(f"{path}: [devices.{name}] type {group.get('type')!r} is not a tabled {kind} device")
-        count = group.get("fingers")
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise ComparatorError(f"{path}: [devices.{name}] fingers = {count!r} is not a positive integer")
-        if isinstance(group.get("l"), bool) or not isinstance(group.get("l"), (int, float)):
-            raise ComparatorError(f"{path}: [devices.{name}] l = {group.get('l')!r} is not a number")
-    capacitor = data.get("branch_capacitor")
-    if not isinstance(capacitor, dict) or isinstance(capacitor.get("ff"), bool) or not isinstance(capacitor.get("ff"), (int, float)) \
-            or not capacitor["ff"] > 0:
-        raise ComparatorError(f"{path}: [branch_capacitor] ff is missing or not a positive number")
-    return data
 
 
 def sizes(design):

@@ -1,11 +1,17 @@
 import json
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from artsize.cli import InputError
 from artsize.devices import DEVICES
 
+HEADROOM = 0.100
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+HEADROOM_TEMPERATURES = (0, 85)
+HEADROOM_SUPPLIES = (1.4, 1.6)
+FINGER = {name: device.finger_width / 1000 for name, device in DEVICES.items()}
 MOS_MIN_LENGTH = {name: device.min_length / 1000 for name, device in DEVICES.items()}
 RESISTOR_WIDTH = {
     f"res_{kind}_po_{code}": float(code.replace("p", "."))
@@ -20,14 +26,94 @@ class SizeError(InputError, ValueError):
     pass
 
 
+class LimitsError(InputError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    temp: float
+    vdd: float
+    rc: str = "nominal"
+
+    @property
+    def name(self):
+        rc = "" if self.rc == "nominal" else f" rc {self.rc},"
+        return f"{self.process},{rc} {self.temp:g} C, {self.vdd:g} V"
+
+
+def headroom_points():
+    return [Point(p, t, v) for p in PROCESSES for t in HEADROOM_TEMPERATURES for v in HEADROOM_SUPPLIES]
+
+
+def read_limits(limits):
+    try:
+        return tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LimitsError(f"{limits}: cannot read the specification's limits ({error})") from None
+
+
+def signoff_points(limits):
+    """The sign-off corners, each at the temperatures and supplies of the binding rows."""
+    return [point for _, points in signoff_corners(limits) for point in points]
+
+
+def signoff_corners(limits):
+    """Each sign-off corner's name and its points at the temperatures and supplies of the
+    binding rows."""
+    data = read_limits(limits)
+    rows = [row for row in data.get("spec", []) if not row.get("stretch") and "at" in row]
+    corners = data.get("corner", [])
+    if not rows or not corners:
+        raise LimitsError(f"{limits}: no corners or no binding rows with an 'at' list")
+    temps = sorted({t for row in rows for t in row["at"]["temp"]})
+    supplies = sorted({v for row in rows for v in row["at"]["vdd"]})
+    found = []
+    for corner in corners:
+        if corner.get("res", "nominal") != corner.get("cap", corner.get("res", "nominal")):
+            raise LimitsError(f"{limits}: corner {corner['name']} moves resistors and capacitors apart")
+        rc = corner.get("res", "nominal")
+        found.append((corner["name"], [Point(corner["process"], t, v, rc) for t in temps for v in supplies]))
+    return found
+
+
 @dataclass(frozen=True)
 class Device:
+    """One device of a block, or the first of a pair, with the nets of its drain, gate, source
+    and body. A partner takes the mirror nets of the other side."""
+
     name: str
+    partner: str | None
+    group: str
+    role: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    # The partner's drain, gate, source and body where they are not the mirror nets of the
+    # first's, as in the CMFB amplifier, whose two branches differ.
+    partner_nets: tuple = None
+
+
+@dataclass(frozen=True)
+class Size:
+    """A device's size: type, length, fingers, multiplier and total width, in um. A MOS
+    device's width follows from its fingers where it is not given."""
+
     type: str
-    w: float
     l: float
-    nf: int
-    m: int
+    nf: int = 1
+    m: int = 1
+    w: float = None
+
+    def __post_init__(self):
+        if self.w is None:
+            object.__setattr__(self, "w", round(self.nf * FINGER.get(self.type, 0), 6))
+
+    @property
+    def count(self):
+        return self.nf * self.m
 
     @property
     def finger_width(self):
@@ -72,7 +158,7 @@ def _device(path, name, entry):
         raise SizeError(f"{where}: field l: {l} um is below the {kind} minimum of {MOS_MIN_LENGTH[kind]} um")
     if kind in RESISTOR_WIDTH and abs(w - RESISTOR_WIDTH[kind]) > 1e-9:
         raise SizeError(f"{where}: field w: {w} um does not match {kind}, which is {RESISTOR_WIDTH[kind]} um wide")
-    return Device(name, kind, w, l, nf, m)
+    return Size(kind, l, nf, m, w)
 
 
 def _length(where, field, value):

@@ -4,12 +4,11 @@ from typing import NamedTuple
 import numpy as np
 
 from artsize import passives
-from artsize.ota import (
-    HEADROOM, NO_ROOM, NOT_SATURATED, HeadroomError, Operating, Point, Sized, SizingError, headroom_points, signoff_points, topology,
-)
+from artsize.circuit import HEADROOM, RESISTOR_WIDTH, Point, Size, headroom_points, signoff_points
 from artsize.operating import fingers
-from artsize.predict import predict, small_signal
-from artsize.sizes import RESISTOR_WIDTH
+from artsize.ota.operating_point import NO_ROOM, HeadroomError, Operating, SizingError
+from artsize.ota.prediction import feedback, predict, small_signal
+from artsize.ota.topology import NOT_SATURATED, topology
 
 PASSES = 8
 UGF_TOLERANCE = 0.02
@@ -57,10 +56,9 @@ def currents(design, parasitics, bandwidth=1.0):
     input_current = gm1 / groups["input_pair"].gm_id
     folded = design["first_stage"]["topology"] == "folded_cascode"
     branch = design["first_stage"]["fold_ratio"] * input_current if folded else input_current
-    sample, back = load["sample_pf"] * 1e-12, load["feedback_pf"] * 1e-12
-    gate = parasitics.get("input", 0.0)
-    beta = back / (back + sample + gate)
-    effective_load = load["load_pf"] * 1e-12 + back * (sample + gate) / (back + sample + gate) + parasitics.get("output", 0.0)
+    network = feedback(load, parasitics.get("input", 0.0))
+    beta = network.beta
+    effective_load = load["load_pf"] * 1e-12 + network.series + parasitics.get("output", 0.0)
     gm12 = 2 * math.pi * targets["second_pole_ratio"] * beta * ugf * effective_load
     second = gm12 / groups["second_stage"].gm_id
     ratio = design["cmfb"]["mirror_ratio"]
@@ -123,12 +121,12 @@ def _resistor(kind_name, ohms, point):
     kind = kind_name.rsplit("_", 1)[0]
     width = RESISTOR_WIDTH[kind_name]
     length = passives.resistor_length(kind, width, ohms, point.process, "nominal", point.temp)
-    return Sized(kind_name, length, 1, 1, width)
+    return Size(kind_name, length, 1, 1, width)
 
 
 def _capacitor(farads, units):
     side = passives.square_side(farads, units)
-    return Sized("cap_mim_m3_1", side, 1, units, side)
+    return Size("cap_mim_m3_1", side, 1, units, side)
 
 
 # Mirror outputs, and the gate voltage each sees from the diode that sets it.
@@ -167,13 +165,13 @@ def assign(design, flows, previous, point, switch_fingers, pair=None, folder=Non
     def sized(name, group, current):
         vds, vsb = bias_of(name)
         if previous is not None and name in gates:
-            return Sized(group.type, group.l, _mirror_fingers(group, current, gates[name](previous), vds, vsb, point, folder))
-        return Sized(group.type, group.l, _fingers_for(design, name, group, current, vds, vsb, point, folder))
+            return Size(group.type, group.l, _mirror_fingers(group, current, gates[name](previous), vds, vsb, point, folder))
+        return Size(group.type, group.l, _fingers_for(design, name, group, current, vds, vsb, point, folder))
 
     for name, current in _device_currents(design, flows).items():
         group = groups[names[name][1]]
         if name == "M1" and pair is not None:
-            sizes[name] = Sized(group.type, group.l, pair)
+            sizes[name] = Size(group.type, group.l, pair)
             continue
         sizes[name] = sized(name, group, current)
     if design["cmfb"]["load"] == "folded" and previous is not None:
@@ -191,17 +189,17 @@ def assign(design, flows, previous, point, switch_fingers, pair=None, folder=Non
         for name, current in (("MC4", flows["cmfb_pair"] + folded), ("MC6", folded)):
             sizes[name] = sized(name, groups[names[name][1]], current)
     reference = groups["nmos_source"]
-    sizes["MB2"] = Sized(reference.type, reference.l, max(1, round(design["bias"]["reference_ratio"] * sizes["MB1"].nf)))
+    sizes["MB2"] = Size(reference.type, reference.l, max(1, round(design["bias"]["reference_ratio"] * sizes["MB1"].nf)))
     sizes.update(_cascode_bias(design, flows, point, sized, bias_of, folder))
     for name, group in (("MS1", "startup_sense"), ("MS2", "startup_injector")):
-        sizes[name] = Sized(groups[group].type, groups[group].l, groups[group].fingers)
+        sizes[name] = Size(groups[group].type, groups[group].l, groups[group].fingers)
     for name, group in (("MR1N", "switch_n"), ("MR1P", "switch_p"), ("MR2N", "switch_n"), ("MR2P", "switch_p")):
-        sizes[name] = Sized(groups[group].type, groups[group].l, switch_fingers)
+        sizes[name] = Size(groups[group].type, groups[group].l, switch_fingers)
     for name, (partner, _) in names.items():
         if partner:
             sizes[partner] = sizes[name]
     first = sizes["M1"]
-    sizes["MD"] = Sized(first.type, first.l, 4)
+    sizes["MD"] = Size(first.type, first.l, 4)
     compensation = design["compensation"]
     sizes["Cc"] = _capacitor(compensation["cc_pf"] * 1e-12, int(compensation["cc_units"]))
     sizes["Rz"] = _resistor(compensation["rz_resistor"], flows["rz"], point)
@@ -236,8 +234,8 @@ def _cascode_bias(design, flows, point, sized, bias_of, folder=None):
         current = count * per_finger
         diode = groups[replica_group]
         replica_finger = float(fingers(diode.type, diode.l, pair, folder).current(vgs, vgs, drop)[0][0])
-        result[triode] = Sized(bottom.type, bottom.l, count)
-        result[replica] = Sized(diode.type, diode.l, max(1, round(current / replica_finger)))
+        result[triode] = Size(bottom.type, bottom.l, count)
+        result[replica] = Size(diode.type, diode.l, max(1, round(current / replica_finger)))
         result[feed] = sized(feed, groups[sink], current)
     return result
 
@@ -397,7 +395,7 @@ def size(design, limits, folder=None):
         if worst_ron > target:
             switch_fingers = math.ceil(switch_fingers * worst_ron / target)
             for name in ("MR1N", "MR1P", "MR2N", "MR2P"):
-                sizes[name] = Sized(sizes[name].type, sizes[name].l, switch_fingers)
+                sizes[name] = Size(sizes[name].type, sizes[name].l, switch_fingers)
             op.refit_switches(sizes, design["conditions"]["vcmo"])
         # The settling is checked on a trial whose group choice is still moving too, since a
         # group's device type hardly moves the settling, and that saves a whole pass.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from artsize.cli import InputError
 from artsize.devices import DEVICES
-from artsize.sizes import RESISTOR_WIDTH
+from artsize.circuit import RESISTOR_WIDTH
 
 TOPOLOGIES = ("folded_cascode", "telescopic")
 CMFB_LOADS = ("folded", "mirror")

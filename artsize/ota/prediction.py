@@ -1,9 +1,10 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
-from artsize.operating import solve
-from artsize.ota import PER_FINGER, topology
+from artsize.operating import PER_FINGER, solve
+from artsize.ota.topology import topology
 from artsize.smallsignal import Network, crossing
 
 # 1 Hz for the DC gain, then 20 points a decade from 10 kHz. Between 1 Hz and 10 kHz only the
@@ -14,14 +15,19 @@ SWING_GAIN_ERROR = 0.01
 SWING_EDGE = 0.1
 
 
-def feedback(design, op):
-    """Feedback factor and the capacitance that the feedback network puts on each output."""
-    sample = design["load"]["sample_pf"] * 1e-12
-    back = design["load"]["feedback_pf"] * 1e-12
-    gate = op.devices["M1"]["CGG"]
-    beta = back / (back + sample + gate)
-    series = back * (sample + gate) / (back + sample + gate)
-    return beta, series
+class Feedback(NamedTuple):
+    beta: float
+    series: float
+    input_share: float
+
+
+def feedback(load, gate=0.0):
+    """Phase 2's capacitive network with the OTA's input capacitance gate, in F: the feedback
+    factor, the capacitance the network puts on each output, and the share of a step at Cs's
+    far plate that first reaches the OTA's input."""
+    sample, back = load["sample_pf"] * 1e-12, load["feedback_pf"] * 1e-12
+    total = back + sample + gate
+    return Feedback(back / total, back * (sample + gate) / total, sample / total)
 
 
 # The differential half circuit's nodes by the description's nets. Every other net is a
@@ -222,7 +228,7 @@ def cmfb_loop(design, op, figures):
     drain_pole = (d["MC6"]["GM"] + d["MC6"]["GMB"]) / (2 * math.pi * drain_node)
     # Output pole of the Miller pair: gm12 Cc / (C1 C2 + Cc (C1 + C2)).
     first = d["M12"]["CGG"] + d["M6"]["CDD"] + d["M8"]["CDD"]
-    _, series = feedback(design, op)
+    series = feedback(design["load"], op.devices["M1"]["CGG"]).series
     second = design["load"]["load_pf"] * 1e-12 + series + d["M12"]["CDD"] + d["M14"]["CDD"] + op.bias["CS"]
     output_pole = d["M12"]["GM"] * cc / (2 * math.pi * (first * second + cc * (first + second)))
     margin = 90 - np.degrees(np.arctan(ugf / diode_pole) + np.arctan(ugf / drain_pole) + np.arctan(ugf / output_pole))
@@ -255,7 +261,7 @@ def swing(design, op, figures):
     first-stage output level that M12 then needs."""
     vdd = op.vdd
     vcmo = design["conditions"]["vcmo"]
-    beta, _ = feedback(design, op)
+    beta = feedback(design["load"], op.devices["M1"]["CGG"]).beta
     loop0 = beta * figures["gain"]
     threshold = 1 / (SWING_GAIN_ERROR + 1 / loop0)
     vsg = op.bias["vsg_output"]
@@ -296,7 +302,7 @@ def slewing(design, op):
     device's current and its cascode's, since a cascode with less than the input device's
     current turns off."""
     targets = design["targets"]
-    _, series = feedback(design, op)
+    series = feedback(design["load"], op.devices["M1"]["CGG"]).series
     load = design["load"]["load_pf"] * 1e-12
     output = load + series + op.bias["Cc"] + op.bias["CS"]
     pull_up = op.bias["second"]

@@ -135,7 +135,11 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 
 | Folder | Holds |
 |---|---|
-| `artsize/` | the Python package: device table, gm/ID tables and lookup, OTA sizing and headroom check, kit resistor and capacitor equations, size file reader, netlisting, agreement check, power-up test, fold step test, comparator thresholds and their agreement check, common-centroid check |
+| `artsize/` | what every block uses: the command line, device table, kit resistor and capacitor equations, gm/ID tables and lookup, the interpolation, the batched operating-point reads and root finder (`operating.py`), the nodal network (`smallsignal.py`), device records, points, corners, limits and the sizes file (`circuit.py`), running ngspice and reading what it prints and writes (`ngspice.py`), netlisting, the common-centroid check |
+| `artsize/ota/` | the OTA's topology, design file, operating point, sizing, prediction, size command, agreement check and device table |
+| `artsize/comparator/` | the comparator's topology, design file, threshold sizing and agreement check |
+| `artsize/benches/` | our own simulations of the OTA that are not agreement checks: the power-up test and the fold step |
+| `artsize/decks/` | the jinja2 ngspice decks |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
 | `design/comparator/` | the comparator's `design.toml`, schematic, symbol and `sizes.json` |
 | `benches/study/` | study decks, with the switch on-resistance study |

@@ -8,7 +8,7 @@ Four triode devices set the source conductances of the latch's two sides. On the
 
 The latch is a cross-coupled pair of lvt inverters, M5 and M7 on LN and M6 and M8 on LP, with M5 and M6 on SP and SN. While LATCH is low, the PMOS resets M9 and M10 hold LN and LP at VDD and the foot switch is off, so no current flows between decisions. When LATCH rises, the side with the more conductance pulls its latch node down first, and the latch regenerates. A NAND latch, M13 to M20, holds OUTP and OUTN through the next reset, and OUTP is high when IN+ - IN- is past the threshold. A MIM capacitor C1 or C2 from each triode node to VSS is the capacitor in each branch of the reference circuit, which it adds to make the decision less sensitive to the devices' mismatch.
 
-The table lists the description in `artsize/comparator.py`, which the sizing and `tests/test_comparator_schematic.py` read.
+The table lists the description in `artsize/comparator/topology.py`, which the sizing and `tests/test_comparator_schematic.py` read.
 
 | Device | Group | Type | Drain | Gate | Source |
 |---|---|---|---|---|---|

@@ -10,7 +10,7 @@ The output common mode is sensed by a continuous-time RC divider (RS1, RS2 with 
 
 A constant-gm beta multiplier with a res_high_po resistor RB sets the reference. Every other bias is mirrored from the reference's two gate lines, VA for the NMOS and VP for the PMOS devices. Each cascode bias is a replica diode of the cascode it biases, standing on a long triode device that sets the Vds of the current source under that cascode. The second-stage current sources have their own gate line VPO, set by a sink and a PMOS diode. A start-up branch holds the injector MS2 on while the reference carries no current, through a res_xhigh_po pull-up RU, and turns it off once MS1 conducts. During phase 1 two transmission gates short the outputs together and the first-stage outputs together, so phase 2 starts from zero differential output.
 
-The table below is written by `make describe` from the tool's description of the OTA in `artsize/ota.py` (FOLDED, CMFB, BIAS and SWITCHES), which the headroom solve, the prediction and the agreement check read, with each device's type from `sizes.json`. Nets are those of the first device of a pair, and its partner takes the mirror nets of the other side.
+The table below is written by `make describe` from the tool's description of the OTA in `artsize/ota/topology.py` (FOLDED, CMFB, BIAS and SWITCHES), which the headroom solve, the prediction and the agreement check read, with each device's type from `sizes.json`. Nets are those of the first device of a pair, and its partner takes the mirror nets of the other side.
 
 | Device | Type | Group | Role | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The table below is written by `make describe` from the tool's description of the
 | vdd | inout | supply, 1.4 to 1.6 V, and the bodies of the PMOS devices |
 | vss | inout | ground, and the bodies of the NMOS devices and of the resistors |
 
-The bias is made inside, from the beta multiplier, so the OTA draws no bias current from outside and VCMO is its only reference input. The trim inputs come with the trim step. `tests/test_ota_schematic.py` netlists the schematic and holds every device's drain, gate, source and body, and each passive's ends, to a net list of its own. It also holds the first device of each pair to the tool's topology in `artsize/ota.py`, the port order to the symbol's, each model to the type in `sizes.json`, and every device of `sizes.json` to one drawn device.
+The bias is made inside, from the beta multiplier, so the OTA draws no bias current from outside and VCMO is its only reference input. The trim inputs come with the trim step. `tests/test_ota_schematic.py` netlists the schematic and holds every device's drain, gate, source and body, and each passive's ends, to a net list of its own. It also holds the first device of each pair to the tool's topology in `artsize/ota/topology.py`, the port order to the symbol's, each model to the type in `sizes.json`, and every device of `sizes.json` to one drawn device.
 
 ## The designer's choices
 
@@ -252,7 +252,7 @@ It printed these against the specification's binding rows, each at its worst sig
 | supply_current | 1.106 mA | at most 1.2 mA | ff, rc low, 85 C, 1.6 V |
 | output_swing | 2.360 Vpp differential | at least 1.6 Vpp | ss, rc low, 85 C, 1.4 V |
 
-The gain, the unity-gain frequency, the crossover and the phase margin come from a nodal solve of the differential half circuit over frequency (`artsize/predict.py`). It is built from the description of the OTA: every device with a terminal on a net of the differential signal path is its four-terminal conductance matrix (gm, gds, gmb) and BSIM4's capacitance matrix from the tables, with its junctions at the drawn diffusion, at its own operating point and corner, and every passive is its kit value. The reset switches are off, as in phase 2. Their gates sit 0.7 V past their sources, below the tables' Vgs range, so we take their capacitances at Vgs = 0 and leave their channels out. In the first sizing, with their conductance at Vgs = 0, the gain at fs, 85 C, 1.4 V read 67.8 dB against 84.1 dB in ngspice. The loop is opened at the input pair's transconductance. The settling rule reads this nodal solve too. Only the unity-gain frequency target of each sizing pass still reads the sizing's first-order estimate, the half circuit with reciprocal capacitances from cgs, cgd and cdd, and the settling rule then moves that target.
+The gain, the unity-gain frequency, the crossover and the phase margin come from a nodal solve of the differential half circuit over frequency (`artsize/ota/prediction.py`). It is built from the description of the OTA: every device with a terminal on a net of the differential signal path is its four-terminal conductance matrix (gm, gds, gmb) and BSIM4's capacitance matrix from the tables, with its junctions at the drawn diffusion, at its own operating point and corner, and every passive is its kit value. The reset switches are off, as in phase 2. Their gates sit 0.7 V past their sources, below the tables' Vgs range, so we take their capacitances at Vgs = 0 and leave their channels out. In the first sizing, with their conductance at Vgs = 0, the gain at fs, 85 C, 1.4 V read 67.8 dB against 84.1 dB in ngspice. The loop is opened at the input pair's transconductance. The settling rule reads this nodal solve too. Only the unity-gain frequency target of each sizing pass still reads the sizing's first-order estimate, the half circuit with reciprocal capacitances from cgs, cgd and cdd, and the settling rule then moves that target.
 
 The common mode has more than one loop. Besides the CMFB, the output common mode returns to the input pair through Cf / (Cf + Cs) = 0.5, and the tail's output conductance turns that into a positive loop, so a return ratio taken in the CMFB path alone reads a loop that is not there (design review finding 26). The prediction therefore steps VCMO in the closed capacitive loop, where every common-mode loop takes part, and reports the output common mode's overshoot over its value 200 ns later and the time of its peak. The common-mode half circuit holds one side's devices whole and the shared ones (the tail, the CMFB amplifier and the bias, whose lines the common mode moves too) at half their value, and it is integrated by the trapezoidal rule in 40 ps steps. `tests/test_predict.py::test_common_mode_step_against_the_netlist` holds the prediction at tt to a 20 mV VCMO step in ngspice on the OTA's netlist. At ac3b8e3 it gave 1.7% predicted against 3.3% simulated, within its 3 points, peaking 19.3 and 18.8 ns after the step. In the first sizing, with the bias lines held as ideal grounds, the prediction gave 6.4% where the simulation gave 11.0%, so they stay in the circuit.
 

@@ -1,6 +1,6 @@
 # Step cases
 
-Waveform files in the form that the step deck's `wrdata` writes, a header of the vector names and then rows of numbers. `write_cases.py` writes them all, and since wrdata's header must stay the first line, the files cannot say so themselves. `tests/test_step.py` holds the committed files to what the script writes, and reads each with `artsize.step.read_waveform`, which must accept `good.txt` and refuse every other file.
+Waveform files in the form that the step deck's `wrdata` writes, a header of the vector names and then rows of numbers. `write_cases.py` writes them all, and since wrdata's header must stay the first line, the files cannot say so themselves. `tests/test_step.py` holds the committed files to what the script writes, and reads each with `artsize.benches.step.read_waveform`, which must accept `good.txt` and refuse every other file.
 
 | File | What is wrong |
 |---|---|
