@@ -1,10 +1,4 @@
-"""Write a laygo2 design to GDS through klayout.db.
-
-laygo2's own GDS writer needs gdspy and drops instance transforms, so we write the
-database ourselves. Each distinct virtual instance becomes a GDS cell; an instance
-whose params name a device carries that name as GDS property 1, which the
-common-centroid check reads.
-"""
+"""Write a laygo2 design to GDS through klayout.db."""
 
 from pathlib import Path
 
@@ -12,6 +6,7 @@ import numpy as np
 import klayout.db as kdb
 import laygo2.object.physical as physical
 
+# We store each device instance's name in this GDS property, which the common-centroid check reads.
 DEVICE_PROPERTY = 1
 LABEL_PURPOSE = "label"
 PIN_PURPOSE = "pin"
@@ -42,10 +37,12 @@ def _trans(transform, xy):
 
 def _box(rect):
     xy = np.sort(np.asarray(rect.xy), axis=0)
-    hx, vx = int(getattr(rect, "hextension", 0)), int(getattr(rect, "vextension", 0))
-    return kdb.Box(int(xy[0][0]) - hx, int(xy[0][1]) - vx, int(xy[1][0]) + hx, int(xy[1][1]) + vx)
+    hextension, vextension = int(getattr(rect, "hextension", 0)), int(getattr(rect, "vextension", 0))
+    return kdb.Box(int(xy[0][0]) - hextension, int(xy[0][1]) - vextension,
+                   int(xy[1][0]) + hextension, int(xy[1][1]) + vextension)
 
 
+# We write the database ourselves because laygo2's GDS writer needs gdspy and drops instance transforms.
 class Writer:
     def __init__(self, layermap=None):
         self.layermap = layermap or load_layermap()
@@ -70,11 +67,11 @@ class Writer:
                 raise TypeError(f"the GDS writer cannot place a {type(element).__name__}")
 
     def _cell_for(self, vinst):
-        elements = [e for e in vinst.native_elements.values() if not isinstance(e, physical.Pin)]
-        key = (vinst.cellname, tuple(sorted((tuple(e.layer), _box(e).to_s())
-                                            for e in elements if isinstance(e, physical.Rect))))
+        elements = [element for element in vinst.native_elements.values() if not isinstance(element, physical.Pin)]
+        key = (vinst.cellname, tuple(sorted((tuple(element.layer), _box(element).to_s())
+                                            for element in elements if isinstance(element, physical.Rect))))
         if key not in self.cells:
-            count = sum(1 for k in self.cells if k[0] == vinst.cellname)
+            count = sum(1 for existing in self.cells if existing[0] == vinst.cellname)
             cell = self.layout.create_cell(f"{self.top_name}_{vinst.cellname}_{count}")
             self._shapes(cell, elements)
             self.cells[key] = cell

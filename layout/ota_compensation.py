@@ -1,9 +1,4 @@
-"""One side's Miller branch: Cc as a 2 x 2 array of MIM units in series with the nulling resistor Rz.
-
-The MIM units share one met3 bottom plate (port a) and one met4 top plate, which
-runs over to a via stack on Rz's upper contact (net mid). Rz's lower contact is port b,
-and a p+ tap beside Rz ties its body to vss.
-"""
+"""One side's Miller branch, Cc as a 2 x 2 array of MIM units in series with the nulling resistor Rz."""
 
 import argparse
 import sys
@@ -45,57 +40,57 @@ def nm(um):
 
 def generate(sizes):
     cap, res = check(sizes)
-    w, l = nm(cap.w), nm(cap.l)
+    unit_width, unit_length = nm(cap.w), nm(cap.l)
     dsn = database.Design(name=CELL, libname="artsize")
 
     # capacitor array on one bottom plate
-    step_x, step_y = w + UNIT_SPACE, l + UNIT_SPACE
+    step_x, step_y = unit_width + UNIT_SPACE, unit_length + UNIT_SPACE
     units = []
     for i in range(2):
         for j in range(2):
-            unit = templates.mim.generate(name=f"cc_{i}{j}", params={"w": w, "l": l})
+            unit = templates.mim.generate(name=f"cc_{i}{j}", params={"w": unit_width, "l": unit_length})
             unit.xy = np.array([i * step_x, j * step_y])
             dsn.append(unit)
             units.append(unit)
-    e = rules.CAPM_MET3_ENCLOSURE
-    right, top = step_x + w + e, step_y + l + e
-    dsn.append(physical.Rect(xy=[[-e, -e], [right, top]], layer=["met3", "drawing"]))
-    pads = np.array([np.sort(np.asarray(u.pins["TOP"].xy), axis=0) for u in units])
+    enclosure = rules.CAPM_MET3_ENCLOSURE
+    right, top = step_x + unit_width + enclosure, step_y + unit_length + enclosure
+    dsn.append(physical.Rect(xy=[[-enclosure, -enclosure], [right, top]], layer=["met3", "drawing"]))
+    pads = np.array([np.sort(np.asarray(unit.pins["TOP"].xy), axis=0) for unit in units])
     top_plate = [pads[:, 0].min(axis=0), pads[:, 1].max(axis=0)]
     dsn.append(physical.Rect(xy=top_plate, layer=["met4", "drawing"]))
 
-    # nulling resistor beside the array, its upper contact level with the array's middle
+    # nulling resistor beside the array
     width = res.type.rsplit("_", 1)[1]
     length = nm(res.l)
     params = {"width": width, "l": length}
     x0, _, x1, _ = templates.resistor_extent(params)
     stack_half = rules.VIA3 // 2 + rules.MET3_VIA3_ENCLOSURE
-    xr = templates.snap(right + STACK_CLEARANCE + max(stack_half, -x0))
-    yr = templates.snap(top / 2 - length)
+    rz_x = templates.snap(right + STACK_CLEARANCE + max(stack_half, -x0))
+    rz_y = templates.snap(top / 2 - length)
     rz = templates.resistor.generate(name="rz", params=params)
-    rz.xy = np.array([xr, yr])
+    rz.xy = np.array([rz_x, rz_y])
     dsn.append(rz)
 
-    # mid: top plate over to a via stack on the resistor's upper contact
+    # net mid, top plate to Rz
     plus = np.sort(np.asarray(rz.pins["PLUS"].xy), axis=0)
-    xs, ys = int(plus.mean(axis=0)[0]), int(plus.mean(axis=0)[1])
-    templates.via_stack(dsn, xs, ys, "met1", "met4")
-    h = MET4_STRAP // 2
-    dsn.append(physical.Rect(xy=[[int(top_plate[1][0]) - MET4_STRAP, ys - h], [xs + h, ys + h]],
-                             layer=["met4", "drawing"]))
+    stack_x, stack_y = int(plus.mean(axis=0)[0]), int(plus.mean(axis=0)[1])
+    templates.via_stack(dsn, stack_x, stack_y, "met1", "met4")
+    half = MET4_STRAP // 2
+    dsn.append(physical.Rect(xy=[[int(top_plate[1][0]) - MET4_STRAP, stack_y - half],
+                                 [stack_x + half, stack_y + half]], layer=["met4", "drawing"]))
 
     # body tie
     _, y_low, _, y_high = templates.resistor_extent(params)
     tie = templates.tap.generate(name="rz_tie", params={"length": y_high - y_low, "vertical": True})
-    xt = xr + x1 + TIE_GAP + templates.TAP_WIDTH // 2
-    tie.xy = np.array([xt, yr + y_low])
+    tie_x = rz_x + x1 + TIE_GAP + templates.TAP_WIDTH // 2
+    tie.xy = np.array([tie_x, rz_y + y_low])
     dsn.append(tie)
 
     # ports
-    grids.port(dsn, "a", "met3", [[-e, top // 2], [0, top // 2]])
+    grids.port(dsn, "a", "met3", [[-enclosure, top // 2], [0, top // 2]])
     minus = np.sort(np.asarray(rz.pins["MINUS"].xy), axis=0)
-    grids.port(dsn, "b", "met1", [[xs, int(minus[0][1])], [xs, int(minus[1][1])]])
-    grids.port(dsn, "vss", "met1", [[xt, yr + y_low], [xt, yr + y_high]])
+    grids.port(dsn, "b", "met1", [[stack_x, int(minus[0][1])], [stack_x, int(minus[1][1])]])
+    grids.port(dsn, "vss", "met1", [[tie_x, rz_y + y_low], [tie_x, rz_y + y_high]])
     return dsn
 
 

@@ -1,9 +1,4 @@
-"""OTA input pair M1/M2: common centroid in two rows, ABBA over BAAB, dummies at the row ends.
-
-Row 1 faces up (gates on top) and row 2 is mirrored below it, so both rows bring
-their sources and drains into one channel of met2 tracks between them. Each group of
-fingers is one MOS tile tagged with its device name for the common-centroid check.
-"""
+"""OTA input pair M1/M2, common centroid in two rows, ABBA over BAAB."""
 
 import argparse
 import sys
@@ -53,19 +48,19 @@ def plan(sizes):
         raise LayoutError(f"{FIRST}: nf = {first.nf}; two rows of ABBA need groups of an even finger count")
     if dummy.nf != 4:
         raise LayoutError(f"{DUMMY}: nf = {dummy.nf}; one dummy finger at each end of each row makes 4")
-    g = first.nf // 4
+    group = first.nf // 4
     rows = []
     for order in ((FIRST, SECOND, SECOND, FIRST), (SECOND, FIRST, FIRST, SECOND)):
-        row = [(DUMMY, 0, 1)] + [(name, 1 + i * g, g) for i, name in enumerate(order)]
-        rows.append(row + [(DUMMY, 1 + 4 * g, 1)])
-    return rows, g
+        row = [(DUMMY, 0, 1)] + [(name, 1 + i * group, group) for i, name in enumerate(order)]
+        rows.append(row + [(DUMMY, 1 + 4 * group, 1)])
+    return rows, group
 
 
 def generate(sizes):
-    rows, g = plan(sizes)
+    rows, group = plan(sizes)
     device = sizes[FIRST]
     length = int(round(device.l * 1000))
-    last = 2 + 4 * g  # last source/drain column
+    last = 2 + 4 * group  # last source/drain column
     place = grids.mos_placement(length)
     m1m2 = grids.met1_met2(length)
     m3m2 = grids.met3_met2(length)
@@ -74,6 +69,7 @@ def generate(sizes):
     dsn = database.Design(name=CELL, libname="artsize")
 
     # devices
+    # We mirror row 2 below row 1 so that both rows share one met2 channel for sources and drains.
     for index, (row, transform, origin) in enumerate(((rows[0], "R0", 0), (rows[1], "MX", ROW2_ORIGIN))):
         for name, column, fingers in row:
             tile = templates.mos.generate(
@@ -82,10 +78,11 @@ def generate(sizes):
             dsn.place(inst=tile, grid=place, mn=[column, origin])
 
     # sources to the tail track, through both rows
-    sources = sorted({c for row in rows for name, s, f in row if name != DUMMY for c in range(s, s + f + 1, 2)}
+    sources = sorted({column for row in rows for name, start, fingers in row if name != DUMMY
+                      for column in range(start, start + fingers + 1, 2)}
                      | {0, 1, last - 1, last})
-    for c in sources:
-        dsn.route(grid=m1m2, mn=[[c, ROW1_STRIP], [c, CHANNEL["tail"]], [c, ROW2_STRIP]],
+    for column in sources:
+        dsn.route(grid=m1m2, mn=[[column, ROW1_STRIP], [column, CHANNEL["tail"]], [column, ROW2_STRIP]],
                   via_tag=[False, True, False])
     dsn.route(grid=m1m2, mn=[[0, CHANNEL["tail"]], [last, CHANNEL["tail"]]])
 
@@ -97,9 +94,9 @@ def generate(sizes):
             if name == DUMMY:
                 continue
             key = f"row{index + 1}_{output[name]}"
-            for c in range(start + 1, start + fingers, 2):
-                dsn.route(grid=m1m2, mn=[[c, strip], [c, CHANNEL[key]]], via_tag=[False, True])
-                spans.setdefault(key, []).append(c)
+            for column in range(start + 1, start + fingers, 2):
+                dsn.route(grid=m1m2, mn=[[column, strip], [column, CHANNEL[key]]], via_tag=[False, True])
+                spans.setdefault(key, []).append(column)
     strap = {"outn": -1, "outp": last + 1}
     for key, columns in spans.items():
         net = key.split("_")[1]
@@ -109,7 +106,7 @@ def generate(sizes):
         dsn.route(grid=m1m2, mn=[[column, CHANNEL[f"row1_{net}"]], [column, CHANNEL[f"row2_{net}"]]],
                   via_tag=[True, True])
 
-    # gates, M1 on inp and M2 on inn, with the rows' tracks joined by met3 straps at the sides
+    # gates, M1 on inp and M2 on inn
     gate_net = {FIRST: "inp", SECOND: "inn"}
     tracks = {("inp", 1): ROW1_TOP_GATE, ("inn", 1): ROW1_FAR_GATE,
               ("inp", 2): ROW2_NEAR_GATE, ("inn", 2): ROW2_FAR_GATE}
@@ -119,20 +116,24 @@ def generate(sizes):
         for name, start, fingers in row:
             if name == DUMMY:
                 continue
-            c = start + fingers // 2
-            t = tracks[(gate_net[name], index)]
-            dsn.route(grid=m1m2, mn=[[c, bars[index]], [c, t]], via_tag=[False, True])
+            centre = start + fingers // 2
+            gate_track = tracks[(gate_net[name], index)]
+            dsn.route(grid=m1m2, mn=[[centre, bars[index]], [centre, gate_track]], via_tag=[False, True])
+
+    # gate tracks, met3 straps at the sides
     for net, column in gate_strap.items():
         for index in (1, 2):
-            t = tracks[(net, index)]
-            centres = [s + f // 2 for name, s, f in rows[index - 1] if gate_net.get(name) == net]
+            gate_track = tracks[(net, index)]
+            centres = [start + fingers // 2 for name, start, fingers in rows[index - 1] if gate_net.get(name) == net]
             ends = sorted(centres + [column])
-            dsn.route(grid=m1m2, mn=[[ends[0], t], [ends[-1], t]])
+            dsn.route(grid=m1m2, mn=[[ends[0], gate_track], [ends[-1], gate_track]])
         dsn.route(grid=m3m2, mn=[[column, tracks[(net, 1)]], [column, tracks[(net, 2)]]],
                   via_tag=[True, True])
 
-    # guard ring, p+ tied to vss, with the dummy gates run out to it
+    # guard ring, p+ tied to vss
     ring = guard_ring(dsn, place, -3, last + 3, RING_BOTTOM, RING_TOP, pitch, track)
+
+    # dummy gates to the ring
     for vinst in dsn.virtual_instances.values():
         if (vinst.params or {}).get("device") != DUMMY:
             continue
@@ -156,16 +157,16 @@ def generate(sizes):
 
 def guard_ring(dsn, place, left, right, bottom, top, pitch, track):
     """Four tap segments around the block; corners overlap on bare tap and metal only."""
-    h = templates.TAP_WIDTH // 2
-    corner = h + 200
+    half = templates.TAP_WIDTH // 2
+    corner = half + 200
     width, height = (right - left) * pitch, (top - bottom) * track
-    for name, n in (("ring_bottom", bottom), ("ring_top", top)):
-        dsn.place(inst=templates.tap.generate(name=name, params={"length": width, "extension": h}),
-                  grid=place, mn=[left, n])
-    for name, m in (("ring_left", left), ("ring_right", right)):
+    for name, row in (("ring_bottom", bottom), ("ring_top", top)):
+        dsn.place(inst=templates.tap.generate(name=name, params={"length": width, "extension": half}),
+                  grid=place, mn=[left, row])
+    for name, column in (("ring_left", left), ("ring_right", right)):
         segment = templates.tap.generate(
             name=name, params={"length": height - 2 * corner, "extension": corner, "vertical": True})
-        segment.xy = np.array([m * pitch, bottom * track + corner])
+        segment.xy = np.array([column * pitch, bottom * track + corner])
         dsn.append(segment)
     return {"left": left * pitch, "right": right * pitch,
             "top": [[left * pitch, top * track], [right * pitch, top * track]]}

@@ -5,7 +5,7 @@ import laygo2.object.physical as physical
 import laygo2.object.template as template
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
-from . import rules as r
+from . import rules
 from .templates import gate_pitch
 
 TRACK = 600  # met2 track pitch; also the placement step in y
@@ -15,12 +15,13 @@ MET3_TRACK_WIDTH = 400
 
 
 def _via_template(name, cut, size, low, low_enclosure, high, high_enclosure):
-    h = size // 2
+    half = size // 2
 
     def rects():
-        shapes = {"cut": physical.Rect(xy=[[-h, -h], [h, h]], layer=[cut, "drawing"])}
-        for layer, e in ((low, low_enclosure), (high, high_enclosure)):
-            shapes[layer] = physical.Rect(xy=[[-h - e, -h - e], [h + e, h + e]], layer=[layer, "drawing"])
+        shapes = {"cut": physical.Rect(xy=[[-half, -half], [half, half]], layer=[cut, "drawing"])}
+        for layer, enclosure in ((low, low_enclosure), (high, high_enclosure)):
+            pad = half + enclosure
+            shapes[layer] = physical.Rect(xy=[[-pad, -pad], [pad, pad]], layer=[layer, "drawing"])
         return shapes
 
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
@@ -33,8 +34,10 @@ def _via_template(name, cut, size, low, low_enclosure, high, high_enclosure):
                                         pins_func=lambda params: {}, generate_func=generate)
 
 
-via1 = _via_template("via1", "via", r.VIA1, "met1", r.MET1_VIA1_ENCLOSURE, "met2", r.MET2_VIA1_ENCLOSURE)
-via2 = _via_template("via2", "via2", r.VIA2, "met2", r.MET2_VIA2_ENCLOSURE, "met3", r.MET3_VIA2_ENCLOSURE)
+via1 = _via_template("via1", "via", rules.VIA1,
+                     "met1", rules.MET1_VIA1_ENCLOSURE, "met2", rules.MET2_VIA1_ENCLOSURE)
+via2 = _via_template("via2", "via2", rules.VIA2,
+                     "met2", rules.MET2_VIA2_ENCLOSURE, "met3", rules.MET3_VIA2_ENCLOSURE)
 
 
 def mos_placement(length):
@@ -80,9 +83,9 @@ def port(dsn, net, layer, xy):
     """A labelled pin along a wire's centre line, one track width wide."""
     widths = {"met1": MET1_TRACK_WIDTH, "met2": MET2_TRACK_WIDTH, "met3": MET3_TRACK_WIDTH, "met4": MET3_TRACK_WIDTH}
     (x0, y0), (x1, y1) = np.sort(np.asarray(xy), axis=0)
-    h = widths[layer] // 2
+    half = widths[layer] // 2
     if x0 == x1:
-        box = [[x0 - h, y0], [x1 + h, y1]]
+        box = [[x0 - half, y0], [x1 + half, y1]]
     else:
-        box = [[x0, y0 - h], [x1, y1 + h]]
+        box = [[x0, y0 - half], [x1, y1 + half]]
     dsn.append(physical.Pin(xy=np.array(box), layer=[layer, "pin"], netname=net, name=f"port_{net}"))

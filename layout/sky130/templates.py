@@ -1,9 +1,4 @@
-"""laygo2 templates for SKY130: MOS tiles, taps, guard-ring segments, MIM and poly resistor units.
-
-Every template is drawn in nm from the rules in rules.py. A template is a laygo2
-UserDefinedTemplate whose generate function returns a VirtualInstance, so a generator
-places and routes it like any other laygo2 instance.
-"""
+"""laygo2 templates for SKY130 MOS tiles, taps, MIM and poly resistor units, in nm."""
 
 import numpy as np
 import laygo2.object.physical as physical
@@ -12,13 +7,13 @@ import laygo2.object.template as template
 from artsize.devices import DIFFUSION_LENGTH, device_type
 from layout import LayoutError
 
-from . import rules as r
+from . import rules
 
-# Layers of each device we draw. Finger width and minimum length come from the device
-# table that the gm/ID tables are made from, so a table is always at the drawn width.
 LAYERS = {
     "nfet_01v8_lvt": {"implant": "nsdm", "markers": ["lvtn"], "well": None},
 }
+# We take finger width and minimum length from the device table that the gm/ID tables
+# are made from, so a table is always at the drawn width.
 DEVICES = {
     name: {
         **layers,
@@ -37,7 +32,7 @@ def gate_pitch(length):
 
 
 def snap(value):
-    return int(round(value / r.GRID)) * r.GRID
+    return int(round(value / rules.GRID)) * rules.GRID
 
 
 def cuts(start, stop, size, space, enclosure):
@@ -69,8 +64,8 @@ class Drawing:
         self.pins[name] = physical.Pin(xy=xy, layer=[layer, "drawing"], netname=name)
 
     def square(self, layer, x, y, size):
-        h = size // 2
-        self.rect(layer, x - h, y - h, x + h, y + h)
+        half = size // 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
 
 
 def _user_template(name, draw):
@@ -105,25 +100,26 @@ def _user_template(name, draw):
     )
 
 
-def _contact_column(d, x, y0, y1, enclosure):
+def _contact_column(drawing, x, y0, y1, enclosure):
     """licon, li1, mcon and met1 over a strip of diffusion from y0 to y1 at x."""
-    licons = cuts(y0, y1, r.LICON, r.LICON_SPACE, enclosure)
+    licons = cuts(y0, y1, rules.LICON, rules.LICON_SPACE, enclosure)
     for y in licons:
-        d.square("licon1", x, y, r.LICON)
-    li0, li1 = licons[0] - r.LICON // 2 - r.LI_LICON_END, licons[-1] + r.LICON // 2 + r.LI_LICON_END
-    d.rect("li1", x - r.LI_WIDTH // 2, li0, x + r.LI_WIDTH // 2, li1)
-    mcons = cuts(li0, li1, r.MCON, r.MCON_SPACE, 0)
+        drawing.square("licon1", x, y, rules.LICON)
+    li_bottom = licons[0] - rules.LICON // 2 - rules.LI_LICON_END
+    li_top = licons[-1] + rules.LICON // 2 + rules.LI_LICON_END
+    drawing.rect("li1", x - rules.LI_WIDTH // 2, li_bottom, x + rules.LI_WIDTH // 2, li_top)
+    mcons = cuts(li_bottom, li_top, rules.MCON, rules.MCON_SPACE, 0)
     for y in mcons:
-        d.square("mcon", x, y, r.MCON)
-    half = r.MCON // 2 + r.MET1_MCON_SIDE
-    return (x - half, mcons[0] - r.MCON // 2 - r.MET1_MCON_END,
-            x + half, mcons[-1] + r.MCON // 2 + r.MET1_MCON_END)
+        drawing.square("mcon", x, y, rules.MCON)
+    half = rules.MCON // 2 + rules.MET1_MCON_SIDE
+    return (x - half, mcons[0] - rules.MCON // 2 - rules.MET1_MCON_END,
+            x + half, mcons[-1] + rules.MCON // 2 + rules.MET1_MCON_END)
 
 
 # MOS tile
 MOS_DIFF_Y0 = 300
 MOS_GATE_GAP = 300
-MOS_BAR = r.LICON + 2 * r.LICON_POLY_ENCLOSURE
+MOS_BAR = rules.LICON + 2 * rules.LICON_POLY_ENCLOSURE
 MOS_TOP_MARGIN = 270
 
 
@@ -133,57 +129,59 @@ def mos_height(device):
 
 
 def draw_mos(params):
-    """nf fingers side by side, sources and drains on met1 columns at x = k * pitch.
+    """Fingers side by side, sources and drains on met1 columns at x = k * pitch.
 
     The diffusion runs half a source/drain past the box on both sides, so tiles placed
     edge to edge share their end diffusion and contacts.
     """
     device = params["device_type"]
     spec = DEVICES[device]
-    nf = int(params["nf"])
+    fingers = int(params["nf"])
     length = int(params["l"])
     if length < spec["min_length"]:
         raise LayoutError(f"{device}: L = {length} nm is below {spec['min_length']} nm")
     width = spec["finger_width"]
     pitch = gate_pitch(length)
     height = mos_height(device)
-    d = Drawing([[0, 0], [nf * pitch, height]])
+    drawing = Drawing([[0, 0], [fingers * pitch, height]])
 
+    # diffusion, implant, markers and well
     y0, y1 = MOS_DIFF_Y0, MOS_DIFF_Y0 + width
-    x0, x1 = -SOURCE_DRAIN // 2, nf * pitch + SOURCE_DRAIN // 2
-    d.rect("diff", x0, y0, x1, y1)
-    e = r.IMPLANT_ENCLOSURE
-    d.rect(spec["implant"], x0 - e, y0 - e, x1 + e, y1 + e)
-    v = r.VT_GATE_ENCLOSURE
+    x0, x1 = -SOURCE_DRAIN // 2, fingers * pitch + SOURCE_DRAIN // 2
+    drawing.rect("diff", x0, y0, x1, y1)
+    margin = rules.IMPLANT_ENCLOSURE
+    drawing.rect(spec["implant"], x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    margin = rules.VT_GATE_ENCLOSURE
     for marker in spec["markers"]:
-        d.rect(marker, x0 - v, y0 - v, x1 + v, y1 + v)
+        drawing.rect(marker, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
     if spec["well"]:
-        w = r.NWELL_DIFF_ENCLOSURE
-        d.rect(spec["well"], x0 - w, y0 - w, x1 + w, y1 + w)
+        margin = rules.NWELL_DIFF_ENCLOSURE
+        drawing.rect(spec["well"], x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
     # gates and the poly bar that joins them
     bar0 = y1 + MOS_GATE_GAP
     bar1 = bar0 + MOS_BAR
-    centres = [snap((i + 0.5) * pitch) for i in range(nf)]
-    for c in centres:
-        d.rect("poly", c - length // 2, y0 - r.POLY_ENDCAP - 20, c + length // 2, bar1)
-    d.rect("poly", centres[0] - length // 2, bar0, centres[-1] + length // 2, bar1)
-    yc = (bar0 + bar1) // 2
-    for c in centres:
-        d.square("licon1", c, yc, r.LICON)
-        d.square("mcon", c, yc, r.MCON)
-    n = r.LICON // 2 + r.NPC_LICON_ENCLOSURE
-    d.rect("npc", centres[0] - n, yc - n, centres[-1] + n, yc + n)
-    li = r.LICON // 2 + r.LI_LICON_END
-    d.rect("li1", centres[0] - li, yc - r.LI_WIDTH // 2, centres[-1] + li, yc + r.LI_WIDTH // 2)
-    half = max(r.MCON // 2 + r.MET1_MCON_END, 200)
-    m = r.MCON // 2 + r.MET1_MCON_SIDE
-    d.pin("G", "met1", centres[0] - half, yc - m, centres[-1] + half, yc + m)
+    centres = [snap((i + 0.5) * pitch) for i in range(fingers)]
+    for centre in centres:
+        drawing.rect("poly", centre - length // 2, y0 - rules.POLY_ENDCAP - 20, centre + length // 2, bar1)
+    drawing.rect("poly", centres[0] - length // 2, bar0, centres[-1] + length // 2, bar1)
+    bar_y = (bar0 + bar1) // 2
+    for centre in centres:
+        drawing.square("licon1", centre, bar_y, rules.LICON)
+        drawing.square("mcon", centre, bar_y, rules.MCON)
+    npc_half = rules.LICON // 2 + rules.NPC_LICON_ENCLOSURE
+    drawing.rect("npc", centres[0] - npc_half, bar_y - npc_half, centres[-1] + npc_half, bar_y + npc_half)
+    li_end = rules.LICON // 2 + rules.LI_LICON_END
+    drawing.rect("li1", centres[0] - li_end, bar_y - rules.LI_WIDTH // 2,
+                 centres[-1] + li_end, bar_y + rules.LI_WIDTH // 2)
+    met1_end = max(rules.MCON // 2 + rules.MET1_MCON_END, 200)
+    met1_half = rules.MCON // 2 + rules.MET1_MCON_SIDE
+    drawing.pin("G", "met1", centres[0] - met1_end, bar_y - met1_half, centres[-1] + met1_end, bar_y + met1_half)
 
     # source and drain columns
-    for k in range(nf + 1):
-        d.pin(f"SD{k}", "met1", *_contact_column(d, k * pitch, y0, y1, r.LICON_DIFF_ENCLOSURE))
-    return d
+    for k in range(fingers + 1):
+        drawing.pin(f"SD{k}", "met1", *_contact_column(drawing, k * pitch, y0, y1, rules.LICON_DIFF_ENCLOSURE))
+    return drawing
 
 
 mos = _user_template("mos", draw_mos)
@@ -204,30 +202,29 @@ def draw_tap(params):
     extension = int(params.get("extension", 0))
     implant = params.get("implant", "psdm")
     vertical = bool(params.get("vertical", False))
-    h = TAP_WIDTH // 2
-    d = Drawing([[-h, 0], [h, length]] if vertical else [[0, -h], [length, h]])
+    half = TAP_WIDTH // 2
+    drawing = Drawing([[-half, 0], [half, length]] if vertical else [[0, -half], [length, half]])
 
-    def rect(layer, a0, b0, a1, b1, purpose="drawing"):
-        # a runs along the strip, b across it
+    def rect(layer, along0, across0, along1, across1, purpose="drawing"):
         if vertical:
-            return d.rect(layer, b0, a0, b1, a1, purpose)
-        return d.rect(layer, a0, b0, a1, b1, purpose)
+            return drawing.rect(layer, across0, along0, across1, along1, purpose)
+        return drawing.rect(layer, along0, across0, along1, across1, purpose)
 
-    lo, hi = -extension, length + extension
-    rect("tap", lo, -h, hi, h)
-    e = r.IMPLANT_ENCLOSURE
-    rect(implant, lo - e, -h - e, hi + e, h + e)
-    licons = cuts(0, length, r.LICON, r.LICON_SPACE, TAP_LICON_END)
-    for a in licons:
-        rect("licon1", a - r.LICON // 2, -r.LICON // 2, a + r.LICON // 2, r.LICON // 2)
-    rect("li1", lo, -r.LI_WIDTH // 2, hi, r.LI_WIDTH // 2)
-    mcons = cuts(0, length, r.MCON, r.MCON_SPACE, r.MET1_MCON_END)
-    for a in mcons:
-        rect("mcon", a - r.MCON // 2, -r.MCON // 2, a + r.MCON // 2, r.MCON // 2)
-    m = r.MCON // 2 + r.MET1_MCON_SIDE + 30
-    xy = rect("met1", lo, -m, hi, m)
-    d.pins["TAP"] = physical.Pin(xy=xy, layer=["met1", "drawing"], netname="TAP")
-    return d
+    start, end = -extension, length + extension
+    rect("tap", start, -half, end, half)
+    margin = rules.IMPLANT_ENCLOSURE
+    rect(implant, start - margin, -half - margin, end + margin, half + margin)
+    licons = cuts(0, length, rules.LICON, rules.LICON_SPACE, TAP_LICON_END)
+    for centre in licons:
+        rect("licon1", centre - rules.LICON // 2, -rules.LICON // 2, centre + rules.LICON // 2, rules.LICON // 2)
+    rect("li1", start, -rules.LI_WIDTH // 2, end, rules.LI_WIDTH // 2)
+    mcons = cuts(0, length, rules.MCON, rules.MCON_SPACE, rules.MET1_MCON_END)
+    for centre in mcons:
+        rect("mcon", centre - rules.MCON // 2, -rules.MCON // 2, centre + rules.MCON // 2, rules.MCON // 2)
+    met1_half = rules.MCON // 2 + rules.MET1_MCON_SIDE + 30
+    xy = rect("met1", start, -met1_half, end, met1_half)
+    drawing.pins["TAP"] = physical.Pin(xy=xy, layer=["met1", "drawing"], netname="TAP")
+    return drawing
 
 
 tap = _user_template("tap", draw_tap)
@@ -236,37 +233,38 @@ tap = _user_template("tap", draw_tap)
 # MIM capacitor unit
 def draw_mim(params):
     """One cap_mim_m3_1 plate of w x l: met3 bottom plate, met4 top plate through via3."""
-    w, l = int(params["w"]), int(params["l"])
-    if min(w, l) < r.CAPM_MIN:
-        raise LayoutError(f"cap_mim_m3_1 unit {w} x {l} nm is below {r.CAPM_MIN} nm")
-    e = r.CAPM_MET3_ENCLOSURE
-    d = Drawing([[-e, -e], [w + e, l + e]])
-    d.rect("capm", 0, 0, w, l)
-    d.pin("BOTTOM", "met3", -e, -e, w + e, l + e)
-    xs = cuts(0, w, r.VIA3, r.VIA3_SPACE, r.CAPM_VIA3_ENCLOSURE)
-    ys = cuts(0, l, r.VIA3, r.VIA3_SPACE, r.CAPM_VIA3_ENCLOSURE)
-    for x in xs:
-        for y in ys:
-            d.square("via3", x, y, r.VIA3)
-    m = r.VIA3 // 2 + r.MET4_VIA3_ENCLOSURE
-    d.pin("TOP", "met4", xs[0] - m, ys[0] - m, xs[-1] + m, ys[-1] + m)
-    return d
+    width, length = int(params["w"]), int(params["l"])
+    if min(width, length) < rules.CAPM_MIN:
+        raise LayoutError(f"cap_mim_m3_1 unit {width} x {length} nm is below {rules.CAPM_MIN} nm")
+    enclosure = rules.CAPM_MET3_ENCLOSURE
+    drawing = Drawing([[-enclosure, -enclosure], [width + enclosure, length + enclosure]])
+    drawing.rect("capm", 0, 0, width, length)
+    drawing.pin("BOTTOM", "met3", -enclosure, -enclosure, width + enclosure, length + enclosure)
+    columns = cuts(0, width, rules.VIA3, rules.VIA3_SPACE, rules.CAPM_VIA3_ENCLOSURE)
+    rows = cuts(0, length, rules.VIA3, rules.VIA3_SPACE, rules.CAPM_VIA3_ENCLOSURE)
+    for x in columns:
+        for y in rows:
+            drawing.square("via3", x, y, rules.VIA3)
+    met4_half = rules.VIA3 // 2 + rules.MET4_VIA3_ENCLOSURE
+    drawing.pin("TOP", "met4", columns[0] - met4_half, rows[0] - met4_half,
+                columns[-1] + met4_half, rows[-1] + met4_half)
+    return drawing
 
 
 mim = _user_template("mim", draw_mim)
 
 
 # P+ poly precision resistor unit
-RESISTOR_HEAD = r.RESISTOR_CONTACT_LENGTH + r.LICON_POLY_ENCLOSURE
+RESISTOR_HEAD = rules.RESISTOR_CONTACT_LENGTH + rules.LICON_POLY_ENCLOSURE
 
 
 def resistor_extent(params):
     """Outer box of the implants around a resistor unit, in its own coordinates."""
-    w = r.RESISTOR_WIDTHS[params["width"]]
-    l = int(params["l"])
-    half = max(w // 2 + r.RESISTOR_IMPLANT_ENCLOSURE, r.RESISTOR_IMPLANT_WIDTH // 2)
-    e = RESISTOR_HEAD + r.RESISTOR_IMPLANT_ENCLOSURE
-    return -half, -e, half, l + e
+    width = rules.RESISTOR_WIDTHS[params["width"]]
+    length = int(params["l"])
+    half = max(width // 2 + rules.RESISTOR_IMPLANT_ENCLOSURE, rules.RESISTOR_IMPLANT_WIDTH // 2)
+    reach = RESISTOR_HEAD + rules.RESISTOR_IMPLANT_ENCLOSURE
+    return -half, -reach, half, length + reach
 
 
 def draw_resistor(params):
@@ -275,47 +273,47 @@ def draw_resistor(params):
     l is the length under the poly.res marker, which is the model's L.
     """
     kind = params.get("kind", "rpm")
-    w = r.RESISTOR_WIDTHS[params["width"]]
-    l = int(params["l"])
+    width = rules.RESISTOR_WIDTHS[params["width"]]
+    length = int(params["l"])
     x0, y0, x1, y1 = resistor_extent(params)
-    d = Drawing([[x0, y0], [x1, y1]])
-    d.rect("poly", -w // 2, -RESISTOR_HEAD, w // 2, l + RESISTOR_HEAD)
-    d.rect("poly", -w // 2, 0, w // 2, l, purpose="res")
+    drawing = Drawing([[x0, y0], [x1, y1]])
+    drawing.rect("poly", -width // 2, -RESISTOR_HEAD, width // 2, length + RESISTOR_HEAD)
+    drawing.rect("poly", -width // 2, 0, width // 2, length, purpose="res")
     for layer in (kind, "psdm", "npc"):
-        d.rect(layer, x0, y0, x1, y1)
-    c = r.RESISTOR_CONTACT_WIDTH // 2
-    for name, a0 in (("MINUS", -r.RESISTOR_CONTACT_LENGTH), ("PLUS", l)):
-        a1 = a0 + r.RESISTOR_CONTACT_LENGTH
-        d.rect("licon1", -c, a0, c, a1)
-        li0, li1 = a0 - r.LI_LICON_END, a1 + r.LI_LICON_END
-        d.rect("li1", -c, li0, c, li1)
-        mcons = cuts(li0, li1, r.MCON, r.MCON_SPACE, r.MET1_MCON_END)
+        drawing.rect(layer, x0, y0, x1, y1)
+    contact_half = rules.RESISTOR_CONTACT_WIDTH // 2
+    for name, bottom in (("MINUS", -rules.RESISTOR_CONTACT_LENGTH), ("PLUS", length)):
+        top = bottom + rules.RESISTOR_CONTACT_LENGTH
+        drawing.rect("licon1", -contact_half, bottom, contact_half, top)
+        li_bottom, li_top = bottom - rules.LI_LICON_END, top + rules.LI_LICON_END
+        drawing.rect("li1", -contact_half, li_bottom, contact_half, li_top)
+        mcons = cuts(li_bottom, li_top, rules.MCON, rules.MCON_SPACE, rules.MET1_MCON_END)
         for y in mcons:
-            d.square("mcon", 0, y, r.MCON)
-        m = r.MCON // 2 + r.MET1_MCON_SIDE
-        d.pin(name, "met1", -m, mcons[0] - r.MCON // 2 - r.MET1_MCON_END,
-              m, mcons[-1] + r.MCON // 2 + r.MET1_MCON_END)
-    return d
+            drawing.square("mcon", 0, y, rules.MCON)
+        met1_half = rules.MCON // 2 + rules.MET1_MCON_SIDE
+        drawing.pin(name, "met1", -met1_half, mcons[0] - rules.MCON // 2 - rules.MET1_MCON_END,
+                    met1_half, mcons[-1] + rules.MCON // 2 + rules.MET1_MCON_END)
+    return drawing
 
 
 resistor = _user_template("resistor", draw_resistor)
 
 
-def via_stack(d, x, y, bottom, top):
-    """Cuts and landing pads from metal `bottom` up to metal `top` at (x, y), added to design d."""
+def via_stack(design, x, y, bottom, top):
+    """Cuts and landing pads from metal `bottom` up to metal `top` at (x, y), added to the design."""
     stack = [
-        ("met1", "via", "met2", r.VIA1, r.MET1_VIA1_ENCLOSURE, r.MET2_VIA1_ENCLOSURE),
-        ("met2", "via2", "met3", r.VIA2, r.MET2_VIA2_ENCLOSURE, r.MET3_VIA2_ENCLOSURE),
-        ("met3", "via3", "met4", r.VIA3, r.MET3_VIA3_ENCLOSURE, r.MET4_VIA3_ENCLOSURE),
+        ("met1", "via", "met2", rules.VIA1, rules.MET1_VIA1_ENCLOSURE, rules.MET2_VIA1_ENCLOSURE),
+        ("met2", "via2", "met3", rules.VIA2, rules.MET2_VIA2_ENCLOSURE, rules.MET3_VIA2_ENCLOSURE),
+        ("met3", "via3", "met4", rules.VIA3, rules.MET3_VIA3_ENCLOSURE, rules.MET4_VIA3_ENCLOSURE),
     ]
-    names = [s[0] for s in stack] + ["met4"]
+    names = [level[0] for level in stack] + ["met4"]
     shapes = []
-    for low, cut, high, size, e_low, e_high in stack[names.index(bottom):names.index(top)]:
-        h = size // 2
-        shapes.append(physical.Rect(xy=[[x - h, y - h], [x + h, y + h]], layer=[cut, "drawing"]))
-        for layer, e in ((low, e_low), (high, e_high)):
-            p = max(h + e, snap(r.MIN_AREA[layer] ** 0.5 / 2 + r.GRID))
-            shapes.append(physical.Rect(xy=[[x - p, y - p], [x + p, y + p]], layer=[layer, "drawing"]))
+    for low, cut, high, size, low_enclosure, high_enclosure in stack[names.index(bottom):names.index(top)]:
+        half = size // 2
+        shapes.append(physical.Rect(xy=[[x - half, y - half], [x + half, y + half]], layer=[cut, "drawing"]))
+        for layer, enclosure in ((low, low_enclosure), (high, high_enclosure)):
+            pad = max(half + enclosure, snap(rules.MIN_AREA[layer] ** 0.5 / 2 + rules.GRID))
+            shapes.append(physical.Rect(xy=[[x - pad, y - pad], [x + pad, y + pad]], layer=[layer, "drawing"]))
     for shape in shapes:
-        d.append(shape)
+        design.append(shape)
     return shapes
