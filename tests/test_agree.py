@@ -406,3 +406,29 @@ def test_second_stage_gm_id_halved_fails(nominal_run, design, tmp_path):
     assert (second["gm"] / second["id"]) / (committed["gm"] / committed["id"]) == pytest.approx(0.5, abs=0.05)
     assert {"DC gain (linear)", "M12 Vgs", "M13 Vgs"} <= set(missed)
     assert math.isfinite(missed["DC gain (linear)"])
+
+
+# where each form of the command writes
+
+@pytest.mark.parametrize("arguments, out, run", [
+    ([], agreement.OUT, agreement.RUN),
+    (["--out", "x.json", "--run", "x"], "x.json", "x"),
+    (["--corner", "all"], agreement.CORNERS_OUT, agreement.CORNERS_RUN),
+    (["--corner", "tt", "--out", "y.json", "--run", "y"], "y.json", "y"),
+    (["--corner", "tt", "--out", agreement.OUT, "--run", agreement.RUN], agreement.OUT, agreement.RUN),
+])
+def test_each_form_writes_where_it_is_told(monkeypatch, arguments, out, run):
+    written = {}
+
+    def single(design, sizes, netlist, out, run, judged, folder):
+        written.update(out=out, run=run)
+        return 0
+
+    def corners(design, sizes, netlist, limits, names, out, run, jobs, folder):
+        written.update(out=out, run=run)
+        return 0
+
+    monkeypatch.setattr(agreement, "agree", single)
+    monkeypatch.setattr(agreement, "agree_corners", corners)
+    assert agreement.main(["ota", *arguments]) == 0
+    assert written == {"out": out, "run": run}

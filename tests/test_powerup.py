@@ -352,10 +352,10 @@ def test_common_mode_settle_agrees_with_ngspice_measure(point):
 
 
 def test_reference_and_injector_agree_with_the_tool(point, design):
-    op = Operating(design, load_sizes(SIZES), [Point("ss", 85, 1.4, "high")])
+    operating_point = Operating(design, load_sizes(SIZES), [Point("ss", 85, 1.4, "high")])
     for result, _, _ in point.values():
-        assert result["operating_reference"] == pytest.approx(op.bias["reference"][0], rel=BIAS_TOLERANCE)
-        ratio = result["injector_fraction"] / op.startup_fraction[0]
+        assert result["operating_reference"] == pytest.approx(operating_point.bias["reference"][0], rel=BIAS_TOLERANCE)
+        ratio = result["injector_fraction"] / operating_point.startup_fraction[0]
         assert 1 / 1.5 < ratio < 1.5, ratio
 
 

@@ -30,7 +30,7 @@ def result():
 
 
 def at(result, name, key, k=0):
-    return float(result.op.devices[name][key][k])
+    return float(result.operating.devices[name][key][k])
 
 
 def feedback_factor(result, k):
@@ -85,8 +85,8 @@ def half_circuit(result, loop):
     source drives M1's transconductance alone and N is the loaded gate, so -v(N) is the loop
     gain."""
     devices = {name: {key: float(np.asarray(value)[0]) for key, value in point.items()}
-               for name, point in prediction.phase_two_devices(result.op).items()}
-    bias = {key: float(result.op.bias[key][0]) for key in ("Rz", "Cc", "RS", "CS")}
+               for name, point in prediction.phase_two_devices(result.operating).items()}
+    bias = {key: float(result.operating.bias[key][0]) for key in ("Rz", "Cc", "RS", "CS")}
     load = {key: value * 1e-12 for key, value in result.design["load"].items()}
     nets = dict(HALF, INP="n" if loop else "in")
     lines = ["VIN in 0 dc 0 ac 1", "EOUTMIRROR outb_mirror 0 out 0 -1", "EO1MIRROR o1b_mirror 0 o1 0 -1"]
@@ -172,7 +172,7 @@ def test_supply_current_by_hand(result):
     vdd = NOMINAL.vdd
     pullup = result.sizes["RU"]
     resistance = passives.resistance(pullup.type.rsplit("_", 1)[0], pullup.w, pullup.l, "tt", "nominal", 27)
-    pulled = (vdd - float(result.op.nodes["SU"][0])) / resistance
+    pulled = (vdd - float(result.operating.nodes["SU"][0])) / resistance
     doubled = 2 * sum(at(result, name, "ID") for name in ("M4", "M14", "MC4"))
     single = sum(at(result, name, "ID") for name in ("MB3", "MB4", "MB6", "MB8", "MB12"))
     # The pull-up carries about 0.25% of the total, so the limit is tighter than that.
@@ -185,7 +185,7 @@ def hand_settling(result, k, first):
     targets, load = result.design["targets"], result.design["load"]
     back, sample, output = (load[key] * 1e-12 for key in ("feedback_pf", "sample_pf", "load_pf"))
     gate = at(result, "M1", "CGG", k)
-    cc, sense = float(result.op.bias["Cc"][k]), float(result.op.bias["CS"][k])
+    cc, sense = float(result.operating.bias["Cc"][k]), float(result.operating.bias["CS"][k])
     second = at(result, "M14", "ID", k)
     node = output + back * (sample + gate) / (back + sample + gate) + cc + sense
     step = targets["reset_step_v"]
@@ -207,14 +207,14 @@ def test_reset_slewing_takes_the_longer_part(result, weak, longer):
     # A stand-in with a tenth of the input device's, the cascode's or the second stage's current
     # makes that part of the reset slewing the longer one, in either order.
     k = result.points.index(TRIM)
-    op = result.op
-    stand_in = SimpleNamespace(devices=op.devices, points=op.points, bias={**op.bias, weak: op.bias[weak] / 10})
+    operating = result.operating
+    stand_in = SimpleNamespace(devices=operating.devices, points=operating.points, bias={**operating.bias, weak: operating.bias[weak] / 10})
     found = slewing(result.design, stand_in)
     bias = stand_in.bias
     targets, load = result.design["targets"], result.design["load"]
     back, sample, output = (load[key] * 1e-12 for key in ("feedback_pf", "sample_pf", "load_pf"))
     gate = at(result, "M1", "CGG", k)
-    cc, sense = float(op.bias["Cc"][k]), float(op.bias["CS"][k])
+    cc, sense = float(operating.bias["Cc"][k]), float(operating.bias["CS"][k])
     node = output + back * (sample + gate) / (back + sample + gate) + cc + sense
     step = targets["reset_step_v"]
     first = step * cc / min(float(bias["input"][k]), float(bias["branch"][k]))
@@ -234,7 +234,7 @@ def device_value(result, k, name, quantity, vgs, vds, vsb):
 def first_stage_resistance(result, k, level):
     """The cascode formula with M6 and M8 read through artsize.lookup at the Vds that a
     first-stage output level leaves them."""
-    nodes = result.op.nodes
+    nodes = result.operating.nodes
 
     def cascode(name, vds):
         vgs, vsb = at(result, name, "VGS", k), at(result, name, "VSB", k)
@@ -252,13 +252,13 @@ def loop_gain_at(result, figures, k, level):
     """beta A at an output level: M14 at its bias gate voltage, M12 at the gate voltage that
     carries M14's current, and the first stage scaled by its output resistance there."""
     vdd = result.points[k].vdd
-    vsg = float(result.op.bias["vsg_output"][k])
+    vsg = float(result.operating.bias["vsg_output"][k])
     current = device_value(result, k, "M14", "ID", vsg, vdd - level, 0.0)
     vgs = brentq(lambda v: device_value(result, k, "M12", "ID", v, level, 0.0) - current, 0.2, 1.6, xtol=1e-9)
-    load = device_value(result, k, "M14", "GDS", vsg, vdd - level, 0.0) + 1 / float(result.op.bias["RS"][k])
+    load = device_value(result, k, "M14", "GDS", vsg, vdd - level, 0.0) + 1 / float(result.operating.bias["RS"][k])
     gm, gds = (device_value(result, k, "M12", quantity, vgs, level, 0.0) for quantity in ("GM", "GDS"))
     second = gm / (gds + load)
-    resting = first_stage_resistance(result, k, float(result.op.nodes["O1"][k]))
+    resting = first_stage_resistance(result, k, float(result.operating.nodes["O1"][k]))
     first = float(figures["first_stage_gain"][k]) * first_stage_resistance(result, k, vgs) / resting
     return feedback_factor(result, k) * first * second
 
@@ -296,7 +296,7 @@ def test_swing_edges_inside_bounds_with_weaker_first_stage(result):
     weaker = dict(result.figures)
     for key in ("gain", "first_stage_gain"):
         weaker[key] = result.figures[key] / 20
-    weaker.update(swing(result.design, result.op, weaker))
+    weaker.update(swing(result.design, result.operating, weaker))
     k = result.points.index(SWING_POINT)
     inside, upper_nearer = check_edges(result, weaker, k)
     assert len(inside) == 2
@@ -312,7 +312,7 @@ def test_cmfb_phase_margin_by_hand(result):
     # Three poles after the Cc integrator: the CMFB diode node, the pair's drain node and the
     # second stage's output pole.
     ugf = float(result.figures["cmfb_ugf"][0])
-    cc = float(result.op.bias["Cc"][0])
+    cc = float(result.operating.bias["Cc"][0])
     diode = at(result, "MC8", "GM") / (2 * math.pi * (
         at(result, "MC8", "CGG") + 2 * at(result, "M10", "CGG") + at(result, "MC8", "CDD") + at(result, "MC6", "CDD")))
     drain = (at(result, "MC6", "GM") + at(result, "MC6", "GMB")) / (2 * math.pi * (
@@ -322,7 +322,7 @@ def test_cmfb_phase_margin_by_hand(result):
     back, sample = load["feedback_pf"] * 1e-12, load["sample_pf"] * 1e-12
     gate = at(result, "M1", "CGG")
     series = back * (sample + gate) / (back + sample + gate)
-    second = load["load_pf"] * 1e-12 + series + at(result, "M12", "CDD") + at(result, "M14", "CDD") + float(result.op.bias["CS"][0])
+    second = load["load_pf"] * 1e-12 + series + at(result, "M12", "CDD") + at(result, "M14", "CDD") + float(result.operating.bias["CS"][0])
     output = at(result, "M12", "GM") * cc / (2 * math.pi * (first * second + cc * (first + second)))
     hand = 90 - math.degrees(math.atan(ugf / diode) + math.atan(ugf / drain) + math.atan(ugf / output))
     assert hand == pytest.approx(float(result.figures["cmfb_phase_margin"][0]), abs=0.5)
@@ -333,16 +333,16 @@ def test_startup_injector_leak_by_lookup(result):
     # MS2's gate sits at the sense node SU; its current there, against the reference current.
     injector = result.sizes["MS2"]
     leak = injector.nf * injector.m * lookup(
-        injector.type, "ID", l=injector.l, vgs=float(result.op.nodes["SU"][0]),
-        vds=float(result.op.nodes["VP"][0]), vsb=0.0, corner="tt", temp=27,
+        injector.type, "ID", l=injector.l, vgs=float(result.operating.nodes["SU"][0]),
+        vds=float(result.operating.nodes["VP"][0]), vsb=0.0, corner="tt", temp=27,
     )
-    assert leak / at(result, "MB1", "ID") == pytest.approx(float(result.op.startup_fraction[0]), rel=0.01)
-    assert float(result.op.startup_fraction[0]) < 1e-3
+    assert leak / at(result, "MB1", "ID") == pytest.approx(float(result.operating.startup_fraction[0]), rel=0.01)
+    assert float(result.operating.startup_fraction[0]) < 1e-3
 
 
 def test_cmfb_unity_gain_frequency_by_hand(result):
     gain = at(result, "MC1", "GM") / 2 * at(result, "M10", "GM") / at(result, "MC8", "GM")
-    hand = gain / (2 * math.pi * float(result.op.bias["Cc"][0]))
+    hand = gain / (2 * math.pi * float(result.operating.bias["Cc"][0]))
     assert hand / result.figures["cmfb_ugf"][0] == pytest.approx(1, abs=0.005)
 
 
@@ -350,14 +350,14 @@ def test_output_common_mode_rises_when_m10_carries_more(result):
     # More current in M10 pulls O1 down, so M12 carries less and the outputs rise until the
     # CMFB pair takes the difference back.
     offset = result.figures["cmfb_offset"]
-    excess = result.op.offset_current
+    excess = result.operating.offset_current
     assert np.any(excess > 0) and np.any(excess < 0)
     assert np.all(np.sign(offset) == np.sign(excess))
-    op = result.op
+    operating = result.operating
     gain = at(result, "MC1", "GM") / 2 * at(result, "M10", "GM") / at(result, "MC8", "GM")
     for current in (1e-6, -1e-6):
-        currents = np.full(len(op.points), current)
-        stand_in = SimpleNamespace(devices=op.devices, bias=op.bias, points=op.points, offset_current=currents)
+        currents = np.full(len(operating.points), current)
+        stand_in = SimpleNamespace(devices=operating.devices, bias=operating.bias, points=operating.points, offset_current=currents)
         found = cmfb_loop(result.design, stand_in, result.figures)["cmfb_offset"]
         assert found[0] == pytest.approx(current / gain, rel=0.005)
 
@@ -365,8 +365,8 @@ def test_output_common_mode_rises_when_m10_carries_more(result):
 # phase-1 reset switch
 
 def test_switch_on_resistance_by_hand_and_lookup(result):
-    devices = result.op.devices
-    resistance = float(result.op.switch_resistance["outputs"][0])
+    devices = result.operating.devices
+    resistance = float(result.operating.switch_resistance["outputs"][0])
     assert 1 / (at(result, "MR1N", "GDS") + at(result, "MR1P", "GDS")) == pytest.approx(resistance, rel=1e-12)
     nmos, pmos = result.sizes["MR1N"], result.sizes["MR1P"]
     assert nmos.count == pmos.count
@@ -430,3 +430,48 @@ def test_common_mode_step_against_the_netlist(result, tmp_path):
     simulated = (figures["peak"] - figures["before"]) / step - 1
     assert float(result.figures["cm_overshoot"][0]) == pytest.approx(simulated, abs=0.03), log
     assert float(result.figures["cm_peak_time"][0]) == pytest.approx(figures["peak_time"] - 10e-9, rel=0.1), log
+
+
+# the common-mode half circuit's elements
+
+def test_common_mode_circuit_holds_the_design_elements(result):
+    """The elements between nodes that no device joins are the design's capacitors and the
+    kit's resistors, and the input node holds Cs and Cf beside M1's gate."""
+    net = prediction._common_mode_circuit(result.design, result.operating, nominal_only=True)
+    load, bias = result.design["load"], result.operating.bias
+    index = net.index
+    capacitance, conductance = net.capacitance_matrix[0], net.conductance_matrix[0]
+    assert -capacitance[index["N"], index["OUT"]] == pytest.approx(load["feedback_pf"] * 1e-12, rel=1e-9)
+    own = capacitance[index["N"], index["N"]] - at(result, "M1", "CGG") - load["feedback_pf"] * 1e-12
+    assert own == pytest.approx(load["sample_pf"] * 1e-12, rel=1e-6)
+    assert -capacitance[index["MID"], index["OUT"]] == pytest.approx(float(bias["Cc"][0]), rel=1e-9)
+    assert -conductance[index["O1"], index["MID"]] == pytest.approx(1 / float(bias["Rz"][0]), rel=1e-9)
+    assert -conductance[index["OUT"], index["SENSE"]] == pytest.approx(1 / float(bias["RS"][0]), rel=1e-9)
+    assert -capacitance[index["OUT"], index["SENSE"]] == pytest.approx(float(bias["CS"][0]), rel=1e-9)
+
+
+# the first stage's output resistance
+
+def test_first_stage_resistance_by_hand(result):
+    """Each cascode multiplies the resistance below it by its own gain, (gm + gmb) ro, and the
+    two sides are in parallel. The hand formula drops the terms of order 1 / (gm ro), about
+    8% for the PMOS cascode at L = 0.5 um."""
+    operating = result.operating
+    found = float(prediction._first_stage_resistance(operating, operating.nodes["O1"])[0])
+
+    def gain(name):
+        return (at(result, name, "GM") + at(result, name, "GMB")) / at(result, name, "GDS")
+
+    up = gain("M6") / (at(result, "M1", "GDS") + at(result, "M4", "GDS"))
+    down = gain("M8") / at(result, "M10", "GDS")
+    assert found == pytest.approx(up * down / (up + down), rel=0.12)
+
+
+def test_swing_search_refuses_a_loop_gain_that_is_not_a_number(result, monkeypatch):
+    def resistance(operating, level):
+        """Positive at rest and negative away from it, as a cascode term of the wrong sign gives."""
+        return (1e6 if level is operating.nodes["O1"] else -1e6) + 0 * np.asarray(level)
+
+    monkeypatch.setattr(prediction, "_first_stage_resistance", resistance)
+    with pytest.raises(prediction.SwingError, match="not a positive number"):
+        swing(result.design, result.operating, result.figures)

@@ -44,7 +44,7 @@ def artsize(*arguments):
 
 
 def nominal(result, name, key):
-    return float(result.op.devices[name][key][0])
+    return float(result.operating.devices[name][key][0])
 
 
 # headroom rule
@@ -188,14 +188,14 @@ def test_design_holds_fold_pole_and_cascode_rules(result):
     assert k in result.signoff
     pole = float(result.figures["fold_pole"][k])
     # By hand, the cascode's gm over the capacitance of the fold node from the devices on it.
-    devices = result.op.devices
+    devices = result.operating.devices
     capacitance = sum(float(devices[name][key][k]) for name, key in (
         ("M1", "CDD"), ("M1", "CAPBD"), ("M4", "CDD"), ("M4", "CAPBD"), ("M6", "CSS"), ("M6", "CAPBS")))
     by_hand = float(devices["M6"]["GM"][k]) / (2 * math.pi * capacitance)
     assert pole == pytest.approx(by_hand, rel=0.1), f"{pole * 1e-6:.0f} MHz against {by_hand * 1e-6:.0f} MHz by hand"
     ratio, k = result.cascode_ratio()
     assert ratio >= CASCODE_RATIO, f"{ratio:.3f} at {result.points[k].name}"
-    assert len(result.points) == len(result.op.bias["branch"])
+    assert len(result.points) == len(result.operating.bias["branch"])
 
 
 def test_old_fold_and_cascodes_fail_the_fold_pole_rule(tmp_path):
@@ -284,7 +284,7 @@ def test_dc_gain_by_hand(result):
     upper = ro("M6") + parallel(ro("M4"), ro("M1")) * (1 + (gm("M6") + gmb("M6")) * ro("M6"))
     lower = ro("M8") + ro("M10") * (1 + (gm("M8") + gmb("M8")) * ro("M8"))
     first = parallel(upper, lower)
-    second = 1 / (nominal(result, "M12", "GDS") + nominal(result, "M14", "GDS") + 1 / float(result.op.bias["RS"][0]))
+    second = 1 / (nominal(result, "M12", "GDS") + nominal(result, "M14", "GDS") + 1 / float(result.operating.bias["RS"][0]))
     hand = gm("M1") * first * gm("M12") * second
     # The formula sends all of gm1's current into the cascode. With gm6 ro6 in the tens, a few
     # percent of it flows in ro4 || ro1 instead, so the formula reads a little above the tool.
@@ -296,7 +296,7 @@ def hand_unity_gain_frequency(result):
     # ro4 || ro1.
     below = 1 / (nominal(result, "M4", "GDS") + nominal(result, "M1", "GDS"))
     share = below / (below + 1 / (nominal(result, "M6", "GM") + nominal(result, "M6", "GMB")))
-    return nominal(result, "M1", "GM") * share / (2 * math.pi * float(result.op.bias["Cc"][0]))
+    return nominal(result, "M1", "GM") * share / (2 * math.pi * float(result.operating.bias["Cc"][0]))
 
 
 def test_unity_gain_frequency_by_hand(result):
@@ -307,7 +307,7 @@ def test_unity_gain_frequency_estimate_by_hand(result):
     """The sizing's first-order estimate, which chooses the currents, reads about 1/1.18 of
     the hand formula: the fold node's pole and the pole and zero that Rz places near the
     second stage's pole take the rest."""
-    estimate = small_signal(result.design, result.op, nominal_only=True, estimate=True)["ugf"][0]
+    estimate = small_signal(result.design, result.operating, nominal_only=True, estimate=True)["ugf"][0]
     assert hand_unity_gain_frequency(result) / estimate == pytest.approx(1, abs=0.25)
 
 

@@ -36,7 +36,7 @@ BLOCK = {
     "phase_margin": ("phase margin at the feedback factor", "absolute", 8.0),
 }
 # The simulated phase margin must keep this much at every sign-off point before extraction,
-# which leaves the wiring 3 deg of the specification's 60 (design review finding 22).
+# which leaves the wiring 3 deg of the specification's 60.
 PHASE_MARGIN_BEFORE_EXTRACTION = 63.0
 VGS_TOLERANCE = 0.025
 GM_GDS_TOLERANCE = 0.25
@@ -92,12 +92,12 @@ def predict(design, sizes, folder=None):
     missing = [name for name in needed if name not in sizes]
     if missing:
         raise AgreementError(f"the sizes file has no entry for {', '.join(missing)}")
-    op = Operating(design, sizes, [nominal_point(design)], folder)
-    figures = small_signal(design, op)
+    operating = Operating(design, sizes, [nominal_point(design)], folder)
+    figures = small_signal(design, operating)
     devices = {}
     for device in topology(design):
         name, partner = device.name, device.partner
-        point = op.devices[name]
+        point = operating.devices[name]
         entry = {key.lower(): float(point[key][0]) for key in ("ID", "VGS", "VDS", "GM", "GDS", "VDSAT")}
         entry["type"] = sizes[name].type
         devices[name] = entry
@@ -108,7 +108,7 @@ def predict(design, sizes, folder=None):
         "dc_gain": float(figures["gain"][0]),
         "ugf": float(figures["ugf"][0]),
         "phase_margin": float(figures["phase_margin"][0]),
-        "supply_current": float(op.supply_current[0]),
+        "supply_current": float(operating.supply_current[0]),
     }
 
 
@@ -365,10 +365,10 @@ def _number(value):
 
 def predict_points(design, sizes, points, folder=None):
     """The tool's block figures at every point, for the given sizes."""
-    op = Operating(design, sizes, points, folder)
-    figures = small_signal(design, op)
+    operating = Operating(design, sizes, points, folder)
+    figures = small_signal(design, operating)
     return [{"dc_gain": float(figures["gain"][k]), "ugf": float(figures["ugf"][k]),
-             "phase_margin": float(figures["phase_margin"][k]), "supply_current": float(op.supply_current[k])}
+             "phase_margin": float(figures["phase_margin"][k]), "supply_current": float(operating.supply_current[k])}
             for k in range(len(points))]
 
 
@@ -453,8 +453,8 @@ def main(argv=None):
     parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--sizes", default=SIZES, help="the sizes the prediction is made for")
     parser.add_argument("--netlist", default=NETLIST, help="the netlist that is simulated")
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--run", default=RUN, help="ngspice's run folder, emptied first")
+    parser.add_argument("--out", default=None, help=f"{OUT}, or {CORNERS_OUT} with --corner, by default")
+    parser.add_argument("--run", default=None, help=f"ngspice's run folder, emptied first; {RUN}, or {CORNERS_RUN} with --corner, by default")
     parser.add_argument("--rows", nargs="+", choices=ROWS, default=list(ROWS), help="agreement rows that decide the verdict")
     parser.add_argument("--folder", default=None, help="table folder; build/tables by default")
     parser.add_argument("--corner", nargs="+", default=None,
@@ -463,9 +463,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; the cores present by default")
     arguments = parser.parse_args(argv)
     if arguments.corner:
-        out = CORNERS_OUT if arguments.out == OUT else arguments.out
-        run = CORNERS_RUN if arguments.run == RUN else arguments.run
         return agree_corners(arguments.design, arguments.sizes, arguments.netlist, arguments.limits, arguments.corner,
-                             out, run, arguments.jobs, arguments.folder)
-    return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out, arguments.run, tuple(arguments.rows),
-                 arguments.folder)
+                             arguments.out or CORNERS_OUT, arguments.run or CORNERS_RUN, arguments.jobs, arguments.folder)
+    return agree(arguments.design, arguments.sizes, arguments.netlist, arguments.out or OUT, arguments.run or RUN,
+                 tuple(arguments.rows), arguments.folder)

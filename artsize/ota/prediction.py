@@ -4,6 +4,7 @@ from typing import NamedTuple
 import numpy as np
 
 from artsize.operating import PER_FINGER, solve
+from artsize.ota.operating_point import SizingError
 from artsize.ota.topology import topology
 from artsize.smallsignal import Network, crossing
 
@@ -13,6 +14,10 @@ FREQUENCIES = np.concatenate(([1.0], np.logspace(4, 10.5, 131)))
 SWING_GAIN_ERROR = 0.01
 # Output levels closer to a rail than this are not searched, and an edge found there is reported at it.
 SWING_EDGE = 0.1
+
+
+class SwingError(SizingError):
+    pass
 
 
 class Feedback(NamedTuple):
@@ -43,40 +48,40 @@ CM_STEP = 40e-12
 CM_STEPS = 5000
 
 
-def _off_switch(op, name, node):
+def _off_switch(operating, name, node):
     """A reset switch as phase 2 has it, its channel at the node with no Vds. Its gate sits as
     far past its source as the node is from the gate's rail, below the tables' Vgs range and
     orders of magnitude further off than at Vgs = 0, so we take its capacitances at Vgs = 0
     and leave its conductances out, which at Vgs = 0 would halve the gain at fs, 85 C."""
-    size = op.sizes[name]
-    level = op.nodes[node]
-    vsb = level if op.finger(name).device.polarity == "n" else op.vdd - level
-    point = op.finger(name).at(0 * level, 0 * level, vsb)
+    size = operating.sizes[name]
+    level = operating.nodes[node]
+    vsb = level if operating.finger(name).device.polarity == "n" else operating.vdd - level
+    point = operating.finger(name).at(0 * level, 0 * level, vsb)
     point = {key: value * (1 if key in PER_FINGER else size.count) for key, value in point.items()}
     for key in ("GM", "GDS", "GMB"):
         point[key] = 0 * point[key]
     return point
 
 
-def phase_two_devices(op):
+def phase_two_devices(operating):
     """Every device's small-signal values as phase 2 has them, with the reset switches off."""
-    devices = dict(op.devices)
+    devices = dict(operating.devices)
     for name, node in SWITCH_NODES.items():
         if name in devices:
-            devices[name] = _off_switch(op, name, node)
+            devices[name] = _off_switch(operating, name, node)
     return devices
 
 
-def _half_circuit(design, op, fixture, nominal_only=False, estimate=False):
+def _half_circuit(design, operating, fixture, nominal_only=False, estimate=False):
     """The differential half circuit of the OTA, every device at its own operating point with
     its four-terminal matrices, and every passive at its kit value. The fixture is "open" for
     the open-loop gain, "return" for the loop's return ratio at the design's feedback network
     and "closed" for the closed loop driven through Cs. With estimate, the devices are the
     sizing's first-order ones and the reset switches are left out."""
-    points = 1 if nominal_only else len(op.points)
-    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
-         for name, values in phase_two_devices(op).items()}
-    bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
+    points = 1 if nominal_only else len(operating.points)
+    devices = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
+         for name, values in phase_two_devices(operating).items()}
+    bias = {key: np.asarray(value)[:points] for key, value in operating.bias.items() if np.ndim(value)}
     net = Network(["X", "O1", "MID", "OUT", "Y", "N"], points)
     # For the return ratio the loop is opened at the input pair's transconductance, which sees
     # the unit source, while its gate node N carries the pair's capacitances and the feedback network.
@@ -87,7 +92,7 @@ def _half_circuit(design, op, fixture, nominal_only=False, estimate=False):
         if all(terminal == "0" for terminal in terminals) or (estimate and device.name in SWITCH_NODES):
             continue
         stamp = net.estimate if estimate else net.device
-        stamp(*terminals, d[device.name], control=control if device.gate == "INP" else None)
+        stamp(*terminals, devices[device.name], control=control if device.gate == "INP" else None)
     net.conductance("O1", "MID", 1 / bias["Rz"])
     net.capacitance("MID", "OUT", bias["Cc"])
     net.conductance("OUT", "0", 1 / bias["RS"])
@@ -105,20 +110,20 @@ def _half_circuit(design, op, fixture, nominal_only=False, estimate=False):
     return net
 
 
-def fold_pole(design, op, nominal_only=False):
+def fold_pole(design, operating, nominal_only=False):
     """The fold node's pole, the PMOS cascode's transconductance over every capacitance on the
     node, junctions included, as the half circuit of the return ratio holds them."""
-    net = _half_circuit(design, op, "return", nominal_only=nominal_only)
+    net = _half_circuit(design, operating, "return", nominal_only=nominal_only)
     node = net.index["X"]
     points = net.capacitance_matrix.shape[0]
-    return np.asarray(op.devices["M6"]["GM"])[:points] / (2 * math.pi * net.capacitance_matrix[:, node, node])
+    return np.asarray(operating.devices["M6"]["GM"])[:points] / (2 * math.pi * net.capacitance_matrix[:, node, node])
 
 
-def linear_settling(design, op, nominal_only=False, estimate=False):
+def linear_settling(design, operating, nominal_only=False, estimate=False):
     """The time the closed loop takes to settle to the design's error after a small step of its
     drive, from its own step response, so that a pole and zero close together count too. NaN
     where it has not settled by the end of the record."""
-    net = _half_circuit(design, op, "closed", nominal_only=nominal_only, estimate=estimate)
+    net = _half_circuit(design, operating, "closed", nominal_only=nominal_only, estimate=estimate)
     response = net.step(SETTLE_STEP, SETTLE_STEPS)[..., net.index["OUT"]]
     final = np.real(net.voltage(net.solve([1.0]), "OUT")[:, 0])
     error = design["targets"]["settle_error"]
@@ -137,15 +142,15 @@ COMMON = {"X": "X", "O1": "O1", "Y": "Y", "OUT": "OUT", "OUTP": "OUT", "OUTN": "
 SIDE = {"X", "O1", "Y", "OUT", "N"}
 
 
-def _common_mode_circuit(design, op, nominal_only=False):
+def _common_mode_circuit(design, operating, nominal_only=False):
     """The common-mode half circuit of the OTA in the closed capacitive loop, with the CMFB
     amplifier. A device on a side's node is stamped whole, and a device whose every node is
     shared (the tail, the CMFB amplifier) at half its value, since the two halves share it.
     The unit source drives VCMO, the gate of MC2."""
-    points = 1 if nominal_only else len(op.points)
-    d = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
-         for name, values in phase_two_devices(op).items()}
-    bias = {key: np.asarray(value)[:points] for key, value in op.bias.items() if np.ndim(value)}
+    points = 1 if nominal_only else len(operating.points)
+    devices = {name: {key: np.asarray(value)[:points] for key, value in values.items()}
+         for name, values in phase_two_devices(operating).items()}
+    bias = {key: np.asarray(value)[:points] for key, value in operating.bias.items() if np.ndim(value)}
     nets = dict(COMMON, VCMO="in")
     stamps = []
     for device in topology(design):
@@ -156,7 +161,7 @@ def _common_mode_circuit(design, op, nominal_only=False):
             terminals = [nets.get(net_name, "0") for net_name in names]
             if any(terminal not in ("0", "in") for terminal in terminals):
                 shared = not any(terminal.lstrip("~") in SIDE for terminal in terminals)
-                stamps.append((terminals, d[device.name], 0.5 if shared else 1.0))
+                stamps.append((terminals, devices[device.name], 0.5 if shared else 1.0))
     # Only the nodes that a device touches, so that a CMFB without some branch leaves no empty row.
     touched = {terminal.lstrip("~") for terminals, _, _ in stamps for terminal in terminals} - {"0", "in"}
     net = Network(sorted(touched | {"MID", "OUT", "N", "SENSE", "VR", "SU"}), points)
@@ -173,32 +178,32 @@ def _common_mode_circuit(design, op, nominal_only=False):
     net.capacitance("N", "OUT", load["feedback_pf"] * 1e-12 * ones)
     # The reference resistor and the start-up pull-up are shared, so half of each.
     net.conductance("VR", "0", 0.5 / bias["RB"])
-    net.conductance("SU", "0", 0.5 / op.resistance("RU")[:points])
+    net.conductance("SU", "0", 0.5 / operating.resistance("RU")[:points])
     return net
 
 
-def common_mode(design, op, nominal_only=False):
-    """Every common-mode loop at once, by a step of VCMO in the closed capacitive loop (design
-    review finding 26): the output common mode's overshoot over its value 200 ns after the
-    step, and the time of its peak. A return ratio taken at the CMFB path alone would leave
-    the loop through the input pair closed."""
-    net = _common_mode_circuit(design, op, nominal_only)
+def common_mode(design, operating, nominal_only=False):
+    """Every common-mode loop at once, by a step of VCMO in the closed capacitive loop: the
+    output common mode's overshoot over its value 200 ns after the step, and the time of its
+    peak. A return ratio taken at the CMFB path alone would leave the positive loop through
+    the feedback capacitors, the input pair and the tail closed."""
+    net = _common_mode_circuit(design, operating, nominal_only)
     time = np.arange(1, CM_STEPS + 1) * CM_STEP
     response = net.step(CM_STEP, CM_STEPS)[..., net.index["OUT"]]
     peak = np.argmax(response, axis=1)
     return {"cm_overshoot": response.max(axis=1) / response[:, -1] - 1, "cm_peak_time": time[peak]}
 
 
-def small_signal(design, op, nominal_only=False, estimate=False):
+def small_signal(design, operating, nominal_only=False, estimate=False):
     """Open-loop gain, unity-gain frequency, first-stage gain, and the loop's crossover and
     phase margin at the design's feedback network, at every point or at the first alone.
     estimate takes the sizing's first-order devices, which choose the currents."""
-    open_loop = _half_circuit(design, op, "open", nominal_only=nominal_only, estimate=estimate)
+    open_loop = _half_circuit(design, operating, "open", nominal_only=nominal_only, estimate=estimate)
     solution = open_loop.solve(FREQUENCIES)
     gain = open_loop.voltage(solution, "OUT")
     first = np.abs(open_loop.voltage(solution, "O1")[:, 0])
     ugf, _ = crossing(FREQUENCIES, gain)
-    closed = _half_circuit(design, op, "return", nominal_only=nominal_only, estimate=estimate)
+    closed = _half_circuit(design, operating, "return", nominal_only=nominal_only, estimate=estimate)
     loop_gain = -closed.voltage(closed.solve(FREQUENCIES), "N")
     crossover, phase = crossing(FREQUENCIES, loop_gain)
     return {
@@ -211,72 +216,77 @@ def small_signal(design, op, nominal_only=False, estimate=False):
     }
 
 
-def cmfb_loop(design, op, figures):
+def cmfb_loop(design, operating, figures):
     """First-order estimate of the common-mode loop: its unity-gain frequency with Cc as the
     integrator, and its phase margin from the CMFB diode node, the pair's drain node and the
     output pole."""
-    d = op.devices
-    cc = op.bias["Cc"]
+    devices = operating.devices
+    cc = operating.bias["Cc"]
     if design["cmfb"]["load"] != "folded":
-        nan = np.full(len(op.points), np.nan)
+        nan = np.full(len(operating.points), np.nan)
         return {"cmfb_ugf": nan, "cmfb_phase_margin": nan, "cmfb_offset": nan}
-    gain = d["MC1"]["GM"] / 2 * d["M10"]["GM"] / d["MC8"]["GM"]
+    gain = devices["MC1"]["GM"] / 2 * devices["M10"]["GM"] / devices["MC8"]["GM"]
     ugf = gain / (2 * math.pi * cc)
-    diode_node = d["MC8"]["CGG"] + 2 * d["M10"]["CGG"] + d["MC8"]["CDD"] + d["MC6"]["CDD"]
-    diode_pole = d["MC8"]["GM"] / (2 * math.pi * diode_node)
-    drain_node = d["MC1"]["CDD"] + d["MC4"]["CDD"] + d["MC6"]["CGS"]
-    drain_pole = (d["MC6"]["GM"] + d["MC6"]["GMB"]) / (2 * math.pi * drain_node)
+    diode_node = devices["MC8"]["CGG"] + 2 * devices["M10"]["CGG"] + devices["MC8"]["CDD"] + devices["MC6"]["CDD"]
+    diode_pole = devices["MC8"]["GM"] / (2 * math.pi * diode_node)
+    drain_node = devices["MC1"]["CDD"] + devices["MC4"]["CDD"] + devices["MC6"]["CGS"]
+    drain_pole = (devices["MC6"]["GM"] + devices["MC6"]["GMB"]) / (2 * math.pi * drain_node)
     # Output pole of the Miller pair: gm12 Cc / (C1 C2 + Cc (C1 + C2)).
-    first = d["M12"]["CGG"] + d["M6"]["CDD"] + d["M8"]["CDD"]
-    series = feedback(design["load"], op.devices["M1"]["CGG"]).series
-    second = design["load"]["load_pf"] * 1e-12 + series + d["M12"]["CDD"] + d["M14"]["CDD"] + op.bias["CS"]
-    output_pole = d["M12"]["GM"] * cc / (2 * math.pi * (first * second + cc * (first + second)))
+    first = devices["M12"]["CGG"] + devices["M6"]["CDD"] + devices["M8"]["CDD"]
+    series = feedback(design["load"], operating.devices["M1"]["CGG"]).series
+    second = design["load"]["load_pf"] * 1e-12 + series + devices["M12"]["CDD"] + devices["M14"]["CDD"] + operating.bias["CS"]
+    output_pole = devices["M12"]["GM"] * cc / (2 * math.pi * (first * second + cc * (first + second)))
     margin = 90 - np.degrees(np.arctan(ugf / diode_pole) + np.arctan(ugf / drain_pole) + np.arctan(ugf / output_pole))
     # M10's current at the CMFB diode's gate voltage differs a little from the branch current;
     # the loop takes that up by moving the output common mode this far.
-    offset = op.offset_current / gain
+    offset = operating.offset_current / gain
     return {"cmfb_ugf": ugf, "cmfb_phase_margin": margin, "cmfb_offset": offset}
 
 
-def _first_stage_resistance(op, first_output):
+def _first_stage_resistance(operating, first_output):
     """The first stage's output resistance by the cascode formula, with M6 and M8 read at the
     Vds that a first-stage output level leaves them."""
-    d = op.devices
-    fold, lower = op.nodes["X"], op.nodes["Y"]
-    upper6 = op.finger("M6").at(d["M6"]["VGS"], np.clip(fold - first_output, 0.0, 1.6), d["M6"]["VSB"])
-    lower8 = op.finger("M8").at(d["M8"]["VGS"], np.clip(first_output - lower, 0.0, 1.6), d["M8"]["VSB"])
-    count6, count8 = op.sizes["M6"].count, op.sizes["M8"].count
-    below = d["M1"]["GDS"] + (d["M4"]["GDS"] if "M4" in d else 0.0)
+    devices = operating.devices
+    fold, lower = operating.nodes["X"], operating.nodes["Y"]
+    upper6 = operating.finger("M6").at(devices["M6"]["VGS"], np.clip(fold - first_output, 0.0, 1.6), devices["M6"]["VSB"])
+    lower8 = operating.finger("M8").at(devices["M8"]["VGS"], np.clip(first_output - lower, 0.0, 1.6), devices["M8"]["VSB"])
+    count6, count8 = operating.sizes["M6"].count, operating.sizes["M8"].count
+    below = devices["M1"]["GDS"] + (devices["M4"]["GDS"] if "M4" in devices else 0.0)
     r6 = 1 / (upper6["GDS"] * count6)
     r8 = 1 / (lower8["GDS"] * count8)
     up = r6 + (1 + (upper6["GM"] + upper6["GMB"]) * count6 * r6) / below
-    down = r8 + (1 + (lower8["GM"] + lower8["GMB"]) * count8 * r8) / d["M10"]["GDS"]
+    down = r8 + (1 + (lower8["GM"] + lower8["GMB"]) * count8 * r8) / devices["M10"]["GDS"]
     return up * down / (up + down)
 
 
-def swing(design, op, figures):
+def swing(design, operating, figures):
     """Differential output swing in which the closed-loop gain stays within 1% of its
     small-signal value. At each output level the second stage's gain is read from M12 and
     M14 there, and the first stage's gain is scaled by its cascode output resistance at the
     first-stage output level that M12 then needs."""
-    vdd = op.vdd
+    vdd = operating.vdd
     vcmo = design["conditions"]["vcmo"]
-    beta = feedback(design["load"], op.devices["M1"]["CGG"]).beta
+    beta = feedback(design["load"], operating.devices["M1"]["CGG"]).beta
     loop0 = beta * figures["gain"]
     threshold = 1 / (SWING_GAIN_ERROR + 1 / loop0)
-    vsg = op.bias["vsg_output"]
-    sense = op.bias["RS"]
-    resting = _first_stage_resistance(op, op.nodes["O1"])
+    vsg = operating.bias["vsg_output"]
+    sense = operating.bias["RS"]
+    resting = _first_stage_resistance(operating, operating.nodes["O1"])
 
     def residual(level):
-        current = op.current("M14", vsg, vdd - level, 0.0, check=False)
-        vgs = op.vgs("M12", current, level, 0.0, check=False)
-        point = op.finger("M12").at(vgs, level, 0.0)
-        count = op.sizes["M12"].count
-        load = op.finger("M14").at(vsg, vdd - level, 0.0)["GDS"] * op.sizes["M14"].count
+        current = operating.current("M14", vsg, vdd - level, 0.0, check=False)
+        vgs = operating.vgs("M12", current, level, 0.0, check=False)
+        point = operating.finger("M12").at(vgs, level, 0.0)
+        count = operating.sizes["M12"].count
+        load = operating.finger("M14").at(vsg, vdd - level, 0.0)["GDS"] * operating.sizes["M14"].count
         second = point["GM"] * count / (point["GDS"] * count + load + 1 / sense)
-        first = figures["first_stage_gain"] * _first_stage_resistance(op, vgs) / resting
-        return np.log(beta * first * second / threshold)
+        first = figures["first_stage_gain"] * _first_stage_resistance(operating, vgs) / resting
+        ratio = beta * first * second / threshold
+        if not np.all(np.isfinite(ratio) & (ratio > 0)):
+            k = int(np.argmax(~(np.isfinite(ratio) & (ratio > 0))))
+            raise SwingError(f"the swing search finds a loop gain of {ratio[k]:.3g} times its threshold at an output level "
+                             f"of {level[k]:.3f} V at {operating.points[k].name}, which is not a positive number")
+        return np.log(ratio)
 
     bottom = np.full(len(vdd), SWING_EDGE)
     middle = vcmo + 0 * vdd
@@ -296,41 +306,41 @@ def swing(design, op, figures):
     return {"swing_upper": upper, "swing_lower": lower, "swing": 4 * half, "swing_bound": bound}
 
 
-def slewing(design, op):
+def slewing(design, operating):
     """Slewing of the output by the reset step, and of the next stage's load by the rest of its
     swing, in seconds. The first stage slews Cc on each side with the smaller of its input
     device's current and its cascode's, since a cascode with less than the input device's
     current turns off."""
     targets = design["targets"]
-    series = feedback(design["load"], op.devices["M1"]["CGG"]).series
+    series = feedback(design["load"], operating.devices["M1"]["CGG"]).series
     load = design["load"]["load_pf"] * 1e-12
-    output = load + series + op.bias["Cc"] + op.bias["CS"]
-    pull_up = op.bias["second"]
-    first = np.minimum(op.bias["input"], op.bias["branch"])
+    output = load + series + operating.bias["Cc"] + operating.bias["CS"]
+    pull_up = operating.bias["second"]
+    first = np.minimum(operating.bias["input"], operating.bias["branch"])
     reset_step = targets["reset_step_v"]
-    reset = np.maximum(reset_step * output / pull_up, reset_step * op.bias["Cc"] / first)
+    reset = np.maximum(reset_step * output / pull_up, reset_step * operating.bias["Cc"] / first)
     extra = (targets["load_step_v"] - reset_step) * load / pull_up
     return {"settle_reset": reset, "settle_load": extra}
 
 
-def settling(design, op, estimate=False):
+def settling(design, operating, estimate=False):
     """Settling time of a full-scale residue from the phase-1 reset: linear settling of the
     closed loop to the stated error and the two slewing parts, each in seconds."""
-    figures = {"settle_linear": linear_settling(design, op, estimate=estimate)}
-    figures.update(slewing(design, op))
+    figures = {"settle_linear": linear_settling(design, operating, estimate=estimate)}
+    figures.update(slewing(design, operating))
     figures["settle"] = figures["settle_linear"] + figures["settle_reset"] + figures["settle_load"]
     return figures
 
 
-def predict(design, op, settling_only=False, estimate=False):
-    figures = small_signal(design, op, estimate=estimate)
-    figures.update(settling(design, op, estimate=estimate))
+def predict(design, operating, settling_only=False, estimate=False):
+    figures = small_signal(design, operating, estimate=estimate)
+    figures.update(settling(design, operating, estimate=estimate))
     if settling_only:
         return figures
-    figures.update(cmfb_loop(design, op, figures))
-    figures.update(common_mode(design, op))
-    figures.update(swing(design, op, figures))
-    figures["fold_pole"] = fold_pole(design, op)
-    figures["current"] = op.supply_current
+    figures.update(cmfb_loop(design, operating, figures))
+    figures.update(common_mode(design, operating))
+    figures.update(swing(design, operating, figures))
+    figures["fold_pole"] = fold_pole(design, operating)
+    figures["current"] = operating.supply_current
     figures["gain_db"] = 20 * np.log10(figures["gain"])
     return figures

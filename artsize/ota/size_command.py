@@ -68,11 +68,11 @@ def _nominal(values):
 
 def prediction(result):
     """Every device's operating point at the nominal point, and the block's figures at every point."""
-    op, figures = result.op, result.figures
+    operating, figures = result.operating, result.figures
     devices = {}
     for device in topology(result.design):
         name, partner, role = device.name, device.partner, device.role
-        point = op.devices[name]
+        point = operating.devices[name]
         size = result.sizes[name]
         entry = {
             "role": role, "type": size.type, "w": size.w, "l": size.l, "nf": size.nf, "m": size.m,
@@ -93,18 +93,18 @@ def prediction(result):
         "nominal": result.points[0].name,
         "points": [point.name for point in result.points],
         "devices": devices,
-        "nodes": {name: _nominal(value) for name, value in op.nodes.items()},
+        "nodes": {name: _nominal(value) for name, value in operating.nodes.items()},
         "block": block,
-        "startup_fraction": [float(value) for value in op.startup_fraction],
-        "switch_resistance": {key: [float(v) for v in value] for key, value in op.switch_resistance.items()},
-        "cmfb_offset_current": [float(value) for value in op.offset_current],
+        "startup_fraction": [float(value) for value in operating.startup_fraction],
+        "switch_resistance": {key: [float(v) for v in value] for key, value in operating.switch_resistance.items()},
+        "cmfb_offset_current": [float(value) for value in operating.offset_current],
         "notes": result.notes,
     }
 
 
 def report(result, limits_rows, signoff, seconds):
     """The tables that `artsize size ota` prints."""
-    op, figures, points = result.op, result.figures, result.points
+    operating, figures, points = result.operating, result.figures, result.points
     lines = [f"sizing: {seconds:.2f} s with the tables loaded"]
     lines += [f"note: {note}" for note in result.notes]
     lines.append("")
@@ -112,7 +112,7 @@ def report(result, limits_rows, signoff, seconds):
     lines.append(f"{'name':8} {'type':14} {'w um':>7} {'l um':>5} {'nf':>4} {'id uA':>7} {'vgs V':>6} {'vds V':>6} {'vdsat V':>7} {'gm/id':>6} {'gm/gds':>7}")
     for device in topology(result.design):
         name, partner = device.name, device.partner
-        size, point = result.sizes[name], op.devices[name]
+        size, point = result.sizes[name], operating.devices[name]
         label = f"{name}/{partner}" if partner else name
         gm, current, gds = _nominal(point["GM"]), _nominal(point["ID"]), _nominal(point["GDS"])
         lines.append(
@@ -178,7 +178,7 @@ def report(result, limits_rows, signoff, seconds):
     slowest = result.settling_points[int(np.argmax(figures["settle"][result.settling_points]))]
     trim = [k for k, p in enumerate(points) if (p.process, p.temp, p.rc) == TRIM_CORNER]
     corner = trim[int(np.argmax(figures["settle"][trim]))]
-    for k, label in ((slowest, "slowest point"), (corner, "the plan's trim corner")):
+    for k, label in ((slowest, "slowest point"), (corner, "the trim corner")):
         lines.append(
             f"settling at {points[k].name} ({label}): linear {figures['settle_linear'][k] * 1e9:.1f} ns + reset slewing "
             f"{figures['settle_reset'][k] * 1e9:.1f} ns + load slewing {figures['settle_load'][k] * 1e9:.1f} ns = "
@@ -198,9 +198,9 @@ def report(result, limits_rows, signoff, seconds):
     k = signoff[int(np.argmax(figures["cm_overshoot"][signoff]))]
     lines.append(f"common-mode step overshoot, worst of the sign-off points: {figures['cm_overshoot'][k] * 100:.1f}% "
                  f"at {points[k].name}, peaking {figures['cm_peak_time'][k] * 1e9:.1f} ns after the step")
-    worst = {label: float(np.max(values[result.headroom])) for label, values in op.switch_resistance.items()}
+    worst = {label: float(np.max(values[result.headroom])) for label, values in operating.switch_resistance.items()}
     lines.append("phase-1 reset on-resistance, worst of the headroom points: " + ", ".join(f"{label} {value:.0f} ohm" for label, value in worst.items()))
-    lines.append(f"start-up injector current, worst of the headroom points: {np.max(op.startup_fraction[result.headroom]):.2e} of the reference")
+    lines.append(f"start-up injector current, worst of the headroom points: {np.max(operating.startup_fraction[result.headroom]):.2e} of the reference")
     return "\n".join(lines)
 
 

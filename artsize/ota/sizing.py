@@ -131,9 +131,9 @@ def _capacitor(farads, units):
 
 # Mirror outputs, and the gate voltage each sees from the diode that sets it.
 MIRRORS = {
-    "VA": (("M3", "MC3", "MB5", "MB11"), lambda op: float(op.nodes["VA"][0])),
-    "VP": (("M4", "MC4", "MB3", "MB8"), lambda op: float(op.bias["vsg"][0])),
-    "VPO": (("M14",), lambda op: float(op.bias["vsg_output"][0])),
+    "VA": (("M3", "MC3", "MB5", "MB11"), lambda operating: float(operating.nodes["VA"][0])),
+    "VP": (("M4", "MC4", "MB3", "MB8"), lambda operating: float(operating.bias["vsg"][0])),
+    "VPO": (("M14",), lambda operating: float(operating.bias["vsg_output"][0])),
 }
 gates = {name: gate for names, gate in MIRRORS.values() for name in names}
 
@@ -273,27 +273,22 @@ def _solve_reference_resistance(design, sizes, point, folder=None):
     return drop / other
 
 
-def parasitics(op):
-    d = op.devices
+def parasitics(operating):
+    devices = operating.devices
     return {
-        "input": float(d["M1"]["CGG"][0]),
-        "output": float(d["M12"]["CDD"][0] + d["M14"]["CDD"][0] + op.bias["CS"][0]),
+        "input": float(devices["M1"]["CGG"][0]),
+        "output": float(devices["M12"]["CDD"][0] + devices["M14"]["CDD"][0] + operating.bias["CS"][0]),
     }
 
 
 def size_once(design, points, scale=1.0, switch_fingers=1, start=None, folder=None):
-    """One sizing. Each pass sizes every device at its Vds and Vsb at the nominal point in
-    the pass before, and moves the bandwidth factor so that the predicted unity-gain
-    frequency there meets the target times scale. From the second pass on, it stops once a
-    pass's sizes give that frequency within UGF_TOLERANCE and leave M10 within
-    CMFB_TOLERANCE of its branch current, and returns them with the operating points at
-    every point.
-
-    start carries an earlier sizing's operating points, input pair fingers and bandwidth
-    factor per unit of scale, so that a resizing begins where that one ended."""
+    """Sizes whose predicted unity-gain frequency meets the target times scale, with M10
+    carrying its branch current, and their operating points at every point."""
     target = design["targets"]["ugf_mhz"] * 1e6 * scale
     previous, pair, bandwidth = None, None, scale
     first = 0
+    # An earlier sizing's operating points, pair fingers and bandwidth factor start a resizing
+    # where that one ended.
     if start is not None:
         previous, pair, factor = start
         bandwidth = factor * scale
@@ -337,25 +332,20 @@ def all_points(design, limits):
 
 
 def size(design, limits, folder=None):
-    """Size the OTA, choose each group's device type, fit the switches and the settling
-    budget, and return the sizes, the operating points at every point and the predictions.
-
-    The settling budget is held at its slowest point: the unity-gain frequency target is
-    raised until the predicted settling there is at most settle_fraction of the phase.
-
-    A group that lists more than one device type starts with the first. When one of its
-    devices has less than the headroom margin, or none at all, the group moves to its next
-    type, so nfet_03v3_nvt is taken only where an lvt device cannot keep the margin.
-    """
+    """The OTA's sizes, operating points and predictions, with each group's device type and
+    the settling budget met at its slowest point."""
     points = all_points(design, limits)
     headroom = [k for k, p in enumerate(points) if p in headroom_points()]
-    # The plan puts the settling rule at ff, rc high, 0 C, its lowest-current corner. The rule
-    # is held at every sign-off point and at that corner, since in this bias the current is
-    # least at ss, rc high, 0 C.
+    # The settling rule is held at every sign-off point and at the trim corner, ff, rc high,
+    # 0 C, where the trim table picks its codes, since in this bias the current is least at
+    # ss, rc high, 0 C instead.
     signoff = sorted(points.index(p) for p in signoff_points(limits))
     settling_points = sorted(set(signoff) | {
         k for k, p in enumerate(points) if (p.process, p.temp, p.rc) == TRIM_CORNER
     })
+    # A group that lists more than one device type moves to its next type when one of its
+    # devices keeps less than the headroom margin, so nfet_03v3_nvt is taken only where an lvt
+    # device cannot keep it.
     choice = {name: 0 for name, group in design.groups.items() if len(group.types) > 1}
     reasons = {name: [] for name in choice}
     notes = []
@@ -365,15 +355,15 @@ def size(design, limits, folder=None):
     limit = SETTLE_STEPS + sum(len(design.groups[name].types) for name in choice) + 2
     failed, passed = None, None
     for _ in range(limit):
-        op = None
+        operating = None
         trial = design
         for name, k in choice.items():
             kind, length = design.groups[name].candidates()[k]
             trial = trial.with_group(name, types=(kind,), lengths=(length,))
         try:
-            sizes, flows, op, start = size_once(trial, points, scale, switch_fingers, start, folder)
+            sizes, flows, operating, start = size_once(trial, points, scale, switch_fingers, start, folder)
             short = {name: f"{name} keeps {margin * 1000:.0f} mV at {points[k].name}" for name, (margin, k) in
-                     _margins(trial, op, headroom).items() if margin < HEADROOM}
+                     _margins(trial, operating, headroom).items() if margin < HEADROOM}
         except HeadroomError as error:
             short = {error.device: str(error)}
         moved = False
@@ -386,20 +376,20 @@ def size(design, limits, folder=None):
                     break
             if moved:
                 break
-        if op is None:
+        if operating is None:
             if moved:
                 continue
             raise HeadroomError(*next(iter(short.items())))
-        worst_ron = max(float(np.max(value[headroom])) for value in op.switch_resistance.values())
+        worst_ron = max(float(np.max(value[headroom])) for value in operating.switch_resistance.values())
         target = design["targets"]["switch_ron_ohm"]
         if worst_ron > target:
             switch_fingers = math.ceil(switch_fingers * worst_ron / target)
             for name in ("MR1N", "MR1P", "MR2N", "MR2P"):
                 sizes[name] = Size(sizes[name].type, sizes[name].l, switch_fingers)
-            op.refit_switches(sizes, design["conditions"]["vcmo"])
+            operating.refit_switches(sizes, design["conditions"]["vcmo"])
         # The settling is checked on a trial whose group choice is still moving too, since a
         # group's device type hardly moves the settling, and that saves a whole pass.
-        figures = predict(trial, op, settling_only=True)
+        figures = predict(trial, operating, settling_only=True)
         slowest = settling_points[int(np.argmax(figures["settle"][settling_points]))]
         settle = float(figures["settle"][slowest])
         if not math.isfinite(settle):
@@ -408,7 +398,7 @@ def size(design, limits, folder=None):
         budget = design["targets"]["settle_fraction"] * design["targets"]["phase_ns"] * 1e-9
         if settle <= budget and not moved:
             passed = (scale, settle, slowest,
-                      Result(trial, sizes, flows, op, None, points, headroom, notes, scale, settling_points, signoff))
+                      Result(trial, sizes, flows, operating, None, points, headroom, notes, scale, settling_points, signoff))
             if failed is None or scale <= failed[0] * SCALE_TOLERANCE or settle >= SETTLE_USE * budget:
                 break
         elif settle > budget:
@@ -420,7 +410,7 @@ def size(design, limits, folder=None):
     else:
         raise SizingError(f"the sizing did not settle in {limit} steps")
     scale, settle, slowest, result = passed
-    result.figures = predict(result.design, result.op)
+    result.figures = predict(result.design, result.operating)
     for name, k in choice.items():
         taken = f"{result.design.groups[name].type} at L = {result.design.groups[name].l:g} um"
         notes.append(f"{name}: {taken}" + (f", because {'; '.join(reasons[name])}" if reasons[name] else ""))
@@ -442,13 +432,13 @@ def _between(failed, passed, budget):
     return math.exp(min(max(found, low + 0.1 * (high - low)), high - 0.1 * (high - low)))
 
 
-def _margins(design, op, headroom):
+def _margins(design, operating, headroom):
     """Each saturated device's least margin over the headroom points, and that point's index."""
     result = {}
     for device in topology(design):
         if device.name in NOT_SATURATED:
             continue
-        margins = op.devices[device.name]["MARGIN"][headroom]
+        margins = operating.devices[device.name]["MARGIN"][headroom]
         k = int(np.argmin(margins))
         result[device.name] = (float(margins[k]), headroom[k])
     return result
@@ -477,11 +467,11 @@ class HeadroomRow(NamedTuple):
 
 
 class Result:
-    def __init__(self, design, sizes, flows, op, figures, points, headroom, notes, scale, settling_points=(), signoff=()):
+    def __init__(self, design, sizes, flows, operating, figures, points, headroom, notes, scale, settling_points=(), signoff=()):
         self.design = design
         self.sizes = sizes
         self.flows = flows
-        self.op = op
+        self.operating = operating
         self.figures = figures
         self.points = points
         self.headroom = headroom
@@ -497,11 +487,11 @@ class Result:
 
     def cascode_ratio(self):
         """The cascode current over the input device's, least over every point, and that point's index."""
-        return least(self.op.bias["branch"] / self.op.bias["input"], range(len(self.points)))
+        return least(self.operating.bias["branch"] / self.operating.bias["input"], range(len(self.points)))
 
     def headroom_table(self):
         """Each saturated device's least margin over the headroom points, and where."""
-        worst = _margins(self.design, self.op, self.headroom)
+        worst = _margins(self.design, self.operating, self.headroom)
         rows = []
         for device in topology(self.design):
             name, partner, role = device.name, device.partner, device.role
@@ -509,7 +499,7 @@ class Result:
                 rows.append(HeadroomRow(name, partner, role, None, None, None, NOT_SATURATED[name]))
                 continue
             margin, index = worst[name]
-            rows.append(HeadroomRow(name, partner, role, margin, float(self.op.devices[name]["VDS"][index]), self.points[index], None))
+            rows.append(HeadroomRow(name, partner, role, margin, float(self.operating.devices[name]["VDS"][index]), self.points[index], None))
         return rows
 
 
