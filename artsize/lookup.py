@@ -7,8 +7,8 @@ from scipy.optimize import brentq
 
 from artsize.devices import device_type
 from artsize.interpolation import point_weights
-from artsize.kit import find_kit
-from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TableError, read_record, record, standard_grid, table_path
+from artsize.kit import CORNERS, find_kit
+from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TEMPERATURES, TableError, read_record, record, standard_grid, table_path
 
 # Currents and conductances span twelve decades, so they are interpolated as asinh(x / FLOOR),
 # which is their logarithm above FLOOR and stays finite through the zeros at Vds = 0.
@@ -16,6 +16,7 @@ FLOOR = 1e-18
 SPREAD = ("ID", "GM", "GDS", "GMB")
 BASES = (*QUANTITIES, "W")
 VOLTAGES = ("VGS", "VTH", "VDSAT")
+ARGUMENTS = {"L": "l", "VDS": "vds", "VSB": "vsb", "VGS": "vgs"}
 ON_NODE = 1e-12
 EDGE = 1e-9
 # A lookup by gm/ID above this share of the curve's peak is refused. gm/ID flattens towards its
@@ -33,6 +34,18 @@ class TableRecordError(TableError):
 
 
 class AmbiguousLookupError(TableError):
+    pass
+
+
+class NotANumberError(TableError):
+    pass
+
+
+class UnknownCornerError(TableError):
+    pass
+
+
+class UnknownTemperatureError(TableError):
     pass
 
 
@@ -63,11 +76,49 @@ def _weights(nodes, x, raw_nodes, raw_x):
     return point_weights(nodes, x, raw_nodes, raw_x, ON_NODE)
 
 
+def _finite(where, name, value):
+    try:
+        finite = math.isfinite(value)
+    except TypeError:
+        finite = False
+    if not finite:
+        raise NotANumberError(f"{where}: {name} = {value} is not a finite number")
+
+
+def crossings(difference, tolerance=0.0):
+    """The indices where a curve, given as its difference from a target, meets or crosses it.
+
+    A node within the tolerance is on the target, and a run of such nodes counts once, at its
+    first node. A change of sign between two nodes off the target counts at the later one.
+    """
+    found = []
+    last_on = None
+    for k, value in enumerate(difference):
+        if abs(value) <= tolerance:
+            if last_on != k - 1:
+                found.append(k)
+            last_on = k
+        elif k > 0 and last_on != k - 1 and (difference[k - 1] > 0) != (value > 0):
+            found.append(k)
+    return found
+
+
 class Table:
     """One device's table at one corner and temperature, checked against the present kit and grid."""
 
     def __init__(self, device, corner="tt", temp=27, folder=None, kit="sky130A", grid=None):
         self.device = device_type(device)
+        if corner not in CORNERS:
+            raise UnknownCornerError(
+                f"{self.device.name}: corner {corner!r} is unknown; the kit's corners are {', '.join(CORNERS)}"
+            )
+        if temp not in TEMPERATURES:
+            raise UnknownTemperatureError(
+                f"{self.device.name}: temperature {temp!r} C is unknown; tables are built at "
+                f"{', '.join(str(value) for value in TEMPERATURES)} C"
+            )
+        # A temperature of 27.0 is the table of 27 C, whose file name and build command say 27.
+        temp = int(temp)
         self.corner = corner
         self.temp = temp
         folder = Path(folder or DEFAULT_FOLDER)
@@ -114,6 +165,7 @@ class Table:
         return f"{self.device.name} at {self.corner}, {self.temp} C, {point}"
 
     def _check(self, axis, value, where):
+        _finite(where, ARGUMENTS[axis], value)
         nodes = self.axes[axis]
         low, high = float(nodes[0]), float(nodes[-1])
         if value < low - EDGE or value > high + EDGE:
@@ -216,8 +268,9 @@ class Table:
         Where the model's gm/ID rises again with Vgs, a value it passes more than once
         has no single answer, and the lookup refuses it.
         """
-        curve = self.curves(("GM", "ID"), l, vds, vsb)
         where = self.where(l, vds, vsb)
+        _finite(where, "gm_id", gm_id)
+        curve = self.curves(("GM", "ID"), l, vds, vsb)
         if np.any(curve["ID"] <= 0):
             raise TableError(f"{where}: the drain current is not positive along Vgs, so gm/ID is undefined")
         start = int(np.argmax(curve["GM"] / curve["ID"]))
@@ -229,21 +282,15 @@ class Table:
         if gm_id > PEAK_SHARE * high:
             raise NearPeakError(where, gm_id, high)
         difference = curve - gm_id
-        difference[np.abs(difference) <= ON_NODE * gm_id] = 0.0
-        crossings = []
-        for k, value in enumerate(difference):
-            if value == 0.0:
-                if not crossings or crossings[-1] != k - 1 or difference[k - 1] != 0.0:
-                    crossings.append(k)
-            elif k > 0 and difference[k - 1] != 0.0 and (difference[k - 1] > 0) != (value > 0):
-                crossings.append(k)
-        if len(crossings) != 1:
-            near = ", ".join(f"{nodes[k]:g}" for k in crossings)
+        tolerance = ON_NODE * gm_id
+        found = crossings(difference, tolerance)
+        if len(found) != 1:
+            near = ", ".join(f"{nodes[k]:g}" for k in found)
             raise AmbiguousLookupError(
                 f"{where}: gm/ID = {gm_id:g} is reached near Vgs = {near} V, where the model's gm/ID rises again with Vgs"
             )
-        k = crossings[0]
-        if difference[k] == 0.0:
+        k = found[0]
+        if abs(difference[k]) <= tolerance:
             return float(nodes[k])
         slices = {name: self._slice(name, l, vds, vsb) for name in ("GM", "ID")}
 
@@ -312,6 +359,9 @@ def lookup(device, out, *, l, vds, vsb=0.0, vgs=None, gm_id=None, corner="tt", t
     """
     if (vgs is None) == (gm_id is None):
         raise TableError("give exactly one of vgs and gm_id")
+    for name, value in (("l", l), ("vds", vds), ("vsb", vsb), ("vgs", vgs), ("gm_id", gm_id)):
+        if value is not None:
+            _finite(f"{device} at {corner}, {temp} C", name, value)
     numerator, denominator = _output(out)
     data = table(device, corner, temp, folder)
     if gm_id is not None:

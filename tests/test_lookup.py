@@ -4,11 +4,14 @@ import math
 import numpy as np
 import pytest
 
+from artsize import cli
 from artsize.devices import DEVICES
 from artsize.kit import find_kit
 from artsize.lookup import (
-    PEAK_SHARE, AmbiguousLookupError, NearPeakError, OutOfTableError, Table, TableMissingError, TableRecordError, lookup, table,
+    PEAK_SHARE, AmbiguousLookupError, NearPeakError, NotANumberError, OutOfTableError, Table, TableMissingError,
+    TableRecordError, UnknownCornerError, UnknownTemperatureError, crossings, lookup, lookup_vgs, table,
 )
+from artsize.operating import fingers
 from artsize.tables import DEFAULT_FOLDER, QUANTITIES, Grid, Sweep, TableError, record, table_path, write_table
 from spice import simulate
 
@@ -212,6 +215,72 @@ def test_missing_table_names_the_build_command(tmp_path):
         lookup("nfet_01v8_lvt", "ID", folder=tmp_path, **POINT)
 
 
+@pytest.mark.parametrize("argument, value", [("gm_id", math.nan), ("vds", math.inf), ("l", math.nan), ("vgs", math.nan)])
+def test_not_a_number_is_refused_by_name(argument, value):
+    arguments = {**{key: POINT[key] for key in ("l", "vds", "vsb")}, "gm_id": 12.0, argument: value}
+    if argument == "vgs":
+        del arguments["gm_id"]
+    with pytest.raises(NotANumberError) as error:
+        lookup("pfet_01v8_lvt", "ID_W", **arguments)
+    message = str(error.value)
+    assert f"{argument} = {value}" in message and "\n" not in message
+    assert message.startswith("pfet_01v8_lvt at tt, 27 C: ")
+
+
+def test_not_a_number_is_refused_where_the_output_is_the_argument():
+    with pytest.raises(NotANumberError, match="vgs = nan"):
+        lookup("nfet_01v8_lvt", "VGS", l=0.5, vds=0.6, vsb=0.2, vgs=math.nan)
+    with pytest.raises(NotANumberError, match="gm_id = nan"):
+        lookup_vgs("nfet_01v8_lvt", gm_id=math.nan, l=0.5, vds=0.6, vsb=0.2)
+
+
+@pytest.mark.parametrize("call, shown", [
+    (lambda data: data.vgs_at(math.nan, 0.5, 0.6, 0.2), "gm_id = nan"),
+    (lambda data: data.vgs_at(12.0, 0.5, 0.6, math.inf), "vsb = inf"),
+    (lambda data: data.gm_id_range(math.nan, 0.6, 0.2), "l = nan"),
+    (lambda data: data.curves(("ID",), 0.5, -math.inf, 0.2), "vds = -inf"),
+    (lambda data: data.at(("ID",), 0.5, 0.6, 0.2, math.nan), "vgs = nan"),
+])
+def test_table_methods_refuse_not_a_number(call, shown):
+    with pytest.raises(NotANumberError, match=shown):
+        call(table("nfet_01v8_lvt"))
+
+
+def test_unknown_corner_lists_the_kit_corners():
+    with pytest.raises(UnknownCornerError) as error:
+        lookup("nfet_01v8_lvt", "ID", corner="xx", **POINT)
+    message = str(error.value)
+    assert "corner 'xx' is unknown" in message and "tt, ss, ff, sf, fs" in message
+    assert "artsize tables" not in message and "\n" not in message
+
+
+def test_unknown_temperature_lists_the_table_temperatures():
+    with pytest.raises(UnknownTemperatureError) as error:
+        lookup("nfet_01v8_lvt", "ID", temp=26, **POINT)
+    message = str(error.value)
+    assert "temperature 26 C is unknown" in message and "0, 27, 85 C" in message
+    assert "artsize tables" not in message and "\n" not in message
+
+
+def test_known_corner_without_a_table_names_the_build_command(tmp_path):
+    with pytest.raises(TableMissingError, match="artsize tables --device nfet_01v8_lvt --corner ss --temp 0$"):
+        lookup("nfet_01v8_lvt", "ID", corner="ss", temp=0, folder=tmp_path, **POINT)
+
+
+def test_fingers_check_the_corner():
+    with pytest.raises(UnknownCornerError, match="'xx'"):
+        fingers("nfet_01v8_lvt", 0.5, [("tt", 27), ("xx", 27)])
+
+
+def test_command_reports_a_bad_lookup_in_one_line(capsys):
+    def main(argv):
+        lookup("nfet_01v8_lvt", "ID", corner="xx", **POINT)
+
+    assert cli.run(main, []) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("error: nfet_01v8_lvt: corner 'xx' is unknown") and error.count("\n") == 1
+
+
 def test_unknown_output_fails():
     with pytest.raises(TableError, match="GM_XYZ"):
         lookup("nfet_01v8_lvt", "GM_XYZ", **POINT)
@@ -289,6 +358,32 @@ def test_gm_id_reached_twice_is_refused(tmp_path):
     assert 0.0 < data.vgs_at(25.0, **SMALL_BIAS) < 0.1
     assert 0.1 < data.vgs_at(16.0, **SMALL_BIAS) < 0.2
     assert data.vgs_at(20.0, **SMALL_BIAS) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("gm_id", [[30, 20, 20, 10, 5], [30, 20, 20, 20, 5]], ids=["two", "three"])
+def test_gm_id_on_adjacent_nodes_has_one_answer(tmp_path, gm_id):
+    assert small_table(tmp_path, gm_id).vgs_at(20.0, **SMALL_BIAS) == pytest.approx(0.1)
+
+
+# Crossings of the asked gm/ID
+
+@pytest.mark.parametrize("difference, found", [
+    ([3.0, 1.0, -1.0, -2.0], [2]),
+    ([3.0, 0.0, 0.0, -2.0], [1]),
+    ([3.0, 0.0, 0.0, 0.0, -2.0], [1]),
+    ([3.0, -1.0, -2.0, 1.0, 2.0], [1, 3]),
+    ([3.0, 2.0, 1.0, 0.0], [3]),
+    ([3.0, 2.0, 0.0, 0.0], [2]),
+    ([3.0, 0.0, 2.0, -1.0], [1, 3]),
+], ids=["one sign change", "two on the target", "three on the target", "down and up through", "ends on the target",
+        "ends on two", "touches then crosses"])
+def test_crossings(difference, found):
+    assert crossings(np.array(difference)) == found
+
+
+def test_crossings_within_the_tolerance():
+    assert crossings(np.array([3.0, 4e-13, -4e-13, -2.0]), tolerance=1e-12) == [1]
+    assert crossings(np.array([3.0, 4e-13, -4e-13, -2.0])) == [2]
 
 
 # Interpolation in L
