@@ -179,19 +179,28 @@ def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys):
     assert misses == []
 
 
-# the six points that missed the limits
+# the seven points that missed the limits
 
 MISSED = tomllib.loads((Path(__file__).parent / "cases/accuracy/missed_points.toml").read_text())["point"]
-BY_GM_ID = [point for point in MISSED if "gm_id" in point]
-BY_VGS = [point for point in MISSED if "vgs" in point]
+REFUSED = [point for point in MISSED if point["held"] == "refused"]
+AGREES_BY_VGS = [point for point in MISSED if point["held"] == "agrees"]
+STILL_MISSED = [point for point in MISSED if point["held"] == "missed"]
+BODY_BIAS_BETWEEN_NODES = (
+    "pfet_01v8_lvt at ss, 0 C: ID/W is 5.17% and fT 4.95% off at L = 2.581 um, Vds = 0.6527 V, Vsb = 0.1412 V, "
+    "gm/ID = 19.15, where gm/ID interpolated at a fixed Vgs between the Vsb = 0, 0.2 and 0.4 V nodes reads "
+    "0.33% low, which in weak inversion moves the solved Vgs by 2.8 mV"
+)
 
 
 def where(point):
     return f"{point['device']} at {point['corner']}, {point['temp']} C"
 
 
-def test_missed_points_are_six():
-    assert len(BY_GM_ID) == 5 and len(BY_VGS) == 1
+def test_missed_points_are_seven():
+    assert len(MISSED) == 7
+    assert len(REFUSED) == 5 and all("gm_id" in point for point in REFUSED)
+    assert len(AGREES_BY_VGS) == 1 and all("vgs" in point for point in AGREES_BY_VGS)
+    assert len(STILL_MISSED) == 1 and all("gm_id" in point for point in STILL_MISSED)
 
 
 def peaks(point):
@@ -202,7 +211,22 @@ def peaks(point):
     return [float(data.gm_id_range(float(length), point["vds"], point["vsb"])[1][0]) for length in data.axes["L"][index]]
 
 
-@pytest.mark.parametrize("point", BY_GM_ID, ids=where)
+def agreement(device, corner, temp, bias, gm_id, folder):
+    """The errors of a lookup by gm/ID against ngspice at the looked-up point."""
+    looked = {"corner": corner, "temp": temp, "gm_id": gm_id, **bias}
+    point = Point(bias["l"], bias["vds"], bias["vsb"], gm_id, lookup(device, "VGS", **looked),
+                  {ratio: lookup(device, ratio, **looked) for ratio in accuracy.RATIOS})
+    data = accuracy.simulate(device, [point], corner, temp, folder)
+    return errors([point], data, DEVICES[device].finger_width / 1000)[0]
+
+
+def meets_the_limits(found):
+    # One point meets the worst-case limits, since a median of one is that point.
+    return all(abs(found[key]) < accuracy.WORST_LIMIT for key in ("ID_W", "gm_id_error", "GM_GDS", "FT")) and (
+        abs(found["vgs_error"]) < accuracy.VGS_LIMIT)
+
+
+@pytest.mark.parametrize("point", REFUSED, ids=where)
 def test_lookup_near_the_gm_id_peak_is_refused(point):
     bias = {key: point[key] for key in ("l", "vds", "vsb")}
     assert PEAK_SHARE * min(peaks(point)) < point["gm_id"] <= max(peaks(point)) * 1.05
@@ -211,24 +235,35 @@ def test_lookup_near_the_gm_id_peak_is_refused(point):
         lookup(point["device"], "ID_W", gm_id=point["gm_id"], corner=point["corner"], temp=point["temp"], **bias)
 
 
-@pytest.mark.parametrize("point", BY_GM_ID, ids=where)
+@pytest.mark.parametrize("point", REFUSED, ids=where)
 def test_lookup_just_inside_the_peak_band_meets_the_limits(point, tmp_path):
     """At the same device, corner and bias, gm/ID just under PEAK_SHARE of the least of those
     peaks is looked up, and ngspice at that point agrees within the accuracy check's limits."""
     bias = {key: point[key] for key in ("l", "vds", "vsb")}
-    device, corner, temp = point["device"], point["corner"], point["temp"]
-    gm_id = 0.999 * PEAK_SHARE * min(peaks(point))
-    looked = {"corner": corner, "temp": temp, "gm_id": gm_id, **bias}
-    inside = Point(bias["l"], bias["vds"], bias["vsb"], gm_id, lookup(device, "VGS", **looked),
-                   {ratio: lookup(device, ratio, **looked) for ratio in accuracy.RATIOS})
-    data = accuracy.simulate(device, [inside], corner, temp, tmp_path)
-    found = errors([inside], data, DEVICES[device].finger_width / 1000)[0]
-    # One point meets the worst-case limits, since a median of one is that point.
-    assert all(abs(found[key]) < accuracy.WORST_LIMIT for key in ("ID_W", "gm_id_error", "GM_GDS", "FT")), found
-    assert abs(found["vgs_error"]) < accuracy.VGS_LIMIT, found
+    found = agreement(point["device"], point["corner"], point["temp"], bias, 0.999 * PEAK_SHARE * min(peaks(point)), tmp_path)
+    assert meets_the_limits(found), found
 
 
-@pytest.mark.parametrize("point", BY_VGS, ids=where)
+@pytest.mark.parametrize("point", STILL_MISSED, ids=where)
+def test_missed_point_is_looked_up_below_the_peak_band(point):
+    bias = {key: point[key] for key in ("l", "vds", "vsb")}
+    assert point["gm_id"] < PEAK_SHARE * min(peaks(point))
+    assert math.isfinite(lookup(point["device"], "ID_W", gm_id=point["gm_id"], corner=point["corner"], temp=point["temp"], **bias))
+
+
+@pytest.mark.parametrize(
+    "point",
+    [pytest.param(point, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=BODY_BIAS_BETWEEN_NODES))
+     for point in STILL_MISSED],
+    ids=where,
+)
+def test_lookup_by_gm_id_between_body_bias_nodes_meets_the_limits(point, tmp_path):
+    bias = {key: point[key] for key in ("l", "vds", "vsb")}
+    found = agreement(point["device"], point["corner"], point["temp"], bias, point["gm_id"], tmp_path)
+    assert meets_the_limits(found), found
+
+
+@pytest.mark.parametrize("point", AGREES_BY_VGS, ids=where)
 def test_gds_between_the_long_tables_meets_the_limit(point, tmp_path):
     bias = {key: point[key] for key in ("l", "vds", "vsb")}
     device, corner, temp = point["device"], point["corner"], point["temp"]

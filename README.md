@@ -51,7 +51,7 @@ lookup_vgs("pfet_01v8_lvt", gm_id=12, l=1, vds=0.3, vsb=0.7)
 lookup("nfet_01v8_lvt", "GDS", vgs=0.8, l=0.35, vds=0.02, vsb=0.7)   # a switch in triode
 ```
 
-Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from CGG to CBB, CAPBD and CAPBS, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale, and the single lookup and the sizing's batched reads share one interpolation, `artsize/interpolation.py`. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A run of Vgs nodes on the asked gm/ID counts as one crossing (`crossings` in `artsize/lookup.py`). A NaN or infinite argument raises `NotANumberError`, which names the argument. A corner that the kit does not have or a temperature that no table is built at raises `UnknownCornerError` or `UnknownTemperatureError`, which list the kit's corners or the tables' temperatures, and a known corner and temperature whose table is not built raise `TableMissingError` with the command that builds it. A gm/ID above 0.85 of the peak at any table length that the lookup reads raises `NearPeakError`, since gm/ID flattens towards its peak and a small error in it moves Vgs by millivolts. A draw of 540 random points found five lookups by gm/ID within 10% of the peak that missed the limits below, by 7.0 to 18.6% in the current when we simulated them again, and at 0.85 of the peak the same five biases agree within 2.6%. A sixth point, gds at 2.13 um by Vgs, read 5.7% low from the 2, 2.5 and 3 um tables, so the lvt and standard-threshold devices have a 2.25 um table too, with which it reads 1.7% low. `tests/cases/accuracy/missed_points.toml` holds the six, and `tests/test_accuracy.py` holds each to the refusal or to ngspice. A lookup never returns NaN or an extrapolated number. Every command that reads tables takes the folder as `--folder`, and each cache of tables and of values read from them is keyed on it.
+Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from CGG to CBB, CAPBD and CAPBS, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale, and the single lookup and the sizing's batched reads share one interpolation, `artsize/interpolation.py`. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A run of Vgs nodes on the asked gm/ID counts as one crossing (`crossings` in `artsize/lookup.py`). A NaN or infinite argument raises `NotANumberError`, which names the argument. A corner that the kit does not have or a temperature that no table is built at raises `UnknownCornerError` or `UnknownTemperatureError`, which list the kit's corners or the tables' temperatures, and a known corner and temperature whose table is not built raise `TableMissingError` with the command that builds it. A gm/ID above 0.85 of the peak at any table length that the lookup reads raises `NearPeakError`, since gm/ID flattens towards its peak and a small error in it moves Vgs by millivolts. A draw of 540 random points found five lookups by gm/ID within 10% of the peak that missed the limits below, by 7.0 to 18.6% in the current when we simulated them again, and at 0.85 of the peak the same five biases agree within 2.6%. A sixth point, gds at 2.13 um by Vgs, read 5.7% low from the 2, 2.5 and 3 um tables, so the lvt and standard-threshold devices have a 2.25 um table too, with which it reads 1.7% low. A later draw of 540 points (seed 20261222) found a seventh, pfet_01v8_lvt at ss, 0 C, L = 2.581 um, Vsb = 0.1412 V and gm/ID = 19.15, whose ID/W reads 5.17% low, since gm/ID interpolated between the Vsb nodes of 0, 0.2 and 0.4 V at a fixed Vgs reads 0.33% low there. It stays a listed miss in `tests/misses.md`. `tests/cases/accuracy/missed_points.toml` holds the seven, and `tests/test_accuracy.py` holds each to the refusal, to ngspice or to its listed miss. A lookup never returns NaN or an extrapolated number. Every command that reads tables takes the folder as `--folder`, and each cache of tables and of values read from them is keyed on it.
 
 `artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
 
