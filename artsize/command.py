@@ -41,7 +41,7 @@ def parser():
     build = commands.add_parser("tables", help="build gm/ID tables by batch ngspice")
     build.add_argument("--device", nargs="+", default=list(DEVICES), choices=list(DEVICES))
     build.add_argument("--corner", nargs="+", default=list(CORNERS), choices=list(CORNERS))
-    build.add_argument("--temp", nargs="+", type=int, default=list(TEMPERATURES))
+    build.add_argument("--temp", nargs="+", type=int, default=list(TEMPERATURES), choices=TEMPERATURES)
     build.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs; the cores present by default")
     build.add_argument("--folder", default=str(DEFAULT_FOLDER))
     build.add_argument("--kit", default=DEFAULT_KIT)

@@ -512,3 +512,13 @@ def test_built_table_keeps_its_axes_and_capacitances(tmp_path):
     assert current[1] < 0.9 * current[0]
     assert table.data["CGD"][0, 0, -1, -1] > 0
     check_matrix(table.data, path)
+
+
+def test_temperature_without_lookup_is_refused_by_the_command(tmp_path, monkeypatch, capsys):
+    """The lookup knows the tables at 0, 27 and 85 C alone, so the command builds no other."""
+    monkeypatch.setattr(tables, "run_ngspice", no_run)
+    with pytest.raises(SystemExit) as stop:
+        main(["tables", "--device", "nfet_01v8_lvt", "--corner", "tt", "--temp", "26", "--folder", str(tmp_path)])
+    assert stop.value.code == 2
+    assert "invalid choice: 26" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
