@@ -18,6 +18,11 @@ AGREE_ROWS ?= dc_gain ugf supply_current phase_margin vgs gm_gds
 
 # Print how long a recipe took, and keep its exit status.
 timed = start=$$(date +%s); $(1); status=$$?; echo "phase $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+# GNU time's largest resident size over a command and every process it waited for, which for
+# pytest is its largest worker.
+peak = /usr/bin/time -f "peak memory $(1): %M KB"
+PYTEST_WORKERS ?= $(shell nproc)
+PYTEST := $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup
 
 .PHONY: all venv tables tables-ci size size-check size-comparator agreement-comparator describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
@@ -52,7 +57,7 @@ size: tables-ci
 	$(ARTSIZE) size ota --folder $(TABLES)
 
 size-check: tables-ci
-	@$(call timed,$(ARTSIZE) size ota --check --folder $(TABLES),size)
+	@$(call timed,$(call peak,size) $(ARTSIZE) size ota --check --folder $(TABLES),size)
 
 accuracy: tables-ci
 	$(ARTSIZE) accuracy --points $(ACCURACY_POINTS) --folder $(TABLES)
@@ -122,10 +127,10 @@ signoff: netlists layout
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 
 pytest: netlists layout tables-ci size-check
-	@$(call timed,$(PYTHON) -m pytest -q,pytest)
+	@$(call timed,$(call peak,pytest) $(PYTEST),pytest)
 
 test: netlists layout tables-ci size-check powerup-ci step agreement-corners agreement-comparator
-	@$(call timed,$(PYTHON) -m pytest -q,pytest)
+	@$(call timed,$(call peak,pytest) $(PYTEST),pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 
 clean:

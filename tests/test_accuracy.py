@@ -170,9 +170,9 @@ STEEP_OUTPUT_CONDUCTANCE = (
     "name",
     [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=STEEP_OUTPUT_CONDUCTANCE)) if name == "pfet_01v8" else name for name in DEVICES],
 )
-def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys):
+def test_lookup_agrees_with_ngspice_between_grid_points(name, capsys, tmp_path):
     """20 fixed-seed points off every grid axis per device; `make accuracy` runs more."""
-    points, rows_found, misses = accuracy.check(name, 20, seed=1, run_folder="build/accuracy-test")
+    points, rows_found, misses = accuracy.check(name, 20, seed=1, run_folder=tmp_path)
     with capsys.disabled():
         print()
         print(accuracy.report(name, points, rows_found))

@@ -7,6 +7,8 @@ import pytest
 from spice import compensation_impedance, input_pair_fixture, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
+# signoff extract writes build/extracted, so these tests share one pytest worker.
+pytestmark = pytest.mark.xdist_group("signoff_extract")
 
 
 def extracted(cell):

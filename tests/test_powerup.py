@@ -274,7 +274,7 @@ def test_corner_moves_the_resistor_as_the_tool_does(tmp_path, rc):
     width, length = 0.69, 14.85
     deck = "\n".join([
         "* resistor corner", find_kit().corner_text("tt", rc),
-        f"xr top 0 0 sky130_fd_pr__res_high_po_0p69 l={length}", "vtop top 0 1", ".control", "op",
+        f"xr top 0 0 sky130_fd_pr__res_high_po_0p69 l={length}", "vtop top 0 1", ".control", "set num_threads=1", "op",
         "let ohms = -1 / i(vtop)", 'echo "ohms = $&ohms"', ".endc", ".end",
     ])
     run_ngspice(deck, tmp_path / "run")
