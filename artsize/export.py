@@ -15,17 +15,20 @@ KIT_ORDER = (0, 2, 3, 1)
 
 
 def read_table(path):
-    """The axes, arrays and record of one table file, refused as Table refuses it."""
+    """The axes, arrays and record of one table folder, refused as Table refuses it. The
+    arrays are memory-mapped, and kit_struct checks each value as it copies it."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no table file there")
+    if path.is_file():
+        raise TableError(f"{path}: a file, where a table is now a folder of arrays; rebuild the table with artsize tables")
+    if not path.is_dir():
+        raise TableError(f"{path}: no table folder there")
     stored = read_record(path)
     try:
         data = Table(stored["device"], stored["corner"], stored["temp"], folder=path.parent.parent, kit=stored["kit"])
     except KeyError as error:
         raise TableError(f"{path}: its record lacks {error}") from None
     if data.path.resolve() != path.resolve():
-        raise TableError(f"{path}: its record names {data.path.name} in {data.device.name}, not this file")
+        raise TableError(f"{path}: its record names {data.path.name} in {data.device.name}, not this folder")
     return data.axes, data.data, data.record
 
 
@@ -52,14 +55,17 @@ def kit_struct(axes, arrays, table_record):
         "VSB": axes["VSB"],
     }
     for name in QUANTITIES:
-        fields[KIT_NAMES[name]] = np.ascontiguousarray(np.transpose(arrays[name], KIT_ORDER))
+        values = np.ascontiguousarray(np.transpose(arrays[name], KIT_ORDER))
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{device} at {table_record['corner']}, {table_record['temp']} C: a value of {name} is not finite")
+        fields[KIT_NAMES[name]] = values
     return device, fields
 
 
 def export_mat(table_path, mat_path=None):
     """Write one table for pygmid and the starter kit's MATLAB scripts. Returns the path written."""
     table_path = Path(table_path)
-    mat_path = Path(mat_path) if mat_path else table_path.with_suffix(".mat")
+    mat_path = Path(mat_path) if mat_path else table_path.with_name(f"{table_path.name}.mat")
     device, fields = kit_struct(*read_table(table_path))
     mat_path.parent.mkdir(parents=True, exist_ok=True)
     temporary = mat_path.with_name(f".{mat_path.stem}.{os.getpid()}.tmp.mat")

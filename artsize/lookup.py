@@ -1,5 +1,5 @@
 import math
-import zipfile
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +8,10 @@ from scipy.optimize import brentq
 from artsize.devices import device_type
 from artsize.interpolation import point_weights
 from artsize.kit import CORNERS, find_kit
-from artsize.tables import DEFAULT_FOLDER, QUANTITIES, TEMPERATURES, TableError, read_record, record, standard_grid, table_path
+from artsize.tables import (
+    DEFAULT_FOLDER, FORMAT, QUANTITIES, TEMPERATURES, TableError, folder_key, old_table_path, open_array, positive, read_axes, read_record,
+    rebuild_command, record, standard_grid, table_path,
+)
 
 # Currents and conductances span twelve decades, so they are interpolated as asinh(x / FLOOR),
 # which is their logarithm above FLOOR and stays finite through the zeros at Vds = 0.
@@ -30,6 +33,10 @@ class TableMissingError(TableError):
 
 
 class TableRecordError(TableError):
+    pass
+
+
+class TableFormatError(TableRecordError):
     pass
 
 
@@ -103,6 +110,24 @@ def crossings(difference, tolerance=0.0):
     return found
 
 
+class Arrays(Mapping):
+    """A table's quantities by name, each memory-mapped from its file when asked for."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def __getitem__(self, name):
+        if name not in QUANTITIES:
+            raise KeyError(name)
+        return open_array(self.path, name)
+
+    def __iter__(self):
+        return iter(QUANTITIES)
+
+    def __len__(self):
+        return len(QUANTITIES)
+
+
 class Table:
     """One device's table at one corner and temperature, checked against the present kit and grid."""
 
@@ -123,42 +148,63 @@ class Table:
         self.temp = temp
         folder = Path(folder or DEFAULT_FOLDER)
         self.path = table_path(folder, self.device.name, corner, temp)
-        if not self.path.is_file():
+        command = rebuild_command(self.device.name, corner, temp, folder)
+        if not self.path.is_dir():
+            if old_table_path(self.path).exists():
+                raise TableFormatError(
+                    f"{old_table_path(self.path)}: a table in the old single-file format, where the present "
+                    f"format {FORMAT} is a folder of arrays; rebuild it with: {command}"
+                )
             raise TableMissingError(
-                f"no table for {self.device.name} at {corner}, {temp} C in {folder}; "
-                f"build it with: artsize tables --device {self.device.name} --corner {corner} --temp {temp}"
+                f"no table for {self.device.name} at {corner}, {temp} C in {folder}; build it with: {command}"
             )
         present = record(self.device, corner, temp, grid or standard_grid(self.device), find_kit(kit))
         stored = read_record(self.path)
-        for key in ("format", "device", "finger_width_nm", "diffusion", "corner", "temp", "kit", "library", "kit_hash", "grid", "points"):
+        if stored.get("format") != FORMAT:
+            raise TableFormatError(
+                f"{self.path}: a table in format {stored.get('format')!r}, where the present format is {FORMAT}; "
+                f"rebuild it with: {command}"
+            )
+        for key in ("device", "finger_width_nm", "diffusion", "corner", "temp", "kit", "library", "kit_hash", "grid", "points"):
             if stored.get(key) != present[key]:
                 raise TableRecordError(
                     f"{self.path}: its {key} is {stored.get(key)!r} but the present one is {present[key]!r}; "
                     "rebuild it with artsize tables"
                 )
         self.record = stored
-        try:
-            with np.load(self.path) as data:
-                self.axes = {axis: np.array(data[axis]) for axis in ("L", "VSB", "VGS", "VDS")}
-                self.data = {name: np.array(data[name]) for name in QUANTITIES}
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-            raise TableError(f"{self.path}: not a table file ({error})") from None
+        self.axes = read_axes(self.path)
         grid = grid or standard_grid(self.device)
         expected = {"L": grid.lengths, "VSB": grid.vsb, "VGS": grid.vgs.values(), "VDS": grid.vds_values}
         for axis, values in expected.items():
             if self.axes[axis].shape != (len(values),) or not np.allclose(self.axes[axis], np.array(values) / 1000, rtol=0, atol=1e-9):
                 raise TableError(f"{self.path}: its {axis} axis is not the grid's of its record")
-        shape = tuple(len(self.axes[axis]) for axis in ("L", "VSB", "VGS", "VDS"))
-        if any(values.shape != shape for values in self.data.values()):
-            raise TableError(f"{self.path}: an array does not have the grid's shape {shape}")
-        if not all(np.all(np.isfinite(values)) for values in self.data.values()):
-            raise TableError(f"{self.path}: a value is not finite")
         self.width = self.device.finger_width / 1000
         self.log_length = np.log(self.axes["L"])
-        self.spread = {
-            name: np.arcsinh(values / FLOOR) if name in SPREAD else values for name, values in self.data.items()
-        }
-        self.logarithmic = {name: bool(np.all(values > 0)) for name, values in self.data.items()}
+        # The build knows which quantities are positive at every point, and those are
+        # interpolated on a logarithmic scale.
+        found = positive(stored)
+        self.logarithmic = {name: name in found for name in QUANTITIES}
+        self.data = Arrays(self.path)
+        self.layers = {}
+
+    def read_layer(self, name, index):
+        """One quantity at one table length, spread as the interpolation reads it, and checked
+        to be finite. Not kept: Fingers stacks its own copy."""
+        values = np.array(self.data[name][index])
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{self.path / name}.npy: a value at L = {self.axes['L'][index]:g} um is not finite")
+        return np.arcsinh(values / FLOOR) if name in SPREAD else values
+
+    def layer(self, name, index):
+        """read_layer's values, read once for each quantity and length that a lookup reads."""
+        key = (name, int(index))
+        if key not in self.layers:
+            self.layers[key] = self.read_layer(name, key[1])
+        return self.layers[key]
+
+    def value(self, name, index):
+        """One stored value, as the table holds it. A lookup reads its layer first, which checks it."""
+        return float(self.data[name][index])
 
     def where(self, l, vds, vsb, vgs=None):
         point = f"L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V" + ("" if vgs is None else f", Vgs = {vgs:g} V")
@@ -220,7 +266,8 @@ class Table:
     def _slice(self, name, l, vds, vsb):
         """Spread values on every Vgs node and the nearby Vds nodes, at one L and Vsb."""
         (li, lw), (bi, bw), (di, dw) = self._point_weights(l, vds, vsb)
-        block = self.spread[name][np.ix_(li, bi, np.arange(len(self.axes["VGS"])), di)]
+        nodes = np.ix_(bi, np.arange(len(self.axes["VGS"])), di)
+        block = np.stack([self.layer(name, index)[nodes] for index in li])
         return np.einsum("i,j,ijkl->kl", lw, bw, block), dw, (li, bi, di)
 
     def curves(self, names, l, vds, vsb):
@@ -245,7 +292,7 @@ class Table:
                 continue
             block, dw, (li, bi, di) = slices[name]
             if len(li) == len(bi) == len(di) == len(gi) == 1:
-                result[name] = float(self.data[name][li[0], bi[0], gi[0], di[0]])
+                result[name] = self.value(name, (li[0], bi[0], gi[0], di[0]))
             else:
                 result[name] = float(self._finish(name, gw @ block[gi], dw))
         return result
@@ -315,7 +362,7 @@ _tables = {}
 
 
 def table(device, corner="tt", temp=27, folder=None, kit="sky130A"):
-    key = (device, corner, temp, str(folder or DEFAULT_FOLDER), kit)
+    key = (device, corner, temp, folder_key(folder), kit)
     if key not in _tables:
         _tables[key] = Table(device, corner, temp, folder, kit)
     return _tables[key]

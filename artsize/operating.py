@@ -1,12 +1,16 @@
+from collections import OrderedDict
+
 import numpy as np
 
 from artsize.interpolation import Axes, Axis
 from artsize.lookup import EDGE, FLOOR, ON_NODE, PEAK_SHARE, SPREAD, NearPeakError, OutOfTableError, TableError, table
-from artsize.tables import QUANTITIES
+from artsize.tables import QUANTITIES, folder_key
 
 ITERATIONS = 60
 # Table quantities that a device of many fingers shares with one finger; the rest scale with the count.
 PER_FINGER = ("VTH", "VDSAT")
+# The quantities of a current solve. They lead QUANTITIES, so that their rows are a view of the stack.
+CONDUCTION = ("ID", "GM", "GDS", "GMB")
 
 
 class OperatingError(TableError):
@@ -69,25 +73,28 @@ class Fingers:
         for other in tables[1:]:
             if any(not np.array_equal(other.axes[axis], values) for axis, values in self.axes.items()):
                 raise OperatingError(f"{self.device.name}: the tables of {self.points} do not share one grid")
-        # (point, VSB, VGS, VDS, quantity)
-        self.stack = np.stack(
-            [np.stack([data.spread[name][hits[0]] for name in QUANTITIES], axis=-1) for data in tables]
-        )
+        # (point, VSB, VGS, VDS, quantity), filled from one length of each table's files.
+        self.stack = np.empty((len(tables), *(len(self.axes[axis]) for axis in ("VSB", "VGS", "VDS")), len(QUANTITIES)))
+        for k, data in enumerate(tables):
+            for q, name in enumerate(QUANTITIES):
+                self.stack[k, ..., q] = data.read_layer(name, hits[0])
         self.spread = np.array([name in SPREAD for name in QUANTITIES])
         self.logarithmic = np.array([[data.logarithmic[name] for name in QUANTITIES] for data in tables])
         self.rows = np.array([unique.index(pair) for pair in points])
         self.logarithmic = self.logarithmic[self.rows]
         self.every = np.arange(len(QUANTITIES))
-        self.conduction = np.array([QUANTITIES.index(name) for name in ("ID", "GM", "GDS", "GMB")])
+        self.conduction = np.array([QUANTITIES.index(name) for name in CONDUCTION])
         count = len(self.points)
         self.which = np.repeat(np.arange(3), count)
         shape = self.stack.shape
         self.strides = np.array([shape[1] * shape[2] * shape[3], shape[2] * shape[3], shape[3]])
         self.row_offset = (self.rows * self.strides[0])[:, None, None, None]
-        # One row of quantities per grid point, so that a gather takes whole rows.
+        # One row of quantities per grid point, so that a gather takes whole rows. Both are views
+        # of the stack, since the conduction quantities are neighbours in it.
+        rows = self.stack.reshape(-1, len(QUANTITIES))
         self.row_tables = {
-            tuple(which): np.ascontiguousarray(self.stack[..., which]).reshape(-1, len(which))
-            for which in (self.every, self.conduction)
+            tuple(self.every): rows,
+            tuple(self.conduction): rows[:, self.conduction[0] : self.conduction[-1] + 1],
         }
         self.slopes = None
         self.masks = {}
@@ -280,11 +287,20 @@ class Fingers:
         return vgs, self.current(vgs, vds, vsb)[0]
 
 
-_fingers = {}
+# Fingers kept for reuse, the least recently used first. A sizing pass of the OTA reads about
+# 600 MiB of them. Past this many bytes of stacks we drop the oldest, so that a process that
+# sizes several designs or from several table folders stays within a laptop's memory.
+BUDGET = 768 * 2**20
+_fingers = OrderedDict()
 
 
 def fingers(device, l, points, folder=None):
-    key = (device, round(l, 6), tuple(points), str(folder))
-    if key not in _fingers:
-        _fingers[key] = Fingers(device, l, points, folder)
-    return _fingers[key]
+    key = (device, round(l, 6), tuple(points), folder_key(folder))
+    if key in _fingers:
+        _fingers.move_to_end(key)
+        return _fingers[key]
+    built = Fingers(device, l, points, folder)
+    _fingers[key] = built
+    while len(_fingers) > 1 and sum(item.stack.nbytes for item in _fingers.values()) > BUDGET:
+        _fingers.popitem(last=False)
+    return built

@@ -1,7 +1,7 @@
 import json
 import os
 import re
-import zipfile
+import shutil
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -13,7 +13,7 @@ from artsize.devices import check_diffusions, device_type
 from artsize.kit import find_kit, ngspice_version
 from artsize.ngspice import NgspiceError, deck_template, run_ngspice
 
-FORMAT = 2
+FORMAT = 3
 DEFAULT_FOLDER = Path("build/tables")
 PRINTED = (
     "id", "gm", "gds", "gmbs", "vth", "vdsat",
@@ -25,6 +25,11 @@ QUANTITIES = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", *MATRIX, "CAPBD", "CAPBS
 # A row or column of the capacitance matrix must sum to zero within this part of its largest entry.
 CONSERVATION = 1e-5
 TEMPERATURES = (0, 27, 85)
+AXES = ("L", "VSB", "VGS", "VDS")
+RECORD = "record.json"
+# What the build finds in the values and writes into the record, which the present kit and grid
+# do not give: the quantities that are positive at every point.
+FOUND = ("positive",)
 
 class TableError(InputError, RuntimeError):
     pass
@@ -89,7 +94,25 @@ BENCH_GRID = Grid(
 
 
 def table_path(folder, device, corner, temp):
-    return Path(folder) / device / f"{corner}_{temp}.npz"
+    return Path(folder) / device / f"{corner}_{temp}"
+
+
+def old_table_path(path):
+    """Where the single-file tables of format 2 and before stood."""
+    return Path(path).with_name(f"{Path(path).name}.npz")
+
+
+def folder_key(folder):
+    """A table folder as the caches of tables and of values read from them name it, the same
+    whether it is given as a relative path, an absolute one or not at all."""
+    return str(Path(folder or DEFAULT_FOLDER).resolve())
+
+
+def rebuild_command(device, corner, temp, folder=DEFAULT_FOLDER):
+    command = f"artsize tables --device {device} --corner {corner} --temp {temp}"
+    if Path(folder) != DEFAULT_FOLDER:
+        command += f" --folder {folder}"
+    return command
 
 
 def record(device, corner, temp, grid, kit):
@@ -275,32 +298,94 @@ def collect(folder, device, grid):
     return printed
 
 
-def write_table(path, arrays, table_record):
-    """Write through a temporary name, so that a failed build never leaves a table behind."""
+def remove_table(path):
     path = Path(path)
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path)
+    elif path.exists() or path.is_symlink():
+        path.unlink()
+
+
+def write_table(path, arrays, table_record):
+    """Write one table as a folder of one .npy file per array and its record, to which we add
+    the quantities that are positive at every point.
+
+    The folder is written under a temporary name and renamed into place, so that a failed
+    build never leaves a table behind. The record is written last."""
+    path = Path(path)
+    table_record = {**table_record, "positive": [name for name in QUANTITIES if name in arrays and np.all(arrays[name] > 0)]}
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.stem}.{os.getpid()}.tmp.npz")
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    remove_table(temporary)
     try:
-        with open(temporary, "wb") as handle:
-            np.savez(handle, record=json.dumps(table_record, sort_keys=True), **arrays)
-        os.replace(temporary, path)
+        temporary.mkdir()
+        for name, values in arrays.items():
+            np.save(temporary / f"{name}.npy", np.ascontiguousarray(values, dtype=np.float64), allow_pickle=False)
+        (temporary / RECORD).write_text(json.dumps(table_record, sort_keys=True, indent=1) + "\n")
+        remove_table(path)
+        os.rename(temporary, path)
     finally:
-        temporary.unlink(missing_ok=True)
+        remove_table(temporary)
 
 
 def read_record(path):
+    path = Path(path)
     try:
-        with np.load(path) as data:
-            return json.loads(str(data["record"]))
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: not a table file ({error})") from None
+        stored = json.loads((path / RECORD).read_text())
+    except (OSError, ValueError) as error:
+        raise TableError(f"{path}: not a table folder ({error})") from None
+    if not isinstance(stored, dict):
+        raise TableError(f"{path}: its {RECORD} holds no record")
+    return stored
+
+
+def open_array(path, name):
+    """One array of a table, memory-mapped, so that only the values read are loaded."""
+    file = Path(path) / f"{name}.npy"
+    try:
+        values = np.load(file, mmap_mode="r", allow_pickle=False)
+    except (OSError, ValueError, EOFError) as error:
+        raise TableError(f"{file}: not an array file ({error})") from None
+    if values.dtype != np.float64:
+        raise TableError(f"{file}: its values are {values.dtype}, not float64")
+    return values
+
+
+def read_axes(path):
+    """The axes of a table, with every quantity's file checked for the grid's shape.
+
+    Only the headers of the quantities' files are read. A file cut short fails, since numpy
+    cannot map more than the file holds."""
+    axes = {}
+    for axis in AXES:
+        values = open_array(path, axis)
+        if values.ndim != 1:
+            raise TableError(f"{Path(path) / axis}.npy: an axis of shape {values.shape}")
+        axes[axis] = np.array(values)
+    shape = tuple(len(axes[axis]) for axis in AXES)
+    for name in QUANTITIES:
+        if open_array(path, name).shape != shape:
+            raise TableError(f"{Path(path) / name}.npy: not of the grid's shape {shape}")
+    return axes
+
+
+def positive(stored):
+    """The quantities that the record says are positive at every point."""
+    names = stored.get("positive")
+    if not isinstance(names, list) or not set(names) <= set(QUANTITIES):
+        raise TableError(f"{stored.get('device')} at {stored.get('corner')}, {stored.get('temp')} C: "
+                         "its record lists no quantities positive at every point")
+    return set(names)
 
 
 def _up_to_date(path, expected):
     try:
-        return read_record(path) == expected
+        stored = read_record(path)
+        read_axes(path)
+        positive(stored)
     except TableError:
         return False
+    return {key: value for key, value in stored.items() if key not in FOUND} == expected
 
 
 def build_table(device_name, corner, temp, grid=None, folder=DEFAULT_FOLDER, kit_name="sky130A", force=False):
@@ -312,10 +397,11 @@ def build_table(device_name, corner, temp, grid=None, folder=DEFAULT_FOLDER, kit
         device.check_length(length)
     path = table_path(folder, device.name, corner, temp)
     expected = record(device, corner, temp, grid, kit)
-    if path.exists():
+    remove_table(old_table_path(path))
+    if path.exists() or path.is_symlink():
         if not force and _up_to_date(path, expected):
             return path, grid.points, 0.0, False
-        path.unlink()
+        remove_table(path)
     run_folder = Path(folder) / "runs" / f"{device.name}_{corner}_{temp}"
     deck = render_deck(device, corner, temp, grid, kit)
     check_diffusions(deck, f"the {device.name} sweep deck")

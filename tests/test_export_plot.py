@@ -1,3 +1,5 @@
+import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -36,14 +38,15 @@ def test_pygmid_reads_the_same_current_density(device, tmp_path):
 def test_exported_arrays_hold_the_table_values(tmp_path):
     path = exported("nfet_01v8_lvt", tmp_path)
     struct = scipy.io.loadmat(path)["nfet_01v8_lvt"][0, 0]
-    with np.load(table_path(TABLES, "nfet_01v8_lvt", "tt", 27)) as table:
-        for axis in ("L", "VGS", "VDS", "VSB"):
-            assert np.array_equal(struct[axis].ravel(), table[axis])
-        l, vsb, vgs, vds = POINT
-        for name in QUANTITIES:
-            kit_name = "VT" if name == "VTH" else name
-            assert struct[kit_name].shape == (len(table["L"]), 65, 41, 9)
-            assert struct[kit_name][l, vgs, vds, vsb] == table[name][l, vsb, vgs, vds]
+    folder = table_path(TABLES, "nfet_01v8_lvt", "tt", 27)
+    table = {name: np.load(folder / f"{name}.npy") for name in ("L", "VGS", "VDS", "VSB", *QUANTITIES)}
+    for axis in ("L", "VGS", "VDS", "VSB"):
+        assert np.array_equal(struct[axis].ravel(), table[axis])
+    l, vsb, vgs, vds = POINT
+    for name in QUANTITIES:
+        kit_name = "VT" if name == "VTH" else name
+        assert struct[kit_name].shape == (len(table["L"]), 65, 41, 9)
+        assert struct[kit_name][l, vgs, vds, vsb] == table[name][l, vsb, vgs, vds]
     assert float(struct["W"].item()) == 1.5
     assert float(struct["NFING"].item()) == 1
     assert float(struct["TEMP"].item()) == pytest.approx(300.15)
@@ -55,19 +58,64 @@ def test_exported_arrays_hold_the_table_values(tmp_path):
 
 
 def test_missing_table_does_not_export(tmp_path):
-    with pytest.raises(TableError, match="no table file"):
-        export_mat(tmp_path / "nfet_01v8_lvt" / "tt_27.npz")
+    with pytest.raises(TableError, match="no table folder"):
+        export_mat(tmp_path / "nfet_01v8_lvt" / "tt_27")
     assert not list(tmp_path.rglob("*.mat"))
 
 
-def test_garbled_tables_do_not_export(tmp_path):
-    junk = tmp_path / "junk.npz"
-    junk.write_bytes(bytes(range(256)) * 8)
-    short = tmp_path / "short.npz"
-    short.write_bytes(table_path(TABLES, "nfet_01v8_lvt", "tt", 27).read_bytes()[:100000])
-    for path in (junk, short):
-        with pytest.raises(TableError, match="not a table file"):
-            export_mat(path)
+def copy_table(folder):
+    """A copy of the nfet_01v8_lvt table at tt, 27 C. Its files are copied, not linked, so that
+    a test that garbles one cannot reach build/tables."""
+    path = table_path(folder, "nfet_01v8_lvt", "tt", 27)
+    shutil.copytree(table_path(TABLES, "nfet_01v8_lvt", "tt", 27), path)
+    return path
+
+
+def cut_short(path):
+    (path / "CGD.npy").write_bytes((path / "CGD.npy").read_bytes()[:100000])
+
+
+def not_a_number(path):
+    values = np.load(path / "CDD.npy")
+    values[3, 4, 5, 6] = np.nan
+    np.save(path / "CDD.npy", values)
+
+
+def junk_record(path):
+    (path / "record.json").write_bytes(bytes(range(256)) * 8)
+
+
+@pytest.mark.parametrize("garble, words", [
+    (junk_record, "not a table folder"),
+    (cut_short, "CGD.npy: not an array file"),
+    (not_a_number, "a value of CDD is not finite"),
+])
+def test_garbled_tables_do_not_export(tmp_path, garble, words):
+    path = copy_table(tmp_path / "tables")
+    garble(path)
+    with pytest.raises(TableError, match=words):
+        export_mat(path, tmp_path / "out.mat")
+    assert not list(tmp_path.rglob("*.mat"))
+
+
+def test_table_under_another_name_does_not_export(tmp_path):
+    """A table exports only from the folder whose name its record gives."""
+    path = copy_table(tmp_path / "tables")
+    other = path.with_name("ss_27")
+    path.rename(other)
+    copy_table(tmp_path / "tables")
+    assert json.loads((other / "record.json").read_text())["corner"] == "tt"
+    with pytest.raises(TableError, match="its record names tt_27 in nfet_01v8_lvt, not this folder"):
+        export_mat(other, tmp_path / "out.mat")
+    assert not list(tmp_path.rglob("*.mat"))
+
+
+def test_old_single_file_table_does_not_export(tmp_path):
+    path = tmp_path / "nfet_01v8_lvt" / "tt_27.npz"
+    path.parent.mkdir()
+    path.write_bytes(b"PK\x03\x04 a table of format 2")
+    with pytest.raises(TableError, match="a table is now a folder"):
+        export_mat(path)
     assert not list(tmp_path.rglob("*.mat"))
 
 
@@ -83,9 +131,7 @@ def test_plot_of_missing_table_gives_one_error_line(tmp_path, capsys):
 
 
 def test_plot_of_truncated_table_gives_one_error_line(tmp_path, capsys):
-    short = table_path(tmp_path, "nfet_01v8_lvt", "tt", 27)
-    short.parent.mkdir()
-    short.write_bytes(table_path(TABLES, "nfet_01v8_lvt", "tt", 27).read_bytes()[:100000])
+    cut_short(copy_table(tmp_path))
     status = run(main, ["plot", "--device", "nfet_01v8_lvt", "--folder", str(tmp_path), "--out", str(tmp_path / "chart.png")])
     assert status == 2
     assert capsys.readouterr().err.startswith("error: ")

@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -8,11 +9,14 @@ from artsize import cli
 from artsize.devices import DEVICES
 from artsize.kit import find_kit
 from artsize.lookup import (
-    PEAK_SHARE, AmbiguousLookupError, NearPeakError, NotANumberError, OutOfTableError, Table, TableMissingError,
-    TableRecordError, UnknownCornerError, UnknownTemperatureError, crossings, lookup, lookup_vgs, table,
+    FLOOR, PEAK_SHARE, SPREAD, AmbiguousLookupError, NearPeakError, NotANumberError, OutOfTableError, Table,
+    TableFormatError, TableMissingError, TableRecordError, UnknownCornerError, UnknownTemperatureError, crossings,
+    lookup, lookup_vgs, table,
 )
 from artsize.operating import fingers
-from artsize.tables import DEFAULT_FOLDER, QUANTITIES, Grid, Sweep, TableError, record, table_path, write_table
+from artsize.tables import (
+    AXES as TABLE_AXES, DEFAULT_FOLDER, QUANTITIES, Grid, Sweep, TableError, old_table_path, record, table_path, write_table,
+)
 from spice import simulate
 
 LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -26,9 +30,10 @@ POINT = {"l": 0.5, "vsb": 0.2, "vgs": 0.75, "vds": 0.6}
 OFF_GRID = {"l": 0.83, "vds": 0.57, "vsb": 0.33, "vgs": 0.71}
 
 
-def stored(name):
-    with np.load(table_path(DEFAULT_FOLDER, name, "tt", 27)) as data:
-        return {key: np.array(data[key]) for key in data.files if key != "record"}
+def stored(name, corner="tt", temp=27):
+    """Every array of a table as its file holds it, read without the lookup's code."""
+    path = table_path(DEFAULT_FOLDER, name, corner, temp)
+    return {key: np.load(path / f"{key}.npy", mmap_mode="r") for key in (*TABLE_AXES, *QUANTITIES)}
 
 
 # Grid points against ngspice
@@ -153,15 +158,20 @@ def test_native_gap_between_bins():
 # Table records
 
 def copy_table(folder, name="nfet_01v8_lvt", arrays_changed=None, **changes):
-    with np.load(table_path(DEFAULT_FOLDER, name, "tt", 27)) as data:
-        arrays = {key: np.array(data[key]) for key in data.files}
-    arrays.update(arrays_changed or {})
-    table_record = json.loads(str(arrays.pop("record")))
+    """A copy of the tt, 27 C table. Its files are copied, not linked, so that a test that
+    garbles one cannot reach build/tables."""
+    source = table_path(DEFAULT_FOLDER, name, "tt", 27)
+    table_record = json.loads((source / "record.json").read_text())
     for key, value in changes.items():
         table_record[key] = value(table_record[key]) if callable(value) else value
     path = table_path(folder, name, "tt", 27)
-    path.parent.mkdir(parents=True)
-    np.savez(path, record=json.dumps(table_record, sort_keys=True), **arrays)
+    path.mkdir(parents=True)
+    (path / "record.json").write_text(json.dumps(table_record))
+    for key in (*TABLE_AXES, *QUANTITIES):
+        if key in (arrays_changed or {}):
+            np.save(path / f"{key}.npy", arrays_changed[key])
+        else:
+            shutil.copyfile(source / f"{key}.npy", path / f"{key}.npy")
     return path
 
 
@@ -190,19 +200,113 @@ def test_changed_record_is_refused(tmp_path, key, change):
 def test_axis_unlike_the_grid_is_refused(tmp_path, axis):
     """A table whose stored axis is scaled as a build with * 1000 in place of / 1000 would store
     it, while its record still gives the grid, is refused rather than read without its body effect."""
-    with np.load(table_path(DEFAULT_FOLDER, "nfet_01v8_lvt", "tt", 27)) as data:
-        scaled = np.array(data[axis]) * 1e6
+    scaled = np.array(stored("nfet_01v8_lvt")[axis]) * 1e6
     copy_table(tmp_path, arrays_changed={axis: scaled})
     with pytest.raises(TableError, match=f"its {axis} axis is not the grid's"):
         Table("nfet_01v8_lvt", folder=tmp_path)
 
 
-def test_table_cut_short_is_refused(tmp_path):
-    path = table_path(tmp_path, "nfet_01v8_lvt", "tt", 27)
-    path.parent.mkdir(parents=True)
-    path.write_bytes(table_path(DEFAULT_FOLDER, "nfet_01v8_lvt", "tt", 27).read_bytes()[:100_000])
-    with pytest.raises(TableError):
+def cut_short(path):
+    (path / "GDS.npy").write_bytes((path / "GDS.npy").read_bytes()[:100_000])
+
+
+def not_an_array(path):
+    (path / "GDS.npy").write_bytes(b"not an array\n" * 100)
+
+
+def cut_record(path):
+    (path / "record.json").write_text((path / "record.json").read_text()[:100])
+
+
+@pytest.mark.parametrize("garble, words", [
+    (cut_short, "GDS.npy: not an array file"),
+    (not_an_array, "GDS.npy: not an array file"),
+    (lambda path: (path / "GDS.npy").unlink(), "GDS.npy: not an array file"),
+    (lambda path: np.save(path / "CGG.npy", np.zeros((2, 3))), "CGG.npy: not of the grid's shape"),
+    (lambda path: np.save(path / "VSB.npy", np.zeros((9, 1))), "VSB.npy: an axis of shape"),
+    (lambda path: np.save(path / "VTH.npy", np.zeros((12, 9, 65, 41), dtype=np.float32)), "VTH.npy: its values are float32"),
+    (cut_record, "not a table folder"),
+    (lambda path: (path / "record.json").write_text("[3]"), "holds no record"),
+], ids=["cut_short", "not_an_array", "array_missing", "wrong_shape", "axis_wrong_shape", "single_precision",
+        "record_cut_short", "record_not_a_dict"])
+def test_garbled_table_is_refused(tmp_path, garble, words):
+    path = copy_table(tmp_path)
+    garble(path)
+    with pytest.raises(TableError, match=words):
         Table("nfet_01v8_lvt", folder=tmp_path)
+
+
+@pytest.mark.parametrize("positive", [None, "ID", ["ID", "XY"]], ids=["missing", "not_a_list", "unknown_name"])
+def test_record_without_the_positive_quantities_is_refused(tmp_path, positive):
+    copy_table(tmp_path, positive=positive)
+    with pytest.raises(TableError, match="lists no quantities positive at every point"):
+        Table("nfet_01v8_lvt", folder=tmp_path)
+
+
+def test_positive_quantities_are_read_on_a_logarithmic_scale(tmp_path):
+    """The record, not the values, says which quantities are interpolated on a logarithmic scale."""
+    path = copy_table(tmp_path)
+    assert "CGG" in json.loads((path / "record.json").read_text())["positive"]
+    shutil.rmtree(path)
+    copy_table(tmp_path, positive=lambda names: [name for name in names if name != "CGG"])
+    linear = Table("nfet_01v8_lvt", folder=tmp_path)
+    logarithmic = table("nfet_01v8_lvt")
+    assert logarithmic.logarithmic["CGG"] and not linear.logarithmic["CGG"]
+    off_vds = (0.5, 0.57, 0.2, 0.75)
+    assert linear.at(("CGG",), *off_vds)["CGG"] != logarithmic.at(("CGG",), *off_vds)["CGG"]
+    assert linear.at(("CGG",), *off_vds)["CGG"] == pytest.approx(logarithmic.at(("CGG",), *off_vds)["CGG"], rel=1e-3)
+
+
+def test_value_not_finite_is_refused_where_it_is_read(tmp_path):
+    """A NaN at L = 0.35 um fails a lookup that reads that length, and only such a lookup,
+    since a table is read one length at a time."""
+    current = np.array(stored("nfet_01v8_lvt")["ID"])
+    current[0, 1, 30, 20] = np.nan
+    copy_table(tmp_path, arrays_changed={"ID": current})
+    assert lookup("nfet_01v8_lvt", "ID", folder=tmp_path, **{**POINT, "l": 3.0}) > 0
+    with pytest.raises(TableError, match=r"ID.npy: a value at L = 0.35 um is not finite"):
+        lookup("nfet_01v8_lvt", "ID", folder=tmp_path, **{**POINT, "l": 0.37})
+    with pytest.raises(TableError, match=r"ID.npy: a value at L = 0.35 um is not finite"):
+        fingers("nfet_01v8_lvt", 0.35, [("tt", 27)], tmp_path)
+
+
+def test_value_not_finite_on_a_node_is_refused(tmp_path):
+    gate = np.array(stored("nfet_01v8_lvt")["CGG"])
+    gate[INDEX] = np.inf
+    copy_table(tmp_path, arrays_changed={"CGG": gate})
+    with pytest.raises(TableError, match=r"CGG.npy: a value at L = 0.5 um is not finite"):
+        Table("nfet_01v8_lvt", folder=tmp_path).at(("CGG",), **POINT)
+
+
+# Tables of the old format
+
+def test_old_single_file_table_names_the_rebuild(tmp_path):
+    path = table_path(tmp_path, "pfet_01v8_lvt", "ss", 0)
+    path.parent.mkdir(parents=True)
+    old_table_path(path).write_bytes(b"PK\x03\x04 a table of format 2")
+    command = f"artsize tables --device pfet_01v8_lvt --corner ss --temp 0 --folder {tmp_path}"
+    with pytest.raises(TableFormatError) as error:
+        lookup("pfet_01v8_lvt", "ID", corner="ss", temp=0, folder=tmp_path, **POINT)
+    message = str(error.value)
+    assert message.startswith(f"{old_table_path(path)}: a table in the old single-file format")
+    assert message.endswith(f"rebuild it with: {command}")
+
+
+def test_folder_of_an_old_format_names_the_rebuild(tmp_path):
+    copy_table(tmp_path, format=2)
+    with pytest.raises(TableFormatError) as error:
+        Table("nfet_01v8_lvt", folder=tmp_path)
+    assert "a table in format 2, where the present format is 3" in str(error.value)
+    assert str(error.value).endswith(f"rebuild it with: artsize tables --device nfet_01v8_lvt --corner tt --temp 27 --folder {tmp_path}")
+
+
+def test_rebuild_command_of_the_default_folder_names_no_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build/tables/nfet_01v8_lvt").mkdir(parents=True)
+    (tmp_path / "build/tables/nfet_01v8_lvt/tt_27.npz").write_bytes(b"PK\x03\x04 a table of format 2")
+    with pytest.raises(TableFormatError) as error:
+        Table("nfet_01v8_lvt")
+    assert str(error.value).endswith("rebuild it with: artsize tables --device nfet_01v8_lvt --corner tt --temp 27")
 
 
 # Wrong requests
@@ -263,7 +367,7 @@ def test_unknown_temperature_lists_the_table_temperatures():
 
 
 def test_known_corner_without_a_table_names_the_build_command(tmp_path):
-    with pytest.raises(TableMissingError, match="artsize tables --device nfet_01v8_lvt --corner ss --temp 0$"):
+    with pytest.raises(TableMissingError, match=f"artsize tables --device nfet_01v8_lvt --corner ss --temp 0 --folder {tmp_path}$"):
         lookup("nfet_01v8_lvt", "ID", corner="ss", temp=0, folder=tmp_path, **POINT)
 
 
@@ -411,3 +515,99 @@ def test_vgs_is_interpolated_in_length_as_a_voltage():
     at_nodes = [lookup("nfet_03v3_nvt", "VGS", l=float(l), **bias) for l in data.axes["L"][index]]
     assert lookup("nfet_03v3_nvt", "VGS", l=0.571, **bias) == pytest.approx(float(np.dot(weights, at_nodes)), abs=1e-12)
     assert float(np.exp(np.dot(weights, np.log(at_nodes)))) - float(np.dot(weights, at_nodes)) > 5e-3
+
+
+# Reads of the table files against the same arithmetic by hand
+
+# Unequal indices on every axis of every OTA device's table.
+NODE_POINT = {"l": 0.6, "vsb": 0.8, "vgs": 0.7, "vds": 0.45}
+# Off the grid on Vsb, Vgs and Vds, at the table length of NODE_POINT or between lengths.
+OFF_POINTS = [{"l": 0.6, "vsb": 0.33, "vgs": 0.71, "vds": 0.57}, {"l": 0.553, "vsb": 1.07, "vgs": 0.94, "vds": 0.083}]
+READ_POINTS = [("tt", 27), ("ss", 0), ("fs", 85)]
+
+
+def node_index(axis, value):
+    hits = np.flatnonzero(np.abs(axis - value) < 1e-9)
+    assert len(hits) == 1, (value, axis)
+    return int(hits[0])
+
+
+def cubic(nodes, x):
+    """Indices and weights of the local cubic through the four nodes round x, three at an end."""
+    interval = min(max(int(np.searchsorted(nodes, x, side="right")) - 1, 0), len(nodes) - 2)
+    index = [k for k in range(interval - 1, interval + 3) if 0 <= k < len(nodes)]
+    weights = [math.prod((x - nodes[m]) / (nodes[k] - nodes[m]) for m in index if m != k) for k in index]
+    return index, np.array(weights)
+
+
+def by_hand(arrays, name, lengths, point):
+    """One quantity at a point: weights on L, Vsb and Vgs summed with currents and conductances
+    as asinh(x / FLOOR), then along Vds, on a log scale where the quantity is positive everywhere."""
+    length_index, length_weights = lengths
+    (b, bw), (g, gw), (d, dw) = (cubic(np.asarray(arrays[axis]), point[key]) for axis, key in (("VSB", "vsb"), ("VGS", "vgs"), ("VDS", "vds")))
+    values = np.asarray(arrays[name])[np.ix_(length_index, b, g, d)]
+    if name in SPREAD:
+        values = np.arcsinh(values / FLOOR)
+    on_vds = np.einsum("i,j,k,ijkl->l", length_weights, bw, gw, values)
+    if name in SPREAD:
+        on_vds = FLOOR * np.sinh(on_vds)
+    if np.all(np.asarray(arrays[name]) > 0):
+        return float(np.exp(np.log(on_vds) @ dw))
+    return float(on_vds @ dw)
+
+
+@pytest.mark.parametrize("name", OTA_DEVICES)
+@pytest.mark.parametrize("corner, temp", READ_POINTS)
+def test_grid_node_returns_the_stored_value(name, corner, temp):
+    arrays = stored(name, corner, temp)
+    index = tuple(node_index(arrays[axis], NODE_POINT[key]) for axis, key in (("L", "l"), ("VSB", "vsb"), ("VGS", "vgs"), ("VDS", "vds")))
+    assert len(set(index)) == 4
+    found = table(name, corner, temp).at(QUANTITIES, **NODE_POINT)
+    for quantity in QUANTITIES:
+        assert found[quantity] == arrays[quantity][index], quantity
+    assert lookup(name, "GM_ID", corner=corner, temp=temp, **NODE_POINT) == arrays["GM"][index] / arrays["ID"][index]
+
+
+@pytest.mark.parametrize("name", OTA_DEVICES)
+@pytest.mark.parametrize("corner, temp", READ_POINTS)
+@pytest.mark.parametrize("point", OFF_POINTS, ids=["on_a_length", "between_lengths"])
+def test_point_off_the_grid_is_the_arithmetic_on_the_stored_values(name, corner, temp, point):
+    arrays = stored(name, corner, temp)
+    data = table(name, corner, temp)
+    lengths = data._length_weights(point["l"], "test")
+    assert (len(lengths[0]) == 1) == (point["l"] == 0.6)
+    found = data.at(QUANTITIES, **point)
+    for quantity in QUANTITIES:
+        assert found[quantity] == pytest.approx(by_hand(arrays, quantity, lengths, point), rel=1e-12, abs=0), quantity
+
+
+@pytest.mark.parametrize("name", OTA_DEVICES)
+def test_fingers_read_the_stored_values(name):
+    """A batch at one table length, at points of three tables, reads as the arithmetic by hand."""
+    point = OFF_POINTS[0]
+    batch = fingers(name, point["l"], READ_POINTS)
+    count = len(READ_POINTS)
+    found = batch.at(np.full(count, point["vgs"]), np.full(count, point["vds"]), np.full(count, point["vsb"]))
+    for p, (corner, temp) in enumerate(READ_POINTS):
+        arrays = stored(name, corner, temp)
+        lengths = ([node_index(arrays["L"], point["l"])], np.array([1.0]))
+        for quantity in QUANTITIES:
+            expected = by_hand(arrays, quantity, lengths, point)
+            assert found[quantity][p] == pytest.approx(expected, rel=1e-12, abs=0), (quantity, corner, temp)
+
+
+def test_record_lists_the_quantities_positive_everywhere():
+    for name in OTA_DEVICES:
+        arrays = stored(name)
+        assert table(name).record["positive"] == [quantity for quantity in QUANTITIES if np.all(arrays[quantity] > 0)]
+
+
+def test_a_lookup_reads_only_its_lengths(tmp_path):
+    copy_table(tmp_path)
+    data = Table("nfet_01v8_lvt", folder=tmp_path)
+    assert data.layers == {}
+    data.at(("ID", "CGG"), **POINT)
+    assert sorted(data.layers) == [("CGG", INDEX[0]), ("ID", INDEX[0])]
+    data.at(("GM",), 0.553, 0.6, 0.2, 0.75)
+    assert sorted(key for key in data.layers if key[0] == "GM") == [("GM", 2), ("GM", 3), ("GM", 4)]
+    assert all(values.shape == (9, 65, 41) for values in data.layers.values())

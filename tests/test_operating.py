@@ -1,12 +1,16 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from artsize.devices import DEVICES
 from artsize.lookup import PEAK_SHARE, NearPeakError, OutOfTableError, lookup, lookup_vgs
+from artsize import operating
 from artsize.operating import Fingers, OperatingError, fingers, solve
 from artsize.smallsignal import Network, crossing
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # One table length per device, at a bin edge for the lvt devices and past the native's break.
 LENGTHS = {"nfet_01v8_lvt": 0.5, "pfet_01v8_lvt": 1.0, "nfet_03v3_nvt": 0.75}
@@ -83,6 +87,33 @@ def test_length_off_the_table_lists_the_table_lengths():
 
 def test_fingers_are_built_once():
     assert fingers("nfet_01v8_lvt", 0.5, POINTS) is fingers("nfet_01v8_lvt", 0.5, POINTS)
+
+
+def test_fingers_of_one_folder_named_two_ways_are_built_once(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert fingers("nfet_01v8_lvt", 0.5, POINTS) is fingers("nfet_01v8_lvt", 0.5, POINTS, ROOT / "build/tables")
+    assert fingers("nfet_01v8_lvt", 0.5, POINTS) is fingers("nfet_01v8_lvt", 0.5, POINTS, "build/tables")
+
+
+@pytest.mark.parametrize("used_again", [0, 1])
+def test_fingers_past_the_budget_drop_the_least_recently_used(monkeypatch, used_again):
+    """Three batches of one table each, with room for two: the one not read since the other two goes."""
+    monkeypatch.setattr(operating, "_fingers", operating.OrderedDict())
+    kept = [fingers("nfet_01v8_lvt", l, [("tt", 27)]) for l in (0.5, 1.0)]
+    monkeypatch.setattr(operating, "BUDGET", 2 * kept[0].stack.nbytes)
+    assert fingers("nfet_01v8_lvt", (0.5, 1.0)[used_again], [("tt", 27)]) is kept[used_again]
+    third = fingers("nfet_01v8_lvt", 2.0, [("tt", 27)])
+    assert list(operating._fingers.values()) == [kept[used_again], third]
+    assert fingers("nfet_01v8_lvt", (0.5, 1.0)[1 - used_again], [("tt", 27)]) is not kept[1 - used_again]
+
+
+def test_fingers_larger_than_the_budget_are_kept_alone(monkeypatch):
+    monkeypatch.setattr(operating, "_fingers", operating.OrderedDict())
+    monkeypatch.setattr(operating, "BUDGET", 1)
+    first = fingers("nfet_01v8_lvt", 0.5, [("tt", 27)])
+    assert fingers("nfet_01v8_lvt", 0.5, [("tt", 27)]) is first
+    second = fingers("nfet_01v8_lvt", 1.0, [("tt", 27)])
+    assert list(operating._fingers.values()) == [second]
 
 
 # Table edges
@@ -307,3 +338,20 @@ def test_inverted_capacitance_couples_with_the_opposite_sign():
         results[kind] = network.voltage(network.solve([frequency]), "x")[0, 0]
     assert results["capacitance"] == pytest.approx(1.0, rel=1e-12)
     assert results["inverted_capacitance"] == pytest.approx(1 / (1 + 2 * s * capacitance / conductance), rel=1e-9)
+
+
+def test_fingers_hold_one_copy_of_the_numbers():
+    """The row tables that the gathers read are views of the stack, and the stack holds each
+    table once however often the points name it."""
+    batch = Fingers("nfet_01v8_lvt", 0.5, POINTS)
+    assert batch.stack.shape == (3, 9, 65, 41, 24)
+    assert len(batch.row_tables) == 2
+    for rows in batch.row_tables.values():
+        assert np.shares_memory(rows, batch.stack)
+        assert rows.base is not None
+    every = batch.row_tables[tuple(batch.every)]
+    conduction = batch.row_tables[tuple(batch.conduction)]
+    assert np.array_equal(conduction, every[:, batch.conduction])
+    assert np.array_equal(every[1234], batch.stack.reshape(-1, 24)[1234])
+    owned = [value for value in vars(batch).values() if isinstance(value, np.ndarray) and value.base is None]
+    assert sum(value.nbytes for value in owned) < 1.01 * batch.stack.nbytes

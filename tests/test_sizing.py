@@ -363,8 +363,10 @@ def test_linear_settling_by_hand(result):
 # the table folder
 
 def linked_tables(folder, leave_out):
-    """A table folder whose files link to build/tables, but for the one left out."""
-    for source in (ROOT / "build/tables").glob("*/*.npz"):
+    """A folder of tables that link to those of build/tables, but for the one left out."""
+    sources = [record.parent for record in (ROOT / "build/tables").glob("*/*/record.json")]
+    assert Path(leave_out) in [source.relative_to(ROOT / "build/tables") for source in sources]
+    for source in sources:
         if source.relative_to(ROOT / "build/tables") != Path(leave_out):
             (folder / source.parent.name).mkdir(exist_ok=True)
             (folder / source.parent.name / source.name).symlink_to(source)
@@ -380,7 +382,7 @@ def test_density_reads_its_own_folder(tmp_path):
 
 
 def test_sizing_reads_each_folder_in_one_process(result, tmp_path):
-    folder = linked_tables(tmp_path, "pfet_01v8_lvt/ss_85.npz")
+    folder = linked_tables(tmp_path, "pfet_01v8_lvt/ss_85")
     with pytest.raises(TableMissingError) as error:
         size(load_design(DESIGN), LIMITS, folder)
     assert f"no table for pfet_01v8_lvt at ss, 85 C in {folder}" in str(error.value)

@@ -15,12 +15,16 @@ from artsize.kit import KitError, find_kit
 from artsize.lookup import Table
 from artsize.ngspice import NgspiceError, check_log, run_ngspice
 from artsize.tables import (
+    AXES,
+    FORMAT,
     PRINTED,
+    QUANTITIES,
     Grid,
     Sweep,
     TableBuildError,
     TableError,
     build_table,
+    old_table_path,
     check_matrix,
     collect,
     parse_sweep,
@@ -183,13 +187,18 @@ def test_failed_forced_rebuild_removes_table(tmp_path, monkeypatch):
 
 
 def garble(path, kind):
-    if kind == "cut_short":
-        path.write_bytes(path.read_bytes()[:200])
+    if kind == "record_cut_short":
+        (path / "record.json").write_bytes((path / "record.json").read_bytes()[:200])
+    elif kind == "array_cut_short":
+        (path / "L.npy").write_bytes((path / "L.npy").read_bytes()[:100])
+    elif kind == "not_a_table":
+        (path / "record.json").write_bytes(b"not a table\n" * 20)
     else:
+        shutil.rmtree(path)
         path.write_bytes(b"not a table\n" * 20)
 
 
-@pytest.mark.parametrize("kind", ["cut_short", "not_a_table"])
+@pytest.mark.parametrize("kind", ["record_cut_short", "array_cut_short", "not_a_table", "file_in_its_place"])
 def test_failed_build_removes_garbled_table(tmp_path, monkeypatch, kind):
     path = older_table(tmp_path, CASE_DEVICE, CASE_GRID, kit_hash="0" * 64)
     garble(path, kind)
@@ -199,16 +208,40 @@ def test_failed_build_removes_garbled_table(tmp_path, monkeypatch, kind):
     assert list(path.parent.iterdir()) == []
 
 
+def test_failed_build_removes_a_table_of_the_old_format(tmp_path, monkeypatch):
+    path = table_path(tmp_path, CASE_DEVICE.name, "tt", 27)
+    path.parent.mkdir(parents=True)
+    old_table_path(path).write_bytes(b"PK\x03\x04 a table of format 2")
+    assert old_table_path(path).name == "tt_27.npz"
+    monkeypatch.setattr(tables, "run_ngspice", failed_run)
+    with pytest.raises(NgspiceError):
+        build_table(CASE_DEVICE.name, "tt", 27, grid=CASE_GRID, folder=tmp_path)
+    assert list(path.parent.iterdir()) == []
+
+
 def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
-    def savez(handle, **arrays):
-        handle.write(b"PK\x03\x04")
+    def save(file, values, allow_pickle=False):
+        Path(file).write_bytes(b"\x93NUMPY")
         raise OSError("no space left on device")
 
-    monkeypatch.setattr(tables.np, "savez", savez)
-    path = tmp_path / "nfet_01v8_lvt/tt_27.npz"
+    monkeypatch.setattr(tables.np, "save", save)
+    path = tmp_path / "nfet_01v8_lvt/tt_27"
     with pytest.raises(OSError, match="no space left"):
-        write_table(path, {"L": np.array([0.5])}, {"format": 1})
+        write_table(path, {"L": np.array([0.5])}, {"format": FORMAT})
     assert list(path.parent.iterdir()) == []
+
+
+def test_failed_write_of_the_record_leaves_no_file(tmp_path, monkeypatch):
+    """The record is written last, so a folder with a record holds every array."""
+    def write_text(self, text):
+        raise OSError("no space left on device")
+
+    path = older_table(tmp_path, CASE_DEVICE, CASE_GRID)
+    monkeypatch.setattr(Path, "write_text", write_text)
+    with pytest.raises(OSError, match="no space left"):
+        write_table(path, {"L": np.array([0.5])}, {"format": FORMAT})
+    assert list(path.parent.iterdir()) == [path]
+    assert sorted(file.name for file in path.iterdir()) == ["L.npy", "record.json"]
 
 
 # Kit that does not exist
@@ -503,15 +536,25 @@ BODY_GRID = Grid(lengths=(500,), vsb=(0, 200), vgs=Sweep(0, 800, 400), vds=(Swee
 
 def test_built_table_keeps_its_axes_and_capacitances(tmp_path):
     """A table built at two body biases reads back with the grid's axes, the body effect in its
-    drain current, a positive gate-drain capacitance and a matrix that conserves charge."""
+    drain current, a positive gate-drain capacitance and a matrix that conserves charge. The
+    build removes a table of the old format that stood in the same place."""
+    old = old_table_path(table_path(tmp_path, CASE_DEVICE.name, "tt", 27))
+    old.parent.mkdir(parents=True)
+    old.write_bytes(b"PK\x03\x04 a table of format 2")
     path, _, _, built = build_table(CASE_DEVICE.name, "tt", 27, grid=BODY_GRID, folder=tmp_path)
     assert built
+    assert list(path.parent.iterdir()) == [path]
+    assert sorted(file.name for file in path.iterdir()) == sorted(["record.json", *(f"{name}.npy" for name in (*AXES, *QUANTITIES))])
+    assert build_table(CASE_DEVICE.name, "tt", 27, grid=BODY_GRID, folder=tmp_path)[3] is False
     table = Table(CASE_DEVICE.name, "tt", 27, folder=tmp_path, grid=BODY_GRID)
     assert list(table.axes["VSB"]) == [0.0, 0.2]
     current = table.data["ID"][0, :, -1, -1]
     assert current[1] < 0.9 * current[0]
     assert table.data["CGD"][0, 0, -1, -1] > 0
     check_matrix(table.data, path)
+    assert table.record["format"] == FORMAT
+    assert table.record["positive"] == [name for name in QUANTITIES if np.all(np.load(path / f"{name}.npy") > 0)]
+    assert "GDS" in table.record["positive"] and "ID" not in table.record["positive"]
 
 
 def test_temperature_without_lookup_is_refused_by_the_command(tmp_path, monkeypatch, capsys):

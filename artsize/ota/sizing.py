@@ -9,6 +9,7 @@ from artsize.operating import fingers
 from artsize.ota.operating_point import NO_ROOM, HeadroomError, Operating, SizingError
 from artsize.ota.prediction import feedback, predict, small_signal
 from artsize.ota.topology import NOT_SATURATED, topology
+from artsize.tables import folder_key
 
 PASSES = 8
 UGF_TOLERANCE = 0.02
@@ -97,7 +98,7 @@ def density(kind, l, gm_id, vds, vsb, point, folder=None):
     """Vgs and finger current at a gm/ID, with Vds and Vsb rounded to 10 mV, so that later
     passes, whose voltages barely move, reuse the lookups of the pass before."""
     vds, vsb = round(vds, 2), round(vsb, 2)
-    key = (kind, l, gm_id, vds, vsb, point.process, point.temp, str(folder))
+    key = (kind, l, gm_id, vds, vsb, point.process, point.temp, folder_key(folder))
     if key not in _densities:
         vgs, per_finger = fingers(kind, l, [(point.process, point.temp)], folder).density(gm_id, vds, vsb)
         _densities[key] = float(vgs[0]), float(per_finger[0])
@@ -245,7 +246,7 @@ _resistances = {}
 
 def _reference_resistance(design, sizes, point, folder=None):
     """The resistance that sets the reference current in the beta multiplier at the nominal point."""
-    key = (sizes["MB1"], sizes["MB2"], sizes["MB4"], design["bias"]["reference_ua"], point, str(folder))
+    key = (sizes["MB1"], sizes["MB2"], sizes["MB4"], design["bias"]["reference_ua"], point, folder_key(folder))
     if key not in _resistances:
         _resistances[key] = _solve_reference_resistance(design, sizes, point, folder)
     return _resistances[key]
