@@ -39,7 +39,9 @@ make tables        # every device, process and temperature but one, and the star
 
 The one left out is nfet_01v8 at ss. There the kit's model gives a negative Eta0 at L = 1 um, ngspice warns of it, and the build refuses the table, as it refuses any warning. No step reads that table.
 
-A table goes to `build/tables/DEVICE/CORNER_TEMP.npz` and records the model library, a hash of every model file its corner reads, the ngspice version, the grid, the finger width and the diffusion of one finger. A table whose record does not match the present kit or grid, or whose stored axes are not the grid's of its record, is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a raw file that is cut short or lacks a vector, a drain current that does not rise with Vgs or a capacitance matrix that does not sum to zero fails the build, and no table file is left behind. `--export-mat` also writes each table in the gm/ID starter kit's layout, which pygmid's `Lookup` and the MATLAB scripts read.
+A table is the folder `build/tables/DEVICE/CORNER_TEMP/`, which holds one `.npy` file for each axis (L, VSB, VGS, VDS) and each of the 24 quantities, shaped (L, Vsb, Vgs, Vds), and `record.json`. The record gives the table format (3), the model library, a hash of every model file its corner reads, the ngspice version, the grid, the finger width and the diffusion of one finger, and the quantities that the build found positive at every point. We keep one file per array because numpy can memory-map a `.npy` file but not an array inside an `.npz`. The build writes the folder under a temporary name, with the record last, and renames it into place. A table whose record does not match the present kit or grid, whose stored axes are not the grid's of its record, or whose array file is missing, cut short, of another shape or not in double precision is refused by name, and an up-to-date table is not rebuilt. A non-zero ngspice exit, any error or warning line, a short point count, a raw file that is cut short or lacks a vector, a value that is not finite, a drain current that does not rise with Vgs or a capacitance matrix that does not sum to zero fails the build. The older table is removed before the run, so no table is left behind and no old one stands in for a failed run. A table of the old single-file format (`CORNER_TEMP.npz`, format 2), or a folder whose record gives another format, is refused with the command that rebuilds it, such as `artsize tables --device nfet_01v8_lvt --corner tt --temp 27`, and that build removes the old file. `--export-mat` also writes each table in the gm/ID starter kit's layout to `build/tables/DEVICE/CORNER_TEMP.mat`, which pygmid's `Lookup` and the MATLAB scripts read.
+
+A table is read memory-mapped, one quantity at one length at a time and only when a lookup needs it. Opening a table reads its record, its axes and the headers of its array files. A lookup reads the lengths it interpolates between, checks that those values are finite, and keeps their copy with the currents and conductances as asinh(x / 1e-18) for the next lookup. Which quantities are interpolated on a logarithmic scale comes from the record, so no lookup reads a whole table. Only the export reads every value, and it checks each. The sizing's batched reads (`Fingers` in `artsize/operating.py`) hold one length of each table in one array, and the rows that their gathers read are views of it. The process keeps these batches for reuse up to 768 MiB, dropping the least recently used past that, where a sizing pass of the OTA needs about 600 MiB. A sizing pass at all 28 points (`/usr/bin/time -f %M python -m artsize.command size ota --check`) held 737,480 KB at 91d76af, where it held 3,326,944 KB at 2592a41 with the whole tables loaded. One pytest process running `tests/test_sizing.py` and `tests/test_predict.py` held 849,352 KB at 91d76af, where it held 7,700,564 KB at 2592a41. We compared the two formats once, by a script that is not committed: 2,373 fixed lookups (single lookups by Vgs and by gm/ID and `Fingers` batches of the three OTA devices at seven corners and temperatures) gave the same 10,808 numbers, bit for bit, and the same one refusal, from these tables at 91d76af as the code of 4d9a0ac and of 2592a41 gave from the single-file tables. `tests/test_lookup.py` holds the reader to the stored values on grid nodes and to the same arithmetic done by hand on the `.npy` arrays off them.
 
 We look a point up in the style of the starter kit. Lengths are in um and voltages in V.
 
@@ -51,11 +53,11 @@ lookup_vgs("pfet_01v8_lvt", gm_id=12, l=1, vds=0.3, vsb=0.7)
 lookup("nfet_01v8_lvt", "GDS", vgs=0.8, l=0.35, vds=0.02, vsb=0.7)   # a switch in triode
 ```
 
-Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from CGG to CBB, CAPBD and CAPBS, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale, and the single lookup and the sizing's batched reads share one interpolation, `artsize/interpolation.py`. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A run of Vgs nodes on the asked gm/ID counts as one crossing (`crossings` in `artsize/lookup.py`). A NaN or infinite argument raises `NotANumberError`, which names the argument. A corner that the kit does not have or a temperature that no table is built at raises `UnknownCornerError` or `UnknownTemperatureError`, which list the kit's corners or the tables' temperatures, and a known corner and temperature whose table is not built raise `TableMissingError` with the command that builds it. A gm/ID above 0.85 of the peak at any table length that the lookup reads raises `NearPeakError`, since gm/ID flattens towards its peak and a small error in it moves Vgs by millivolts. A draw of 540 random points found five lookups by gm/ID within 10% of the peak that missed the limits below, by 7.0 to 18.6% in the current when we simulated them again, and at 0.85 of the peak the same five biases agree within 2.6%. A sixth point, gds at 2.13 um by Vgs, read 5.7% low from the 2, 2.5 and 3 um tables, so the lvt and standard-threshold devices have a 2.25 um table too, with which it reads 1.7% low. A later draw of 540 points (seed 20261222) found a seventh, pfet_01v8_lvt at ss, 0 C, L = 2.581 um, Vsb = 0.1412 V and gm/ID = 19.15, whose ID/W reads 5.17% low, since gm/ID interpolated between the Vsb nodes of 0, 0.2 and 0.4 V at a fixed Vgs reads 0.33% low there. It stays a listed miss in `tests/misses.md`. `tests/cases/accuracy/missed_points.toml` holds the seven, and `tests/test_accuracy.py` holds each to the refusal, to ngspice or to its listed miss. A lookup never returns NaN or an extrapolated number. Every command that reads tables takes the folder as `--folder`, and each cache of tables and of values read from them is keyed on it.
+Outputs are the table quantities (ID, GM, GDS, GMB, VTH, VDSAT, the matrix from CGG to CBB, CAPBD and CAPBS, per finger), their ratios such as ID_W, GM_ID, GM_GDS or GMB_GM, FT and VGS. Between grid points we interpolate with local cubics, with currents and conductances on a logarithmic scale, and the single lookup and the sizing's batched reads share one interpolation, `artsize/interpolation.py`. A lookup by gm/ID finds the Vgs past the peak of gm/ID at each table length and interpolates in length at that same gm/ID, since at a fixed Vgs the threshold's shift with length moves the weak-inversion current exponentially. A point outside the table raises `OutOfTableError`, which names the device, corner, temperature, point and axis and says by how much the point is out. A gm/ID that the model passes more than once, where its gm/ID rises again with Vgs, raises `AmbiguousLookupError`. A run of Vgs nodes on the asked gm/ID counts as one crossing (`crossings` in `artsize/lookup.py`). A NaN or infinite argument raises `NotANumberError`, which names the argument. A corner that the kit does not have or a temperature that no table is built at raises `UnknownCornerError` or `UnknownTemperatureError`, which list the kit's corners or the tables' temperatures, and a known corner and temperature whose table is not built raise `TableMissingError` with the command that builds it. A gm/ID above 0.85 of the peak at any table length that the lookup reads raises `NearPeakError`, since gm/ID flattens towards its peak and a small error in it moves Vgs by millivolts. A draw of 540 random points found five lookups by gm/ID within 10% of the peak that missed the limits below, by 7.0 to 18.6% in the current when we simulated them again, and at 0.85 of the peak the same five biases agree within 2.6%. A sixth point, gds at 2.13 um by Vgs, read 5.7% low from the 2, 2.5 and 3 um tables, so the lvt and standard-threshold devices have a 2.25 um table too, with which it reads 1.7% low. A later draw of 540 points (seed 20261222) found a seventh, pfet_01v8_lvt at ss, 0 C, L = 2.581 um, Vsb = 0.1412 V and gm/ID = 19.15, whose ID/W reads 5.17% low, since gm/ID interpolated between the Vsb nodes of 0, 0.2 and 0.4 V at a fixed Vgs reads 0.33% low there. It stays a listed miss in `tests/misses.md`. `tests/cases/accuracy/missed_points.toml` holds the seven, and `tests/test_accuracy.py` holds each to the refusal, to ngspice or to its listed miss. A lookup never returns NaN or an extrapolated number. Every command that reads tables takes the folder as `--folder`, and each cache of tables and of values read from them is keyed on it, as an absolute path, so that `build/tables` named two ways is read once.
 
 `artsize plot --device nfet_01v8_lvt` draws gm/gds, fT and ID/W against gm/ID for each length, and gm/ID against Vgs, at one Vds and Vsb (0.6 V and 0 V by default), to `build/plots/`.
 
-`make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run at f2c9a6e on this 8-core machine, with the whole capacitance matrix and the junctions in the table, gave a median of three of 11.98 s for the table against 10.35 s for the load, a ratio of 1.16 against the target of at most 1.5. Nearly all of the table's time is the model load, and reading the raw files and writing the table take 0.1 to 0.2 s. The 35 tables of `make tables-ci`, pinned to two cores with `taskset -c 0,1`, took 426 s with the same code, inside the plan's 10 minutes. With the 2.25 um length and the two tables of the accuracy cases, the 37 tables took 524 s in a whole `.ci/run` at 689ab30 pinned to the same two cores.
+`make bench-tables` times the reference grid (nfet_01v8_lvt at tt, 27 C, three lengths, four body biases, 25,740 points) against one bare model load of the same library, both on one core. Its run at f2c9a6e on this 8-core machine, with the whole capacitance matrix and the junctions in the table, gave a median of three of 11.98 s for the table against 10.35 s for the load, a ratio of 1.16 against the target of at most 1.5. With each table written as a folder of `.npy` files, a run at 91d76af gave a median of three of 12.37 s against 11.18 s, a ratio of 1.11, and another run of the same code while the machine was busier gave 1.25. Nearly all of the table's time is the model load, and reading the raw files and writing the table take 0.1 to 0.5 s. The 35 tables of `make tables-ci`, pinned to two cores with `taskset -c 0,1`, took 426 s with the code of f2c9a6e, inside the plan's 10 minutes. With the 2.25 um length and the two tables of the accuracy cases, the 37 tables took 524 s in a whole `.ci/run` at 689ab30 pinned to the same two cores.
 
 `make accuracy` compares lookups at 200 fixed-seed random points per device, off every grid axis, with direct ngspice operating points, and CI does the same at 20 points per device. The limits are 1% median and 5% worst for ID/W, gm/ID, gm/gds and fT, and 5 mV for Vgs. Its run of 19 December 2026 at tt, 27 C (seed 1) gave these worst errors, with every median under 0.25%:
 
