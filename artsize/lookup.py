@@ -368,6 +368,11 @@ def table(device, corner="tt", temp=27, folder=None, kit="sky130A"):
     return _tables[key]
 
 
+def forget_tables():
+    """Close every table this process holds open, and the lengths read from them."""
+    _tables.clear()
+
+
 def _figure(data, numerator, denominator, l, vds, vsb, vgs):
     if numerator == "VGS":
         return vgs

@@ -3,7 +3,7 @@ from collections import OrderedDict
 import numpy as np
 
 from artsize.interpolation import Axes, Axis
-from artsize.lookup import EDGE, FLOOR, ON_NODE, PEAK_SHARE, SPREAD, NearPeakError, OutOfTableError, TableError, table
+from artsize.lookup import EDGE, FLOOR, ON_NODE, PEAK_SHARE, SPREAD, NearPeakError, OutOfTableError, TableError, forget_tables, table
 from artsize.tables import QUANTITIES, folder_key
 
 ITERATIONS = 60
@@ -304,3 +304,9 @@ def fingers(device, l, points, folder=None):
     while len(_fingers) > 1 and sum(item.stack.nbytes for item in _fingers.values()) > BUDGET:
         _fingers.popitem(last=False)
     return built
+
+
+def forget_fingers():
+    """Drop every batch of fingers and every table this process holds."""
+    _fingers.clear()
+    forget_tables()

@@ -21,7 +21,6 @@ DESIGN = ROOT / "design/ota/design.toml"
 LIMITS = ROOT / "signoff/ota.limits.toml"
 SIZES = ROOT / "design/ota/sizes.json"
 CASES = ROOT / "tests/cases/ota"
-ARTSIZE = Path(sys.executable).parent / "artsize"
 NOMINAL = Point("tt", 27, 1.5)
 
 
@@ -40,7 +39,9 @@ def changed(tmp_path, old, new, name="design.toml"):
 
 
 def artsize(*arguments):
-    return subprocess.run([str(ARTSIZE), *arguments], cwd=ROOT, capture_output=True, text=True)
+    # The module from this tree, as the Makefile runs it, rather than the installed script,
+    # which runs the tree the project was installed from.
+    return subprocess.run([sys.executable, "-m", "artsize.command", *arguments], cwd=ROOT, capture_output=True, text=True)
 
 
 def nominal(result, name, key):

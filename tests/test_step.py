@@ -433,6 +433,7 @@ def test_missing_prediction_gives_one_error_line(tmp_path):
 
 # the first fold ratio
 
+@pytest.mark.long
 def test_old_fold_ratio_lets_a_cascode_turn_off(tmp_path):
     case = ROOT / "tests/cases/ota/fold_ratio_075.toml"
     result = size(load_design(case), ROOT / "signoff/ota.limits.toml")
