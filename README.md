@@ -15,6 +15,8 @@ make test     # the sizes check, the power-up subset, pytest, then signoff run s
 
 `make` creates a virtual environment in `.venv` and installs the package into it the first time. Built files go to `build/`, which is never committed.
 
+pytest runs with one pytest-xdist worker per core (`nproc`), and each ngspice run keeps one thread. Every test writes into its own folder. Tests that take one module fixture that runs ngspice, xschem or a whole sizing share a worker, so that the fixture runs once (`tests/conftest.py`), the extraction tests share one because `signoff extract` writes `build/extracted`, and the workers start those groups and the tests marked `long` first. Each module gives back the tables it read when it ends. `make size-check` and `make test` print the peak memory of the sizing and of pytest's largest process, from GNU time. At 9d5ab83 on this 8-core machine the pytest phase took 109 s and its largest worker held 946,996 KB, where one process had taken 412 s in a `.ci/run` at 4d9a0ac.
+
 ## gm/ID tables
 
 Every later step sizes from tables of each device, swept by batch ngspice from the kit's models in `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. One device table, `artsize/devices.py`, gives each device its finger width, lengths and polarity, and the tables, the layout templates and the size checks all read it, so a table is always made at the width we draw.
