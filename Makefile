@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIZES := design/ota/sizes.json
 CELLS := ota_input_pair ota_compensation
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/sky130/*.py layout/sky130/*.layermap)
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/ota.spice build/netlists/comparator.spice
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/ota.spice build/netlists/comparator.spice build/netlists/tgate.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # Run the package from this tree rather than through the editable install, which points at the
 # tree it was installed from, so that a patched copy of the project runs its own code.
@@ -80,6 +80,11 @@ build/netlists/ota.spice: $(CELLS:%=design/ota/%.sch) $(CELLS:%=design/ota/%.sym
 build/netlists/comparator.spice: design/comparator/comparator.sch design/comparator/comparator.sym design/comparator/sizes.json \
 		xschemrc artsize/netlist.py artsize/circuit.py artsize/devices.py | venv
 	$(PYTHON) -m artsize.netlist design/comparator/comparator.sch --sizes design/comparator/sizes.json --out $@
+
+# The input switch's port order is its symbol's.
+build/netlists/tgate.spice: design/tgate/tgate.sch design/tgate/tgate.sym design/tgate/sizes.json \
+		xschemrc artsize/netlist.py artsize/circuit.py artsize/devices.py | venv
+	$(PYTHON) -m artsize.netlist design/tgate/tgate.sch --sizes design/tgate/sizes.json --out $@
 
 # The comparator's thresholds from the tables, and their agreement with ngspice on its netlist.
 size-comparator: tables-ci
