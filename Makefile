@@ -24,7 +24,7 @@ peak = /usr/bin/time -f "peak memory $(1): %M KB"
 PYTEST_WORKERS ?= $(shell nproc)
 PYTEST := $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup
 
-.PHONY: all venv tables tables-ci size size-check size-comparator agreement-comparator describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
+.PHONY: all venv tables tables-ci size size-check size-comparator agreement-comparator size-tgate agreement-tgate describe agreement agreement-corners powerup powerup-ci step bench-tables accuracy plots netlists layout centroid signoff test pytest clean
 
 all: signoff
 
@@ -89,6 +89,17 @@ agreement-comparator: build/netlists/comparator.spice tables-ci | venv
 	$(ARTSIZE) size comparator --check --folder $(TABLES)
 	$(ARTSIZE) agree comparator
 
+# The switches' sizes and on-resistance from the tables, and the input switch's agreement with
+# ngspice on its netlist. TGATE_NETLIST names another netlist of the cell tgate.
+TGATE_NETLIST ?= build/netlists/tgate.spice
+
+size-tgate: tables-ci
+	$(ARTSIZE) size tgate --folder $(TABLES)
+
+agreement-tgate: $(TGATE_NETLIST) tables-ci | venv
+	$(ARTSIZE) size tgate --check --folder $(TABLES)
+	$(ARTSIZE) agree tgate --netlist $(TGATE_NETLIST)
+
 # The device table of design/ota/README.md from the tool's description of the OTA.
 describe: | venv
 	$(PYTHON) -m artsize.ota.describe
@@ -129,7 +140,7 @@ signoff: netlists layout
 pytest: netlists layout tables-ci size-check
 	@$(call timed,$(call peak,pytest) $(PYTEST),pytest)
 
-test: netlists layout tables-ci size-check powerup-ci step agreement-corners agreement-comparator
+test: netlists layout tables-ci size-check powerup-ci step agreement-corners agreement-comparator agreement-tgate
 	@$(call timed,$(call peak,pytest) $(PYTEST),pytest)
 	@$(call timed,signoff run signoff/ota.toml,signoff)
 

@@ -79,12 +79,20 @@ def main(argv=None):
         from artsize.comparator import sizing
 
         return sizing.main(argv[2:])
+    if argv[:2] == ["size", "tgate"]:
+        from artsize.tgate import sizing
+
+        return sizing.main(argv[2:])
     if argv[:1] == ["size"]:
         from artsize.ota import size_command
 
         return size_command.main(argv[1:])
     if argv[:2] == ["agree", "comparator"]:
         from artsize.comparator import agreement
+
+        return agreement.main(argv[2:])
+    if argv[:2] == ["agree", "tgate"]:
+        from artsize.tgate import agreement
 
         return agreement.main(argv[2:])
     if argv[:1] == ["agree"]:
