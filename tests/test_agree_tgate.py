@@ -163,15 +163,10 @@ def case_sizes(name):
     return sizes
 
 
-@pytest.mark.parametrize("case", ["tgate_pmos_halved", "tgate_tables_exchanged"])
-def test_wrong_prediction_fails(simulated, case):
+@pytest.mark.parametrize("case, misses", [("tgate_pmos_halved", [0.75, 1.25]), ("tgate_tables_exchanged", [0.25, 1.25])])
+def test_wrong_prediction_fails(simulated, case, misses):
     found = rows(predicted(case_sizes(case)), simulated)
-    assert not all(row["passed"] for row in found), found
-
-
-def test_halved_pmos_misses_where_it_sets_the_resistance(simulated):
-    found = {row["signal"]: row for row in rows(predicted(case_sizes("tgate_pmos_halved")), simulated)}
-    assert found[0.25]["passed"] and not found[1.25]["passed"]
+    assert [row["signal"] for row in found if not row["passed"]] == misses, found
 
 
 def test_on_resistance_agrees_with_an_operating_point_of_the_two_devices(tmp_path):

@@ -110,6 +110,10 @@ It also checks the simulated operating point: every device meant to be saturated
 
 `artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. At tt the prediction is 13 mV from the simulated 295 mV, inside the 45 mV that the check allows, and `make test` runs it. The comparator's decision time, spread, kickback and error budget are not built yet.
 
+## Switches
+
+`artsize size tgate` (also `make size-tgate`) sizes the stage's six switches a side from the tables' triode conductance at tt and the 20 headroom points and writes `design/tgate/sizes.json`. The input switch is sized on its on-resistance spread over 0.30 to 1.10 V, at most 40 Ohm, with its gate within a quarter of Cs, and the others on their time constants. Within that gate the input switch reaches 617 Ohm at ss, 0 C, 1.4 V, which the command prints as a `note:` line, and the bootstrapped switch is the part for it. `artsize agree tgate` (also `make agreement-tgate`, which `make test` runs) holds the input switch's predicted on-resistance at 0.25, 0.75 and 1.25 V to an ngspice sweep within 20%. `design/tgate/README.md` holds the sizes, the on-resistance at the 20 points, the channel charges and the agreement. The schematic and the switch bench are not built yet.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -142,10 +146,12 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 | `artsize/` | what every block uses: the command line, device table, kit resistor and capacitor equations, gm/ID tables and lookup, the interpolation, the batched operating-point reads and root finder (`operating.py`), the nodal network (`smallsignal.py`), device records, points, corners, limits and the sizes file (`circuit.py`), running ngspice and reading what it prints and writes (`ngspice.py`), netlisting, the common-centroid check |
 | `artsize/ota/` | the OTA's topology, design file, operating point, sizing, prediction, size command, agreement check and device table |
 | `artsize/comparator/` | the comparator's topology, design file, threshold sizing and agreement check |
+| `artsize/tgate/` | the switches' topology, design file, on-resistance sizing and agreement check |
 | `artsize/benches/` | our own simulations of the OTA that are not agreement checks: the power-up test and the fold step |
 | `artsize/decks/` | the jinja2 ngspice decks |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
 | `design/comparator/` | the comparator's `design.toml`, schematic, symbol and `sizes.json` |
+| `design/tgate/` | the switches' `design.toml` and `sizes.json` |
 | `benches/study/` | study decks, with the switch on-resistance study |
 | `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
