@@ -50,7 +50,9 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sizes():
-    return load_sizes(DESIGN / "sizes.json")
+    """The input switch's devices. sizes.json holds every switch of the stage, and the cell draws
+    the input switch alone."""
+    return {name: size for name, size in load_sizes(DESIGN / "sizes.json").items() if name.startswith("input_")}
 
 
 def differences(text, sizes):
@@ -204,9 +206,10 @@ def test_dummy_a_finger_off_half_is_refused(sizes, dummy, main, step):
 
 def test_odd_main_device_is_refused(sizes):
     changed = with_fingers(sizes, "input_n", 5)
+    dummy = sizes["input_nd1"].nf
     assert finger_faults(changed) == ["input_n has 5 fingers, an odd count",
-                                      "input_nd1 has 2 fingers, not half of input_n's 5",
-                                      "input_nd2 has 2 fingers, not half of input_n's 5"]
+                                      f"input_nd1 has {dummy} fingers, not half of input_n's 5",
+                                      f"input_nd2 has {dummy} fingers, not half of input_n's 5"]
 
 
 def test_dummy_without_size_is_refused(sizes):

@@ -2,7 +2,7 @@
 
 Artsize sizes analog blocks on SKY130 from gm/ID tables and draws them with laygo2. We prove it on the first stage of a 10-bit pipelined ADC for a TPC-style detector readout chip: a fully differential 1.5-bit MDAC at 10 MS/s from 1.4 to 1.6 V, whose two-stage folded-cascode OTA is the central block.
 
-Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, the whole OTA's xschem schematic with the check that holds the tool's prediction to ngspice and the power-up test of its bias, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The OTA's benches and its whole layout come in later steps, and everything not built yet is listed in `signoff/pending`.
+Today the project holds the gm/ID tables and their lookup, the OTA's sizing with its headroom check at 20 process, temperature and supply points, the whole OTA's xschem schematic with the check that holds the tool's prediction to ngspice and the power-up test of its bias, the comparator's thresholds and the MDAC's switches, each sized from the tables with its schematic and its own agreement check, and the OTA's first two cells, the input pair `ota_input_pair` and one side's Miller branch `ota_compensation`, each with an xschem schematic, a laygo2 generator and sign-off by DRC, LVS and extraction. `artsize size ota` writes every device's size to `design/ota/sizes.json`, which both the netlisting and the layout read. The OTA's benches and its whole layout come in later steps, and everything not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -110,6 +110,10 @@ It also checks the simulated operating point: every device meant to be saturated
 
 `artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. At tt the prediction is 13 mV from the simulated 295 mV, inside the 45 mV that the check allows, and `make test` runs it. The comparator's decision time, spread, kickback and error budget are not built yet.
 
+## Switches
+
+`artsize size tgate` (also `make size-tgate`) sizes the stage's six switches a side from the tables' triode conductance at tt and the 20 headroom points and writes `design/tgate/sizes.json`. The input switch is sized on its on-resistance spread over 0.30 to 1.10 V, at most 40 Ohm, with its gate within a quarter of Cs, and the others on their time constants. Within that gate the input switch reaches 617 Ohm at ss, 0 C, 1.4 V, which the command prints as a `note:` line, and the bootstrapped switch is the part for it. `artsize agree tgate` (also `make agreement-tgate`, which `make test` runs) holds the input switch's predicted on-resistance at 0.25, 0.75 and 1.25 V to an ngspice sweep within 20%. `design/tgate/README.md` holds the sizes, the on-resistance at the 20 points, the channel charges and the agreement. `design/tgate/tgate.sch` is the input switch's schematic, the sign-off cell `tgate`. The switch bench is not built yet.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build and builds nothing itself. `signoff run signoff/ota.toml` runs the kit's DRC in KLayout and Magic, LVS by Magic and Netgen, extraction, and the specification's rows over every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which CI prints. Misses of our own tests are listed in `tests/misses.md`, which CI prints beside it.
@@ -142,10 +146,12 @@ Every command of ours reports a bad input, such as a garbled sizes file, in one 
 | `artsize/` | what every block uses: the command line, device table, kit resistor and capacitor equations, gm/ID tables and lookup, the interpolation, the batched operating-point reads and root finder (`operating.py`), the nodal network (`smallsignal.py`), device records, points, corners, limits and the sizes file (`circuit.py`), running ngspice and reading what it prints and writes (`ngspice.py`), netlisting, the common-centroid check |
 | `artsize/ota/` | the OTA's topology, design file, operating point, sizing, prediction, size command, agreement check and device table |
 | `artsize/comparator/` | the comparator's topology, design file, threshold sizing and agreement check |
+| `artsize/tgate/` | the switches' topology, design file, on-resistance sizing and agreement check |
 | `artsize/benches/` | our own simulations of the OTA that are not agreement checks: the power-up test and the fold step |
 | `artsize/decks/` | the jinja2 ngspice decks |
 | `design/ota/` | the designer's choices `design.toml`, xschem schematics and symbols of the OTA and its cells, `sizes.json`, studies |
 | `design/comparator/` | the comparator's `design.toml`, schematic, symbol and `sizes.json` |
+| `design/tgate/` | the switches' `design.toml` and `sizes.json`, and the input switch's schematic and symbol |
 | `benches/study/` | study decks, with the switch on-resistance study |
 | `xschemrc` | the kit's xschem set-up with our symbols on its path |
 | `layout/` | laygo2 technology and generators |
