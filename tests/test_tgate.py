@@ -106,20 +106,20 @@ def test_worst_spread_point_in_either_order(order):
 # the time-constant rule
 
 def time_switch(**changes):
-    return {"key": "flip", "kind": "transmission_gate", "ratio": 1.0, "load_pf": 1.0, "time_constant_ns": 0.25, **changes}
+    return {"key": "flip", "kind": "transmission_gate", "ratios": [1.0], "load_pf": 1.0, "time_constant_ns": 0.25, **changes}
 
 
 @pytest.mark.parametrize("resistance, meets", [(249.9, True), (250.1, False)])
 def test_time_constant_at_its_limit(resistance, meets):
     conductance = conductance_for([[resistance, 200]], 2)
     if meets:
-        choice = size_by_time_constant(time_switch(), conductance, 0 * conductance, 2, TWO_POINTS[:1])
+        choice = size_by_time_constant(time_switch(), conductance, 0 * conductance, 10e-15, 10e-15, 2, TWO_POINTS[:1])
         assert (choice["nmos"], choice["pmos"]) == (2, 2)
         assert choice["worst"] == pytest.approx(resistance * 1e-12)
     else:
         with pytest.raises(TgateError, match=r"the flip switch misses its time constant of 0\.25 ns within 2 fingers: at 2 "
                                               r"NMOS and 2 PMOS fingers it has 250\.1 Ohm into 1 pF, 0\.250 ns"):
-            size_by_time_constant(time_switch(), conductance, 0 * conductance, 2, TWO_POINTS[:1])
+            size_by_time_constant(time_switch(), conductance, 0 * conductance, 10e-15, 10e-15, 2, TWO_POINTS[:1])
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -128,15 +128,25 @@ def test_worst_time_constant_point_in_either_order(order):
     conductance = conductance_for(rows, 1)
     points = [TWO_POINTS[k] for k in order]
     with pytest.raises(TgateError, match=r"at 2 PMOS fingers it has 300\.0 Ohm into 1 pF, 0\.300 ns, at ss, 0 C, 1\.4 V"):
-        size_by_time_constant(time_switch(kind="pmos"), None, conductance, 2, points)
-    choice = size_by_time_constant(time_switch(kind="pmos"), None, conductance, 6, points)
+        size_by_time_constant(time_switch(kind="pmos"), None, conductance, 10e-15, 10e-15, 2, points)
+    choice = size_by_time_constant(time_switch(kind="pmos"), None, conductance, 10e-15, 10e-15, 6, points)
     assert (choice["nmos"], choice["pmos"], points[choice["index"]]) == (0, 4, TWO_POINTS[1])
 
 
 def test_least_count_that_meets_is_taken():
     conductance = conductance_for([[1000, 1000]], 1)
-    choice = size_by_time_constant(time_switch(ratio=2.0), conductance, 0 * conductance, 400, TWO_POINTS[:1])
+    choice = size_by_time_constant(time_switch(ratios=[2.0]), conductance, 0 * conductance, 10e-15, 10e-15, 400, TWO_POINTS[:1])
     assert (choice["nmos"], choice["pmos"]) == (4, 8)
+
+
+@pytest.mark.parametrize("ratios", [[1.0, 3.0], [3.0, 1.0]])
+def test_of_the_ratios_that_meet_the_time_constant_the_least_gate_wins(ratios):
+    """The NMOS alone conducts, so both ratios meet at four NMOS fingers, and ratio 1 has four
+    PMOS fingers where ratio 3 has twelve."""
+    conductance = conductance_for([[1000, 1000]], 1)
+    choice = size_by_time_constant(time_switch(ratios=ratios), conductance, 0 * conductance, 10e-15, 10e-15, 400, TWO_POINTS[:1])
+    assert (choice["ratio"], choice["nmos"], choice["pmos"]) == (1.0, 4, 4)
+    assert choice["gate"] == pytest.approx(80e-15)
 
 
 # arithmetic
@@ -220,8 +230,9 @@ def test_committed_sizes_name_every_device(design):
     ("level = 0.95", "level = 0.95\nsignal = [0.9, 1.0]", "[top_plate] needs either a signal range or a level"),
     ('kind = "pmos"', 'kind = "nmos"', "[top_plate] kind = 'nmos' is not one of transmission_gate, pmos"),
     ('[input]\nkind = "transmission_gate"', '[input]\nkind = "pmos"', "a switch sized on its spread is a transmission_gate"),
-    ("ratio = 0.5\n\n[reference_cm]", "\n[reference_cm]", "[reference_n] ratio is missing"),
-    ("time_constant_ns = 2.5", "time_constant_ns = 2.5\nratio = 2", "[top_plate] has an unknown entry 'ratio'"),
+    ("ratios = [0.5, 1, 1.5, 2, 2.5, 3]\n\n[reference_cm]", "\n[reference_cm]", "[reference_n] ratios is missing"),
+    ("time_constant_ns = 2.5", "time_constant_ns = 2.5\nratios = [2]", "[top_plate] has an unknown entry 'ratios'"),
+    ("ratios = [0.5, 1, 1.5, 2, 2.5, 3]\n\n[reference_cm]", "ratios = [1, 1]\n\n[reference_cm]", "[reference_n] ratios = [1, 1] names a ratio twice"),
     ("time_constant_ns = 2.5", "time_constant_ns = 0", "[top_plate] time_constant_ns = 0 is out of range"),
     ("[top_plate]\nkind = \"pmos\"\nl = 0.35", "[top_plate]\nkind = \"pmos\"\nl = 0.37", "[top_plate] l = 0.37 is out of range"),
     ('nmos = "nfet_01v8_lvt"', 'nmos = "pfet_01v8_lvt"', "[devices] nmos = 'pfet_01v8_lvt' is not a tabled NMOS device"),

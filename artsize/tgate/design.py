@@ -82,11 +82,11 @@ def _switch(path, key, sized_on, entry, devices):
         raise TgateError(f"{path}: [{key}] kind = {kind!r}, where a switch sized on its spread is a transmission_gate")
     allowed = COMMON_KEYS + ("signal", "level") + RULE_KEYS[sized_on]
     if sized_on == "time_constant" and kind == "transmission_gate":
-        allowed += ("ratio",)
+        allowed += ("ratios",)
     for name in entry:
         if name not in allowed:
             raise TgateError(f"{path}: [{key}] has an unknown entry {name!r}")
-    for name in COMMON_KEYS[1:] + RULE_KEYS[sized_on] + (("ratio",) if "ratio" in allowed else ()):
+    for name in COMMON_KEYS[1:] + RULE_KEYS[sized_on] + (("ratios",) if "ratios" in allowed else ()):
         if name not in entry:
             raise TgateError(f"{path}: [{key}] {name} is missing")
     found = {"key": key, "kind": kind, "sized_on": sized_on}
@@ -101,16 +101,19 @@ def _switch(path, key, sized_on, entry, devices):
     if sized_on == "spread":
         found["spread_ohm"] = _number(path, f"[{key}]", "spread_ohm", entry["spread_ohm"], 0, 1e6)
         found["gate_share"] = _number(path, f"[{key}]", "gate_share", entry["gate_share"], 0, 1)
-        ratios = entry["ratios"]
-        if not isinstance(ratios, list) or not ratios:
-            raise TgateError(f"{path}: [{key}] ratios = {ratios!r} is not a list of numbers")
-        found["ratios"] = [_number(path, f"[{key}]", "ratios", value, 0, LARGEST_RATIO) for value in ratios]
-        if len(set(found["ratios"])) != len(found["ratios"]):
-            raise TgateError(f"{path}: [{key}] ratios = {ratios!r} names a ratio twice")
     else:
         found["time_constant_ns"] = _number(path, f"[{key}]", "time_constant_ns", entry["time_constant_ns"], 0, 1e3)
-        if "ratio" in allowed:
-            found["ratio"] = _number(path, f"[{key}]", "ratio", entry["ratio"], 0, LARGEST_RATIO)
+    if "ratios" in allowed:
+        found["ratios"] = _ratios(path, key, entry["ratios"])
+    return found
+
+
+def _ratios(path, key, ratios):
+    if not isinstance(ratios, list) or not ratios:
+        raise TgateError(f"{path}: [{key}] ratios = {ratios!r} is not a list of numbers")
+    found = [_number(path, f"[{key}]", "ratios", value, 0, LARGEST_RATIO) for value in ratios]
+    if len(set(found)) != len(found):
+        raise TgateError(f"{path}: [{key}] ratios = {ratios!r} names a ratio twice")
     return found
 
 

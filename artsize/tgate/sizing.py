@@ -104,22 +104,27 @@ def size_by_spread(switch, conductance_n, conductance_p, gate_n, gate_p, largest
     return min(candidates, key=lambda candidate: (candidate["worst"], candidate["gate"]))
 
 
-def size_by_time_constant(switch, conductance_n, conductance_p, largest, points):
-    """The least even finger count whose worst on-resistance over the points, times the load,
-    is within the time constant, the PMOS by the ratio for a transmission gate."""
+def size_by_time_constant(switch, conductance_n, conductance_p, gate_n, gate_p, largest, points):
+    """For each ratio, the least even finger count whose worst on-resistance over the points,
+    times the load, is within the time constant, the PMOS by the ratio for a transmission gate,
+    and of those the one with the least gate capacitance."""
     load = switch["load_pf"] * 1e-12
     limit = switch["time_constant_ns"] * 1e-9
-    last = None
-    for count in range(2, largest + 1, 2):
-        nmos, pmos = (0, count) if switch["kind"] == "pmos" else (count, even_count(switch["ratio"] * count))
-        if pmos > largest:
-            break
-        resistance = on_resistance(nmos, pmos, conductance_n, conductance_p).max(axis=1)
-        k = worst(resistance)
-        last = (nmos, pmos, resistance[k], k)
-        if resistance[k] * load <= limit:
-            return {"ratio": switch.get("ratio"), "nmos": nmos, "pmos": pmos, "worst": float(resistance[k] * load), "index": k,
-                    "meets": True}
+    meeting, last = [], None
+    for ratio in ([None] if switch["kind"] == "pmos" else switch["ratios"]):
+        for count in range(2, largest + 1, 2):
+            nmos, pmos = (0, count) if ratio is None else (count, even_count(ratio * count))
+            if pmos > largest:
+                break
+            resistance = on_resistance(nmos, pmos, conductance_n, conductance_p).max(axis=1)
+            k = worst(resistance)
+            last = (nmos, pmos, resistance[k], k)
+            if resistance[k] * load <= limit:
+                meeting.append({"ratio": ratio, "nmos": nmos, "pmos": pmos, "gate": float(nmos * gate_n + pmos * gate_p),
+                                "worst": float(resistance[k] * load), "index": k, "meets": True})
+                break
+    if meeting:
+        return min(meeting, key=lambda candidate: candidate["gate"])
     if last is None:
         raise TgateError(f"the {switch['key']} switch has no size within {largest} fingers")
     nmos, pmos, resistance, k = last
@@ -165,12 +170,12 @@ def size_switch(design, switch, points, folder=None):
     conductance_n = None if switch["kind"] == "pmos" else \
         finger_conductance(devices["nmos"], switch["l"], "n", values, points, folder)
     headroom = slice(1, None)
+    gate_n, gate_p = gate_capacitances(design, switch, folder)
     if switch["sized_on"] == "spread":
-        gate_n, gate_p = gate_capacitances(design, switch, folder)
         choice = size_by_spread(switch, conductance_n[headroom], conductance_p[headroom], gate_n, gate_p, largest)
     else:
         choice = size_by_time_constant(switch, None if conductance_n is None else conductance_n[headroom],
-                                       conductance_p[headroom], largest, points[headroom])
+                                       conductance_p[headroom], gate_n, gate_p, largest, points[headroom])
     resistance = on_resistance(choice["nmos"], choice["pmos"], conductance_n, conductance_p)
     highest, spread = resistance.max(axis=1), spreads(resistance)
     return {**choice, "voltages": values, "ron_max": highest, "spread": spread,

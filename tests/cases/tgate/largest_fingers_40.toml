@@ -18,6 +18,7 @@ spread_ohm = 40
 gate_share = 0.25
 ratios = [1, 1.5, 2, 2.5, 3, 3.5, 4]
 
+# Each of these is sized on its time constant, at the PMOS-to-NMOS ratio that needs the least gate.
 [top_plate]
 kind = "pmos"
 l = 0.35
@@ -31,7 +32,7 @@ l = 0.35
 signal = [0.30, 1.10]
 load_pf = 1.0
 time_constant_ns = 0.25
-ratio = 2
+ratios = [0.5, 1, 1.5, 2, 2.5, 3]
 
 [reference_p]
 kind = "transmission_gate"
@@ -39,7 +40,7 @@ l = 0.35
 level = 1.10
 load_pf = 1.0
 time_constant_ns = 0.25
-ratio = 2
+ratios = [0.5, 1, 1.5, 2, 2.5, 3]
 
 [reference_n]
 kind = "transmission_gate"
@@ -47,7 +48,7 @@ l = 0.35
 level = 0.30
 load_pf = 1.0
 time_constant_ns = 0.25
-ratio = 0.5
+ratios = [0.5, 1, 1.5, 2, 2.5, 3]
 
 [reference_cm]
 kind = "transmission_gate"
@@ -55,4 +56,4 @@ l = 0.35
 level = 0.70
 load_pf = 1.0
 time_constant_ns = 0.25
-ratio = 0.5
+ratios = [0.5, 1, 1.5, 2, 2.5, 3]

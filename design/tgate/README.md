@@ -45,7 +45,7 @@ The on-resistance at a signal v is 1 / (Gn + Gp), where each G is the tables' GD
 
 The input switch is sized on its spread. The plan's first-order estimate of the third harmonic, 2 pi fin C dR / 4, gives -70 dBc at 5 MHz into 1 pF for 40 Ohm of spread, so the spread must be at most 40 Ohm at the worst of the 20 points. A wider gate lowers the spread, so the gate capacitance limits the size. Both main devices' CGG at mid-signal (0.70 V) at tt must stay within `gate_share = 0.25` of Cs, 250 fF. A larger gate loads the stage that drives the input and the clock driver, and its channel charge grows against the 1 pF that it samples. For each PMOS-to-NMOS finger ratio in `ratios` (1 to 4 in half steps, since the PMOS conducts less a finger), the sizing takes the least even NMOS count, with the PMOS count by the ratio rounded to an even count, that meets 40 Ohm within the gate limit, and of the ratios that meet it the one with the least gate capacitance. Where no ratio meets it, it keeps the ratio and count with the least worst spread within the gate limit and prints a `note:` line. That is the present result, below.
 
-The other switches are sized on their time constant, the worst on-resistance over their signal range at the 20 points times their load. The top-plate switch has 2.5 ns. With the input switch in series, the two time constants at their worst points add to at most 0.73 + 2.5 = 3.2 ns, and the 8.3 time constants that settle 10 bits take 27 ns of phase 1's 46 ns. The flip and reference switches have 0.25 ns, a tenth of the closed loop's time constant of about 2.4 ns, so the pole they add sits ten times above the loop's. Each takes the least even finger count that meets its time constant, the transmission gates at a ratio stated in `design.toml`. The flip switch passes the whole signal range, where the PMOS carries the top half, so it is at ratio 2. At 1.10 V the NMOS is nearly off and reference_p leans on its PMOS at ratio 2, and at 0.30 V the PMOS is nearly off and reference_n leans on its NMOS at ratio 0.5. reference_cm at 0.70 V is at ratio 0.5, which in a trial of the same search before the sizing was committed needed the fewest fingers in all of 0.5, 1, 2 and 3. No main device may pass `largest_fingers = 400`, and a switch that cannot meet its time constant within it fails with a named error (the case `tests/cases/tgate/largest_fingers_40.toml` must fail so).
+The other switches are sized on their time constant, the worst on-resistance over their signal range at the 20 points times their load. The top-plate switch has 2.5 ns. With the input switch in series, the two time constants at their worst points add to at most 0.73 + 2.5 = 3.2 ns, and the 8.3 time constants that settle 10 bits take 27 ns of phase 1's 46 ns. The flip and reference switches have 0.25 ns, a tenth of the closed loop's time constant of about 2.4 ns, so the pole they add sits ten times above the loop's. For each PMOS-to-NMOS ratio in its `ratios` (0.5 to 3 in half steps), a transmission gate takes the least even finger count that meets its time constant, and of the ratios the one with the least gate capacitance. The flip switch passes the whole signal range, where the PMOS carries the top half, and comes out at ratio 2. At 1.10 V the NMOS is nearly off and reference_p leans on its PMOS at ratio 2, at 0.30 V the PMOS is nearly off and reference_n leans on its NMOS at ratio 0.5, and reference_cm at 0.70 V comes out at ratio 0.5. No main device may pass `largest_fingers = 400`, and a switch that cannot meet its time constant within it fails with a named error (the case `tests/cases/tgate/largest_fingers_40.toml` must fail so).
 
 ## Sizes
 
