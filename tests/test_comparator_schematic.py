@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +7,9 @@ from artsize.circuit import load_sizes
 from artsize.comparator.topology import CAPACITORS, CIRCUIT, PORTS
 from artsize.netlist import NetlistError, cells
 
+import schematic
+from schematic import edited, netlist_of
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/comparator"
 CELL = "comparator"
@@ -16,12 +17,7 @@ CELL = "comparator"
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist") / "comparator.spice"
-    command = [sys.executable, "-m", "artsize.netlist", str(DESIGN / "comparator.sch"), "--sizes", str(DESIGN / "sizes.json"),
-               "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return out.read_text()
+    return netlist_of(DESIGN / "comparator.sch", DESIGN / "sizes.json", tmp_path_factory.mktemp("netlist") / "comparator.spice")
 
 
 @pytest.fixture(scope="module")
@@ -40,48 +36,7 @@ def expected():
 
 def differences(text, sizes):
     """Every way the netlist's comparator differs from the description and the sizes."""
-    blocks = cells(text)
-    if CELL not in blocks:
-        return [f"no .subckt {CELL}"]
-    block = blocks[CELL]
-    found = []
-    if tuple(block["ports"]) != PORTS:
-        found.append(f"ports {' '.join(block['ports'])}, not {' '.join(PORTS)}")
-    wanted = expected()
-    drawn = []
-    for words in block["lines"]:
-        name = words[0][1:] if words[0][:1] in "Xx" else words[0]
-        drawn.append(name)
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if len(models) != 1:
-            found.append(f"{words[0]} names no single kit model")
-            continue
-        terms = tuple(words[1:words.index(models[0])])
-        if name not in wanted:
-            found.append(f"{words[0]} is not in the description")
-        elif terms != wanted[name]:
-            found.append(f"{words[0]} is on {' '.join(terms)}, not {' '.join(wanted[name])}")
-        if name in sizes and models[0] != f"sky130_fd_pr__{sizes[name].type}":
-            found.append(f"{words[0]} is a {models[0]}, not a {sizes[name].type}")
-    for name in sorted(set(drawn)):
-        if drawn.count(name) > 1:
-            found.append(f"{name} is drawn {drawn.count(name)} times")
-    for name in sorted(set(sizes) - set(drawn)):
-        found.append(f"{name} of the sizes is not drawn")
-    for name in sorted(set(drawn) - set(sizes)):
-        found.append(f"{name} has no size")
-    for name in sorted(set(wanted) - set(sizes)):
-        found.append(f"{name} of the description has no size")
-    return found
-
-
-def edited(text, name, old, new):
-    """The netlist with one device's line changed."""
-    lines = text.splitlines()
-    index = next(k for k, line in enumerate(lines) if line.startswith(f"X{name} "))
-    assert old in lines[index]
-    lines[index] = lines[index].replace(old, new, 1)
-    return "\n".join(lines) + "\n"
+    return schematic.differences(text, CELL, PORTS, expected(), sizes)
 
 
 # the drawn schematic

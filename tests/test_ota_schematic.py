@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +8,8 @@ from artsize.netlist import cells
 from artsize.ota import describe
 from artsize.ota.design import load_design
 from artsize.ota.topology import topology
+
+from schematic import netlist_of
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/ota"
@@ -55,12 +55,7 @@ INSTANCES = {"xpair": "ota_input_pair", "xcompp": "ota_compensation", "xcompn": 
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    command = [sys.executable, "-m", "artsize.netlist", str(DESIGN / "ota.sch"), "--sizes", str(DESIGN / "sizes.json"),
-               "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return out.read_text()
+    return netlist_of(DESIGN / "ota.sch", DESIGN / "sizes.json", tmp_path_factory.mktemp("netlist") / "ota.spice")
 
 
 def flat(text):

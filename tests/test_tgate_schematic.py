@@ -1,30 +1,24 @@
 import dataclasses
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from artsize.circuit import load_sizes
 from artsize.netlist import NetlistError, cells
+from artsize.tgate.topology import CELL, PORTS, switch_devices
+
+import schematic
+from schematic import edited, netlist_of
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/tgate"
 CASES = ROOT / "tests/cases/tgate"
-CELL = "tgate"
-PORTS = ("a", "b", "clk", "clkb", "vdd", "vss")
 
-# Drain, gate, source and body of each device, as the switch specification connects them.
-CONNECTIONS = {
-    "input_n": ("a", "clk", "b", "vss"),
-    "input_p": ("a", "clkb", "b", "vdd"),
-    "input_nd1": ("a", "clkb", "a", "vss"),
-    "input_nd2": ("b", "clkb", "b", "vss"),
-    "input_pd1": ("a", "clk", "a", "vdd"),
-    "input_pd2": ("b", "clk", "b", "vdd"),
-}
+# Drain, gate, source and body of each device, as the tool's description connects them.
+CONNECTIONS = {device.name: (device.drain, device.gate, device.source, device.body)
+               for device in switch_devices("input", "transmission_gate")}
 # Each dummy and the main device whose channel charge it takes.
 DUMMIES = {"input_nd1": "input_n", "input_nd2": "input_n", "input_pd1": "input_p", "input_pd2": "input_p"}
 
@@ -35,12 +29,7 @@ def build(schematic, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(schematic, folder / "tgate.sch")
     shutil.copy(DESIGN / "tgate.sym", folder / "tgate.sym")
-    out = folder / "tgate.spice"
-    command = [sys.executable, "-m", "artsize.netlist", str(folder / "tgate.sch"), "--sizes", str(DESIGN / "sizes.json"),
-               "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return out.read_text()
+    return netlist_of(folder / "tgate.sch", DESIGN / "sizes.json", folder / "tgate.spice")
 
 
 @pytest.fixture(scope="module")
@@ -56,39 +45,8 @@ def sizes():
 
 
 def differences(text, sizes):
-    """Every way the netlist's switch differs from the connections and the sizes."""
-    blocks = cells(text)
-    if CELL not in blocks:
-        return [f"no .subckt {CELL}"]
-    block = blocks[CELL]
-    found = []
-    if tuple(block["ports"]) != PORTS:
-        found.append(f"ports {' '.join(block['ports'])}, not {' '.join(PORTS)}")
-    drawn = []
-    for words in block["lines"]:
-        name = words[0][1:] if words[0][:1] in "Xx" else words[0]
-        drawn.append(name)
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if len(models) != 1:
-            found.append(f"{words[0]} names no single kit model")
-            continue
-        terms = tuple(words[1:words.index(models[0])])
-        if name not in CONNECTIONS:
-            found.append(f"{words[0]} is not in the connections")
-        elif terms != CONNECTIONS[name]:
-            found.append(f"{words[0]} is on {' '.join(terms)}, not {' '.join(CONNECTIONS[name])}")
-        if name in sizes and models[0] != f"sky130_fd_pr__{sizes[name].type}":
-            found.append(f"{words[0]} is a {models[0]}, not a {sizes[name].type}")
-    for name in sorted(set(drawn)):
-        if drawn.count(name) > 1:
-            found.append(f"{name} is drawn {drawn.count(name)} times")
-    for name in sorted(set(sizes) - set(drawn)):
-        found.append(f"{name} of the sizes is not drawn")
-    for name in sorted(set(drawn) - set(sizes)):
-        found.append(f"{name} has no size")
-    for name in sorted(set(CONNECTIONS) - set(sizes)):
-        found.append(f"{name} of the connections has no size")
-    return found
+    """Every way the netlist's switch differs from the description and the sizes."""
+    return schematic.differences(text, CELL, PORTS, CONNECTIONS, sizes)
 
 
 def finger_faults(sizes):
@@ -110,15 +68,6 @@ def with_fingers(sizes, name, fingers):
     changed = dict(sizes)
     changed[name] = dataclasses.replace(sizes[name], nf=fingers, w=fingers * 1.5)
     return changed
-
-
-def edited(text, name, old, new):
-    """The netlist with one device's line changed."""
-    lines = text.splitlines()
-    index = next(k for k, line in enumerate(lines) if line.startswith(f"X{name} "))
-    assert old in lines[index]
-    lines[index] = lines[index].replace(old, new, 1)
-    return "\n".join(lines) + "\n"
 
 
 # the drawn schematic
@@ -179,7 +128,7 @@ def test_device_drawn_twice_is_refused(netlist, sizes):
 
 def test_device_without_size_is_refused(netlist, sizes):
     fewer = {name: device for name, device in sizes.items() if name != "input_nd2"}
-    assert differences(netlist, fewer) == ["input_nd2 has no size", "input_nd2 of the connections has no size"]
+    assert differences(netlist, fewer) == ["input_nd2 has no size", "input_nd2 of the description has no size"]
 
 
 def test_device_without_model_is_refused(netlist, sizes):
