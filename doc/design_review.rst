@@ -68,7 +68,8 @@ open.
        instead of 0.3 V.
      - ``tests/test_comparator.py``: ``test_lvt_triodes_miss_the_threshold`` (217.1 mV) and
        ``test_native_triodes_hold_the_threshold_at_every_point``. ``make agreement-comparator`` at 38dd007,
-       with one foot switch under the triode devices: 295.4 mV simulated at tt against 308.7 mV predicted.
+       with one foot switch under the triode devices: 295.4 mV simulated at tt, a first decision from rest,
+       against 308.7 mV predicted.
        Not built: the ``comparator`` bench at every corner (``artsize:bench:comparator``).
    * - 11
      - The tables' Vsb axis stopped at 0.6 V, below where the PMOS devices and the switches sit, so sizing

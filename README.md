@@ -108,7 +108,7 @@ It also checks the simulated operating point: every device meant to be saturated
 
 ## Comparator
 
-`artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. At tt the prediction is 13 mV from the simulated 295 mV, inside the 45 mV that the check allows, and `make test` runs it. The comparator's decision time, spread, kickback and error budget are not built yet.
+`artsize size comparator` (also `make size-comparator`) predicts the thresholds of the stage's Cho-Gray comparator from the tables' triode conductances at tt and the 20 headroom points, fails when one is more than 15% from plus or minus 0.30 V, and writes `design/comparator/sizes.json`. `design/comparator/comparator.sch` is its schematic, and `artsize agree comparator` (also `make agreement-comparator`) finds both thresholds in ngspice by bisection and holds the prediction to them. At tt the prediction is 13 mV from the simulated 295 mV, inside the 45 mV that the check allows, and `make test` runs it. Each strobe of that check starts from a DC operating point, so 295 mV is a first decision from rest and not the threshold at 10 MS/s, where the drawn comparator's threshold moves with the previous decision and the supply. The comparator's decision time, spread, kickback and error budget are not built yet.
 
 ## Switches
 

@@ -57,13 +57,15 @@ The sizing finds each comparator's threshold as the differential input, about th
 | fs, 85 C, 1.4 V | 311.9 | -311.9 |
 | fs, 85 C, 1.6 V | 311.9 | -311.9 |
 
-The furthest from 300 mV is 311.9 mV, at fs, 85 C, both supplies, since the triode devices' sources sit on VSS and the supply does not enter the balance.
+This table holds the tool's static balance, which the drawn comparator does not follow at the stage's clock. There its threshold depends on the previous decision and on the supply, as the design review's findings 27 and 28 say. After a low decision, at 0 C and 1.6 V with the input fed through the 1 kOhm source, the upper threshold fails the 400 mV that the stage's redundancy allows, past which a D = 0 residue leaves the next stage's range, so the stage would lose codes there.
+
+In the prediction the furthest from 300 mV is 311.9 mV, at fs, 85 C, both supplies. The supply does not enter the prediction, since its balance takes the triode devices' sources on VSS.
 
 The case `tests/cases/comparator/lvt_triode.toml`, the triode devices in nfet_01v8_lvt, fails at 217.1 mV at tt, 0 C, 1.4 V, as the design review's finding 10 expects. A linear conductance gives exactly 3/8 of VREF in `tests/test_comparator.py`.
 
 ## Agreement with ngspice
 
-`artsize agree comparator` (also `make agreement-comparator`, which `make test` runs) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at 38dd007 printed:
+`artsize agree comparator` (also `make agreement-comparator`, which `make test` runs) simulates both comparators on the schematic's netlist at tt, 27 C, 1.5 V, with the inputs from ideal sources about 0.70 V. For each it checks that the decision is OUTN at 70% and OUTP at 130% of the nominal threshold, then halves that window twelve times in one ngspice process, one strobe each, to 44 uV. Every decision must put more than half the supply between the outputs. Each strobe starts from a DC operating point with LATCH low, so the simulated threshold is a first decision from rest and not the threshold at 10 MS/s, where the previous decision enters. The prediction must be within 15% of 300 mV, 45 mV, of the simulated threshold and of the same sign. The run at 38dd007 printed:
 
 | Comparator | Predicted (mV) | Simulated (mV) | Difference (mV) | Tolerance (mV) | Verdict |
 |---|---|---|---|---|---|

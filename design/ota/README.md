@@ -233,7 +233,7 @@ At each of the 20 points (tt, ss, ff, sf and fs at 0 and 85 C, 1.4 and 1.6 V) th
 | Loop crossover at the feedback factor | 84.348 MHz |
 | Phase margin | 76.556 deg |
 | Supply current | 0.764 mA |
-| Output swing at 1% gain error | 2.400 Vpp differential, at least |
+| Output swing, closed-loop gain at feedback factor 0.5 within 1% | 2.400 Vpp differential, at least |
 | CMFB loop unity-gain frequency (estimate) | 39.085 MHz |
 | CMFB loop phase margin (estimate) | 62.342 deg |
 | Output common mode above VCMO (estimate) | 1.630 mV |
